@@ -1,0 +1,53 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+CONFIG := signoff/wasp.toml
+SEQ := build/seq/wasp_seq.spice
+
+.PHONY: all setup build main test quad-op ddofa-loop bias-wake seq-tt plan-stopband clean
+
+# set up, build and run the filter at tt with its figures and plots
+all: setup main
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+build: $(SEQ)
+
+$(SEQ): rtl/wasp_seq.sv scripts/synth_seq.tcl scripts/seq_spice.py
+	mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl > build/seq/synth.log
+	$(PYTHON) scripts/seq_spice.py build/seq/wasp_seq.json $(SEQ)
+
+main: build
+	$(PYTHON) scripts/main_job.py
+
+test: build
+	$(PYTHON) -m pytest -q
+	signoff run $(CONFIG)
+
+# why the quad is lvt: its operating point at ss, 1.62 V, -40 C beside the standard device
+quad-op:
+	cd benches && ngspice -b quad_op.sp
+
+# block benches at tt: the amplifier's loops, the bias block's start-up
+ddofa-loop: build/blocks/ddofa_loop_tt.sp
+	ngspice -b $<
+
+bias-wake: build/blocks/bias_wake_tt.sp
+	ngspice -b $<
+
+build/blocks/%_tt.sp: benches/%.sp
+	mkdir -p build/blocks
+	{ echo '* $* at tt'; echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
+	  echo '.temp 27'; echo '.param vdd=1.8'; tail -n +2 $<; } > $@
+
+# the sequencer's gate netlist at transistor level, tt
+seq-tt: build
+	cd benches && ngspice -b seq_tt.sp
+
+# the stopband of the architecture's first topology, kept for the design review
+plan-stopband:
+	$(PYTHON) benches/plan_stopband.py
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""hd3 bench: third harmonic at 400 mVppd output, 1 MHz tone, VC set for 5 MHz."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from wasp import bench, measure  # noqa: E402
+
+F0 = 5e6
+TONE = 1e6
+OUTPUT_PEAK = 0.2
+PERIODS = 8
+MEASURED_PERIODS = 5
+STEP = 1e-9
+
+
+def main():
+    corner = bench.Corner()
+    vc, _, path = bench.find_vc(corner, [F0])[F0]
+    freq, response = bench.read_response(corner, path)
+
+    # input amplitude that gives 400 mvppd at the output
+    gain = 10 ** (measure.gain_db_at(freq, response, TONE) / 20)
+    side = OUTPUT_PEAK / gain / 2
+    circuit = bench.testbench(corner, vc,
+                              tran_p=f"sin({bench.VCM} {side:.6f} {TONE:g})",
+                              tran_n=f"sin({bench.VCM} {-side:.6f} {TONE:g})")
+    stop = PERIODS / TONE
+    control = f"""
+tran {STEP:g} {stop:g} 0 {STEP:g}
+wrdata hd3.txt v(voutp)-v(voutn)
+"""
+    bench.run(corner, "hd3", bench.deck(corner, "* hd3", circuit, control))
+    data = measure.read_table(corner.dir / "hd3.txt", 2)
+    time, signal = data[:, 0], data[:, 1]
+    last = time >= stop - MEASURED_PERIODS / TONE - STEP
+    bench.report({
+        "hd3_dbc": measure.hd3_dbc(time[last], signal[last], TONE, MEASURED_PERIODS),
+        "vout_ppd_mv": 1e3 * (signal[last].max() - signal[last].min()),
+        "vc_v": vc,
+    })
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""wake bench: enable to ready with 200 mV DC held at the input, VC set for 4 MHz.
+
+wasp_top starts disabled with the clock running. The settle error is taken against the
+output of a separate operating point of the enabled core with hold released, so that an
+output stuck in its clamp can't pass.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from wasp import bench, measure  # noqa: E402
+
+F0 = 4e6
+VID = 0.2
+T_ENABLE = 100e-9
+STOP = 3e-6
+EDGE = 0.2e-9
+PERIOD = 20e-9
+STEP = 0.1e-9
+
+
+def top_circuit(corner, vc):
+    vdd = corner.vdd
+    return f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbr vbr 0 {vdd}
+vsp sp 0 {bench.VCM + VID / 2}
+vsn sn 0 {bench.VCM - VID / 2}
+xradio sp sn vinp vinn voutp voutn ib vbr radio
+vvc vc 0 {vc}
+
+* enable and clock with real edges through the driver's resistance
+ven enx 0 pwl(0 0 {T_ENABLE:g} 0 {T_ENABLE + EDGE:g} {vdd})
+ren enx en 100
+vclk clkx 0 pulse(0 {vdd} {PERIOD / 4:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
+rclk clkx clk 100
+xdut vinp vinn voutp voutn vc en clk ib ready vdd vss wasp_top
+"""
+
+
+def main():
+    corner = bench.Corner()
+    vc, _, _ = bench.find_vc(corner, [F0])[F0]
+
+    # final value: the enabled core with hold released
+    control = "op\nlet vout = v(voutp) - v(voutn)\nprint vout > final.txt"
+    bench.run(corner, "final", bench.deck(corner, "* final value",
+                                          bench.testbench(corner, vc, vid=VID), control))
+    final = read_print(corner.dir / "final.txt", "vout")
+
+    control = f"""
+save v(voutp) v(voutn) v(ready) v(en)
+tran {STEP:g} {STOP:g}
+wrdata wake.txt v(voutp)-v(voutn) v(ready) v(en)
+"""
+    includes = ("circuits/wasp_core.sp", "circuits/wasp_top.sp", "benches/radio.sp")
+    bench.run(corner, "wake", bench.deck(corner, "* wake", top_circuit(corner, vc), control, includes))
+    data = measure.read_table(corner.dir / "wake.txt", 4)
+    time, vout, ready, enable = data.T
+    t_enable = measure.first_crossing(time, enable, corner.vdd / 2, "rise")
+    t_ready = measure.first_crossing(time, ready, corner.vdd / 2, "rise")
+    bench.report({
+        "t_ready_us": (t_ready - t_enable) * 1e6,
+        "settle_err_pct": measure.settle_error_pct(time, vout, t_ready, final),
+        "final_gain_db": 20 * np.log10(abs(final) / VID),
+        "vc_v": vc,
+    })
+
+
+def read_print(path, name):
+    """The value of one vector printed by ngspice's print command into a file."""
+    if not path.is_file():
+        raise bench.BenchError(f"missing {path}")
+    for line in path.read_text().splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) == 2 and parts[0] == name:
+            return float(parts[1])
+    raise bench.BenchError(f"{name} not printed in {path}")
+
+
+if __name__ == "__main__":
+    main()

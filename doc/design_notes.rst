@@ -1,0 +1,126 @@
+Design notes
+============
+
+Each design failure met while building the filter is kept here with its cause and its
+fix. Figures name the run that made them; all come from the schematic.
+
+Stopband of the plan's topology
+-------------------------------
+
+With the second integrator a Miller integrator, Rf carries the whole input from X1 into
+the second amplifier's output, whose closed-loop impedance at 20 MHz is near a fifth of R
+and inductive. The first-cut amplifier gave 13.2 dB at 20 MHz at tt in the plan's topology
+(``make plan-stopband``, 13.6 dB with the present amplifier and bias) against the 22 dB of
+the specification's stopband row. Both integrators were made
+voltage-to-current converters into grounded capacitors, and the amplifier got a third
+output pair Y. The first amplifier's Y pair is crossed into the output, where it takes
+Rf's current exactly as the X pair gives it, so nothing of the input reaches the output
+through Rf. The same first-cut amplifier then gave 20.9 dB (ac bench, tt).
+
+Excess phase of the amplifiers
+------------------------------
+
+Each voltage-to-current converter lags by about f/UGF, which raises Q with f0 (0.72, 0.78
+and 0.88 at 4, 5 and 6 MHz) and leaves the stopband about 2 dB above an ideal second
+order. A resistor of about 100 ohm in series with each capacitor bank gives a zero near
+55 MHz whose lead returns most of that lag. Q is then set by the capacitor ratio again.
+The same zeros put a floor under the response: above about 50 MHz it stays near -33 dB
+at tt (``make all``, response plot).
+
+Distortion of the triode resistors
+----------------------------------
+
+Both ends of each Rf device carry the signal in phase, so its conductance follows the
+signal. The p and n devices cancel that in the differential current, but their common
+current is a second harmonic that has to leave the X nodes, whose common mode nothing
+holds. The X nodes' common mode moves instead and mixes the second harmonic back as a
+third: HD3 is about -30 dBc at 400 mVppd (hd3 bench, tt) against -40 dBc, and ideal
+resistors in place of Rf gave -57 dBc at 200 mVppd.
+
+A common-mode loop on the X pair alone was tried. Referred to vcm, it fought the output's
+own common-mode loop through Rf and moved the DC gain by up to 1 dB. Referred to the far
+end of each resistor, it gave -47.0 dBc at tt with every margin above 63 degrees, but the
+filter's DC operating point became fragile: ngspice needed true gmin stepping, and the same
+deck settled at a DC gain of +0.09 dB in one run and +1.63 dB in another. The loop was taken
+out again, and HD3 stays open. The output's common mode, held only by the second
+amplifier's slow loop, has to be made stiff at twice the tone frequency as well.
+
+Overdrive of the triodes with the input held
+--------------------------------------------
+
+With 200 mV held at the input, one side's Rf and Ra sit 100 mV higher, and at ss, -40 C
+and the 4 MHz setting their overdrive nearly vanishes. That side's resistance, and with it
+the amplifiers' loop gain, rises about threefold, and the differential loops cross near
+200 MHz with no margin left: the wake run at ss_cold oscillates at 175 MHz, 33 mV peak to
+peak, and never settles. The stab bench now also opens the loops at the 4 MHz setting with
+the 200 mV held. It reads 38 and 30 degrees there even at tt, against 72 and 64 degrees
+with no input.
+
+Two directions were tried at tt and at ss_hot. Triodes of W 7 instead of 11 with their
+p-well on vcm (in deep n-well) raise the overdrive and gave 61 and 53 degrees with the
+input held, but left only 4.95 MHz of reach at ss_hot with VC at the rail, against 6 MHz
+(W 11 reaches 5.98 MHz there). A 5 pF compensation capacitor on top of that gave 87 and
+75 degrees, but Q rose to 0.83 and the reach at ss_hot fell to 4.49 MHz. The overdrive
+window is the design's tightest trade-off, between the held input at ss_cold and the top
+of the tuning range at ss_hot.
+
+Start-up of the common-mode reference
+-------------------------------------
+
+The first cut made vcm from three lvt diodes in series with 1 pF on the line, which
+start in weak inversion. In the wake run at tt vcm reached 0.44 V 500 ns after enable and
+0.59 V after 850 ns, and the output followed it, 12% away from its final value when ready
+rose. The stack also made vcm a third of vdd, 60 mV off at either end of the supply range.
+vcm is now 0.8 of an lvt diode's voltage near its zero-temperature-coefficient current,
+taken off a divider of equal res_high_po units so that the resistor corner cancels. In the
+block bench (``make bias-wake``) it settles within 3 mV in 65 to 95 ns at every corner and
+lies between 0.578 and 0.619 V.
+
+Coupling through vcm
+--------------------
+
+Without a capacitor, the divider leaves vcm at about 14 kohm, and the output stages'
+reference gates of both amplifiers couple the signal into it. The line then joins the two
+amplifiers, which moved Q from 0.70 to 0.68 and the stopband from 22.2 to 21.0 dB (ac
+bench, tt). 1.5 pF on vcm, 25 ns with the divider, restored 0.69 and 22.5 dB.
+
+Bias switch at the slow corner
+------------------------------
+
+A standard nfet_01v8 as the series switch in the ib path starved the reference to 5 uA
+at ss, -40 C and 1.62 V. The switch is an nfet_01v8_lvt.
+
+Common-mode offset of the CMFB
+------------------------------
+
+The two sense pairs' drains saw different voltages, one side a diode and the other a rail,
+which left a 40 mV common-mode error. A dummy diode on the reference side equalises them.
+
+PMOS cascode line at the slow corner
+------------------------------------
+
+With standard pfet_01v8 current sources and cascodes, the pcas line would have to sit
+below 0 V at ss, 1.62 V. Every PMOS source and cascode is pfet_01v8_lvt.
+
+Settling window of the sequencer
+--------------------------------
+
+With N_HOLD = 20 and N_SETTLE = 20, ready rose 825 ns after enable while the output was
+still 1.3% away from its final value at tt, on the tail of the step response that
+follows the release (wake bench, tt). An earlier release (N_HOLD = 10, N_SETTLE = 30)
+made it worse, 9.0%: 240 ns after enable the output went to 240 mV and stayed there for
+300 ns while the loops recovered. N_HOLD = 20 and N_SETTLE = 30 leave 600 ns for the
+release transient and gave 0.08% with ready 1.03 us after enable, inside 1.5 us. The
+final counts still have to come from the ss_cold release transient, which does not
+settle yet (see the held input above).
+
+Clamps that an nfet alone can't close
+-------------------------------------
+
+While the macro is disabled its outputs and node A float up to about 1.8 V, where an nfet
+clamp with its gate at vdd is off. The outputs were then not shorted at all while
+disabled, and right after enable the output swung to 610 mV differential under hold
+(wake bench, tt). Both hold switches and the output clamp are transmission gates now. A
+start-up transient of 395 mV still passes through the 200 ohm clamp in the first 200 ns
+after enable, while the bias and the common-mode loops start, and is gone long before the
+release.

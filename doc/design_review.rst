@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They
+worked concrete cases through it by hand from the kit's model cards, e-test tables and
+Liberty files and ran no circuit. A second reading of the plan found three more cases
+(S1 to S3). Each fault below was fixed in the plan or in the circuit. The last column
+names the run that covers it. Rows of the specification are named as in its limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 30 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pfet_01v8 quad can't conduct at 0.6 V common mode on 1.62 V. At ss, -40 C it
+       needs about 1.16 V of VSG for 25 uA, which puts its source above the rail.
+     - blocks every row at 1.62 V
+     - The quad and the CMFB pairs are pfet_01v8_lvt.
+     - ``make quad-op``, and every row at ss_cold
+   * - R2
+     - With the quad grouped by port, each pair of the first amplifier carries the
+       whole input and steers fully at 400 mVppd. A 200 mV DC input during wake-up
+       leaves the loop no solution.
+     - blocks hd3 and wake_settled
+     - The quad is grouped by side (ap with bp, an with bn), so each pair carries the
+       loop error only.
+     - hd3 at every corner, wake with 200 mV held
+   * - R3
+     - The second amplifier's output pole was 87 MHz at tt and lower at ff_cold and
+       at 4 MHz, giving 37 to 45 degrees.
+     - blocks pm_ddofa2
+     - Impedance level halved. With S1's topology the second amplifier's loop node is
+       its own X pair, loaded like the first one's.
+     - stab at every corner, at the 4, 5 and 6 MHz settings
+   * - R4
+     - The plan's rule for the rise of Q with amplifier excess phase was twice too
+       large.
+     - risks q_5mhz
+     - Q is set from the capacitor ratio and checked by simulation per corner.
+     - q_5mhz at every corner, q_5mhz_mismatch
+   * - R5
+     - At ss_hot with VC = 1.62 V and capacitors high, f0 tops out below 6 MHz for a
+       large tt overdrive.
+     - blocks tune_high
+     - tt overdrive near 0.22 V at 5 MHz, VCM near 0.60 V, the VC switch a
+       transmission gate.
+     - tune at ss_hot, hd3 at ff_cold
+   * - R6
+     - The integrating node has no DC path, so the X pair's output conductance sets
+       H(0) = 1 + Rf/ro.
+     - risks gain_dc
+     - X, Y and Z pairs cascoded.
+     - gain_dc
+   * - R7
+     - Each output device's current error reaches the output multiplied by gm_o Rf,
+       in offset and in noise.
+     - misses offset_sigma, risks noise_in
+     - Output devices at low gm/I and long L.
+     - offset_sigma (stretch), noise_in
+   * - R8
+     - A synchroniser and a clock gate on the free clock draw 3.8 uA at ff, 85 C and
+       50 MHz while disabled.
+     - blocks idd_disabled
+     - One AND gate driven by en stops the clock at the pin, with nothing ahead of it.
+     - power, with the clock running in the disabled window
+   * - R9
+     - The bench's 10 uA has no defined path while disabled.
+     - risks idd_disabled
+     - A series switch opens the ib path. Benches feed ib through a PMOS mirror from
+       their own rail, and supply current is the macro's vdd alone.
+     - power, wake starting disabled
+   * - R10
+     - en is the only reset and is sampled on a clock that it gates, so ready can stay
+       high after en falls, and a short glitch is missed.
+     - risks wake_settled and the disabled state
+     - Every sequencer flop is cleared asynchronously by en low. en must be low while
+       vdd ramps.
+     - ``make seq-tt``; the sequencer's own bench and reset test come later
+   * - R11
+     - C1 is grounded, so shorting it pulls its node to 0 V and saturates three loops.
+     - risks wake_time and wake_settled
+     - C1 is shorted between its two nodes and the output clamped through a finite
+       resistance, all released together.
+     - wake at every corner
+   * - S1
+     - In the plan, Rf carries the whole input from X1 into the second amplifier's
+       output, whose closed-loop impedance is inductive and near 0.2 R at 20 MHz. The
+       feedthrough caps the stopband near 14 dB against 22 dB. The plan's topology
+       with this project's amplifier gives 13.6 dB at tt (``make plan-stopband``).
+     - blocks stopband
+     - Both integrators are voltage-to-current converters into grounded capacitors.
+       The amplifier has a third output pair Y, and the first amplifier's Y pair is
+       crossed into the output, where it cancels Rf's current.
+     - stopband at every corner; ``make plan-stopband`` repeats the run of the plan's
+       topology
+   * - S2
+     - Phase margin read at one VC can pass while the 4 MHz setting, where the
+       resistors are largest, fails.
+     - risks the four margins
+     - The stab bench finds VC for 4, 5 and 6 MHz at each corner and reports each
+       loop's lowest margin. It also opens the loops with the wake bench's 200 mV held,
+       which starves one side's triodes.
+     - stab at every corner
+   * - S3
+     - The wake bench compares the output with its own last value, so an output stuck
+       in its clamp passes.
+     - hides a wake-up fault
+     - The final value is taken from a separate operating point of the enabled core
+       with hold released, and must be within 0.5 dB of the 200 mV input.
+     - wake, row wake_final of the project's own configuration

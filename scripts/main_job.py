@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""The main job: every bench of the filter at tt, its figures, and the datasheet's plots."""
+
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from wasp import bench, measure  # noqa: E402
+
+CONFIG = "signoff/wasp.toml"
+BENCHES = ("ac", "tune", "stab", "hd3", "noise", "wake", "power")
+RUNS = ROOT / "build" / "signoff"
+PLOTS = ROOT / "doc" / "plots"
+WORKERS = 4
+
+
+def simulate(name):
+    result = subprocess.run(["signoff", "sim", CONFIG, name, "--corner", "tt"], cwd=ROOT,
+                            capture_output=True, text=True)
+    return name, result.returncode, result.stdout + result.stderr
+
+
+def run_folder(name):
+    return RUNS / f"wasp.sim.{name}" / "spec" / name / "tt"
+
+
+def plot_response():
+    folder = run_folder("tune")
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for path in sorted(folder.glob("tune_*.txt"), key=lambda p: int(p.stem.split("_")[1])):
+        freq, response = bench.read_response(type("run", (), {"dir": folder}), path.name)
+        try:
+            f0 = bench.fit(freq, response)["f0_hz"]
+        except measure.MeasureError:
+            continue
+        if 3.5e6 <= f0 <= 7e6:
+            axes.semilogx(freq, 20 * np.log10(np.abs(response)), lw=1, label=f"{f0 / 1e6:.1f} MHz")
+    axes.set(xlim=(1e5, 1e8), ylim=(-50, 5), xlabel="frequency (Hz)", ylabel="gain (dB)",
+             title="Response over VC, schematic, tt")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "response_tt.png", dpi=110)
+
+
+def plot_wake():
+    data = measure.read_table(run_folder("wake") / "wake.txt", 4)
+    time, vout, ready, enable = data.T
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.plot(time * 1e6, vout * 1e3, label="vout (mV, differential)")
+    axes.plot(time * 1e6, ready / ready.max() * 250, label="ready (scaled)")
+    axes.plot(time * 1e6, enable / enable.max() * 250, "--", label="en (scaled)")
+    axes.set(xlabel="time (us)", ylabel="mV", title="Wake-up with 200 mV held, VC for 4 MHz, schematic, tt")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "wake_tt.png", dpi=110)
+
+
+def main():
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(simulate, BENCHES))
+    # a missed row is signoff's verdict, not a failure of the job; a bench that gave no
+    # figures is
+    failed = False
+    for name, code, output in results:
+        print(output.strip())
+        failed |= f"{name} tt: " not in output or "exited with" in output
+    plot_response()
+    plot_wake()
+    print(f"plots in {PLOTS.relative_to(ROOT)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

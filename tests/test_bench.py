@@ -1,0 +1,97 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wasp import bench
+from wasp.measure import MeasureError
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import stab  # noqa: E402
+import tune  # noqa: E402
+
+FREQ = np.logspace(4, np.log10(2e8), 87)
+
+
+def lowpass(f0, q, gain=1.0):
+    w0 = 2 * math.pi * f0
+    s = 2j * math.pi * FREQ
+    return gain * w0**2 / (s**2 + s * w0 / q + w0**2)
+
+
+def fit(f0, q=0.7, gain=1.0):
+    return {"f0_hz": f0, "q": q, "gain_dc": gain}
+
+
+def test_phase_crossing_is_f0():
+    assert bench.phase_crossing(FREQ, lowpass(5e6, 0.7)) == pytest.approx(5e6, rel=2e-3)
+    assert bench.phase_crossing(FREQ, lowpass(2.5e6, 0.6)) == pytest.approx(2.5e6, rel=2e-3)
+
+
+def test_phase_crossing_needs_a_lowpass():
+    with pytest.raises(MeasureError, match="-90"):
+        bench.phase_crossing(FREQ, np.ones_like(FREQ, dtype=complex))
+
+
+def test_fit_recovers_f0_and_q():
+    result = bench.fit(FREQ, lowpass(4e6, 0.8, 0.95))
+    assert result["f0_hz"] == pytest.approx(4e6, rel=5e-3)
+    assert result["q"] == pytest.approx(0.8, rel=5e-3)
+
+
+def test_crossover_margin_with_outer_loop():
+    # an integrator loop inside a two-integrator filter: T = wu/s (1 + wz/s) / (1 + s/wp)
+    s = 2j * math.pi * FREQ
+    wu, wz, wp = 2 * math.pi * 40e6, 2 * math.pi * 3e6, 2 * math.pi * 120e6
+    loop = wu / s * (1 + wz / s) / (1 + s / wp)
+    expected = 180 + math.degrees(np.angle(np.interp(1.0, np.abs(loop)[::-1], loop[::-1])))
+    assert stab.crossover_margin(FREQ, loop) == pytest.approx(expected, abs=1.5)
+    assert 50 < stab.crossover_margin(FREQ, loop) < 75
+
+
+def test_crossover_margin_sign():
+    s = 2j * math.pi * FREQ
+    stable = 2 * math.pi * 40e6 / s / (1 + s / (2 * math.pi * 80e6))
+    unstable = stable / (1 + s / (2 * math.pi * 20e6)) ** 2 * 4
+    assert stab.crossover_margin(FREQ, stable) > 45
+    assert stab.crossover_margin(FREQ, unstable) < 0
+
+
+def test_continuous_span_picks_the_run_around_the_target():
+    low_run = [(0.1 * i, fit(1e6 * i), "") for i in range(1, 4)]
+    broken = [(0.4, None, "")]
+    high_run = [(0.5 + 0.1 * i, fit(4e6 + 1e6 * i), "") for i in range(3)]
+    for results in (low_run + broken + high_run, high_run + broken + low_run):
+        span = tune.continuous_span(results, 5e6)
+        assert [f0 for _, f0 in span] == [4e6, 5e6, 6e6]
+
+
+def test_continuous_span_stops_where_f0_falls():
+    results = [(0.1, fit(3e6), ""), (0.2, fit(5e6), ""), (0.3, fit(4e6), ""), (0.4, fit(7e6), "")]
+    assert [f0 for _, f0 in tune.continuous_span(results, 5e6)] == [3e6, 5e6]
+
+
+def test_continuous_span_rejects_peaking_and_gain():
+    results = [(0.1, fit(4e6, q=1.3), ""), (0.2, fit(5e6, gain=0.5), ""), (0.3, fit(6e6), "")]
+    assert [f0 for _, f0 in tune.continuous_span(results, 5e6)] == [6e6]
+    with pytest.raises(bench.BenchError):
+        tune.continuous_span([(0.1, None, "")], 5e6)
+
+
+def test_corner_needs_signoff(tmp_path):
+    with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER"):
+        bench.Corner({"SIGNOFF_DIR": str(tmp_path)})
+    env = {"SIGNOFF_HEADER": str(tmp_path / "absent.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.Corner(env)
+
+
+def test_report_refuses_a_non_number(capsys):
+    bench.report({"q": 0.7})
+    assert capsys.readouterr().out == "q = 0.7\n"
+    with pytest.raises(bench.BenchError, match="q"):
+        bench.report({"q": float("nan")})

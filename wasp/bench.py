@@ -1,0 +1,221 @@
+"""Shared testbench code: the corner, the filter testbench, ngspice runs and the VC search."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from wasp import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+VCM = 0.6
+F_START = 10e3
+F_STOP = 200e6
+POINTS_PER_DECADE = 20
+SEARCH_STEPS = 6
+SEARCH_TOLERANCE = 0.002
+
+ERROR_PATTERNS = (
+    re.compile(r"^\s*error", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"could not find", re.IGNORECASE),
+    re.compile(r"unknown (?:subckt|model|device)", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff runs a command bench at, read from its environment."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+        missing = [key for key in needed if not env.get(key)]
+        if missing:
+            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(env["SIGNOFF_HEADER"])
+        self.netlist = Path(env["SIGNOFF_NETLIST"])
+        self.dir = Path(env["SIGNOFF_DIR"])
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.temp = float(env["SIGNOFF_TEMP"])
+        self.name = env.get("SIGNOFF_CORNER", "")
+        self.includes = CORE_INCLUDES
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+        self.dir.mkdir(parents=True, exist_ok=True)
+
+
+CORE_INCLUDES = ("circuits/wasp_core.sp", "benches/radio.sp")
+
+
+def deck(corner, title, circuit, control, includes=None):
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / name}" for name in (includes or corner.includes)]
+    lines += [circuit.strip(), ".control", "set num_threads=1", "set wr_singlescale",
+              control.strip(), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(corner, name, text):
+    """Writes the deck into the run folder, runs ngspice there and returns its log."""
+    path = corner.dir / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.dir,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (corner.dir / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed on {path}: {detail}")
+    return log
+
+
+def testbench(corner, vc, vid=0.0, hold="0", tran_p="", tran_n=""):
+    """The filter as the receiver uses it, with the core's hold pin driven directly."""
+    vdd = corner.vdd
+    return f"""
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbr vbr 0 {vdd}
+vsp sp 0 dc {VCM + vid / 2} ac 0.5 {tran_p}
+vsn sn 0 dc {VCM - vid / 2} ac -0.5 {tran_n}
+xradio sp sn vinp vinn voutp voutn ib vbr radio
+vvc vc 0 {vc}
+ven en 0 {vdd}
+vhold hold 0 {hold}
+xdut vinp vinn voutp voutn vc en hold ib vdd vss wasp_core
+"""
+
+
+def frequencies(data):
+    return data[:, 0]
+
+
+def differential_response(data):
+    return data[:, 1] + 1j * data[:, 2]
+
+
+def ac_control(files):
+    """One ac run a file, with vc altered before each; files maps a data file to its vc."""
+    lines = []
+    for path, vc in files.items():
+        lines += [f"alter vvc dc = {vc:.6f}",
+                  f"ac dec {POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
+                  f"wrdata {path} v(voutp)-v(voutn)"]
+    return "\n".join(lines)
+
+
+def read_response(corner, path):
+    data = measure.read_table(corner.dir / path, 3)
+    return frequencies(data), differential_response(data)
+
+
+def phase_crossing(freq, response):
+    """f0 estimate: where the phase of a second-order lowpass passes -90 degrees."""
+    phase = np.unwrap(np.angle(response))
+    below = np.nonzero(phase <= -np.pi / 2)[0]
+    if below.size == 0 or below[0] == 0:
+        raise measure.MeasureError("the phase never passes -90 degrees")
+    i = below[0]
+    fraction = (-np.pi / 2 - phase[i - 1]) / (phase[i] - phase[i - 1])
+    return float(np.exp(np.log(freq[i - 1]) + fraction * np.log(freq[i] / freq[i - 1])))
+
+
+def fit(freq, response):
+    """f0, Q and DC gain of the filter, fitted from DC to twice the f0 estimate."""
+    estimate = phase_crossing(freq, response)
+    keep = freq <= 2 * estimate
+    return measure.fit_lowpass(freq[keep], response[keep])
+
+
+def sweep(corner, name, circuit_for, vcs):
+    """Fits the response at each vc: (vc, fit or None where no lowpass fits, data file)."""
+    files = {f"{name}_{index}.txt": vc for index, vc in enumerate(vcs)}
+    run(corner, name, deck(corner, f"* {name}", circuit_for(vcs[0]), ac_control(files)))
+    results = []
+    for path, vc in files.items():
+        freq, response = read_response(corner, path)
+        try:
+            results.append((vc, fit(freq, response), path))
+        except measure.MeasureError:
+            results.append((vc, None, path))
+    return results
+
+
+def find_vc(corner, targets_hz, circuit_for=None, name="search", clamp=False):
+    """For each target f0: the vc that gives it, the fit there and the file of its ac data.
+
+    A coarse sweep brackets each target, then a few secant steps in log f0 close in. With
+    clamp, a target beyond the reach of vc takes the end of the swept range instead.
+    """
+    circuit_for = circuit_for or (lambda vc: testbench(corner, vc))
+    grid = list(np.round(np.arange(0.5 * corner.vdd, corner.vdd + 1e-9, 0.05), 4))
+    swept = [entry for entry in sweep(corner, name, circuit_for, grid) if entry[1] is not None]
+    points = [(vc, result["f0_hz"]) for vc, result, _ in swept]
+    if len(points) < 2:
+        raise BenchError("no vc gives a lowpass response")
+    found = {}
+    for target in targets_hz:
+        if clamp and not min(f0 for _, f0 in points) <= target <= max(f0 for _, f0 in points):
+            found[target] = max(swept, key=lambda entry: entry[1]["f0_hz"]) if target > points[-1][1] \
+                else min(swept, key=lambda entry: entry[1]["f0_hz"])
+            continue
+        found[target] = refine(corner, target, points, circuit_for, f"{name}_{target / 1e6:g}mhz")
+    return found
+
+
+def refine(corner, target, points, circuit_for, name):
+    points = sorted(points)
+    below = [p for p in points if p[1] <= target]
+    above = [p for p in points if p[1] >= target]
+    if not below or not above:
+        span = f"{points[0][1] / 1e6:.3f} to {points[-1][1] / 1e6:.3f} MHz"
+        raise BenchError(f"f0 = {target / 1e6:g} MHz lies outside the reach of vc ({span})")
+    low, high = below[-1], [p for p in above if p[0] >= below[-1][0]][0]
+    for step in range(SEARCH_STEPS):
+        if high[1] == low[1]:
+            vc = low[0]
+        else:
+            share = np.log(target / low[1]) / np.log(high[1] / low[1])
+            vc = low[0] + share * (high[0] - low[0])
+        [(vc, result, path)] = sweep(corner, f"{name}_{step}", circuit_for, [float(vc)])
+        if result is None:
+            raise BenchError(f"no lowpass response at vc = {vc:.4f} V")
+        f0 = result["f0_hz"]
+        if abs(f0 / target - 1) < SEARCH_TOLERANCE:
+            return float(vc), result, path
+        if f0 < target:
+            low = (vc, f0)
+        else:
+            high = (vc, f0)
+    raise BenchError(f"vc for f0 = {target / 1e6:g} MHz not found in {SEARCH_STEPS} steps")
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+def typical_corner(folder, cells):
+    """A tt corner for runs outside signoff (make targets): models, 1.80 V, 27 C."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    (folder / "header.spice").write_text(f".lib {kit} tt\n.temp 27\n.param vdd=1.8\n")
+    (folder / "cells.spice").write_text("".join(f".include {ROOT / cell}\n" for cell in cells))
+    return Corner({"SIGNOFF_HEADER": str(folder / "header.spice"),
+                   "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                   "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                   "SIGNOFF_CORNER": "tt"})
