@@ -68,18 +68,37 @@ the pending list with their reasons.
 | Phase margin, second CMFB | at least 55 deg | 92.4 deg | 89.0 deg (ff_hot) | met | stab |
 | HD3, 400 mVppd, 1 MHz | at most -40 dBc | -30.5 dBc | -21.7 dBc (ff_cold) | open | hd3 |
 | HD3 at tt (stretch) | at most -50 dBc | -30.5 dBc | tt only | missed | hd3 |
-| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 214.9 uVrms | tt only | open | noise |
+| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 214.8 uVrms | tt only | open | noise |
 | Enable to ready, 200 mV held | at most 1.5 us | 1.03 us | 1.03 us | met | wake |
 | Settle error from ready | at most 1% | 0.08% | 42.6% (ff_cold) | open | wake |
 | Settled output against 200 mV (own row) | -0.5 to 0.5 dB | 0.03 dB | 0.13 dB (ff_hot) | met | wake |
-| Supply current, disabled | at most 2 uA | | 0.17 uA (ff_hot only) | met | power |
+| Supply current, disabled | at most 2 uA | | 0.26 uA (ff_hot only) | met | power |
 | Supply current, active | at most 5 mA | 2.92 mA | tt only | met | power |
 | Output offset sigma, 30 samples (stretch) | at most 5 mV | 11.0 mV | tt only | missed | offset |
+
+The rows that the specification sets at tt alone are also printed at every corner, as
+stretch rows of the project's own that gate nothing: input noise 187 to 251 uVrms, active
+current 2.66 to 3.08 mA, disabled current 0.001 to 0.26 uA, and offset sigma 8.0 to 12.2 mV
+over 10 samples.
 
 The phase margins are the lowest of the 4, 5 and 6 MHz settings and of the 4 MHz setting
 with 200 mV DC held at the input, which is the one that fails: with no input the
 differential loops read 72 and 64 degrees at tt (stab bench, `signoff sim`, tt). The
 sequencer counts are N_HOLD = 20 and N_SETTLE = 30.
+
+A whole sign-off run takes about 10 minutes on 8 cores. Each bench's run at one corner
+took roughly this long on one core (the same run, schematic):
+
+| Bench | Per corner | Runs |
+|---|---|---|
+| ac | 10 to 15 s | 5 corners and 10 mismatch samples at tt |
+| tune | 34 to 57 s | 5 corners |
+| stab | 17 to 24 s | 5 corners |
+| hd3 | 16 to 22 s | 5 corners |
+| noise | 8 to 15 s | 5 corners |
+| wake | 176 to 240 s | 5 corners |
+| power | 116 to 138 s | 5 corners |
+| offset | 1 s | 30 samples at tt, 10 at each corner |
 
 ![Response over VC at tt](doc/plots/response_tt.png)
 
