@@ -164,11 +164,12 @@ def find_vc(corner, targets_hz, circuit_for=None, name="search", clamp=False):
     points = [(vc, result["f0_hz"]) for vc, result, _ in swept]
     if len(points) < 2:
         raise BenchError("no vc gives a lowpass response")
+    reach = [f0 for _, f0 in points]
     found = {}
     for target in targets_hz:
-        if clamp and not min(f0 for _, f0 in points) <= target <= max(f0 for _, f0 in points):
-            found[target] = max(swept, key=lambda entry: entry[1]["f0_hz"]) if target > points[-1][1] \
-                else min(swept, key=lambda entry: entry[1]["f0_hz"])
+        if clamp and not min(reach) <= target <= max(reach):
+            end = max if target > max(reach) else min
+            found[target] = end(swept, key=lambda entry: entry[1]["f0_hz"])
             continue
         found[target] = refine(corner, target, points, circuit_for, f"{name}_{target / 1e6:g}mhz")
     return found
