@@ -124,3 +124,13 @@ disabled, and right after enable the output swung to 610 mV differential under h
 start-up transient of 395 mV still passes through the 200 ohm clamp in the first 200 ns
 after enable, while the bias and the common-mode loops start, and is gone long before the
 release.
+
+Q and reach at ff_hot
+---------------------
+
+At ff, 1.98 V and 85 C the amplifiers' loops are slower against f0 than at tt, so their
+excess phase raises Q at 5 MHz to 0.899 against 0.82, and the response peaks past a Q of
+1.0 above 5.46 MHz, which ends the usable tuning range there (ac and tune benches, whole
+sign-off run, schematic). This is open: the lead resistors and the capacitor ratio were
+set at tt only, and the fix belongs to the corner work together with the held-input
+margins.
