@@ -25,29 +25,35 @@ test: build
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
 
+# record runs outside sign-off: each runs in records/ or build/records/ beside a copy of
+# records/.spiceinit, which gives ngspice the kit's start-up settings as signoff does
+RECORDS := build/records
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
 # why the quad is lvt: its operating point at ss, 1.62 V, -40 C beside the standard device
 quad-op:
-	cd benches && ngspice -b quad_op.sp
+	cd records && ngspice -b quad_op.sp
 
 # block benches at tt: the amplifier's loops, the bias block's start-up
-ddofa-loop: build/blocks/ddofa_loop_tt.sp
-	ngspice -b $<
+ddofa-loop: $(RECORDS)/ddofa_loop_tt.sp
+	cd $(RECORDS) && ngspice -b ddofa_loop_tt.sp
 
-bias-wake: build/blocks/bias_wake_tt.sp
-	ngspice -b $<
+bias-wake: $(RECORDS)/bias_wake_tt.sp
+	cd $(RECORDS) && ngspice -b bias_wake_tt.sp
 
-build/blocks/%_tt.sp: benches/%.sp
-	mkdir -p build/blocks
-	{ echo '* $* at tt'; echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
-	  echo '.temp 27'; echo '.param vdd=1.8'; tail -n +2 $<; } > $@
+$(RECORDS)/%_tt.sp: records/%.sp records/.spiceinit circuits/*.sp
+	mkdir -p $(RECORDS)
+	cp records/.spiceinit $(RECORDS)/
+	{ echo '* $* at tt'; echo '.lib $(KIT_LIB) tt'; echo '.temp 27'; echo '.param vdd=1.8'; \
+	  tail -n +2 $< | sed 's#^\.include circuits/#.include $(CURDIR)/circuits/#'; } > $@
 
 # the sequencer's gate netlist at transistor level, tt
 seq-tt: build
-	cd benches && ngspice -b seq_tt.sp
+	cd records && ngspice -b seq_tt.sp
 
 # the stopband of the architecture's first topology, kept for the design review
 plan-stopband:
-	$(PYTHON) benches/plan_stopband.py
+	$(PYTHON) records/plan_stopband.py
 
 clean:
 	rm -rf build spec

@@ -4,8 +4,10 @@
 The loops are opened by voltage injection at the amplifiers' gate inputs (b port, cmfb
 sense), which draw no current, in a copy of wasp_core. VC is set for the ends and the
 middle of the required tuning range (or the end of VC's reach, where the range is not
-reached), and at 4 MHz the loops are also opened with the wake bench's 200 mV DC held at
-the input, which starves one side's triodes. The lowest margin of each loop is printed.
+reached). At 4 MHz the loops are also opened with the wake bench's 200 mV DC held at the
+input, which starves one side's triodes, and at VC = 0 V, where the triodes are open. The
+lowest margin of each loop over these points is printed, and each point's own margin.
+At VC = vdd f0 lies far above the tuning range, and the margins there are printed apart.
 """
 
 import sys
@@ -18,8 +20,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wasp import bench, measure  # noqa: E402
 
 SETTINGS = (4e6, 5e6, 6e6)
-# f0 and differential dc input of each operating point
-POINTS = ((4e6, 0.0), (5e6, 0.0), (6e6, 0.0), (4e6, 0.2))
+# name, f0 setting (or None for a fixed vc) and differential dc input of each point
+POINTS = (("4mhz", 4e6, 0.0), ("5mhz", 5e6, 0.0), ("6mhz", 6e6, 0.0), ("4mhz_held", 4e6, 0.2),
+          ("vc0", None, 0.0))
+# the fixed vc points: open triodes, and the far end of vc
+FIXED_VC = {"vc0": 0.0}
+TOP_POINT = "vcvdd"
 PORTS = ("ap", "an", "bp", "bn", "xp", "xn", "yp", "yn", "zp", "zn", "sp", "sn")
 # amplifier, opened inputs, sign of the n-side injection (-1 differential, +1 common mode)
 LOOPS = {
@@ -105,16 +111,25 @@ def main():
     core, nodes = opened_core()
     circuit = core + "\n" + bench.testbench(corner, found[SETTINGS[0]][0]).replace(
         " wasp_core\n", " wasp_core_open\n")
-    files = {f"loop_{loop}_{target / 1e6:g}mhz_{1e3 * vid:g}mv.txt": (loop, found[target][0], vid)
-             for target, vid in POINTS for loop in LOOPS}
+    vcs = {name: FIXED_VC[name] if target is None else found[target][0]
+           for name, target, _ in POINTS}
+    vcs[TOP_POINT] = corner.vdd
+    inputs = {name: vid for name, _, vid in POINTS}
+    inputs[TOP_POINT] = 0.0
+    files = {f"loop_{loop}_{name}.txt": (loop, vcs[name], inputs[name])
+             for name in vcs for loop in LOOPS}
     bench.run(corner, "stab", bench.deck(corner, "* stab", circuit, control(files, nodes)))
 
     margins = {loop: {} for loop in LOOPS}
     for path, (loop, _, _) in files.items():
         data = measure.read_table(corner.dir / path, 3)
-        margins[loop][path] = crossover_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
-    figures = {f"pm_{loop}_deg": measure.worst(by_setting, "min")[1]
-               for loop, by_setting in margins.items()}
+        point = path[len(f"loop_{loop}_"):-len(".txt")]
+        margins[loop][point] = crossover_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    figures = {}
+    for loop, by_point in margins.items():
+        rows = {point: pm for point, pm in by_point.items() if point != TOP_POINT}
+        figures[f"pm_{loop}_deg"] = measure.worst(rows, "min")[1]
+        figures.update({f"pm_{loop}_{point}_deg": pm for point, pm in by_point.items()})
     figures.update({f"f0_{target / 1e6:g}mhz_setting_mhz": found[target][1]["f0_hz"] / 1e6
                     for target in SETTINGS})
     bench.report(figures)

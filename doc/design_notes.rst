@@ -10,7 +10,8 @@ Stopband of the plan's topology
 With the second integrator a Miller integrator, Rf carries the whole input from X1 into
 the second amplifier's output, whose closed-loop impedance at 20 MHz is near a fifth of R
 and inductive. The first-cut amplifier gave 13.2 dB at 20 MHz at tt in the plan's topology
-(``make plan-stopband``, 13.6 dB with the present amplifier and bias) against the 22 dB of
+(``make plan-stopband``, 12.8 dB with the present amplifier and bias, run with the kit's
+start-up settings) against the 22 dB of
 the specification's stopband row. Both integrators were made
 voltage-to-current converters into grounded capacitors, and the amplifier got a third
 output pair Y. The first amplifier's Y pair is crossed into the output, where it takes
@@ -73,8 +74,9 @@ start in weak inversion. In the wake run at tt vcm reached 0.44 V 500 ns after e
 rose. The stack also made vcm a third of vdd, 60 mV off at either end of the supply range.
 vcm is now 0.8 of an lvt diode's voltage near its zero-temperature-coefficient current,
 taken off a divider of equal res_high_po units so that the resistor corner cancels. In the
-block bench (``make bias-wake``) it settles within 3 mV in 65 to 95 ns at every corner and
-lies between 0.578 and 0.619 V.
+block bench (``make bias-wake``, tt, with the kit's start-up settings) it settles within
+3 mV in 213 ns and vcm is 0.597 V. The earlier figures (65 to 95 ns, and 0.578 to 0.619 V
+over the corners) came from runs without those settings and are withdrawn.
 
 Coupling through vcm
 --------------------

@@ -91,7 +91,7 @@ names the run that covers it. Rows of the specification are named as in its limi
      - In the plan, Rf carries the whole input from X1 into the second amplifier's
        output, whose closed-loop impedance is inductive and near 0.2 R at 20 MHz. The
        feedthrough caps the stopband near 14 dB against 22 dB. The plan's topology
-       with this project's amplifier gives 13.6 dB at tt on the schematic
+       with this project's amplifier gives 12.8 dB at tt on the schematic
        (``make plan-stopband``).
      - blocks stopband
      - Both integrators are voltage-to-current converters into grounded capacitors.

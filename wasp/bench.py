@@ -216,6 +216,8 @@ def typical_corner(folder, cells):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     (folder / "header.spice").write_text(f".lib {kit} tt\n.temp 27\n.param vdd=1.8\n")
     (folder / "cells.spice").write_text("".join(f".include {ROOT / cell}\n" for cell in cells))
+    # the kit's start-up settings, as signoff gives its own runs
+    (folder / ".spiceinit").write_text((ROOT / "records" / ".spiceinit").read_text())
     return Corner({"SIGNOFF_HEADER": str(folder / "header.spice"),
                    "SIGNOFF_NETLIST": str(folder / "cells.spice"),
                    "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
