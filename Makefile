@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/wasp.toml
 SEQ := build/seq/wasp_seq.spice
 
-.PHONY: all setup build main test quad-op ddofa-loop bias-wake seq-tt plan-stopband clean
+.PHONY: all setup build main test quad-op ddofa-loop bias-wake seq-tt events op-check plan-stopband clean
 
 # set up, build and run the filter at tt with its figures and plots
 all: setup main
@@ -50,6 +50,15 @@ $(RECORDS)/%_tt.sp: records/%.sp records/.spiceinit circuits/*.sp
 # the sequencer's gate netlist at transistor level, tt
 seq-tt: build
 	cd records && ngspice -b seq_tt.sp
+
+# mode changes of the macro at tt: en glitch, en falling, power-up with en high, vc at
+# the rails and a 2x overload
+events: build
+	$(PYTHON) records/events.py
+
+# each corner's operating point against the end of a power-up transient
+op-check:
+	$(PYTHON) records/op_check.py
 
 # the stopband of the architecture's first topology, kept for the design review
 plan-stopband:

@@ -24,19 +24,24 @@ PERIOD = 20e-9
 STEP = 0.1e-9
 
 
-def top_circuit(corner, vc):
+def top_circuit(corner, vc, enable=None, supply=None, vid=VID, tone=("", "")):
+    """wasp_top in the receiver. enable and supply are waveforms that replace the enable
+    at T_ENABLE and the constant vdd; tone holds a transient source for each input."""
     vdd = corner.vdd
+    enable = enable or f"pwl(0 0 {T_ENABLE:g} 0 {T_ENABLE + EDGE:g} {vdd})"
+    supply = supply or f"{vdd}"
+    tone_p, tone_n = tone
     return f"""
-vdd vdd 0 {vdd}
+vdd vdd 0 {supply}
 vss vss 0 0
 vbr vbr 0 {vdd}
-vsp sp 0 {bench.VCM + VID / 2}
-vsn sn 0 {bench.VCM - VID / 2}
+vsp sp 0 dc {bench.VCM + vid / 2} {tone_p}
+vsn sn 0 dc {bench.VCM - vid / 2} {tone_n}
 xradio sp sn vinp vinn voutp voutn ib vbr radio
 vvc vc 0 {vc}
 
 * enable and clock with real edges through the driver's resistance
-ven enx 0 pwl(0 0 {T_ENABLE:g} 0 {T_ENABLE + EDGE:g} {vdd})
+ven enx 0 {enable}
 ren enx en 100
 vclk clkx 0 pulse(0 {vdd} {PERIOD / 4:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})
 rclk clkx clk 100

@@ -211,14 +211,35 @@ def report(figures):
 
 def typical_corner(folder, cells):
     """A tt corner for runs outside signoff (make targets): models, 1.80 V, 27 C."""
+    return record_corner(folder, cells)
+
+
+KIT_LIBS = ("parameters_fet_{process}", "parameters_res_nom", "parameters_cap_nom", "models_global",
+            "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
+
+
+def record_corner(folder, cells, process="tt", temp=27.0, vdd=1.8, passives="typical", name="tt"):
+    """A corner for record runs outside signoff, with the same model files as its own runs.
+
+    passives is typical, low or high, for the resistors and capacitors together.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    (folder / "header.spice").write_text(f".lib {kit} tt\n.temp 27\n.param vdd=1.8\n")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    rescap = f"res_{passives}__cap_{passives}"
+    lines = [f"* {name}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {kit}/continuous/{lib.format(process=process)}.spice" for lib in KIT_LIBS]
+    lines += [f".include {kit}/corners/{process}.spice",
+              f".include {kit}/corners/{process}/specialized_cells.spice",
+              f".include {kit}/rescap/{rescap}.spice",
+              f".include {kit}/rescap/{rescap}__lin.spice",
+              f".temp {temp:g}", f".param vdd={vdd:g}"]
+    (folder / "header.spice").write_text("\n".join(lines) + "\n")
     (folder / "cells.spice").write_text("".join(f".include {ROOT / cell}\n" for cell in cells))
     # the kit's start-up settings, as signoff gives its own runs
     (folder / ".spiceinit").write_text((ROOT / "records" / ".spiceinit").read_text())
     return Corner({"SIGNOFF_HEADER": str(folder / "header.spice"),
                    "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-                   "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-                   "SIGNOFF_CORNER": "tt"})
+                   "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_TEMP": f"{temp:g}",
+                   "SIGNOFF_CORNER": name})
