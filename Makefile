@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/wasp.toml
 SEQ := build/seq/wasp_seq.spice
 
-.PHONY: all setup build main test quad-op ddofa-loop bias-wake seq-tt plan-stopband clean
+.PHONY: all setup build layout layout-plot main test quad-op ddofa-loop bias-wake seq-tt plan-stopband clean
 
 # set up, build and run the filter at tt with its figures and plots
 all: setup main
@@ -18,12 +18,27 @@ $(SEQ): rtl/wasp_seq.sv scripts/synth_seq.tcl scripts/seq_spice.py
 	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl > build/seq/synth.log
 	$(PYTHON) scripts/seq_spice.py build/seq/wasp_seq.json $(SEQ)
 
+# the drawn DDOFA, from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/ddofa.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ddofa.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ddofa.tcl > build/layout/magic.log 2>&1 < /dev/null
+	test -s $@
+
+layout-plot: $(LAYOUT) layout/plot.py
+	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/plots/ddofa_layout.png -r layout/plot.py
+
 main: build
 	$(PYTHON) scripts/main_job.py
 
-test: build
+test: build layout
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
+	signoff run signoff/ddofa.toml
 
 # record runs outside sign-off: each runs in records/ or build/records/ beside a copy of
 # records/.spiceinit, which gives ngspice the kit's start-up settings as signoff does

@@ -1,0 +1,365 @@
+# run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ddofa.tcl
+
+set output build/layout/ddofa.gds
+
+set ports {ap an bp bn xp xn yp yn zp zn sp sn vcm nbias ncas pbias pcas vdd vss}
+
+# devices, one line per netlist instance
+# w is the total width; units is 1 for a device drawn whole, or nf where each finger is placed apart
+# dummies have every terminal on one rail, so extraction drops them
+set devices {
+    xqap     pfet_01v8_lvt 60   0.75 5  f1   ap    sa   sa   5
+    xqbp     pfet_01v8_lvt 60   0.75 5  f2   bp    sa   sa   5
+    xqan     pfet_01v8_lvt 60   0.75 5  f2   an    sb   sb   5
+    xqbn     pfet_01v8_lvt 60   0.75 5  f1   bn    sb   sb   5
+    xtaila   pfet_01v8_lvt 40   1    10 sa   pbias vdd  vdd  1
+    xtailb   pfet_01v8_lvt 40   1    10 sb   pbias vdd  vdd  1
+    xfsink1  nfet_01v8     36   2    9  f1   nbias vss  vss  1
+    xfsink2  nfet_01v8     36   2    9  f2   nbias vss  vss  1
+    xfncas1  nfet_01v8     40   2    4  fd   ncas  f1   vss  1
+    xfncas2  nfet_01v8     40   2    4  g    ncas  f2   vss  1
+    xfpcas1  pfet_01v8_lvt 20   1    2  fd   pcas  fe1  vdd  1
+    xfpcas2  pfet_01v8_lvt 20   1    2  g    pcas  fe2  vdd  1
+    xfmir1   pfet_01v8_lvt 26   1    2  fe1  fd    vdd  vdd  1
+    xfmir2   pfet_01v8_lvt 26   1    2  fe2  fd    vdd  vdd  1
+    xzero    nfet_01v8     8    0.5  1  g    vdd   gc   vss  1
+    xotail   pfet_01v8_lvt 60   1    15 so   pbias vdd  vdd  1
+    xop      pfet_01v8_lvt 80   0.5  8  dp   g     so   so   1
+    xon      pfet_01v8_lvt 80   0.5  8  dn   vcm   so   so   1
+    xdcasp   nfet_01v8     7.5  0.5  1  dp   ncas  dpl  vss  1
+    xdcasn   nfet_01v8     7.5  0.5  1  dn   ncas  dnl  vss  1
+    xdp      nfet_01v8     4    0.5  1  dpl  dp    vss  vss  1
+    xdn      nfet_01v8     4    0.5  1  dnl  dn    vss  vss  1
+    xtopxp   pfet_01v8_lvt 39   0.5  3  txp  pcm   vdd  vdd  3
+    xpcasxp  pfet_01v8_lvt 30   0.5  3  xp   pcas  txp  vdd  3
+    xncasxp  nfet_01v8     30   0.5  3  xp   ncas  bxp  vss  3
+    xsinkxp  nfet_01v8     16   0.5  4  bxp  dp    vss  vss  4
+    xtopxn   pfet_01v8_lvt 39   0.5  3  txn  pcm   vdd  vdd  3
+    xpcasxn  pfet_01v8_lvt 30   0.5  3  xn   pcas  txn  vdd  3
+    xncasxn  nfet_01v8     30   0.5  3  xn   ncas  bxn  vss  3
+    xsinkxn  nfet_01v8     16   0.5  4  bxn  dn    vss  vss  4
+    xtopyp   pfet_01v8_lvt 39   0.5  3  typ  pcm   vdd  vdd  3
+    xpcasyp  pfet_01v8_lvt 30   0.5  3  yp   pcas  typ  vdd  3
+    xncasyp  nfet_01v8     30   0.5  3  yp   ncas  byp  vss  3
+    xsinkyp  nfet_01v8     16   0.5  4  byp  dp    vss  vss  4
+    xtopyn   pfet_01v8_lvt 39   0.5  3  tyn  pcm   vdd  vdd  3
+    xpcasyn  pfet_01v8_lvt 30   0.5  3  yn   pcas  tyn  vdd  3
+    xncasyn  nfet_01v8     30   0.5  3  yn   ncas  byn  vss  3
+    xsinkyn  nfet_01v8     16   0.5  4  byn  dn    vss  vss  4
+    xtopzp   pfet_01v8_lvt 39   0.5  3  tzp  pcm   vdd  vdd  3
+    xpcaszp  pfet_01v8_lvt 30   0.5  3  zp   pcas  tzp  vdd  3
+    xncaszp  nfet_01v8     30   0.5  3  zp   ncas  bzp  vss  3
+    xsinkzp  nfet_01v8     16   0.5  4  bzp  dp    vss  vss  4
+    xtopzn   pfet_01v8_lvt 39   0.5  3  tzn  pcm   vdd  vdd  3
+    xpcaszn  pfet_01v8_lvt 30   0.5  3  zn   pcas  tzn  vdd  3
+    xncaszn  nfet_01v8     30   0.5  3  zn   ncas  bzn  vss  3
+    xsinkzn  nfet_01v8     16   0.5  4  bzn  dn    vss  vss  4
+    xctaila  pfet_01v8_lvt 16   1    4  ca   pbias vdd  vdd  1
+    xctailb  pfet_01v8_lvt 16   1    4  cb   pbias vdd  vdd  1
+    xcsp     pfet_01v8_lvt 4    0.5  1  cs   sp    ca   ca   1
+    xcvp     pfet_01v8_lvt 4    0.5  1  cv   vcm   ca   ca   1
+    xcsn     pfet_01v8_lvt 4    0.5  1  cs   sn    cb   cb   1
+    xcvn     pfet_01v8_lvt 4    0.5  1  cv   vcm   cb   cb   1
+    xcdiode  nfet_01v8     8    1    2  cs   cs    vss  vss  1
+    xcmir    nfet_01v8     20   1    5  pcm  cs    vss  vss  1
+    xcdummy  nfet_01v8     8    1    2  cv   cv    vss  vss  1
+    xpdcas   pfet_01v8_lvt 10   0.5  1  pcm  pcas  pcml vdd  1
+    xpdiode  pfet_01v8_lvt 13   0.5  1  pcml pcm   vdd  vdd  1
+    dquad    pfet_01v8_lvt 12   0.75 1  vdd  vdd   vdd  vdd  4
+}
+
+# compensation capacitor, top plate first, as a 2 x 2 array of the same total area
+set capacitor {xcc gc vss 39 39 2 2}
+
+# placement rows, top to bottom, one entry per drawn piece
+# the quad's drains each sum to the array centre, and each pair's odd finger sits in the middle block
+# the output rows keep every branch's fingers on the row's centre
+set rows {
+    quad1   {dquad xqap xqbp xqan xqbn xqap xqbp xqbn xqan xqbp xqap dquad}
+    quad2   {dquad xqap xqbp xqan xqbn xqan xqbn xqbn xqan xqbp xqap dquad}
+    tails   {xctaila xtaila xotail xtailb xctailb}
+    pairs   {xcsp xcvp xop xon xcvn xcsn}
+    folded  {xfmir1 xfpcas1 xpdiode xpdcas xfpcas2 xfmir2}
+    tops    {xtopxp xtopyp xtopzp xtopzp xtopxp xtopyp xtopyp xtopzp xtopxp
+             xtopxn xtopyn xtopzn xtopzn xtopxn xtopyn xtopyn xtopzn xtopxn}
+    pcas    {xpcasxp xpcasyp xpcaszp xpcaszp xpcasxp xpcasyp xpcasyp xpcaszp xpcasxp
+             xpcasxn xpcasyn xpcaszn xpcaszn xpcasxn xpcasyn xpcasyn xpcaszn xpcasxn}
+    ncas    {xncasxp xncasyp xncaszp xncaszp xncasxp xncasyp xncasyp xncaszp xncasxp
+             xncasxn xncasyn xncaszn xncaszn xncasxn xncasyn xncasyn xncaszn xncasxn}
+    sinks   {xsinkxp xsinkyp xsinkzp xsinkzp xsinkyp xsinkxp xsinkxp xsinkyp xsinkzp xsinkzp xsinkyp xsinkxp
+             xsinkxn xsinkyn xsinkzn xsinkzn xsinkyn xsinkxn xsinkxn xsinkyn xsinkzn xsinkzn xsinkyn xsinkxn}
+    nfold   {xfsink1 xfncas1 xzero xfncas2 xfsink2}
+    diodes  {xdp xdcasp xcdiode xcmir xcdummy xdcasn xdn}
+}
+
+# plan, in um
+set strap_pitch 0.6
+set strap_width 0.4
+set track_width 0.4
+set track_pitch 0.9
+set power_width 1.2
+set piece_gap(p) 1.3
+set piece_gap(n) 0.5
+set channel_margin 0.5
+set row_gap 0.6
+set well_space 1.4
+
+proc box_paint {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    box_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    box_paint m1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    square m2c $x $y 0.26
+}
+
+proc via2 {x y} {
+    square m3c $x $y 0.28
+}
+
+proc via3 {x y} {
+    box_paint m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    box_paint m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    square via3 $x $y 0.32
+}
+
+# device cells, made before the units change because the generators draw in their own
+cellname create ddofa
+load ddofa
+
+foreach {name model w l nf d g s b units} $devices {
+    set device($name) [list $model $w $l $nf $d $g $s $b $units]
+    set drawn($name) 0
+}
+
+proc piece_cell {name} {
+    global device cells
+    lassign $device($name) model w l nf d g s b units
+    set fingers [expr {$units == 1 ? $nf : 1}]
+    set finger_width [expr {double($w) / $nf}]
+    set key "$model $finger_width $l $fingers"
+    if {![info exists cells($key)]} {
+        set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+            w $finger_width l $l nf $fingers guard 1 topc 1 botc 0 \
+            viagl 100 viagr 0 viagt 0 viagb 0]
+    }
+    return [list $cells($key) [string index $model 0] $finger_width $l $fingers $d $g $s $b]
+}
+
+foreach {row pieces} $rows {
+    foreach name $pieces {
+        if {![info exists device($name)]} { error "row $row names $name, which is not in the device table" }
+        incr drawn($name)
+    }
+}
+foreach name [array names device] {
+    set units [lindex $device($name) 8]
+    if {$drawn($name) != $units} { error "$name is placed $drawn($name) times and has $units units" }
+}
+
+foreach name [array names device] { piece_cell $name }
+lassign $capacitor cap_name cap_top cap_bottom cap_w cap_l cap_nx cap_ny
+set unit_w [expr {double($cap_w) / $cap_nx}]
+set unit_l [expr {double($cap_l) / $cap_ny}]
+set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    w $unit_w l $unit_l nx $cap_nx ny $cap_ny]
+units microns
+snap internal
+
+# placement
+load ddofa
+set straps {}
+set stubs {}
+set y_top 0.0
+set x_right 0.0
+foreach {row pieces} $rows {
+    set x 0.0
+    set placed {}
+    set ring_top 0.0
+    set ring_bottom 0.0
+    set gate_nets {}
+    set bottom_nets {}
+    foreach name $pieces {
+        lassign [piece_cell $name] cell type finger_width l fingers d g s b
+        set ring [cellname list property $cell FIXED_BBOX]
+        lassign $ring rx0 ry0 rx1 ry1
+        set left [expr {$x == 0.0 ? 0.3 : $x + $piece_gap($type) + 0.3}]
+        set cx [expr {$left - $rx0}]
+        set x [expr {$cx + $rx1 + 0.3}]
+        lappend placed [list $name $cell $type $finger_width $l $fingers $d $g $s $b $cx $rx0 $ry0 $rx1 $ry1]
+        set ring_top [expr {max($ring_top, $ry1)}]
+        set ring_bottom [expr {min($ring_bottom, $ry0 - $ry1)}]
+        if {[lsearch $gate_nets $g] < 0} { lappend gate_nets $g }
+        foreach net [list $d $s $b] {
+            if {[lsearch $bottom_nets $net] < 0} { lappend bottom_nets $net }
+        }
+    }
+    set x_right [expr {max($x_right, $x)}]
+
+    # top channel, then the rings hung from one line, then the bottom channel
+    set y [expr {$y_top - $channel_margin - $strap_width / 2.0}]
+    foreach net [lsort $gate_nets] {
+        set gate_y($row,$net) $y
+        lappend straps [list $net $y]
+        set y [expr {$y - $strap_pitch}]
+    }
+    set line [expr {$y + $strap_pitch - $strap_width / 2.0 - $channel_margin - 0.3}]
+    foreach piece $placed {
+        lassign $piece name cell type finger_width l fingers d g s b cx rx0 ry0 rx1 ry1
+        set cy [expr {$line - $ry1}]
+        box values ${cx}um ${cy}um ${cx}um ${cy}um
+        getcell $cell child 0 0
+        set content_bottom [expr {$cy + $ry0 - 0.3}]
+        if {![info exists low] || $content_bottom < $low} { set low $content_bottom }
+        lappend stubs [list $row $name $type $finger_width $l $fingers $d $g $s $b $cx $cy $rx0 $ry0 $rx1 $ry1]
+    }
+    set y [expr {$low - $channel_margin - $strap_width / 2.0}]
+    unset low
+    foreach net [lsort $bottom_nets] {
+        set strap_y($row,$net) $y
+        lappend straps [list $net $y]
+        set y [expr {$y - $strap_pitch}]
+    }
+    set y_top [expr {$y + $strap_pitch - $strap_width / 2.0 - max($row_gap, $well_space - 2 * $channel_margin)}]
+}
+
+
+# capacitor below the rows
+load $cap_cell
+select top cell
+lassign [box values] cx0 cy0 cx1 cy1
+load ddofa
+set cap_x [expr {0.3 - $cx0}]
+set cap_y [expr {$y_top - 3.0 - $cy1}]
+box values ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
+getcell $cap_cell child 0 0
+
+# the generator puts a top plate m4 stub above each column, 3.06 um apart, and the bottom plates' m3 edge 0.6
+# below the top; the columns' top plates are joined here above the bottom plates' own m4 stubs
+set cap_column_gap 3.06
+set cap_stub_x [expr {$cap_x + $cx0 + 0.2 + $unit_w / 2.0}]
+set cap_stub_top [expr {$cap_y + $cy1}]
+set cap_plate_top [expr {$cap_y + $cy1 - 0.6}]
+set cap_left [expr {$cap_x + $cx0}]
+set cap_right [expr {$cap_x + $cx1}]
+set x_right [expr {max($x_right, $cap_right)}]
+
+# gates, drains, sources and bodies on m1 to their row's straps
+set pad_offset(p) 0.205
+set pad_offset(n) 0.16
+foreach stub $stubs {
+    lassign $stub row name type finger_width l fingers d g s b cx cy rx0 ry0 rx1 ry1
+    set pitch [expr {$l + 0.29}]
+    set bottom [expr {$cy + $ry0 + 0.475}]
+    set top [expr {$bottom + $finger_width}]
+    set pad_bottom [expr {$top + $pad_offset($type)}]
+    set pad_top [expr {$pad_bottom + 0.23}]
+
+    set first [expr {$cx - $fingers * $pitch / 2.0 + $pitch / 2.0}]
+    set last [expr {$first + ($fingers - 1) * $pitch}]
+    set half [expr {($l - 0.04) / 2.0}]
+    box_paint m1 [expr {$first - $half}] $pad_bottom [expr {$last + $half}] $pad_top
+    set y $gate_y($row,$g)
+    box_paint m1 [expr {$cx - 0.115}] $pad_bottom [expr {$cx + 0.115}] $y
+    via1 $cx $y
+
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set x [expr {$cx + ($i - $fingers / 2.0) * $pitch}]
+        set net [expr {$i % 2 ? $d : $s}]
+        set y $strap_y($row,$net)
+        box_paint m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$bottom + 0.1}]
+        via1 $x $y
+    }
+
+    set x [expr {$cx + $rx0}]
+    set y $strap_y($row,$b)
+    box_paint m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$cy + $ry0 + 0.2}]
+    via1 $x $y
+}
+
+# one vertical m3 track a net, sharing columns where spans do not overlap
+foreach strap $straps {
+    lassign $strap net y
+    if {![info exists span($net)]} { set span($net) [list $y $y] }
+    lassign $span($net) low high
+    set span($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+}
+set gc_via_y [expr {$cap_stub_top + 1.5}]
+lassign $span(gc) low high
+set span(gc) [list $gc_via_y $high]
+lassign $span(vss) low high
+set span(vss) [list [expr {$cap_plate_top + 0.4}] $high]
+foreach net [array names span] {
+    lassign $span($net) low high
+    if {$high - $low < 1.0} { set span($net) [list [expr {$high - 1.0}] $high] }
+}
+
+set x 0.3
+foreach net {vss vdd} {
+    set track_x($net) [expr {$x + $power_width / 2.0}]
+    set track_w($net) $power_width
+    set x [expr {$x + $power_width + $track_pitch - $track_width}]
+}
+set columns {}
+foreach net [lsort [array names span]] {
+    if {[info exists track_x($net)]} continue
+    lassign $span($net) low high
+    set column 0
+    foreach used $columns {
+        if {$used > $high + 1.0} break
+        incr column
+    }
+    if {$column == [llength $columns]} { lappend columns $low } else { lset columns $column $low }
+    set track_x($net) [expr {$x + $track_width / 2.0 + $column * $track_pitch}]
+    set track_w($net) $track_width
+}
+set tracks_right [expr {$x + [llength $columns] * $track_pitch}]
+set x_right [expr {max($x_right, $tracks_right)}]
+
+foreach net [array names span] {
+    lassign $span($net) low high
+    set half [expr {$track_w($net) / 2.0}]
+    box_paint m3 [expr {$track_x($net) - $half}] [expr {$low - 0.2}] [expr {$track_x($net) + $half}] [expr {$high + 0.2}]
+}
+
+# straps across the cell, each dropped onto its net's track
+foreach strap $straps {
+    lassign $strap net y
+    box_paint m2 0.0 [expr {$y - $strap_width / 2.0}] $x_right [expr {$y + $strap_width / 2.0}]
+    via2 $track_x($net) $y
+}
+
+# capacitor plates to their tracks
+box_paint m3 $cap_left [expr {$cap_plate_top - 0.4}] $cap_right [expr {$cap_plate_top + 0.6}]
+for {set column 0} {$column < $cap_nx} {incr column} {
+    set x [expr {$cap_stub_x + $column * ($unit_w + $cap_column_gap)}]
+    box_paint m4 [expr {$x - 0.25}] [expr {$cap_stub_top - 0.5}] [expr {$x + 0.25}] [expr {$gc_via_y + 0.25}]
+}
+box_paint m4 [expr {min($cap_stub_x, $track_x(gc)) - 0.25}] [expr {$gc_via_y - 0.25}] \
+    [expr {max($x, $track_x(gc)) + 0.25}] [expr {$gc_via_y + 0.25}]
+via3 $track_x(gc) $gc_via_y
+
+# ports on their tracks, in the netlist's order
+set index 1
+foreach net $ports {
+    lassign $span($net) low high
+    set x $track_x($net)
+    set y [expr {$high + 0.17}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c metal3
+    port make $index
+    incr index
+}
+
+select top cell
+puts "ddofa: [box values] um"
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
