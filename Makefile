@@ -26,6 +26,7 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/ddofa.tcl
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ddofa.tcl > build/layout/magic.log 2>&1 < /dev/null
 	test -s $@
 

@@ -174,6 +174,7 @@ units microns
 snap internal
 
 # placement
+# each row: gate straps above, the rings hung from one line, then drain, source and body straps below
 load ddofa
 set straps {}
 set stubs {}
@@ -182,20 +183,15 @@ set x_right 0.0
 foreach {row pieces} $rows {
     set x 0.0
     set placed {}
-    set ring_top 0.0
-    set ring_bottom 0.0
     set gate_nets {}
     set bottom_nets {}
     foreach name $pieces {
         lassign [piece_cell $name] cell type finger_width l fingers d g s b
-        set ring [cellname list property $cell FIXED_BBOX]
-        lassign $ring rx0 ry0 rx1 ry1
+        lassign [cellname list property $cell FIXED_BBOX] rx0 ry0 rx1 ry1
         set left [expr {$x == 0.0 ? 0.3 : $x + $piece_gap($type) + 0.3}]
         set cx [expr {$left - $rx0}]
         set x [expr {$cx + $rx1 + 0.3}]
         lappend placed [list $name $cell $type $finger_width $l $fingers $d $g $s $b $cx $rx0 $ry0 $rx1 $ry1]
-        set ring_top [expr {max($ring_top, $ry1)}]
-        set ring_bottom [expr {min($ring_bottom, $ry0 - $ry1)}]
         if {[lsearch $gate_nets $g] < 0} { lappend gate_nets $g }
         foreach net [list $d $s $b] {
             if {[lsearch $bottom_nets $net] < 0} { lappend bottom_nets $net }
@@ -203,33 +199,30 @@ foreach {row pieces} $rows {
     }
     set x_right [expr {max($x_right, $x)}]
 
-    # top channel, then the rings hung from one line, then the bottom channel
     set y [expr {$y_top - $channel_margin - $strap_width / 2.0}]
     foreach net [lsort $gate_nets] {
-        set gate_y($row,$net) $y
-        lappend straps [list $net $y]
+        set strap_y($row,gate,$net) $y
+        lappend straps [list $row,gate,$net $net $y]
         set y [expr {$y - $strap_pitch}]
     }
     set line [expr {$y + $strap_pitch - $strap_width / 2.0 - $channel_margin - 0.3}]
+    set low $line
     foreach piece $placed {
         lassign $piece name cell type finger_width l fingers d g s b cx rx0 ry0 rx1 ry1
         set cy [expr {$line - $ry1}]
         box values ${cx}um ${cy}um ${cx}um ${cy}um
         getcell $cell child 0 0
-        set content_bottom [expr {$cy + $ry0 - 0.3}]
-        if {![info exists low] || $content_bottom < $low} { set low $content_bottom }
-        lappend stubs [list $row $name $type $finger_width $l $fingers $d $g $s $b $cx $cy $rx0 $ry0 $rx1 $ry1]
+        set low [expr {min($low, $cy + $ry0 - 0.3)}]
+        lappend stubs [list $row $type $finger_width $l $fingers $d $g $s $b $cx $cy $rx0 $ry0]
     }
     set y [expr {$low - $channel_margin - $strap_width / 2.0}]
-    unset low
     foreach net [lsort $bottom_nets] {
-        set strap_y($row,$net) $y
-        lappend straps [list $net $y]
+        set strap_y($row,bottom,$net) $y
+        lappend straps [list $row,bottom,$net $net $y]
         set y [expr {$y - $strap_pitch}]
     }
     set y_top [expr {$y + $strap_pitch - $strap_width / 2.0 - max($row_gap, $well_space - 2 * $channel_margin)}]
 }
-
 
 # capacitor below the rows
 load $cap_cell
@@ -241,8 +234,8 @@ set cap_y [expr {$y_top - 3.0 - $cy1}]
 box values ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
 getcell $cap_cell child 0 0
 
-# the generator puts a top plate m4 stub above each column, 3.06 um apart, and the bottom plates' m3 edge 0.6
-# below the top; the columns' top plates are joined here above the bottom plates' own m4 stubs
+# the generator puts a top plate m4 stub above each column, 3.06 um apart, and the bottom plates' m3 edge
+# 0.6 um below its top; the columns' top plates are joined above the bottom plates' own m4 stubs
 set cap_column_gap 3.06
 set cap_stub_x [expr {$cap_x + $cx0 + 0.2 + $unit_w / 2.0}]
 set cap_stub_top [expr {$cap_y + $cy1}]
@@ -252,50 +245,57 @@ set cap_right [expr {$cap_x + $cx1}]
 set x_right [expr {max($x_right, $cap_right)}]
 
 # gates, drains, sources and bodies on m1 to their row's straps
+proc reach {key x} {
+    global reach
+    if {![info exists reach($key)]} { set reach($key) [list $x $x] }
+    lassign $reach($key) low high
+    set reach($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+
+proc stub {key x y0 y1} {
+    global strap_y
+    set y $strap_y($key)
+    box_paint m1 [expr {$x - 0.115}] [expr {min($y, $y0)}] [expr {$x + 0.115}] [expr {max($y, $y1)}]
+    via1 $x $y
+    reach $key $x
+}
+
+# generator geometry: finger pitch l + 0.29, diffusion 0.475 above the ring's centre line,
+# gate contacts in a 0.23 um strip just above the diffusion
 set pad_offset(p) 0.205
 set pad_offset(n) 0.16
-foreach stub $stubs {
-    lassign $stub row name type finger_width l fingers d g s b cx cy rx0 ry0 rx1 ry1
+foreach piece $stubs {
+    lassign $piece row type finger_width l fingers d g s b cx cy rx0 ry0
     set pitch [expr {$l + 0.29}]
     set bottom [expr {$cy + $ry0 + 0.475}]
-    set top [expr {$bottom + $finger_width}]
-    set pad_bottom [expr {$top + $pad_offset($type)}]
+    set pad_bottom [expr {$bottom + $finger_width + $pad_offset($type)}]
     set pad_top [expr {$pad_bottom + 0.23}]
 
-    set first [expr {$cx - $fingers * $pitch / 2.0 + $pitch / 2.0}]
+    set first [expr {$cx - ($fingers - 1) * $pitch / 2.0}]
     set last [expr {$first + ($fingers - 1) * $pitch}]
     set half [expr {($l - 0.04) / 2.0}]
     box_paint m1 [expr {$first - $half}] $pad_bottom [expr {$last + $half}] $pad_top
-    set y $gate_y($row,$g)
-    box_paint m1 [expr {$cx - 0.115}] $pad_bottom [expr {$cx + 0.115}] $y
-    via1 $cx $y
+    stub $row,gate,$g $cx $pad_bottom $pad_top
 
     for {set i 0} {$i <= $fingers} {incr i} {
         set x [expr {$cx + ($i - $fingers / 2.0) * $pitch}]
-        set net [expr {$i % 2 ? $d : $s}]
-        set y $strap_y($row,$net)
-        box_paint m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$bottom + 0.1}]
-        via1 $x $y
+        stub $row,bottom,[expr {$i % 2 ? $d : $s}] $x [expr {$bottom + 0.1}] [expr {$bottom + 0.1}]
     }
 
-    set x [expr {$cx + $rx0}]
-    set y $strap_y($row,$b)
-    box_paint m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$cy + $ry0 + 0.2}]
-    via1 $x $y
+    set y [expr {$cy + $ry0 + 0.2}]
+    stub $row,bottom,$b [expr {$cx + $rx0}] $y $y
 }
 
-# one vertical m3 track a net, sharing columns where spans do not overlap
+# one vertical m3 track a net, sharing a column where spans do not overlap
 foreach strap $straps {
-    lassign $strap net y
+    lassign $strap key net y
     if {![info exists span($net)]} { set span($net) [list $y $y] }
     lassign $span($net) low high
     set span($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
 }
 set gc_via_y [expr {$cap_stub_top + 1.5}]
-lassign $span(gc) low high
-set span(gc) [list $gc_via_y $high]
-lassign $span(vss) low high
-set span(vss) [list [expr {$cap_plate_top + 0.4}] $high]
+lset span(gc) 0 $gc_via_y
+lset span(vss) 0 [expr {$cap_plate_top + 0.4}]
 foreach net [array names span] {
     lassign $span($net) low high
     if {$high - $low < 1.0} { set span($net) [list [expr {$high - 1.0}] $high] }
@@ -308,7 +308,10 @@ foreach net {vss vdd} {
     set x [expr {$x + $power_width + $track_pitch - $track_width}]
 }
 set columns {}
-foreach net [lsort [array names span]] {
+foreach net [lsort -command {apply {{a b} {
+        global span
+        expr {[lindex $span($a) 1] < [lindex $span($b) 1] ? 1 : -1}
+    }}} [array names span]] {
     if {[info exists track_x($net)]} continue
     lassign $span($net) low high
     set column 0
@@ -320,8 +323,7 @@ foreach net [lsort [array names span]] {
     set track_x($net) [expr {$x + $track_width / 2.0 + $column * $track_pitch}]
     set track_w($net) $track_width
 }
-set tracks_right [expr {$x + [llength $columns] * $track_pitch}]
-set x_right [expr {max($x_right, $tracks_right)}]
+set x_right [expr {max($x_right, $x + [llength $columns] * $track_pitch)}]
 
 foreach net [array names span] {
     lassign $span($net) low high
@@ -329,10 +331,12 @@ foreach net [array names span] {
     box_paint m3 [expr {$track_x($net) - $half}] [expr {$low - 0.2}] [expr {$track_x($net) + $half}] [expr {$high + 0.2}]
 }
 
-# straps across the cell, each dropped onto its net's track
+# straps from their track to their farthest stub
 foreach strap $straps {
-    lassign $strap net y
-    box_paint m2 0.0 [expr {$y - $strap_width / 2.0}] $x_right [expr {$y + $strap_width / 2.0}]
+    lassign $strap key net y
+    reach $key $track_x($net)
+    lassign $reach($key) low high
+    box_paint m2 [expr {$low - 0.4}] [expr {$y - $strap_width / 2.0}] [expr {$high + 0.4}] [expr {$y + $strap_width / 2.0}]
     via2 $track_x($net) $y
 }
 
@@ -346,12 +350,11 @@ box_paint m4 [expr {min($cap_stub_x, $track_x(gc)) - 0.25}] [expr {$gc_via_y - 0
     [expr {max($x, $track_x(gc)) + 0.25}] [expr {$gc_via_y + 0.25}]
 via3 $track_x(gc) $gc_via_y
 
-# ports on their tracks, in the netlist's order
+# ports on their tracks, in the netlist's order, clear of the via below
 set index 1
 foreach net $ports {
-    lassign $span($net) low high
     set x $track_x($net)
-    set y [expr {$high + 0.17}]
+    set y [expr {[lindex $span($net) 1] + 0.17}]
     box values ${x}um ${y}um ${x}um ${y}um
     label $net c metal3
     port make $index
