@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each design failure met while building the filter is kept here with its cause and its
-fix. Figures name the run that made them; all come from the schematic.
+fix. Figures name the run that made them; all come from the schematic, except those of
+the drawn DDOFA in the last section.
 
 Stopband of the plan's topology
 -------------------------------
@@ -136,3 +137,71 @@ excess phase raises Q at 5 MHz to 0.899 against 0.82, and the response peaks pas
 sign-off run, schematic). This is open: the lead resistors and the capacitor ratio were
 set at tt only, and the fix belongs to the corner work together with the held-input
 margins.
+
+Layout of the DDOFA
+-------------------
+
+One DDOFA with its compensation capacitor is drawn by a Magic Tcl script
+(layout/ddofa.tcl) from the kit's device generators. ``make layout`` writes
+build/layout/ddofa.gds, and ``make layout-plot`` draws doc/plots/ddofa_layout.png.
+
+Every transistor is a generator cell with its own guard ring, an n-tap in n-well for the
+pfets and a p-tap for the nfets, tied to the device's body. The wells and substrate taps
+are therefore inside the cell, and the quad's two wells (on sa and sb) and those of the
+output pair (so) and the CMFB pairs (ca, cb) stay apart. The devices stand in eleven rows,
+all in one orientation. Above each row run m2 straps for its gate nets and below it the
+straps for drains, sources and bodies. m1 stubs from each gate contact strip, diffusion
+column and guard ring drop onto their strap. Each net has one vertical m3 track that
+takes every strap of the net, and tracks whose spans do not overlap share a column. The
+ports are labelled on their tracks in the netlist's order.
+
+The quad is twenty single fingers of 12 um with a dummy at each end of both rows. Five
+fingers a device can't be placed with an exact common centroid, so the pattern puts the
+ten fingers of each drain node (f1 from xqap and xqbn, f2 from xqbp and xqan) on the centre
+of the array, and each device's own centroid lies a tenth of a finger pitch and a tenth
+of a row off it. The X, Y and Z pairs are interdigitated finger by finger in each half of
+the output rows, with every branch centred on its half (x y z z x y y z x for three
+fingers, x y z z y x x y z z y x for four). The 39 by 39 um capacitor is a 2 by 2 array
+of 19.5 um units, the same area, with its top plate on gc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check (signoff run on the configuration of the drawn DDOFA)
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - 0 errors
+   * - LVS, Magic extraction and netgen
+     - match
+   * - Cell size
+     - 72.3 by 258.7 um, 18,687 um2
+   * - Extracted wiring capacitance
+     - 1,844 fF
+
+When the netlist changes, each instance's line in the device table is brought up to date
+(total w, l, nf, nets, and the number of pieces it is split into), and the placement
+rows list each device as many times as it has pieces. The script stops with an error
+when the two disagree. Sizes, strap positions and tracks follow from the table.
+
+The following failures were met while drawing.
+
+* The generators drew contacts below the 0.17 um mcon width when the script set Magic's
+  units to microns before calling them. The device cells are made first now.
+* A net that is both a gate and a drain in one row (pcm, cs and cv) had a single strap
+  position, so the gate's stub ran down across the device to the drain strap. KLayout
+  reported 6 m1.2 spacing errors and Magic 48 met1.2, and LVS found pcm joined to its
+  neighbours. Gate and drain straps of a row are now kept apart.
+* The capacitor generator joins the top plates within a column but not between columns.
+  LVS found two capacitors, one with its top plate open. The script now joins the
+  columns' m4 stubs above the bottom plates' own stubs. The planted layout fault
+  reintroduces this slip, and LVS catches it.
+* A port label on the track's end sat on a via2, and Magic moved it to the via layer. The
+  labels are set 0.17 um above the via.
+
+* The straps of each row were first in alphabetical order, so in the quad's bottom
+  channel f2 ran beside sa and f1 did not, and the extraction gave 21 fF from f2 to sa
+  against 13 fF from f1. The quad's drains now run between the two tails, each beside
+  one, which gives 22 fF from f1 to sa and 21 fF from f2 to sb.
+
+Both integrators of the filter still simulate the schematic amplifier in its own
+configuration.

@@ -93,6 +93,10 @@ set rows {
     diodes  {xdp xdcasp xcdiode xcmir xcdummy xdcasn xdn}
 }
 
+# straps named here come first in their channel, in this order, and the rest follow by name;
+# the quad's drains then run between the two tails, each beside one
+set strap_order {sa f1 f2 sb}
+
 # plan, in um
 set strap_pitch 0.6
 set strap_width 0.4
@@ -104,6 +108,19 @@ set piece_gap(n) 0.5
 set channel_margin 0.5
 set row_gap 0.6
 set well_space 1.4
+
+proc strap_sort {nets} {
+    global strap_order
+    set first {}
+    foreach net $strap_order {
+        if {[lsearch $nets $net] >= 0} { lappend first $net }
+    }
+    set rest {}
+    foreach net [lsort $nets] {
+        if {[lsearch $first $net] < 0} { lappend rest $net }
+    }
+    return [concat $first $rest]
+}
 
 proc box_paint {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -200,7 +217,7 @@ foreach {row pieces} $rows {
     set x_right [expr {max($x_right, $x)}]
 
     set y [expr {$y_top - $channel_margin - $strap_width / 2.0}]
-    foreach net [lsort $gate_nets] {
+    foreach net [strap_sort $gate_nets] {
         set strap_y($row,gate,$net) $y
         lappend straps [list $row,gate,$net $net $y]
         set y [expr {$y - $strap_pitch}]
@@ -216,7 +233,7 @@ foreach {row pieces} $rows {
         lappend stubs [list $row $type $finger_width $l $fingers $d $g $s $b $cx $cy $rx0 $ry0]
     }
     set y [expr {$low - $channel_margin - $strap_width / 2.0}]
-    foreach net [lsort $bottom_nets] {
+    foreach net [strap_sort $bottom_nets] {
         set strap_y($row,bottom,$net) $y
         lappend straps [list $row,bottom,$net $net $y]
         set y [expr {$y - $strap_pitch}]
