@@ -6,8 +6,8 @@ set output build/layout/ddofa.gds
 set ports {ap an bp bn xp xn yp yn zp zn sp sn vcm nbias ncas pbias pcas vdd vss}
 
 # devices, one line per netlist instance
-# w is the total width; units is 1 for a device drawn whole, or nf where each finger is placed apart
-# dummies have every terminal on one rail, so extraction drops them
+# w is the total width; a device is drawn as units equal pieces of nf / units fingers each
+# dummies have every terminal on vdd, and LVS drops them as shorted
 set devices {
     xqap     pfet_01v8_lvt 60   0.75 5  f1   ap    sa   sa   5
     xqbp     pfet_01v8_lvt 60   0.75 5  f2   bp    sa   sa   5
@@ -66,7 +66,7 @@ set devices {
     xcdummy  nfet_01v8     8    1    2  cv   cv    vss  vss  1
     xpdcas   pfet_01v8_lvt 10   0.5  1  pcm  pcas  pcml vdd  1
     xpdiode  pfet_01v8_lvt 13   0.5  1  pcml pcm   vdd  vdd  1
-    dquad    pfet_01v8_lvt 12   0.75 1  vdd  vdd   vdd  vdd  4
+    dquad    pfet_01v8_lvt 48   0.75 4  vdd  vdd   vdd  vdd  4
 }
 
 # compensation capacitor, top plate first, as a 2 x 2 array of the same total area
@@ -159,7 +159,8 @@ foreach {name model w l nf d g s b units} $devices {
 proc piece_cell {name} {
     global device cells
     lassign $device($name) model w l nf d g s b units
-    set fingers [expr {$units == 1 ? $nf : 1}]
+    if {$nf % $units} { error "$name has $nf fingers, which do not split into $units pieces" }
+    set fingers [expr {$nf / $units}]
     set finger_width [expr {double($w) / $nf}]
     set key "$model $finger_width $l $fingers"
     if {![info exists cells($key)]} {
@@ -310,9 +311,9 @@ foreach strap $straps {
     lassign $span($net) low high
     set span($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
 }
-set gc_via_y [expr {$cap_stub_top + 1.5}]
-lset span(gc) 0 $gc_via_y
-lset span(vss) 0 [expr {$cap_plate_top + 0.4}]
+set top_via_y [expr {$cap_stub_top + 1.5}]
+lset span($cap_top) 0 $top_via_y
+lset span($cap_bottom) 0 [expr {$cap_plate_top + 0.4}]
 foreach net [array names span] {
     lassign $span($net) low high
     if {$high - $low < 1.0} { set span($net) [list [expr {$high - 1.0}] $high] }
@@ -361,11 +362,11 @@ foreach strap $straps {
 box_paint m3 $cap_left [expr {$cap_plate_top - 0.4}] $cap_right [expr {$cap_plate_top + 0.6}]
 for {set column 0} {$column < $cap_nx} {incr column} {
     set x [expr {$cap_stub_x + $column * ($unit_w + $cap_column_gap)}]
-    box_paint m4 [expr {$x - 0.25}] [expr {$cap_stub_top - 0.5}] [expr {$x + 0.25}] [expr {$gc_via_y + 0.25}]
+    box_paint m4 [expr {$x - 0.25}] [expr {$cap_stub_top - 0.5}] [expr {$x + 0.25}] [expr {$top_via_y + 0.25}]
 }
-box_paint m4 [expr {min($cap_stub_x, $track_x(gc)) - 0.25}] [expr {$gc_via_y - 0.25}] \
-    [expr {max($x, $track_x(gc)) + 0.25}] [expr {$gc_via_y + 0.25}]
-via3 $track_x(gc) $gc_via_y
+box_paint m4 [expr {min($cap_stub_x, $track_x($cap_top)) - 0.25}] [expr {$top_via_y - 0.25}] \
+    [expr {max($x, $track_x($cap_top)) + 0.25}] [expr {$top_via_y + 0.25}]
+via3 $track_x($cap_top) $top_via_y
 
 # ports on their tracks, in the netlist's order, clear of the via below
 set index 1
