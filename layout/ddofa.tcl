@@ -74,7 +74,7 @@ set capacitor {xcc gc vss 39 39 2 2}
 
 # placement rows, top to bottom, one entry per drawn piece
 # the quad's drains each sum to the array centre, and each pair's odd finger sits in the middle block
-# the output rows keep every branch's fingers on the row's centre
+# the output rows keep every branch's fingers on the centre of its half row
 set rows {
     quad1   {dquad xqap xqbp xqan xqbn xqap xqbp xqbn xqan xqbp xqap dquad}
     quad2   {dquad xqap xqbp xqan xqbn xqan xqbn xqbn xqan xqbp xqap dquad}
