@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/wasp.toml
 SEQ := build/seq/wasp_seq.spice
 
-.PHONY: all setup build main test quad-op ddofa-loop bias-wake seq-tt plan-stopband clean
+.PHONY: all setup build main test quad-op ddofa-loop bias-wake seq-tt plan-stopband crossings clean
 
 # set up, build and run the filter at tt with its figures and plots
 all: setup main
@@ -54,6 +54,30 @@ seq-tt: build
 # the stopband of the architecture's first topology, kept for the design review
 plan-stopband:
 	$(PYTHON) records/plan_stopband.py
+
+# each block's shortest benches once at the corner crossings, outside ci; a crossing is a
+# corner of records/crossings.toml or of the limits, with @VDD for a supply other than its own
+CROSSINGS ?= ss_cold ff_hot@1.62 ss_cold_rclow ss_hot_rclow ff_cold_rchigh ff_hot_rchigh
+CROSSING_BENCHES ?= ac stab hd3
+SIM_PREFIX ?=
+CROSSING_DIR := build/crossings
+
+crossings: build
+	mkdir -p $(CROSSING_DIR)
+	printf '| Crossing | Bench | Figures (schematic) | Rows missed |\n|---|---|---|---|\n' > $(CROSSING_DIR)/summary.md
+	for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%@*}; at=; \
+	  case $$crossing in *@*) at="--at vdd=$${crossing#*@}";; esac; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    run=$(CROSSING_DIR)/$${bench}_$${crossing}; \
+	    $(SIM_PREFIX) signoff sim records/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+	      $$at --out $$run > $$run.log 2>&1; \
+	    figures=$$(grep -m1 "^$$bench " $$run.log | cut -d: -f2-); \
+	    missed=$$(grep "^row .*, missed" $$run.log | cut -d' ' -f2 | tr -d , | tr '\n' ' '); \
+	    echo "| $$crossing | $$bench |$${figures:- no figures, see $$run.log} | $$missed|" >> $(CROSSING_DIR)/summary.md; \
+	  done; \
+	done
+	cat $(CROSSING_DIR)/summary.md
 
 clean:
 	rm -rf build spec

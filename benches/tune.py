@@ -12,6 +12,7 @@ from wasp import bench  # noqa: E402
 
 STEP = 0.02
 TARGET = 5e6
+TOP = 6e6
 GAIN_WINDOW_DB = 1.0
 Q_WINDOW = (0.5, 1.0)
 
@@ -42,6 +43,24 @@ def continuous_span(results, target):
     return min(runs, key=lambda run: min(abs(f0 - target) for _, f0 in run))
 
 
+def vc_for(span, target):
+    """The vc that gives the target f0, interpolated in log f0 along the span: (vc, reached).
+
+    A target above the span's top is extrapolated from its last two settings and comes
+    back unreached, so that its figure still prints and shows how far off it lies.
+    """
+    if len(span) < 2:
+        raise bench.BenchError("the usable span holds a single setting")
+    vcs = np.array([vc for vc, _ in span])
+    logs = np.log([f0 for _, f0 in span])
+    if np.log(target) < logs[0]:
+        raise bench.BenchError(f"f0 = {target / 1e6:g} MHz lies below the usable span")
+    if np.log(target) <= logs[-1]:
+        return float(np.interp(np.log(target), logs, vcs)), True
+    slope = (vcs[-1] - vcs[-2]) / (logs[-1] - logs[-2])
+    return float(vcs[-1] + slope * (np.log(target) - logs[-1])), False
+
+
 def main():
     corner = bench.Corner()
     vcs = [float(v) for v in np.round(np.arange(0.0, corner.vdd + 1e-9, STEP), 4)]
@@ -49,11 +68,18 @@ def main():
         vcs.append(corner.vdd)
     results = bench.sweep(corner, "tune", lambda vc: bench.testbench(corner, vc), vcs)
     span = continuous_span(results, TARGET)
+    vc_top, reached = vc_for(span, TOP)
+    if not reached:
+        print(f"tune: {TOP / 1e6:g} MHz lies above the usable span, which ends at "
+              f"{span[-1][1] / 1e6:.3f} MHz, vc = {span[-1][0]:.3f} V; vc_6mhz_v is extrapolated",
+              file=sys.stderr)
     bench.report({
         "f0_low_mhz": span[0][1] / 1e6,
         "f0_high_mhz": span[-1][1] / 1e6,
         "vc_low_v": span[0][0],
         "vc_high_v": span[-1][0],
+        "vc_6mhz_v": vc_top,
+        "reach_6mhz": float(reached),
     })
 
 

@@ -1,6 +1,15 @@
 * one tunable resistor of the filter
-.subckt triode a b g vss
+.subckt triode a b g pwell vdd vss
 * l 1 keeps the channel long enough that velocity saturation and dibl stay out of the i-v curve
-* w 11 gives 1.6 kohm at 0.22 v overdrive (vg near 1.38 v at tt, source at 0.6 v)
-xm a g b vss sky130_fd_pr__nfet_01v8_lvt w=11 l=1 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
+* w 10 sets 6 mhz at ss_hot near vc = 1.55 v with the p-well at vcm
+* the p-well sits at vcm in deep n-well, so the body adds no threshold at the 0.6 v ends
+xm a g b pwell sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* p-well to deep n-well junction, estimated load
+* the kit's pw2dn card is not instanced: its series resistance reaches ngspice near 1e-11 ohm
+* and leaves microamperes of false current on the well node, so its capacitance stands in,
+* 63 um2 and 32 um of p-well at 1.2 v reverse
+cpw pwell vdd 26f
+* deep n-well to substrate, 143 um2 and 48 um, same reason
+cdnw vdd vss 12f
 .ends triode

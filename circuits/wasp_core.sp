@@ -6,8 +6,8 @@ xbias ib en vcm nbias ncas pbias pcas vdd vss bias
 * first integrator, input to node a
 * y pair crossed into the output: it cancels rf's current there
 xamp1 vinp vinn x1p x1n x1p x1n voutn voutp nap nan nap nan vcm nbias ncas pbias pcas vdd vss ddofa
-xrf1p x1p voutp vg vss triode
-xrf1n x1n voutn vg vss triode
+xrf1p x1p voutp vg vcm vdd vss triode
+xrf1n x1n voutn vg vcm vdd vss triode
 * 29 pf per side: with the lead of rz below, q near 0.7 at 5 mhz
 * rz, about 100 ohm, puts a zero near 55 mhz that returns the amplifiers' excess phase
 xrz1p nap nacp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
@@ -24,8 +24,8 @@ xc1n4 nacn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 * second integrator, node a to output
 * x, y and z all reach the output, so c2 integrates three times ra's current
 xamp2 nap nan x2p x2n x2p x2n voutp voutn voutp voutn voutp voutn vcm nbias ncas pbias pcas vdd vss ddofa
-xrap x2p voutp vg vss triode
-xran x2n voutn vg vss triode
+xrap x2p voutp vg vcm vdd vss triode
+xran x2n voutn vg vcm vdd vss triode
 * 40 pf per side, and the 1 pf load beside it
 xrz2p voutp vocp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrz2n voutn vocn vss sky130_fd_pr__res_high_po w=5.73 l=0.5

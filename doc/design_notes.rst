@@ -136,3 +136,70 @@ excess phase raises Q at 5 MHz to 0.899 against 0.82, and the response peaks pas
 sign-off run, schematic). This is open: the lead resistors and the capacitor ratio were
 set at tt only, and the fix belongs to the corner work together with the held-input
 margins.
+
+Triodes in deep n-well
+----------------------
+
+Each triode now sits in deep n-well, with its p-well on vcm and the deep n-well on vdd.
+The body then sits at the common mode of both ends, so the threshold no longer carries
+the 0.6 V of source-to-body bias that it had with the p-well on vss, and VC gains about
+0.12 V of overdrive at every setting. The width is set so that 6 MHz at ss_hot needs
+VC = 1.55 V, which leaves the most overdrive for the 4 MHz setting at the fast cold end
+that this ceiling allows. W 10 gives 1.554 V (tune bench, ss_hot, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, ``signoff sim``)
+     - W 11, p-well on vss
+     - W 10, p-well on vcm
+   * - VC for 6 MHz, tune bench, tt
+     -
+     - 1.374 V
+   * - VC for 6 MHz, tune bench, ss_hot
+     - above 1.62 V
+     - 1.554 V
+   * - Highest f0, tune bench, ss_hot
+     - 5.98 MHz
+     - 6.46 MHz
+   * - Highest f0, tune bench, ff_hot
+     - 5.45 MHz
+     - 5.35 MHz
+   * - VC for 6 MHz, tune bench, ff_hot
+     - out of reach
+     - out of reach (1.41 V extrapolated)
+   * - VC for 5 MHz, ac bench, tt
+     - 1.400 V
+     - 1.321 V
+   * - Q, ac bench, tt
+     - 0.694
+     - 0.696
+   * - Q, ac bench, ff_hot
+     - 0.899
+     - 0.920
+   * - Input noise, noise bench, tt
+     - 214.8 uVrms
+     - 214.4 uVrms
+
+The tune bench prints vc_6mhz_v, interpolated in log f0 along the usable span of its
+sweep, and reach_6mhz. Where the span ends below 6 MHz, reach_6mhz is 0 and vc_6mhz_v is
+extrapolated from the span's last two settings. At ff_hot the span still ends where Q
+passes 1.0 (5.35 MHz at VC = 1.36 V), so the top of the range there is held by the
+amplifiers' excess phase and not by the triodes.
+
+Well diodes of the kit
+----------------------
+
+The first netlist instanced the kit's sky130_fd_pr__model__parasitic__diode_pw2dn from
+the p-well to vdd and its ps2dn from vss to vdd, sized for the well. The filter's DC
+point then went wrong. vcm fell from 0.597 to 0.488 V at tt, Q rose from 0.694 to 0.816,
+the DC gain moved to -0.149 dB (ac bench, tt) and at ss_hot the usable span ended at
+2.79 MHz, with Q reaching 2.4 at VC = 1.62 V (tune bench). A transient from that point
+drifted further, to 0.40 V. The diodes reported picoamperes, but the vcm divider carried
+5.8 uA more into vcm than out of it. One pw2dn alone on a 0.6 V divider gave 0.862 V, and
+the same card with its series resistance set to zero gave 0.600 V. The kit writes that
+resistance as 900e-12 per unit area, and with the area in square micrometres it reaches
+ngspice near 1e-11 ohm, where the solution carries microamperes of rounding error.
+The junctions are now estimated loads from the same card (26 fF from the p-well to vdd at
+1.2 V reverse, 12 fF from the deep n-well to vss), as is done for the wires. Their
+leakage, picoamperes, is left out.

@@ -30,8 +30,8 @@ vsn sn zn dc 0 ac 0
 * rf to an ac ground, y into the same node, z on the integrating capacitor
 vout out 0 0.6
 vrg rg 0 1.38
-xrfp xp out rg 0 triode
-xrfn xn out rg 0 triode
+xrfp xp out rg vcm vdd 0 triode
+xrfn xn out rg vcm vdd 0 triode
 cxp xp 0 0.3p
 cxn xn 0 0.3p
 vyp yp out 0
@@ -58,7 +58,7 @@ xsat satap satan satxp satxn satxp satxn satyp satyn satzp satzn satzp satzn vcm
 vta ta 0 0.61
 vtb tb 0 0.6
 vtg tg 0 1.38
-xrcal ta tb tg 0 triode
+xrcal ta tb tg vcm vdd 0 triode
 
 .control
 set units = degrees

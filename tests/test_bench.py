@@ -81,6 +81,28 @@ def test_continuous_span_rejects_peaking_and_gain():
         tune.continuous_span([(0.1, None, "")], 5e6)
 
 
+def test_vc_for_interpolates_in_log_f0():
+    span = [(1.0, 4e6), (1.1, 5e6), (1.2, 7e6)]
+    vc, reached = tune.vc_for(span, 6e6)
+    assert reached
+    assert vc == pytest.approx(1.1 + 0.1 * math.log(6 / 5) / math.log(7 / 5))
+    assert tune.vc_for(span, 4e6) == (1.0, True)
+
+
+def test_vc_for_extrapolates_past_the_top_unreached():
+    span = [(1.4, 4e6), (1.5, 5e6)]
+    vc, reached = tune.vc_for(span, 6e6)
+    assert not reached
+    assert vc == pytest.approx(1.5 + 0.1 * math.log(6 / 5) / math.log(5 / 4))
+
+
+def test_vc_for_refuses_a_short_span_or_a_low_target():
+    with pytest.raises(bench.BenchError):
+        tune.vc_for([(1.5, 5e6)], 6e6)
+    with pytest.raises(bench.BenchError):
+        tune.vc_for([(1.4, 5e6), (1.5, 6.5e6)], 4e6)
+
+
 def test_corner_needs_signoff(tmp_path):
     with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER"):
         bench.Corner({"SIGNOFF_DIR": str(tmp_path)})
