@@ -203,3 +203,38 @@ ngspice near 1e-11 ohm, where the solution carries microamperes of rounding erro
 The junctions are now estimated loads from the same card (26 fF from the p-well to vdd at
 1.2 V reverse, 12 fF from the deep n-well to vss), as is done for the wires. Their
 leakage, picoamperes, is left out.
+
+Corner crossings
+----------------
+
+``make crossings`` runs the ac, stab and hd3 benches once at each crossing that the
+supply, temperature and passive ranges allow, outside sign-off: ss_cold (slow and cold),
+ff_hot at 1.62 V, and slow devices with passives low and fast devices with passives high
+at -40 and 85 C. The passive crossings are corners of records/crossings.toml, which
+includes signoff/wasp.toml and adds them, so that they never join the locked corners.
+The supply crossing is ff_hot with ``--at vdd=1.62``. The target writes
+build/crossings/summary.md. So far it has run at two crossings, on the present amplifier:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - ss_cold_rclow
+     - ff_hot at 1.62 V
+   * - Q, ac
+     - 0.670
+     - 0.975 (missed)
+   * - Attenuation at 20 MHz, ac
+     - 23.8 dB
+     - 23.8 dB
+   * - Lowest margin of the first and second differential loops, stab
+     - -168.1 and -164.4 deg at VC = 0 V, -14.2 and -20.5 deg with the input held
+     - -157.4 and -162.9 deg at VC = 0 V, 75.3 and 67.9 deg with the input held
+   * - HD3 at 400 mVppd and 1 MHz, hd3
+     - -23.4 dBc (missed)
+     - -37.2 dBc (missed)
+
+Every miss is one that the corners already show (Q at the fast hot end, the open and
+starved triodes, HD3), so no new row is added. The ac bench's Q at the other crossings
+is 0.740 (ss_hot_rclow), 0.631 (ff_cold_rchigh) and 1.078 (ff_hot_rchigh), the worst
+of all runs. The whole target is still to be run after the amplifier's rework.

@@ -26,7 +26,8 @@ Z pair copies that current into C1, and its Y pair, crossed, takes Rf's current 
 of the output node, so that the input never reaches the output through Rf. The second
 converts node A into (vA - vout)/Ra, and its X, Y and Z pairs all drive C2, so
 H(s) = 1/(1 + s Rf C1 + s^2 Rf Ra C1 C2 / 3). Rf and Ra are nfet_01v8_lvt triode pairs on
-the tuning voltage, and the capacitors are cap_mim_m3_1 banks, each behind a resistor of
+the tuning voltage, each device in deep n-well with its p-well on the common mode, and the
+capacitors are cap_mim_m3_1 banks, each behind a resistor of
 about 100 ohm whose zero returns the amplifiers' excess phase.
 
 The input quad and the common-mode feedback pairs are pfet_01v8_lvt, not the standard
@@ -124,8 +125,10 @@ failed is on the pending list, signoff/pending, which CI prints.
 
 Records that are not part of sign-off are make targets: `make quad-op` (the quad's
 operating point at ss_cold), `make ddofa-loop` (the amplifier's loops at tt),
-`make seq-tt` (the sequencer's gate netlist at tt) and `make plan-stopband` (the stopband
-of the plan's first topology, see doc/design_review.rst).
+`make seq-tt` (the sequencer's gate netlist at tt), `make plan-stopband` (the stopband
+of the plan's first topology, see doc/design_review.rst) and `make crossings` (the ac, stab
+and hd3 benches at the corner crossings of records/crossings.toml and at ff_hot on 1.62 V,
+with a summary table in build/crossings/summary.md).
 
 ## Layout of the repository
 
