@@ -2,7 +2,9 @@
 """stab bench: phase margin of each amplifier's differential and common-mode loop.
 
 The loops are opened by voltage injection at the amplifiers' gate inputs (b port, cmfb
-sense), which draw no current, in a copy of wasp_core. VC is set for the ends and the
+sense, x common-mode sense), which draw no current, in a copy of wasp_core. Each
+amplifier's common-mode figure (cm1, cm2) is the lowest of its two common-mode loops, the
+cmfb on its s pins and the x common-mode hold, whose own margins are printed too. VC is set for the ends and the
 middle of the required tuning range (or the end of VC's reach, where the range is not
 reached). At 4 MHz the loops are also opened with the wake bench's 200 mV DC held at the
 input, which starves one side's triodes, and at VC = 0 V, where the triodes are open. The
@@ -26,14 +28,19 @@ POINTS = (("4mhz", 4e6, 0.0), ("5mhz", 5e6, 0.0), ("6mhz", 6e6, 0.0), ("4mhz_hel
 # the fixed vc points: open triodes, and the far end of vc
 FIXED_VC = {"vc0": 0.0}
 TOP_POINT = "vcvdd"
-PORTS = ("ap", "an", "bp", "bn", "xp", "xn", "yp", "yn", "zp", "zn", "sp", "sn")
+PORTS = ("ap", "an", "bp", "bn", "xp", "xn", "yp", "yn", "zp", "zn", "sp", "sn", "xsp", "xsn",
+         "fsp", "fsn")
 # amplifier, opened inputs, sign of the n-side injection (-1 differential, +1 common mode)
 LOOPS = {
     "diff1": ("xamp1", ("bp", "bn"), -1),
     "diff2": ("xamp2", ("bp", "bn"), -1),
-    "cm1": ("xamp1", ("sp", "sn"), 1),
-    "cm2": ("xamp2", ("sp", "sn"), 1),
+    "cmfb1": ("xamp1", ("sp", "sn"), 1),
+    "cmfb2": ("xamp2", ("sp", "sn"), 1),
+    "xcm1": ("xamp1", ("xsp", "xsn"), 1),
+    "xcm2": ("xamp2", ("xsp", "xsn"), 1),
 }
+# each amplifier's common-mode figure is the lowest of its own common-mode loops
+COMMON_MODE = {"cm1": ("cmfb1", "xcm1"), "cm2": ("cmfb2", "xcm2")}
 F_START = 100e3
 F_STOP = 3e9
 
@@ -125,6 +132,8 @@ def main():
         data = measure.read_table(corner.dir / path, 3)
         point = path[len(f"loop_{loop}_"):-len(".txt")]
         margins[loop][point] = crossover_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    for name, loops in COMMON_MODE.items():
+        margins[name] = {point: min(margins[loop][point] for loop in loops) for point in vcs}
     figures = {}
     for loop, by_point in margins.items():
         rows = {point: pm for point, pm in by_point.items() if point != TOP_POINT}

@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+"""loop bench: differential loop margin of the DDOFA alone, over its triode load.
+
+The amplifier is connected as the first integrator's voltage-to-current converter: port A
+on the input common mode through the mixer's 1 kohm, port B on its own X pair, X through a
+triode pair into the output, Y crossed into the output and Z into the integrating
+capacitor. The output is an ac ground behind the filter's bank. The loop is opened at the
+B gates, which draw no current. The triodes' gate is set for resistances from the 6 MHz
+setting with the capacitors high up to an open triode (VC = 0 V), and the lowest margin
+over these points is printed with each point's own margin.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from wasp import bench, measure  # noqa: E402
+
+# 6 MHz with both banks 11.5% high: R = sqrt(3) / (2 pi f sqrt(C1 C2))
+BANK_C1 = 29e-12
+BANK_C2 = 40e-12
+CAP_HIGH = 1.115
+F_TOP = 6e6
+R_MIN = math.sqrt(3) / (2 * math.pi * F_TOP * math.sqrt(BANK_C1 * BANK_C2) * CAP_HIGH)
+# resistance steps above R_MIN; the starved side with the input held sits near 4
+R_STEPS = (1.0, 1.5, 2.2, 3.3, 4.7, 10.0, 22.0)
+OPEN_POINT = "open"
+# the 5 MHz setting with nominal banks, where the converter's excess phase is read
+R_NOMINAL = R_MIN * CAP_HIGH * F_TOP / 5e6
+F_PHASE = 5e6
+F_START = 100e3
+F_STOP = 5e9
+CALIBRATION_VOLTS = 0.01
+CALIBRATION_CEILING = 1e6
+
+# ddofa and bias ports by name; every other port of the amplifier is an error
+DUT_NETS = {
+    "ap": "ap", "an": "an", "bp": "bp", "bn": "bn", "xp": "xp", "xn": "xn",
+    "yp": "outn", "yn": "outp", "zp": "zp", "zn": "zn", "sp": "zp", "sn": "zn",
+    "xsp": "xp", "xsn": "xn", "fsp": "outp", "fsn": "outn",
+}
+SUPPLY_NETS = {"vdd": "vdd", "vss": "vss", "vcm": "vcm", "ib": "ib", "en": "en"}
+TRIODE_WELL = ("pw", "pwell", "well", "vw")
+BYPASS_PREFIXES = ("xct1", "xrt1")
+
+
+def bypass_lines():
+    """The first integrator's triode bypass (capacitor and resistor across each Rf), taken
+    from wasp_core so that the block sees the filter's own arrangement."""
+    nets = {"x1p": "xp", "x1n": "xn", "voutp": "outp", "voutn": "outn", "vss": "vss"}
+    lines = []
+    for line in (bench.ROOT / "circuits" / "wasp_core.sp").read_text().splitlines():
+        tokens = line.split()
+        if tokens[:1] and tokens[0].startswith(BYPASS_PREFIXES):
+            lines.append(" ".join([tokens[0], *(nets.get(token, f"bypass_{token}")
+                                                for token in tokens[1:3]), *tokens[3:]]))
+    if len(lines) != len(BYPASS_PREFIXES) * 2:
+        raise bench.BenchError("triode bypass of the first integrator not found in wasp_core")
+    return lines
+
+
+def subckt_ports(netlist, name):
+    for line in netlist.read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
+            return [token.lower() for token in tokens[2:] if "=" not in token]
+    raise bench.BenchError(f"subcircuit {name} not found in {netlist}")
+
+
+def instance(name, cell, ports, nets):
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise bench.BenchError(f"{cell}: no net for port {', '.join(missing)}")
+    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def circuit(corner):
+    bias_ports = subckt_ports(corner.netlist, "bias")
+    dut_ports = subckt_ports(corner.netlist, "ddofa")
+    triode_ports = subckt_ports(corner.netlist, "triode")
+    lines = ["vdd vdd 0 {:.4f}".format(corner.vdd), "vss vss 0 0",
+             "ven en 0 {:.4f}".format(corner.vdd)]
+
+    # bench reference, 10 uA through a pmos mirror on its own rail
+    lines += ["vbr vbr 0 {:.4f}".format(corner.vdd), "iref ibd 0 10u",
+              "xmr1 ibd ibd vbr vbr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "xmr2 ib ibd vbr vbr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+    lines.append(instance("xbias", "bias", bias_ports,
+                          {**SUPPLY_NETS, **{port: port for port in bias_ports}}))
+
+    # amplifier, loop opened at the b gates
+    lines += ["vinp inp 0 dc {:.4f} ac 0".format(bench.VCM),
+              "vinn inn 0 dc {:.4f} ac 0".format(bench.VCM),
+              "rinp inp ap 1k noisy=0", "rinn inn an 1k noisy=0",
+              "vbp bp xp dc 0 ac 0", "vbn bn xn dc 0 ac 0"]
+    nets = {**SUPPLY_NETS, **DUT_NETS}
+    nets.update({port: port for port in dut_ports if port not in nets
+                 and port in bias_ports})
+    lines.append(instance("xdut", "ddofa", dut_ports, nets))
+
+    # triode pair into the output, the filter's bank and adc load as an ac ground
+    triode_nets = {"g": "vg", "vss": "vss", "vdd": "vdd"}
+    triode_nets.update({port: "vcm" for port in TRIODE_WELL})
+    for side in ("p", "n"):
+        triode_nets["a"] = f"x{side}"
+        triode_nets["b"] = f"out{side}"
+        lines.append(instance(f"xr{side}", "triode", triode_ports, triode_nets))
+    lines += ["vvg vg 0 0",
+              "voutp outp 0 {:.4f}".format(bench.VCM), "voutn outn 0 {:.4f}".format(bench.VCM),
+              "cwxp xp vss 50f", "cwxn xn vss 50f"]
+    lines += bypass_lines()
+
+    # integrating capacitor behind its lead resistor, and a 10 kohm stand-in for the hold;
+    # z's current is read in its 0 V sources
+    lines += ["vmzp zp zlp 0", "vmzn zn zln 0", "rzp zlp zcp 100", "rzn zln zcn 100",
+              "czp zcp 0 29p", "czn zcn 0 29p", "rzd zlp zln 10k",
+              "cwzp zp vss 100f", "cwzn zn vss 100f"]
+
+    # calibration triode: small-signal resistance against its gate, both ends near vcm
+    calibration = {"a": "ta", "b": "tb", "g": "tg", "vss": "vss", "vdd": "vdd"}
+    calibration.update({port: "vcm" for port in TRIODE_WELL})
+    lines.append(instance("xrcal", "triode", triode_ports, calibration))
+    lines += ["vta ta 0 {:.4f}".format(bench.VCM + CALIBRATION_VOLTS),
+              "vtb tb 0 {:.4f}".format(bench.VCM), "vtg tg 0 0"]
+    return "\n".join(lines)
+
+
+def gate_for(corner, resistances):
+    """The triode gate voltage for each resistance, from a dc sweep of one device."""
+    control = f"""
+dc vtg 0.6 {corner.vdd:.4f} 0.005
+let r = {CALIBRATION_VOLTS}/abs(i(vta))
+wrdata calibration.txt r
+"""
+    bench.run(corner, "loop_calibration",
+              bench.deck(corner, "* loop calibration", circuit(corner), control))
+    data = measure.read_table(corner.dir / "calibration.txt", 2)
+    # below about 1 Mohm, where leakage no longer sets the reading
+    data = data[data[:, 1] < CALIBRATION_CEILING]
+    gate, resistance = data[:, 0], data[:, 1]
+    if len(gate) < 2:
+        raise bench.BenchError("the triode never conducts over the gate sweep")
+    if not np.all(np.diff(resistance) < 0):
+        raise bench.BenchError("triode resistance does not fall monotonically with its gate")
+    gates = {}
+    for name, target in resistances.items():
+        if not resistance[-1] <= target <= resistance[0]:
+            raise bench.BenchError(f"{target:.0f} ohm lies outside the triode's reach at this corner")
+        gates[name] = float(np.interp(np.log(target), np.log(resistance[::-1]), gate[::-1]))
+    return gates
+
+
+def loop_control(gates, phase_gate):
+    # closed loop first: z's current against the input at the 5 MHz setting
+    lines = ["alter vinp ac = 0.5", "alter vinn ac = -0.5", f"alter vvg dc = {phase_gate:.6f}",
+             f"ac dec {bench.POINTS_PER_DECADE} {F_START:g} {F_PHASE:g}",
+             "wrdata converter.txt (i(vmzp) - i(vmzn)) / (v(inp) - v(inn))",
+             "alter vinp ac = 0", "alter vinn ac = 0",
+             "alter vbp ac = 0.5", "alter vbn ac = -0.5"]
+    for name, vg in gates.items():
+        lines += [f"alter vvg dc = {vg:.6f}",
+                  f"ac dec {bench.POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
+                  "let t = -(v(xp) - v(xn)) / (v(bp) - v(bn))",
+                  f"wrdata loop_{name}.txt t"]
+    return "\n".join(lines)
+
+
+def crossover_margin(freq, loop_gain):
+    """Margin where |T| last falls through 1 after its peak, wrapped into (-180, 180]."""
+    start = int(np.argmax(np.abs(loop_gain)))
+    pm = measure.phase_margin(freq[start:], loop_gain[start:])["pm_deg"]
+    return (pm + 180) % 360 - 180
+
+
+def main():
+    corner = bench.Corner()
+    # the deck carries its own load, so none of the filter's files is included
+    corner.includes = ()
+    resistances = {f"x{step:g}".replace(".", "p"): R_MIN * step for step in R_STEPS}
+    resistances["nominal"] = R_NOMINAL
+    gates = gate_for(corner, resistances)
+    phase_gate = gates.pop("nominal")
+    gates[OPEN_POINT] = 0.0
+    bench.run(corner, "loop", bench.deck(corner, "* loop", circuit(corner),
+                                         loop_control(gates, phase_gate)))
+
+    data = measure.read_table(corner.dir / "converter.txt", 3)
+    converter = data[:, 1] + 1j * data[:, 2]
+    excess = -np.degrees(np.angle(converter[-1] / converter[0]))
+
+    margins, crossings = {}, {}
+    for name in gates:
+        data = measure.read_table(corner.dir / f"loop_{name}.txt", 3)
+        freq, gain = data[:, 0], data[:, 1] + 1j * data[:, 2]
+        margins[name] = crossover_margin(freq, gain)
+        start = int(np.argmax(np.abs(gain)))
+        crossings[name] = measure.phase_margin(freq[start:], gain[start:])["ugf_hz"]
+    figures = {"pm_deg": measure.worst(margins, "min")[1], "r_min_ohm": R_MIN,
+               "excess_phase_5mhz_deg": excess}
+    figures.update({f"pm_{name}_deg": pm for name, pm in margins.items()})
+    figures.update({f"ugf_{name}_mhz": ugf / 1e6 for name, ugf in crossings.items()})
+    figures.update({f"vg_{name}_v": vg for name, vg in gates.items() if name != OPEN_POINT})
+    bench.report(figures)
+
+
+if __name__ == "__main__":
+    main()
