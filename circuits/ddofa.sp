@@ -26,11 +26,11 @@ xfmir1 fe1 fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.5 nf=2 ad=1.885 as=3.
 xfmir2 fe2 fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 
 * compensation
-* 3 pF to ground keeps the crossover near 40 mhz with 1.2 kohm on x
-* 2.0 kohm of poly puts the zero near 26 mhz, below the crossover of an open triode;
+* 4 pF to ground keeps the crossover near 40 mhz with 1.2 kohm on x
+* 2.0 kohm of poly puts the zero near 20 mhz, below the crossover of an open triode;
 * an nfet in triode here rose 40% at ss_cold and 1.62 v and pushed that crossover past 300 mhz
 xrz g gc vss sky130_fd_pr__res_high_po w=1 l=5
-xcc gc vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xcc gc vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * output transconductor
 * 150 uA tail, thirty pbias units, for a 1:2 mirror into the output sinks

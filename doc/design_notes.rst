@@ -43,9 +43,9 @@ A common-mode loop on the X pair alone was tried. Referred to vcm, it fought the
 own common-mode loop through Rf and moved the DC gain by up to 1 dB. Referred to the far
 end of each resistor, it gave -47.0 dBc at tt with every margin above 63 degrees, but the
 filter's DC operating point became fragile: ngspice needed true gmin stepping, and the same
-deck settled at a DC gain of +0.09 dB in one run and +1.63 dB in another. The loop was taken
-out again, and HD3 stays open. The output's common mode, held only by the second
-amplifier's slow loop, has to be made stiff at twice the tone frequency as well.
+deck settled at a DC gain of +0.09 dB in one run and +1.63 dB in another. That loop was
+taken out again. The hold that replaced it is described under "Common-mode hold of the X
+nodes".
 
 Overdrive of the triodes with the input held
 --------------------------------------------
@@ -307,3 +307,181 @@ Every miss is one that the corners already show (Q at the fast hot end, the open
 starved triodes, HD3), so no new row is added. The ac bench's Q at the other crossings
 is 0.740 (ss_hot_rclow), 0.631 (ff_cold_rchigh) and 1.078 (ff_hot_rchigh), the worst
 of all runs. The whole target is still to be run after the amplifier's rework.
+
+Common-mode hold of the X nodes
+-------------------------------
+
+Each DDOFA holds the common mode of its X pair at the common mode of the far ends of its
+two resistors, which it senses on its own pins (xsp and xsn on X, fsp and fsn on the
+output). Two pmos pairs compare xsp with fsp and xsn with fsn. Each pair sees only the
+voltage across its own resistor, and its error is odd in that voltage, so a differential
+signal cancels between the two pairs and leaves no common-mode current. The X-side drains
+feed an lvt nmos mirror, and the far-side drains push into node vi. vi has 21 kohm in
+series with 0.5 pF to vss, which gives high gain at twice the tone and a zero near 15 MHz
+below the loop's crossover with the triodes open.
+
+The actuator is one 160 uA tail steered between four pmos devices. Two, gated by vi, inject
+into the source of the X pair's sink cascodes (bxp, bxn), and two, gated by vcm, into the Y
+pair's. Their sum is fixed, so whatever X gains Y loses. In the first amplifier Y is crossed
+into the output, and in the second X, Y and Z all drive it, so in both the correction
+cancels at the output and does not disturb the output's own loop. The X and Y tops carry
+110 uA so that each branch still carries 150 uA. The loop is linear in its error and has
+one DC operating point, with the triodes open as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, tt)
+     - Before
+     - Now
+     - Run
+   * - HD3, 1 MHz, 400 mVppd
+     - -30.5 dBc
+     - -47.3 dBc
+     - hd3 bench, tt
+   * - HD3 at ff_cold
+     - -21.7 dBc
+     - -49.1 dBc (before the last compensation step)
+     - hd3 bench, ff_cold
+   * - X hold's margin, lowest point
+     - 
+     - 72.3 and 72.1 deg
+     - stab bench, tt (pm_xcm1_deg, pm_xcm2_deg)
+
+
+The stab bench folds the hold's margin into pm_cm1_deg and pm_cm2_deg, the lowest of each
+amplifier's two common-mode loops, and prints the CMFB's and the hold's own margins as
+pm_cmfb1_deg and pm_xcm1_deg. With a behavioural hold of 10 mS added on top of the
+transistor hold (an experiment on a copy only), HD3 at tt reached only -48.9 dBc, so the
+hold is no longer the only limit at tt.
+
+Loop margin with an open triode
+-------------------------------
+
+The first amplifier crossed near 370 MHz with the triodes open and had no margin there
+(-171.6 and -167.4 deg, stab bench, tt, VC = 0 V). Three changes together give the margin:
+
+- A series RC across each triode, 1 pF cap_mim_m3_1 and about 700 ohm of res_high_po, from
+  X to the output of the same sign. It loads X when the triode is open, and its resistor
+  puts a zero in the X impedance near the open-triode crossover. It carries (Vx - Vout)
+  like the triode, so Z's copy stays exact, and the integrators gain a lead of about
+  2 pi f0 R C, the same at every setting and every corner.
+- A faster gain path: folding cascodes and pmos mirror at L 0.5, a 1:2 instead of a 1:4
+  mirror into the output sinks (150 uA output tail), a W 30 output pair, and 70 uA quad
+  tails.
+- A 2.0 kohm res_high_po zero resistor with 4 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - Before, tt
+     - tt
+     - ff_cold
+     - ss_cold
+     - ff_hot
+     - Run
+   * - pm_diff1, lowest point
+     - -171.6
+     - 67.8
+     - 62.9
+     - 70.5
+     - 58.8
+     - stab bench
+   * - pm_diff2, lowest point
+     - -167.4
+     - 74.1
+     - 69.6
+     - 48.5
+     - 66.3
+     - stab bench
+   * - pm_block, 1.21 kohm to open
+     - -171.0
+     - 68.0
+     - 63.2
+     - 71.8
+     - 58.6
+     - loop bench
+   * - converter's excess phase at 5 MHz
+     - 
+     - 5.7 deg
+     - 3.2 deg
+     - 4.4 deg
+     - 8.8 deg
+     - loop bench
+
+
+The loop bench reads the converter's excess phase (lag, with the bypass's lead included) at
+the 5 MHz resistance with nominal banks. It is what Q's centring on the capacitor ratio has
+to absorb. It still rises from cold to hot, as the gain-bandwidth falls with mobility under
+a bias that does not rise with temperature.
+
+Bypass capacitor without its resistor
+-------------------------------------
+
+A capacitor alone across each triode (1 to 3 pF) lowered the open-triode crossover to 60
+and 35 MHz, but the margin stayed at 45 to 50 deg, limited by the poles near 500 MHz of the
+folding node, the gain node behind the zero resistor and the output diodes, and each
+picofarad lowered the crossover at 1.21 kohm (block deck on a copy, tt). The series
+resistor fixed it: 75 to 85 deg at the open point on the same deck.
+
+The first amplifier with the bypass
+-----------------------------------
+
+The first amplifier with the bypass RC kept 10 deg at the open point (block deck on a copy,
+tt): its 520 ohm zero lay near 100 MHz and its folding and mirror poles near 80 and 120
+MHz. The faster gain path and a larger zero resistor were needed with it.
+
+Zero resistor as an nfet
+------------------------
+
+An nfet in triode with its gate on vdd as the zero resistor rose from 2.09 to 2.93 kohm at
+ss_cold and 1.62 V, and the open-triode crossover moved to 380 MHz with 24 deg (block deck
+on a copy, ss_cold). The zero resistor is res_high_po, 2.00 to 2.20 kohm over the corners.
+
+Steering into the X nodes
+-------------------------
+
+The hold's steering devices first drove the X and Y nodes directly. Their output
+conductance then took part of Rf's current off the X pair, and the DC gain read 0.29 dB
+(ac bench on a copy, tt). They now inject at the sink cascodes' sources.
+
+Steering reference on pcas
+--------------------------
+
+The Y steering was first gated by pcas, which runs from 0.38 V (ss_cold) to 0.94 V
+(ff_hot). At ff_hot vi followed it up and pushed the far-side sense devices out of
+saturation, and the hold's loop gain at 2 MHz fell from 3.1 to 0.4 (block deck on a copy,
+ff_hot). At ss_cold the quiescent split was 23 against 45 uA, and with 200 mV held the X
+steering of the first amplifier ran out of range. The reference is now vcm, and the hold's
+mirror is lvt so that its diode sits near 0.5 V.
+
+Output diodes without cascode
+-----------------------------
+
+Without the cascode on dp and dn the 1:2 mirror gave 104 to 131 uA instead of 150 uA,
+the CMFB pulled the tops down to match, and the output common mode sat 50 to 65 mV above
+vcm. The quad's two ports then sat 48 to 62 mV apart and the DC gain read +0.92 dB at
+ss_cold (operating points of the design review on a copy). With the cascode back the DC
+gain reads 0.087 dB at tt and 0.19 dB at ss_cold (ac bench, schematic; the ss_cold figure
+before the last compensation step).
+
+Larger output sinks for noise
+-----------------------------
+
+amp1's X and Z sinks give most of the input noise, almost all of it flicker. Sinks of W 24,
+L 0.75 and W 32, L 1 with their diodes scaled lowered the open-triode margin at ff_hot from
+61 to 51 and 40 deg (block deck on a copy), because dp and dn sit in the differential loop.
+They were not taken. The noise bench reads 195.7 uVrms at tt (schematic), inside 200 but
+short of the budget's 170.
+
+The slow cold corner with the triodes open
+------------------------------------------
+
+At ss_cold the amplifier's gain above its zero is highest, and with the triodes open the
+second amplifier's return ratio stays near 1 up to 300 MHz on the bypass resistor's
+plateau. With a 3 pF Cc and 870 ohm the stab bench gave 34.0 deg for pm_diff2 at VC = 0
+(ss_cold). 700 ohm gave 47.8 deg, 700 ohm with a 1.5 pF bypass 54.9 deg but 53.6 deg for
+the first amplifier at ff_hot, and 700 ohm with 4 pF (the present values) 48.5 deg (stab
+bench, ss_cold, copies). This row is still missed at ss_cold. A gain-bandwidth held flat
+over temperature would lower the cold corner's gain and close it.
