@@ -413,7 +413,8 @@ The first amplifier crossed near 370 MHz with the triodes open and had no margin
 
 The loop bench reads the converter's excess phase (lag, with the bypass's lead included) at
 the 5 MHz resistance with nominal banks. It is what Q's centring on the capacitor ratio has
-to absorb. It still rises from cold to hot, as the gain-bandwidth falls with mobility under
+to absorb. At ss_hot it is 8.0 deg, with a block margin of 71.8 deg (loop bench, ss_hot). It
+still rises from cold to hot, as the gain-bandwidth falls with mobility under
 a bias that does not rise with temperature.
 
 Bypass capacitor without its resistor
