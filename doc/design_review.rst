@@ -6,6 +6,9 @@ worked concrete cases through it by hand from the kit's model cards, e-test tabl
 Liberty files and ran no circuit. A second reading of the plan found three more cases
 (S1 to S3). Each fault below was fixed in the plan or in the circuit. The last column
 names the run that covers it. Rows of the specification are named as in its limits.
+After the first landing the plan gained its overdrive window, and a third reading of the
+plan found T1 to T5. The change to the amplifier and the resistor arrangement that answers
+them was reviewed before it was built (U1 to U7, in the second table).
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +117,41 @@ names the run that covers it. Rows of the specification are named as in its limi
      - The final value is taken from a separate operating point of the enabled core
        with hold released, and must be within 0.5 dB of the 200 mV input.
      - wake, row wake_final of the project's own configuration
+   * - T1
+     - At ff_cold, 4 MHz setting, 200 mV held, the starved triode sits at threshold at
+       3.5 to 3.8 times its nominal resistance, so the span of the X resistance the
+       loops must tolerate is 7 to 8 to 1, not 5 to 1.
+     - blocks pm_ddofa1, pm_ddofa2, wake_settled
+     - Each amplifier's loop is made to hold its margin for any resistance at X up to an
+       open triode (see U1 to U7 for the change).
+     - stab at every corner with the held point; ``make crossings`` at ss with passives
+       low
+   * - T2
+     - VC may be 0 V, where the triodes are open and R is unbounded. The loops were
+       unstable there (-171.6 and -167.4 degrees at tt, stab bench, schematic).
+     - blocks pm_ddofa1, pm_ddofa2 for a legal VC
+     - As T1. The stab bench opens the loops at VC = 0 V among the points of its rows,
+       and prints VC = vdd as stretch rows of the project's own.
+     - stab at VC = 0 V at every corner, rows pm_ddofa1_vc_top to pm_cmfb2_vc_top
+   * - T3
+     - W 11 already met the 6 MHz ceiling at ss_hot, so moving the p-well gave the 4 MHz
+       end no overdrive.
+     - gives the fast cold end nothing
+     - Triodes in deep n-well with the p-well on vcm and W 10, so that 6 MHz at ss_hot
+       needs VC = 1.55 V.
+     - tune at ss_hot, figure vc_6mhz_v
+   * - T4
+     - Q used 95% of its window in 1/Q over the corners, and the leads follow the
+       passives, smallest where the amplifiers lag most.
+     - blocks q_5mhz
+     - Gain-bandwidth held flatter over the corners and the tt target set from the
+       spread over corners and crossings.
+     - ac at every corner, ``make crossings``
+   * - T5
+     - With X held at the output's common mode, the triodes' second-harmonic current
+       flows into the output, whose common mode is soft at 2 MHz, so HD3 at ff_cold stays
+       near -38 dBc.
+     - fails or ties hd3
+     - The X hold's correction is taken back out of the output by an equal and opposite
+       change in the Y pair's current, in both amplifiers.
+     - hd3 at every corner and at ``make crossings``
