@@ -5,9 +5,17 @@ xbias ib en vcm nbias ncas pbias pcas vdd vss bias
 
 * first integrator, input to node a
 * y pair crossed into the output: it cancels rf's current there
-xamp1 vinp vinn x1p x1n x1p x1n voutn voutp nap nan nap nan vcm nbias ncas pbias pcas vdd vss ddofa
+* x1's common mode is held at the far end of rf
+xamp1 vinp vinn x1p x1n x1p x1n voutn voutp nap nan nap nan x1p x1n voutp voutn vcm nbias ncas pbias pcas vdd vss ddofa
 xrf1p x1p voutp vg vcm vdd vss triode
 xrf1n x1n voutn vg vcm vdd vss triode
+* bypass across each triode: 1 pF loads x when the triode is open, and its 870 ohm
+* puts a zero near 180 mhz at the amplifier's crossover; it carries (vx - vout) like the
+* triode, so z's copy stays exact
+xct1p x1p xt1p sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xrt1p xt1p voutp vss sky130_fd_pr__res_high_po w=1 l=1.5
+xct1n x1n xt1n sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xrt1n xt1n voutn vss sky130_fd_pr__res_high_po w=1 l=1.5
 * 29 pf per side: with the lead of rz below, q near 0.7 at 5 mhz
 * rz, about 100 ohm, puts a zero near 55 mhz that returns the amplifiers' excess phase
 xrz1p nap nacp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
@@ -23,9 +31,15 @@ xc1n4 nacn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * second integrator, node a to output
 * x, y and z all reach the output, so c2 integrates three times ra's current
-xamp2 nap nan x2p x2n x2p x2n voutp voutn voutp voutn voutp voutn vcm nbias ncas pbias pcas vdd vss ddofa
+* x2's common mode is held at the far end of ra
+xamp2 nap nan x2p x2n x2p x2n voutp voutn voutp voutn voutp voutn x2p x2n voutp voutn vcm nbias ncas pbias pcas vdd vss ddofa
 xrap x2p voutp vg vcm vdd vss triode
 xran x2n voutn vg vcm vdd vss triode
+* bypass as across rf
+xct2p x2p xt2p sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xrt2p xt2p voutp vss sky130_fd_pr__res_high_po w=1 l=1.5
+xct2n x2n xt2n sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xrt2n xt2n voutn vss sky130_fd_pr__res_high_po w=1 l=1.5
 * 40 pf per side, and the 1 pf load beside it
 xrz2p voutp vocp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrz2n voutn vocn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
