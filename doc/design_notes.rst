@@ -148,12 +148,13 @@ build/layout/ddofa.gds, and ``make layout-plot`` draws doc/plots/ddofa_layout.pn
 Every transistor is a generator cell with its own guard ring, an n-tap in n-well for the
 pfets and a p-tap for the nfets, tied to the device's body. The wells and substrate taps
 are therefore inside the cell, and the quad's two wells (on sa and sb) and those of the
-output pair (so) and the CMFB pairs (ca, cb) stay apart. The devices stand in eleven rows,
-all in one orientation. Above each row run m2 straps for its gate nets and below it the
-straps for drains, sources and bodies. m1 stubs from each gate contact strip, diffusion
-column and guard ring drop onto their strap. Each net has one vertical m3 track that
-takes every strap of the net, and tracks whose spans do not overlap share a column. The
-ports are labelled on their tracks in the netlist's order.
+output pair (so), the CMFB pairs (ca, cb) and the X hold's sense pairs (ma, mb) stay
+apart. The devices stand in fifteen rows, all in one orientation. Above each row run m2
+straps for its gate nets and below it the straps for drains, sources and bodies. m1 stubs
+from each gate contact strip, diffusion column and guard ring drop onto their strap. Each
+net has one vertical m3 track that takes every strap of the net, and tracks whose spans
+do not overlap share a column. The ports are labelled on their tracks in the netlist's
+order.
 
 The quad is twenty single fingers of 12 um with a dummy at each end of both rows. Five
 fingers a device can't be placed with an exact common centroid, so the pattern puts the
@@ -161,8 +162,25 @@ ten fingers of each drain node (f1 from xqap and xqbn, f2 from xqbp and xqan) on
 of the array, and each device's own centroid lies a tenth of a finger pitch and a tenth
 of a row off it. The X, Y and Z pairs are interdigitated finger by finger in each half of
 the output rows, with every branch centred on its half (x y z z x y y z x for three
-fingers, x y z z y x x y z z y x for four). The 39 by 39 um capacitor is a 2 by 2 array
-of 19.5 um units, the same area, with its top plate on gc.
+fingers, x y z z y x x y z z y x for four). The x and y tops are 28.6 um in three fingers
+of 9.535 um, because finger widths are rounded to the 5 nm grid.
+
+The X common-mode hold has a row of its own for the sense pairs and one for the
+steering devices, since their balance sets the X common mode. Each sense device is two
+pieces of two fingers, and each pair stands side by side with its pieces mirrored
+(xmxp xmfp xmfp xmxp on ma, then xmxn xmfn xmfn xmxn on mb). The four steering devices
+are split into single fingers in the order xsxp xsyp xsxn xsyn xsyn xsxn xsyp xsxp, so
+each has its centroid on the row's centre. The hold's
+tails share a row with the CMFB tails and the steering tail (xst), the mirror (xmex, xmem)
+stands in the diode row, and the two res_high_po resistors (xri, and the zero resistor
+xrz) are drawn upright by the kit's generator in the last row, first end at the top. The
+0.35 um resistor is extracted as the kit's fixed-width device (res_high_po_0p35) and the
+1 um one as the generic res_high_po, and sign-off matches both to the schematic.
+
+The 39 by 39 um compensation capacitor is a 2 by 2 array of 19.5 um units, the same area,
+with its top plate on gc. The hold's 16 by 16 um capacitor (xci, top plate on vri) is one
+unit beside it. The two stand below the rows with their tops level, and their bottom
+plates share one m3 bar on vss.
 
 .. list-table::
    :header-rows: 1
@@ -172,16 +190,21 @@ of 19.5 um units, the same area, with its top plate on gc.
    * - DRC, the kit's KLayout deck and Magic's full rules
      - 0 errors
    * - LVS, Magic extraction and netgen
-     - match
+     - match, 96 devices
    * - Cell size
-     - 72.3 by 258.7 um, 18,687 um2
+     - 82.7 by 331.8 um, 27,444 um2
    * - Extracted wiring capacitance
-     - 1,844 fF
+     - 2,262 fF
+   * - Commands
+     - ``signoff run signoff/ddofa.toml --only drc,lvs`` and
+       ``signoff extract signoff/ddofa.toml ddofa``
 
 When the netlist changes, each instance's line in the device table is brought up to date
 (total w, l, nf, nets, and the number of pieces it is split into), and the placement
 rows list each device as many times as it has pieces. The script stops with an error
-when the two disagree. Sizes, strap positions and tracks follow from the table.
+when the two disagree. Resistors (w, l, first end, second end, body) and capacitors (top
+plate, bottom plate, w, l and the array) have tables of their own. Sizes, strap positions
+and tracks follow from the tables.
 
 The following failures were met while drawing.
 
@@ -202,6 +225,9 @@ The following failures were met while drawing.
   channel f2 ran beside sa and f1 did not, and the extraction gave 21 fF from f2 to sa
   against 13 fF from f1. The quad's drains now run between the two tails, each beside
   one, which gives 22 fF from f1 to sa and 21 fF from f2 to sb.
+* After the X hold was added, LVS failed on the port order, because the sign-off
+  configuration still listed the nineteen ports of the earlier amplifier. The four new
+  ports (xsp, xsn, fsp, fsn) were added there in the netlist's order.
 
 Both integrators of the filter still simulate the schematic amplifier in its own
 configuration.

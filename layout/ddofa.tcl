@@ -3,7 +3,7 @@
 
 set output build/layout/ddofa.gds
 
-set ports {ap an bp bn xp xn yp yn zp zn sp sn vcm nbias ncas pbias pcas vdd vss}
+set ports {ap an bp bn xp xn yp yn zp zn sp sn xsp xsn fsp fsn vcm nbias ncas pbias pcas vdd vss}
 
 # devices, one line per netlist instance
 # w is the total width; a device is drawn as units equal pieces of nf / units fingers each
@@ -13,37 +13,36 @@ set devices {
     xqbp     pfet_01v8_lvt 60   0.75 5  f2   bp    sa   sa   5
     xqan     pfet_01v8_lvt 60   0.75 5  f2   an    sb   sb   5
     xqbn     pfet_01v8_lvt 60   0.75 5  f1   bn    sb   sb   5
-    xtaila   pfet_01v8_lvt 40   1    10 sa   pbias vdd  vdd  1
-    xtailb   pfet_01v8_lvt 40   1    10 sb   pbias vdd  vdd  1
-    xfsink1  nfet_01v8     36   2    9  f1   nbias vss  vss  1
-    xfsink2  nfet_01v8     36   2    9  f2   nbias vss  vss  1
-    xfncas1  nfet_01v8     40   2    4  fd   ncas  f1   vss  1
-    xfncas2  nfet_01v8     40   2    4  g    ncas  f2   vss  1
-    xfpcas1  pfet_01v8_lvt 20   1    2  fd   pcas  fe1  vdd  1
-    xfpcas2  pfet_01v8_lvt 20   1    2  g    pcas  fe2  vdd  1
-    xfmir1   pfet_01v8_lvt 26   1    2  fe1  fd    vdd  vdd  1
-    xfmir2   pfet_01v8_lvt 26   1    2  fe2  fd    vdd  vdd  1
-    xzero    nfet_01v8     8    0.5  1  g    vdd   gc   vss  1
-    xotail   pfet_01v8_lvt 60   1    15 so   pbias vdd  vdd  1
-    xop      pfet_01v8_lvt 80   0.5  8  dp   g     so   so   1
-    xon      pfet_01v8_lvt 80   0.5  8  dn   vcm   so   so   1
-    xdcasp   nfet_01v8     7.5  0.5  1  dp   ncas  dpl  vss  1
-    xdcasn   nfet_01v8     7.5  0.5  1  dn   ncas  dnl  vss  1
-    xdp      nfet_01v8     4    0.5  1  dpl  dp    vss  vss  1
-    xdn      nfet_01v8     4    0.5  1  dnl  dn    vss  vss  1
-    xtopxp   pfet_01v8_lvt 39   0.5  3  txp  pcm   vdd  vdd  3
+    xtaila   pfet_01v8_lvt 56   1    14 sa   pbias vdd  vdd  1
+    xtailb   pfet_01v8_lvt 56   1    14 sb   pbias vdd  vdd  1
+    xfsink1  nfet_01v8     44   2    11 f1   nbias vss  vss  1
+    xfsink2  nfet_01v8     44   2    11 f2   nbias vss  vss  1
+    xfncas1  nfet_01v8     10   0.5  2  fd   ncas  f1   vss  1
+    xfncas2  nfet_01v8     10   0.5  2  g    ncas  f2   vss  1
+    xfpcas1  pfet_01v8_lvt 10   0.5  2  fd   pcas  fe1  vdd  1
+    xfpcas2  pfet_01v8_lvt 10   0.5  2  g    pcas  fe2  vdd  1
+    xfmir1   pfet_01v8_lvt 13   0.5  2  fe1  fd    vdd  vdd  1
+    xfmir2   pfet_01v8_lvt 13   0.5  2  fe2  fd    vdd  vdd  1
+    xotail   pfet_01v8_lvt 120  1    30 so   pbias vdd  vdd  1
+    xop      pfet_01v8_lvt 30   0.5  3  dp   g     so   so   1
+    xon      pfet_01v8_lvt 30   0.5  3  dn   vcm   so   so   1
+    xdcasp   nfet_01v8     15   0.5  1  dp   ncas  dpl  vss  1
+    xdcasn   nfet_01v8     15   0.5  1  dn   ncas  dnl  vss  1
+    xdp      nfet_01v8     8    0.5  2  dpl  dp    vss  vss  1
+    xdn      nfet_01v8     8    0.5  2  dnl  dn    vss  vss  1
+    xtopxp   pfet_01v8_lvt 28.6 0.5  3  txp  pcm   vdd  vdd  3
     xpcasxp  pfet_01v8_lvt 30   0.5  3  xp   pcas  txp  vdd  3
     xncasxp  nfet_01v8     30   0.5  3  xp   ncas  bxp  vss  3
     xsinkxp  nfet_01v8     16   0.5  4  bxp  dp    vss  vss  4
-    xtopxn   pfet_01v8_lvt 39   0.5  3  txn  pcm   vdd  vdd  3
+    xtopxn   pfet_01v8_lvt 28.6 0.5  3  txn  pcm   vdd  vdd  3
     xpcasxn  pfet_01v8_lvt 30   0.5  3  xn   pcas  txn  vdd  3
     xncasxn  nfet_01v8     30   0.5  3  xn   ncas  bxn  vss  3
     xsinkxn  nfet_01v8     16   0.5  4  bxn  dn    vss  vss  4
-    xtopyp   pfet_01v8_lvt 39   0.5  3  typ  pcm   vdd  vdd  3
+    xtopyp   pfet_01v8_lvt 28.6 0.5  3  typ  pcm   vdd  vdd  3
     xpcasyp  pfet_01v8_lvt 30   0.5  3  yp   pcas  typ  vdd  3
     xncasyp  nfet_01v8     30   0.5  3  yp   ncas  byp  vss  3
     xsinkyp  nfet_01v8     16   0.5  4  byp  dp    vss  vss  4
-    xtopyn   pfet_01v8_lvt 39   0.5  3  tyn  pcm   vdd  vdd  3
+    xtopyn   pfet_01v8_lvt 28.6 0.5  3  tyn  pcm   vdd  vdd  3
     xpcasyn  pfet_01v8_lvt 30   0.5  3  yn   pcas  tyn  vdd  3
     xncasyn  nfet_01v8     30   0.5  3  yn   ncas  byn  vss  3
     xsinkyn  nfet_01v8     16   0.5  4  byn  dn    vss  vss  4
@@ -66,20 +65,46 @@ set devices {
     xcdummy  nfet_01v8     8    1    2  cv   cv    vss  vss  1
     xpdcas   pfet_01v8_lvt 10   0.5  1  pcm  pcas  pcml vdd  1
     xpdiode  pfet_01v8_lvt 13   0.5  1  pcml pcm   vdd  vdd  1
+    xmta     pfet_01v8_lvt 20   1    5  ma   pbias vdd  vdd  1
+    xmtb     pfet_01v8_lvt 20   1    5  mb   pbias vdd  vdd  1
+    xmxp     pfet_01v8_lvt 40   1    4  ex   xsp   ma   ma   2
+    xmfp     pfet_01v8_lvt 40   1    4  vi   fsp   ma   ma   2
+    xmxn     pfet_01v8_lvt 40   1    4  ex   xsn   mb   mb   2
+    xmfn     pfet_01v8_lvt 40   1    4  vi   fsn   mb   mb   2
+    xmex     nfet_01v8_lvt 4    1    1  ex   ex    vss  vss  1
+    xmem     nfet_01v8_lvt 4    1    1  vi   ex    vss  vss  1
+    xst      pfet_01v8_lvt 128  1    32 st   pbias vdd  vdd  1
+    xsxp     pfet_01v8_lvt 4    0.5  2  bxp  vi    st   vdd  2
+    xsxn     pfet_01v8_lvt 4    0.5  2  bxn  vi    st   vdd  2
+    xsyp     pfet_01v8_lvt 4    0.5  2  byp  vcm   st   vdd  2
+    xsyn     pfet_01v8_lvt 4    0.5  2  byn  vcm   st   vdd  2
     dquad    pfet_01v8_lvt 48   0.75 4  vdd  vdd   vdd  vdd  4
 }
 
-# compensation capacitor, top plate first, as a 2 x 2 array of the same total area
-set capacitor {xcc gc vss 39 39 2 2}
+# poly resistors, drawn upright with the first end at the top, body on the guard ring
+set resistors {
+    xrz      res_high_po   1    5    g    gc   vss
+    xri      res_high_po   0.35 20   vi   vri  vss
+}
+
+# capacitors, top plate first, each an nx by ny array of the same total area
+set capacitors {
+    xcc      gc   vss  39 39 2 2
+    xci      vri  vss  16 16 1 1
+}
 
 # placement rows, top to bottom, one entry per drawn piece
 # the quad's drains each sum to the array centre, and each pair's odd finger sits in the middle block
 # the output rows keep every branch's fingers on the centre of its half row
+# the hold's sense pairs are mirrored about their own half row, the steering devices about the row's centre
 set rows {
     quad1   {dquad xqap xqbp xqan xqbn xqap xqbp xqbn xqan xqbp xqap dquad}
     quad2   {dquad xqap xqbp xqan xqbn xqan xqbn xqbn xqan xqbp xqap dquad}
-    tails   {xctaila xtaila xotail xtailb xctailb}
+    tails   {xtaila xotail xtailb}
+    hold    {xctaila xmta xst xmtb xctailb}
     pairs   {xcsp xcvp xop xon xcvn xcsn}
+    sense   {xmxp xmfp xmfp xmxp xmxn xmfn xmfn xmxn}
+    steer   {xsxp xsyp xsxn xsyn xsyn xsxn xsyp xsxp}
     folded  {xfmir1 xfpcas1 xpdiode xpdcas xfpcas2 xfmir2}
     tops    {xtopxp xtopyp xtopzp xtopzp xtopxp xtopyp xtopyp xtopzp xtopxp
              xtopxn xtopyn xtopzn xtopzn xtopxn xtopyn xtopyn xtopzn xtopxn}
@@ -89,8 +114,9 @@ set rows {
              xncasxn xncasyn xncaszn xncaszn xncasxn xncasyn xncasyn xncaszn xncasxn}
     sinks   {xsinkxp xsinkyp xsinkzp xsinkzp xsinkyp xsinkxp xsinkxp xsinkyp xsinkzp xsinkzp xsinkyp xsinkxp
              xsinkxn xsinkyn xsinkzn xsinkzn xsinkyn xsinkxn xsinkxn xsinkyn xsinkzn xsinkzn xsinkyn xsinkxn}
-    nfold   {xfsink1 xfncas1 xzero xfncas2 xfsink2}
-    diodes  {xdp xdcasp xcdiode xcmir xcdummy xdcasn xdn}
+    nfold   {xfsink1 xfncas1 xfncas2 xfsink2}
+    diodes  {xdp xdcasp xcdiode xcmir xcdummy xmex xmem xdcasn xdn}
+    poly    {xri xrz}
 }
 
 # straps named here come first in their channel, in this order, and the rest follow by name;
@@ -105,6 +131,7 @@ set track_pitch 0.9
 set power_width 1.2
 set piece_gap(p) 1.3
 set piece_gap(n) 0.5
+set piece_gap(r) 0.5
 set channel_margin 0.5
 set row_gap 0.6
 set well_space 1.4
@@ -156,19 +183,45 @@ foreach {name model w l nf d g s b units} $devices {
     set drawn($name) 0
 }
 
+# a resistor's top end takes the gate channel and its bottom end the drain's
+foreach {name model w l top bottom body} $resistors {
+    set device($name) [list $model $w $l 1 $bottom $top $bottom $body 1]
+    set drawn($name) 0
+}
+
+proc resistor_generator {model w} {
+    set generator ${model}_0p35
+    foreach {variant width} {0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73} {
+        if {$w >= $width} { set generator ${model}_$variant }
+    }
+    return sky130::sky130_fd_pr__$generator
+}
+
 proc piece_cell {name} {
     global device cells
     lassign $device($name) model w l nf d g s b units
     if {$nf % $units} { error "$name has $nf fingers, which do not split into $units pieces" }
     set fingers [expr {$nf / $units}]
-    set finger_width [expr {double($w) / $nf}]
-    set key "$model $finger_width $l $fingers"
-    if {![info exists cells($key)]} {
-        set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-            w $finger_width l $l nf $fingers guard 1 topc 1 botc 0 \
-            viagl 100 viagr 0 viagt 0 viagb 0]
+    if {[string match res_* $model]} {
+        set type r
+        set finger_width $w
+        set key "$model $w $l"
+        if {![info exists cells($key)]} {
+            set cells($key) [magic::gencell_makecell [resistor_generator $model $w] \
+                w $w l $l nx 1 guard 1 viagl 100 viagr 0 viagt 0 viagb 0]
+        }
+    } else {
+        # widths off the 5 nm grid are rounded, well inside the 1% that LVS allows
+        set type [string index $model 0]
+        set finger_width [format %.3f [expr {round(double($w) / $nf / 0.005) * 0.005}]]
+        set key "$model $finger_width $l $fingers"
+        if {![info exists cells($key)]} {
+            set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+                w $finger_width l $l nf $fingers guard 1 topc 1 botc 0 \
+                viagl 100 viagr 0 viagt 0 viagb 0]
+        }
     }
-    return [list $cells($key) [string index $model 0] $finger_width $l $fingers $d $g $s $b]
+    return [list $cells($key) $type $finger_width $l $fingers $d $g $s $b]
 }
 
 foreach {row pieces} $rows {
@@ -183,11 +236,11 @@ foreach name [array names device] {
 }
 
 foreach name [array names device] { piece_cell $name }
-lassign $capacitor cap_name cap_top cap_bottom cap_w cap_l cap_nx cap_ny
-set unit_w [expr {double($cap_w) / $cap_nx}]
-set unit_l [expr {double($cap_l) / $cap_ny}]
-set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w $unit_w l $unit_l nx $cap_nx ny $cap_ny]
+foreach {name top bottom w l nx ny} $capacitors {
+    set unit_w($name) [expr {double($w) / $nx}]
+    set cap_cell($name) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w $unit_w($name) l [expr {double($l) / $ny}] nx $nx ny $ny]
+}
 units microns
 snap internal
 
@@ -231,7 +284,7 @@ foreach {row pieces} $rows {
         box values ${cx}um ${cy}um ${cx}um ${cy}um
         getcell $cell child 0 0
         set low [expr {min($low, $cy + $ry0 - 0.3)}]
-        lappend stubs [list $row $type $finger_width $l $fingers $d $g $s $b $cx $cy $rx0 $ry0]
+        lappend stubs [list $row $type $finger_width $l $fingers $d $g $s $b $cx $cy $rx0 $ry0 $ry1]
     }
     set y [expr {$low - $channel_margin - $strap_width / 2.0}]
     foreach net [strap_sort $bottom_nets] {
@@ -242,24 +295,28 @@ foreach {row pieces} $rows {
     set y_top [expr {$y + $strap_pitch - $strap_width / 2.0 - max($row_gap, $well_space - 2 * $channel_margin)}]
 }
 
-# capacitor below the rows
-load $cap_cell
-select top cell
-lassign [box values] cx0 cy0 cx1 cy1
-load ddofa
-set cap_x [expr {0.3 - $cx0}]
-set cap_y [expr {$y_top - 3.0 - $cy1}]
-box values ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
-getcell $cap_cell child 0 0
-
+# capacitors below the rows, side by side with their tops level
 # the generator puts a top plate m4 stub above each column, 3.06 um apart, and the bottom plates' m3 edge
 # 0.6 um below its top; the columns' top plates are joined above the bottom plates' own m4 stubs
 set cap_column_gap 3.06
-set cap_stub_x [expr {$cap_x + $cx0 + 0.2 + $unit_w / 2.0}]
-set cap_stub_top [expr {$cap_y + $cy1}]
-set cap_plate_top [expr {$cap_y + $cy1 - 0.6}]
-set cap_left [expr {$cap_x + $cx0}]
-set cap_right [expr {$cap_x + $cx1}]
+set cap_stub_top [expr {$y_top - 3.0}]
+set cap_plate_top [expr {$cap_stub_top - 0.6}]
+set top_via_y [expr {$cap_stub_top + 1.5}]
+set cap_left 0.3
+set x $cap_left
+foreach {name top bottom w l nx ny} $capacitors {
+    load $cap_cell($name)
+    select top cell
+    lassign [box values] cx0 cy0 cx1 cy1
+    load ddofa
+    set cap_x [expr {$x - $cx0}]
+    set cap_y [expr {$cap_stub_top - $cy1}]
+    box values ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
+    getcell $cap_cell($name) child 0 0
+    set cap_stub_x($name) [expr {$x + 0.2 + $unit_w($name) / 2.0}]
+    set x [expr {$cap_x + $cx1 + 2.0}]
+}
+set cap_right [expr {$x - 2.0}]
 set x_right [expr {max($x_right, $cap_right)}]
 
 # gates, drains, sources and bodies on m1 to their row's straps
@@ -283,7 +340,8 @@ proc stub {key x y0 y1} {
 set pad_offset(p) 0.205
 set pad_offset(n) 0.16
 foreach piece $stubs {
-    lassign $piece row type finger_width l fingers d g s b cx cy rx0 ry0
+    lassign $piece row type finger_width l fingers d g s b cx cy rx0 ry0 ry1
+    if {$type eq "r"} continue
     set pitch [expr {$l + 0.29}]
     set bottom [expr {$cy + $ry0 + 0.475}]
     set pad_bottom [expr {$bottom + $finger_width + $pad_offset($type)}]
@@ -304,6 +362,18 @@ foreach piece $stubs {
     stub $row,bottom,$b [expr {$cx + $rx0}] $y $y
 }
 
+# resistor ends: m1 pads from 0.6 um to 2.7 um inside the ring's centre line
+foreach piece $stubs {
+    lassign $piece row type finger_width l fingers d g s b cx cy rx0 ry0 ry1
+    if {$type ne "r"} continue
+    set y [expr {$cy + $ry1 - 1.0}]
+    stub $row,gate,$g $cx $y $y
+    set y [expr {$cy + $ry0 + 1.0}]
+    stub $row,bottom,$s $cx $y $y
+    set y [expr {$cy + $ry0 + 0.2}]
+    stub $row,bottom,$b [expr {$cx + $rx0}] $y $y
+}
+
 # one vertical m3 track a net, sharing a column where spans do not overlap
 foreach strap $straps {
     lassign $strap key net y
@@ -311,9 +381,14 @@ foreach strap $straps {
     lassign $span($net) low high
     set span($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
 }
-set top_via_y [expr {$cap_stub_top + 1.5}]
-lset span($cap_top) 0 $top_via_y
-lset span($cap_bottom) 0 [expr {$cap_plate_top + 0.4}]
+# each capacitor's top plate meets its track 1 um above the one before
+set index 0
+foreach {name top bottom w l nx ny} $capacitors {
+    set cap_via_y($name) [expr {$top_via_y + $index}]
+    lset span($top) 0 $cap_via_y($name)
+    lset span($bottom) 0 [expr {$cap_plate_top + 0.4}]
+    incr index
+}
 foreach net [array names span] {
     lassign $span($net) low high
     if {$high - $low < 1.0} { set span($net) [list [expr {$high - 1.0}] $high] }
@@ -359,14 +434,18 @@ foreach strap $straps {
 }
 
 # capacitor plates to their tracks
+# the bottom plates share one m3 bar, so they must share a net
 box_paint m3 $cap_left [expr {$cap_plate_top - 0.4}] $cap_right [expr {$cap_plate_top + 0.6}]
-for {set column 0} {$column < $cap_nx} {incr column} {
-    set x [expr {$cap_stub_x + $column * ($unit_w + $cap_column_gap)}]
-    box_paint m4 [expr {$x - 0.25}] [expr {$cap_stub_top - 0.5}] [expr {$x + 0.25}] [expr {$top_via_y + 0.25}]
+foreach {name cap_top cap_bottom w l cap_nx ny} $capacitors {
+    set via_y $cap_via_y($name)
+    for {set column 0} {$column < $cap_nx} {incr column} {
+        set x [expr {$cap_stub_x($name) + $column * ($unit_w($name) + $cap_column_gap)}]
+        box_paint m4 [expr {$x - 0.25}] [expr {$cap_stub_top - 0.5}] [expr {$x + 0.25}] [expr {$via_y + 0.25}]
+    }
+    box_paint m4 [expr {min($cap_stub_x($name), $track_x($cap_top)) - 0.25}] [expr {$via_y - 0.25}] \
+        [expr {max($x, $track_x($cap_top)) + 0.25}] [expr {$via_y + 0.25}]
+    via3 $track_x($cap_top) $via_y
 }
-box_paint m4 [expr {min($cap_stub_x, $track_x($cap_top)) - 0.25}] [expr {$top_via_y - 0.25}] \
-    [expr {max($x, $track_x($cap_top)) + 0.25}] [expr {$top_via_y + 0.25}]
-via3 $track_x($cap_top) $top_via_y
 
 # ports on their tracks, in the netlist's order, clear of the via below
 set index 1
