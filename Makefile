@@ -87,9 +87,9 @@ CROSSING_BENCHES ?= ac stab hd3
 SIM_PREFIX ?=
 CROSSING_DIR := build/crossings
 
-crossings: build
+crossings: build layout
 	mkdir -p $(CROSSING_DIR)
-	printf '| Crossing | Bench | Figures (schematic) | Rows missed |\n|---|---|---|---|\n' > $(CROSSING_DIR)/summary.md
+	printf '| Crossing | Bench | Figures (extracted DDOFA in both integrators) | Rows missed |\n|---|---|---|---|\n' > $(CROSSING_DIR)/summary.md
 	for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%@*}; at=; \
 	  case $$crossing in *@*) at="--at vdd=$${crossing#*@}";; esac; \

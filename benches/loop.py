@@ -21,8 +21,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wasp import bench, measure  # noqa: E402
 
 # 6 MHz with both banks 11.5% high: R = sqrt(3) / (2 pi f sqrt(C1 C2))
-BANK_C1 = 29e-12
-BANK_C2 = 40e-12
+BANK_C1 = 30.8e-12
+BANK_C2 = 37.6e-12
 CAP_HIGH = 1.115
 F_TOP = 6e6
 R_MIN = math.sqrt(3) / (2 * math.pi * F_TOP * math.sqrt(BANK_C1 * BANK_C2) * CAP_HIGH)
@@ -63,6 +63,10 @@ def bypass_lines():
     return lines
 
 
+# the bias block and the triode are not drawn, so their schematics are included here
+LOAD_CELLS = ("circuits/triode.sp", "circuits/bias.sp")
+
+
 def subckt_ports(netlist, name):
     for line in netlist.read_text().splitlines():
         tokens = line.split()
@@ -79,9 +83,9 @@ def instance(name, cell, ports, nets):
 
 
 def circuit(corner):
-    bias_ports = subckt_ports(corner.netlist, "bias")
+    bias_ports = subckt_ports(bench.ROOT / "circuits" / "bias.sp", "bias")
     dut_ports = subckt_ports(corner.netlist, "ddofa")
-    triode_ports = subckt_ports(corner.netlist, "triode")
+    triode_ports = subckt_ports(bench.ROOT / "circuits" / "triode.sp", "triode")
     lines = ["vdd vdd 0 {:.4f}".format(corner.vdd), "vss vss 0 0",
              "ven en 0 {:.4f}".format(corner.vdd)]
 
@@ -117,7 +121,7 @@ def circuit(corner):
     # integrating capacitor behind its lead resistor, and a 10 kohm stand-in for the hold;
     # z's current is read in its 0 V sources
     lines += ["vmzp zp zlp 0", "vmzn zn zln 0", "rzp zlp zcp 100", "rzn zln zcn 100",
-              "czp zcp 0 29p", "czn zcn 0 29p", "rzd zlp zln 10k",
+              "czp zcp 0 31p", "czn zcn 0 31p", "rzd zlp zln 10k",
               "cwzp zp vss 100f", "cwzn zn vss 100f"]
 
     # calibration triode: small-signal resistance against its gate, both ends near vcm
@@ -178,8 +182,9 @@ def crossover_margin(freq, loop_gain):
 
 def main():
     corner = bench.Corner()
-    # the deck carries its own load, so none of the filter's files is included
-    corner.includes = ()
+    # the deck carries its own load, so of the filter's files only the blocks around the
+    # amplifier are included
+    corner.includes = LOAD_CELLS
     resistances = {f"x{step:g}".replace(".", "p"): R_MIN * step for step in R_STEPS}
     resistances["nominal"] = R_NOMINAL
     gates = gate_for(corner, resistances)

@@ -89,7 +89,7 @@ set resistors {
 
 # capacitors, top plate first, each an nx by ny array of the same total area
 set capacitors {
-    xcc      gc   vss  39 39 2 2
+    xcc      gc   vss  44.7 44.7 2 2
     xci      vri  vss  16 16 1 1
 }
 
