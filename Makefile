@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/wasp.toml
 SEQ := build/seq/wasp_seq.spice
 
-.PHONY: all setup build layout layout-plot main test quad-op ddofa-loop bias-wake seq-tt events op-check plan-stopband crossings clean
+.PHONY: all setup build layout layout-plot main test quad-op ddofa-loop bias-wake seq-tt events op-check cm-harmonic plan-stopband crossings clean
 
 # set up, build and run the filter at tt with its figures and plots
 all: setup main
@@ -71,6 +71,15 @@ seq-tt: build
 # the rails and a 2x overload
 events: build
 	$(PYTHON) records/events.py
+
+# second harmonic of the X and output common modes at tt and ff_cold, before the X hold
+# (its circuits unpacked from the commit that preceded it) and now
+BEFORE_X_HOLD := 26a2345
+cm-harmonic:
+	rm -rf build/before && mkdir -p build/before
+	git archive $(BEFORE_X_HOLD) circuits | tar -x -C build/before
+	$(PYTHON) records/cm_harmonic.py --tree build/before --label before
+	$(PYTHON) records/cm_harmonic.py --label now
 
 # each corner's operating point against the end of a power-up transient
 op-check:

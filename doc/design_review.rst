@@ -138,7 +138,7 @@ them was reviewed before it was built (U1 to U7, in the second table).
        end no overdrive.
      - gives the fast cold end nothing
      - Triodes in deep n-well with the p-well on vcm and W 10, so that 6 MHz at ss_hot
-       needs VC = 1.55 V.
+       needs VC = 1.55 V; W 12 once the bypass RC was added (U1).
      - tune at ss_hot, figure vc_6mhz_v
    * - T4
      - Q used 95% of its window in 1/Q over the corners, and the leads follow the
@@ -155,3 +155,64 @@ them was reviewed before it was built (U1 to U7, in the second table).
      - The X hold's correction is taken back out of the output by an equal and opposite
        change in the Y pair's current, in both amplifiers.
      - hd3 at every corner and at ``make crossings``
+
+The change to the amplifier and the resistor arrangement that answers T1 to T5 (the X
+common-mode hold, the bypass RC across each triode, the faster gain path and the
+res_high_po zero resistor) was reviewed on a copy before it was built, by a reviewer who had
+no part in it. The reviewer ran operating points, one AC sweep and one release transient of
+the proposal with the kit's start-up settings. Each finding and what answers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 30 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The tuning range missed 6 MHz at ss_hot (5.70 MHz at VC = 1.62 V): the output
+       common mode sat 50 mV high (U2), and the bypass capacitor adds to the s² term,
+       lowering f0 by about 3.7% at a fixed conductance.
+     - blocks tune_high at ss_hot
+     - U2 fixed first, then the triodes widened from W 10 to W 12 to carry the bypass.
+     - tune at ss_hot, figures f0_high and vc_6mhz_v
+   * - U2
+     - Without a cascode on the output diodes the 1:2 mirror gave 104 to 131 uA
+       instead of 150 uA per sink; the output common mode sat 50 to 65 mV above vcm,
+       and the quad's two ports 48 to 62 mV apart.
+     - causes U1, feeds U3
+     - The cascodes on the output diodes are back (W 15, L 0.5).
+     - ``make op-check`` (DC gain with 200 mV held at every corner), gain_dc
+   * - U3
+     - DC gain +0.92 dB at ss_cold with the ports apart (U2).
+     - risks gain_dc, passband at ss_cold
+     - As U2.
+     - ``make op-check`` prints the DC gain at every corner; gain_dc at tt
+   * - U4
+     - During hold at ss_cold the X hold's actuator ran out of range and one Y branch
+       of the first amplifier cut off, because the Y steering was gated by pcas.
+     - risks wake_settled at ss_cold
+     - The Y steering is gated by vcm, the hold's mirror is lvt, and the sense devices
+       are W 40 in weak inversion.
+     - wake at every corner (wake_settled, wake_final)
+   * - U5
+     - The first loop had 29.6 deg at ff_cold with VC = vdd, a legal input.
+     - risks the stability rows at a legal VC
+     - Cc 4 pF and a bypass resistor of about 700 ohm. VC = vdd is printed as stretch
+       rows of the project's own.
+     - stab, rows pm_ddofa1_vc_top to pm_cmfb2_vc_top
+   * - U6
+     - The converter's excess phase rises from cold to hot (5.2 to 7.6 deg at 5 MHz), so
+       requirement 4 is not met and Q rises at ss_hot.
+     - risks q_5mhz at the hot corners
+     - Not fixed: the bias does not rise with temperature. Q is centred on the capacitor
+       ratio from the spread over the corners. The loop bench prints the excess phase.
+     - ac at every corner, loop (excess_phase_5mhz_deg), ``make crossings``
+   * - U7
+     - The proposal's figures were taken on another triode and could not be traced to
+       the netlist proposed; the current count left out the folding sinks.
+     - misleads review
+     - Every figure was rerun on the merged tree and quoted with its bench and corner.
+     - the whole sign-off run

@@ -17,6 +17,8 @@ F_STOP = 200e6
 POINTS_PER_DECADE = 20
 SEARCH_STEPS = 6
 SEARCH_TOLERANCE = 0.002
+# coarse grid of the vc search; f0 is smooth in vc, so the secant steps close in from 0.1 V
+GRID_STEP = 0.1
 
 ERROR_PATTERNS = (
     re.compile(r"^\s*error", re.IGNORECASE),
@@ -159,7 +161,7 @@ def find_vc(corner, targets_hz, circuit_for=None, name="search", clamp=False):
     clamp, a target beyond the reach of vc takes the end of the swept range instead.
     """
     circuit_for = circuit_for or (lambda vc: testbench(corner, vc))
-    grid = list(np.round(np.arange(0.5 * corner.vdd, corner.vdd + 1e-9, 0.05), 4))
+    grid = list(np.round(np.arange(0.5 * corner.vdd, corner.vdd + 1e-9, GRID_STEP), 4))
     swept = [entry for entry in sweep(corner, name, circuit_for, grid) if entry[1] is not None]
     points = [(vc, result["f0_hz"]) for vc, result, _ in swept]
     if len(points) < 2:
