@@ -512,3 +512,68 @@ plateau. With a 3 pF Cc and 870 ohm the stab bench gave 34.0 deg for pm_diff2 at
 the first amplifier at ff_hot, and 700 ohm with 4 pF (the present values) 48.5 deg (stab
 bench, ss_cold, copies). This row is still missed at ss_cold. A gain-bandwidth held flat
 over temperature would lower the cold corner's gain and close it.
+
+Common-mode harmonics with the X hold
+-------------------------------------
+
+The X hold was built to take the triodes' second-harmonic current out of the X common
+mode without pushing it into the output's (requirement 1). ``make cm-harmonic`` drives
+the hd3 bench's tone (1 MHz, 400 mVppd at the output, VC for 5 MHz) and prints the
+amplitude at 2 MHz of each common mode. The circuits before the hold are unpacked from
+the commit that preceded it (W 10 triodes in deep n-well, no hold, no bypass), and both
+sets run in the same deck. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run of ``make cm-harmonic``
+     - X1 at 2 MHz
+     - X2 at 2 MHz
+     - Output at 2 MHz
+     - HD3
+   * - tt, before the hold
+     - 8.55 mV
+     - 4.02 mV
+     - 0.41 mV
+     - -31.4 dBc
+   * - tt, now
+     - 1.14 mV
+     - 0.09 mV
+     - 0.81 mV
+     - -45.3 dBc
+   * - ff_cold, before the hold
+     - 15.09 mV
+     - 6.59 mV
+     - 0.77 mV
+     - -23.7 dBc
+   * - ff_cold, now
+     - 1.37 mV
+     - 0.50 mV
+     - 1.08 mV
+     - -45.9 dBc
+
+The hold takes the X common modes down by a factor of 7.5 to 45. The output's common
+mode at 2 MHz rises from 0.4 to 0.8 mV at tt and from 0.8 to 1.1 mV at ff_cold, so
+the Y pair's cancellation is not exact, but the output's common mode stays near 1 mV,
+where its own loop holds it.
+
+Simulating the extraction
+-------------------------
+
+With the extracted DDOFA in both integrators each operating point took about 29 s at tt
+against 4 s for the schematic: the extraction splits every finger into its own device
+(about 300 against 73 a cell) and adds 750 capacitors, and ngspice's gmin stepping failed
+on the core at every point before source stepping found it. The ac bench at tt took
+7.5 minutes. ``options = "gminsteps=0"`` in the sign-off configuration goes straight to
+source stepping, with transient stepping behind it as before. The same point then took
+4.2 s, and the ac bench at tt 2.6 minutes with the same figures to five digits (Q
+0.693549 against 0.693542, ``signoff sim`` ac, tt, extracted). The search for VC now starts
+from a 0.1 V grid instead of 0.05 V, and its secant steps close in as before (1.5 minutes).
+
+At zero input the core at tt holds its output 2.1 mV apart, with its common mode 12 mV
+above vcm, on the schematic and the extraction alike (operating points of the ac bench's
+deck at VC = 1.3 V, tt; 2.125 mV extracted, 2.125 mV schematic). Node A is balanced
+(0.02 mV), while X1 stands 2.09 mV off the input and X2 2.11 mV off node A, so each
+amplifier carries the same systematic input offset of about 2.1 mV. Its cause inside the
+amplifier was not isolated. It adds to the mismatch offset, which the offset bench reads
+as a spread about it.
