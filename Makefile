@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/wasp.toml
 SEQ := build/seq/wasp_seq.spice
 
-.PHONY: all setup build layout layout-plot main test quad-op ddofa-loop bias-wake seq-tt events op-check cm-harmonic plan-stopband crossings clean
+.PHONY: all setup build layout layout-plot main test quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings clean
 
 # set up, build and run the filter at tt with its figures and plots
 all: setup main
@@ -84,6 +84,11 @@ cm-harmonic:
 # each corner's operating point against the end of a power-up transient
 op-check:
 	$(PYTHON) records/op_check.py
+
+# each transistor group's share of the offset variance at tt, the cost of a larger area for
+# the dominant group, and the folding stage's two halves behind the systematic offset
+offset-share:
+	$(PYTHON) records/offset_share.py
 
 # the stopband of the architecture's first topology, kept for the design review
 plan-stopband:
