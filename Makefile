@@ -33,7 +33,7 @@ $(LAYOUT): layout/ddofa.tcl
 layout-plot: $(LAYOUT) layout/plot.py
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/plots/ddofa_layout.png -r layout/plot.py
 
-main: build
+main: build layout
 	$(PYTHON) scripts/main_job.py
 
 test: build layout

@@ -20,7 +20,9 @@ xdut vinp vinn voutp voutn vc en clk ib ready vdd vss wasp_top
 
 .control
 save i(vdd) v(ready)
-tran 0.1n 2.2u
+* 1 ns largest step: the clock's edges are breakpoints, and a 0.1 ns step moved the figures
+* by 0.2% at ff_hot (schematic)
+tran 1n 2.2u
 meas tran idd_off avg i(vdd) from=0.4u to=0.98u
 meas tran idd_on avg i(vdd) from=2.0u to=2.2u
 let idd_off_ua = -1e6 * idd_off

@@ -21,7 +21,9 @@ T_ENABLE = 100e-9
 STOP = 3e-6
 EDGE = 0.2e-9
 PERIOD = 20e-9
-STEP = 0.1e-9
+# largest time step: the clock's edges are breakpoints, so 1 ns gives the figures of a 0.1 ns
+# step to four digits (tt, schematic) in a third of the time
+STEP = 1e-9
 
 
 def top_circuit(corner, vc, enable=None, supply=None, vid=VID, tone=("", "")):

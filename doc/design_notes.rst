@@ -577,3 +577,102 @@ deck at VC = 1.3 V, tt; 2.125 mV extracted, 2.125 mV schematic). Node A is balan
 amplifier carries the same systematic input offset of about 2.1 mV. Its cause inside the
 amplifier was not isolated. It adds to the mismatch offset, which the offset bench reads
 as a spread about it.
+
+One operating point
+-------------------
+
+An earlier X-pair loop settled at two different DC gains. ``make op-check`` compares each
+corner's operating point with the end of a power-up transient of the same circuit. VC is
+set for 5 MHz with 200 mV held at the input. vdd ramps over 1 us with en low, and en rises
+at 1.5 us. The run ends 8 us later. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest difference, operating point against power-up
+     - DC gain, operating point
+     - DC gain, power-up
+   * - tt
+     - -0.029 mV (x1p)
+     - +0.204 dB
+     - +0.204 dB
+   * - ss_cold
+     - below 0.001 mV
+     - +0.256 dB
+     - +0.256 dB
+   * - ss_hot
+     - below 0.001 mV
+     - +0.211 dB
+     - +0.211 dB
+   * - ff_cold
+     - +0.885 mV (x2p)
+     - +0.204 dB
+     - +0.234 dB
+   * - ff_hot
+     - -0.143 mV (x1n)
+     - +0.445 dB
+     - +0.441 dB
+
+A second DC solution would show as tens of millivolts. The 0.9 mV at ff_cold is the
+largest difference, so every corner has one operating point. The DC gain with 200 mV held
+is 0.2 to 0.45 dB, against 0.08 to 0.21 dB for the ac bench's small signal. The triodes'
+resistance moves with the signal.
+
+Mode changes
+------------
+
+``make events`` runs wasp_top with its gate-level sequencer at tt (schematic), with
+200 mV held at the input and VC set for 4 MHz (1.2475 V) unless the case sets it. en
+rises at 0.1 us. The output's final value is the enabled core's own operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ready
+     - Output at the end
+     - Supply current at the end
+   * - en rises (the wake bench's case)
+     - rises at 1.125 us
+     - 205.4 mV, 0.006% off its final value
+     - 3.24 mA
+   * - en low for 5 ns during hold
+     - rises at 1.425 us
+     - 205.4 mV, 0.007% off
+     - 3.24 mA
+   * - en falls during hold
+     - never rises
+     - 0.00 mV
+     - 0.15 uA
+   * - en falls after ready
+     - rises at 1.125 us, falls at 2.000 us with en
+     - 0.00 mV
+     - 0.16 uA
+   * - vdd ramps over 1 us with en high
+     - rises at 1.505 us
+     - 205.4 mV, 0.008% off
+     - 3.24 mA
+   * - VC at vss
+     - rises at 1.125 us
+     - -20.9 mV against 36.3 mV at the operating point
+     - 3.24 mA
+   * - VC at vdd
+     - rises at 1.125 us
+     - 202.7 mV, 0.018% off
+     - 3.24 mA
+   * - 2x overload, 1 MHz burst of 800 mVppd from 1.5 to 3.5 us
+     - rises at 1.125 us
+     - peak 412.6 mV, back at the 2.1 mV offset 232 ns after the burst
+     - 3.24 mA
+
+The glitch clears the sequencer, which then counts its hold again, so ready comes 0.3 us
+later. en falling at any time stops the macro, and ready follows en at once. With en
+high while vdd ramps, the sequencer starts once the supply is up and the output settles
+as in the normal case. en must still be low while vdd ramps, as the port table says, and
+this case shows only that the macro does not lock up. With VC at vss the triodes are
+open and only the bypass RC joins each X node to the output, so the filter has no DC gain.
+ready still rises, because the sequencer counts clock cycles and does not watch VC, and
+the output is not usable. This is the one failure among the cases. VC at vss lies outside
+every tuning setting, and the radio must not use it. The 2x overload does not clip at the
+output.
