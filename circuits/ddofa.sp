@@ -5,10 +5,11 @@
 * lvt keeps vsg near 0.66 v at ss_cold, so the tails keep headroom at 1.62 v
 * 35 uA each, gm near 0.45 mS, with room for a 30 mV offset between the ports
 * l 0.75 halves the drain conductance seen at the folding nodes
-xqap f1 ap sa sa sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
-xqbp f2 bp sa sa sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
-xqan f2 an sb sb sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
-xqbn f1 bn sb sb sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
+* drawn as two-finger pieces with the drain inside, so the areas are those of the layout
+xqap f1 ap sa sa sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
+xqbp f2 bp sa sa sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
+xqan f2 an sb sb sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
+xqbn f1 bn sb sb sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
 * 70 uA tails, fourteen pbias units
 xtaila sa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
 xtailb sb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64

@@ -9,10 +9,10 @@ set ports {ap an bp bn xp xn yp yn zp zn sp sn xsp xsn fsp fsn vcm nbias ncas pb
 # w is the total width; a device is drawn as units equal pieces of nf / units fingers each
 # dummies have every terminal on vdd, and LVS drops them as shorted
 set devices {
-    xqap     pfet_01v8_lvt 60   0.75 5  f1   ap    sa   sa   5
-    xqbp     pfet_01v8_lvt 60   0.75 5  f2   bp    sa   sa   5
-    xqan     pfet_01v8_lvt 60   0.75 5  f2   an    sb   sb   5
-    xqbn     pfet_01v8_lvt 60   0.75 5  f1   bn    sb   sb   5
+    xqap     pfet_01v8_lvt 60   0.75 4  f1   ap    sa   sa   2
+    xqbp     pfet_01v8_lvt 60   0.75 4  f2   bp    sa   sa   2
+    xqan     pfet_01v8_lvt 60   0.75 4  f2   an    sb   sb   2
+    xqbn     pfet_01v8_lvt 60   0.75 4  f1   bn    sb   sb   2
     xtaila   pfet_01v8_lvt 56   1    14 sa   pbias vdd  vdd  1
     xtailb   pfet_01v8_lvt 56   1    14 sb   pbias vdd  vdd  1
     xfsink1  nfet_01v8     44   2    11 f1   nbias vss  vss  1
@@ -78,7 +78,7 @@ set devices {
     xsxn     pfet_01v8_lvt 4    0.5  2  bxn  vi    st   vdd  2
     xsyp     pfet_01v8_lvt 4    0.5  2  byp  vcm   st   vdd  2
     xsyn     pfet_01v8_lvt 4    0.5  2  byn  vcm   st   vdd  2
-    dquad    pfet_01v8_lvt 48   0.75 4  vdd  vdd   vdd  vdd  4
+    dquad    pfet_01v8_lvt 60   0.75 4  vdd  vdd   vdd  vdd  4
 }
 
 # poly resistors, drawn upright with the first end at the top, body on the guard ring
@@ -94,29 +94,32 @@ set capacitors {
 }
 
 # placement rows, top to bottom, one entry per drawn piece
-# the quad's drains each sum to the array centre, and each pair's odd finger sits in the middle block
+# the rows follow the loop from the quad down to the output sinks, which keeps the folding, mirror,
+# g and diode nets a few rows long; the hold and the common-mode sense take the rows below
+# the quad is a common-centroid array of source-drain-source pieces, so each folding node takes half
+# the drain diffusion of single fingers
 # the output rows keep every branch's fingers on the centre of its half row
 # the hold's sense pairs are mirrored about their own half row, the steering devices about the row's centre
 set rows {
-    quad1   {dquad xqap xqbp xqan xqbn xqap xqbp xqbn xqan xqbp xqap dquad}
-    quad2   {dquad xqap xqbp xqan xqbn xqan xqbn xqbn xqan xqbp xqap dquad}
+    quad1   {dquad xqap xqbp xqan xqbn dquad}
+    quad2   {dquad xqbn xqan xqbp xqap dquad}
     tails   {xtaila xotail xtailb}
-    hold    {xctaila xmta xst xmtb xctailb}
-    pairs   {xcsp xcvp xop xon xcvn xcsn}
-    sense   {xmxp xmfp xmfp xmxp xmxn xmfn xmfn xmxn}
-    steer   {xsxp xsyp xsxn xsyn xsyn xsxn xsyp xsxp}
+    nfold   {xfsink1 xfncas1 xfncas2 xfsink2}
     folded  {xfmir1 xfpcas1 xpdiode xpdcas xfpcas2 xfmir2}
-    tops    {xtopxp xtopyp xtopzp xtopzp xtopxp xtopyp xtopyp xtopzp xtopxp
-             xtopxn xtopyn xtopzn xtopzn xtopxn xtopyn xtopyn xtopzn xtopxn}
-    pcas    {xpcasxp xpcasyp xpcaszp xpcaszp xpcasxp xpcasyp xpcasyp xpcaszp xpcasxp
-             xpcasxn xpcasyn xpcaszn xpcaszn xpcasxn xpcasyn xpcasyn xpcaszn xpcasxn}
-    ncas    {xncasxp xncasyp xncaszp xncaszp xncasxp xncasyp xncasyp xncaszp xncasxp
-             xncasxn xncasyn xncaszn xncaszn xncasxn xncasyn xncasyn xncaszn xncasxn}
+    pairs   {xctaila xcsp xcvp xrz xop xon xcvn xcsn xctailb}
+    diodes  {xdp xdcasp xcdiode xcmir xcdummy xmex xmem xdcasn xdn}
     sinks   {xsinkxp xsinkyp xsinkzp xsinkzp xsinkyp xsinkxp xsinkxp xsinkyp xsinkzp xsinkzp xsinkyp xsinkxp
              xsinkxn xsinkyn xsinkzn xsinkzn xsinkyn xsinkxn xsinkxn xsinkyn xsinkzn xsinkzn xsinkyn xsinkxn}
-    nfold   {xfsink1 xfncas1 xfncas2 xfsink2}
-    diodes  {xdp xdcasp xcdiode xcmir xcdummy xmex xmem xdcasn xdn}
-    poly    {xri xrz}
+    ncas    {xncasxp xncasyp xncaszp xncaszp xncasxp xncasyp xncasyp xncaszp xncasxp
+             xncasxn xncasyn xncaszn xncaszn xncasxn xncasyn xncasyn xncaszn xncasxn}
+    pcas    {xpcasxp xpcasyp xpcaszp xpcaszp xpcasxp xpcasyp xpcasyp xpcaszp xpcasxp
+             xpcasxn xpcasyn xpcaszn xpcaszn xpcasxn xpcasyn xpcasyn xpcaszn xpcasxn}
+    tops    {xtopxp xtopyp xtopzp xtopzp xtopxp xtopyp xtopyp xtopzp xtopxp
+             xtopxn xtopyn xtopzn xtopzn xtopxn xtopyn xtopyn xtopzn xtopxn}
+    steer   {xsxp xsyp xsxn xsyn xsyn xsxn xsyp xsxp}
+    sense   {xmxp xmfp xmfp xmxp xmxn xmfn xmfn xmxn}
+    hold    {xmta xst xmtb}
+    poly    {xri}
 }
 
 # straps named here come first in their channel, in this order, and the rest follow by name;
@@ -127,7 +130,10 @@ set strap_order {sa f1 f2 sb}
 set strap_pitch 0.6
 set strap_width 0.4
 set track_width 0.4
-set track_pitch 0.9
+# the tracks lie over the rows, so the wide pitch costs no area and keeps coupling off the loop
+set track_pitch 1.8
+set quiet_nets {f1 f2 fd g dp dn bxp bxn}
+set quiet_space 0.4
 set power_width 1.2
 set piece_gap(p) 1.3
 set piece_gap(n) 0.5
@@ -147,6 +153,22 @@ proc strap_sort {nets} {
         if {[lsearch $first $net] < 0} { lappend rest $net }
     }
     return [concat $first $rest]
+}
+
+# straps of the loop's high-impedance nets keep a wider gap to their neighbours
+proc strap_channel {row side nets y} {
+    global strap_y straps strap_pitch quiet_nets quiet_space
+    set previous {}
+    foreach net [strap_sort $nets] {
+        if {$previous ne {} && ([lsearch $quiet_nets $net] >= 0 || [lsearch $quiet_nets $previous] >= 0)} {
+            set y [expr {$y - $quiet_space}]
+        }
+        set strap_y($row,$side,$net) $y
+        lappend straps [list $row,$side,$net $net $y]
+        set y [expr {$y - $strap_pitch}]
+        set previous $net
+    }
+    return $y
 }
 
 proc box_paint {layer x0 y0 x1 y1} {
@@ -271,11 +293,7 @@ foreach {row pieces} $rows {
     set x_right [expr {max($x_right, $x)}]
 
     set y [expr {$y_top - $channel_margin - $strap_width / 2.0}]
-    foreach net [strap_sort $gate_nets] {
-        set strap_y($row,gate,$net) $y
-        lappend straps [list $row,gate,$net $net $y]
-        set y [expr {$y - $strap_pitch}]
-    }
+    set y [strap_channel $row gate $gate_nets $y]
     set line [expr {$y + $strap_pitch - $strap_width / 2.0 - $channel_margin - 0.3}]
     set low $line
     foreach piece $placed {
@@ -287,11 +305,7 @@ foreach {row pieces} $rows {
         lappend stubs [list $row $type $finger_width $l $fingers $d $g $s $b $cx $cy $rx0 $ry0 $ry1]
     }
     set y [expr {$low - $channel_margin - $strap_width / 2.0}]
-    foreach net [strap_sort $bottom_nets] {
-        set strap_y($row,bottom,$net) $y
-        lappend straps [list $row,bottom,$net $net $y]
-        set y [expr {$y - $strap_pitch}]
-    }
+    set y [strap_channel $row bottom $bottom_nets $y]
     set y_top [expr {$y + $strap_pitch - $strap_width / 2.0 - max($row_gap, $well_space - 2 * $channel_margin)}]
 }
 
