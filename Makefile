@@ -96,24 +96,28 @@ plan-stopband:
 
 # each block's shortest benches once at the corner crossings, outside ci; a crossing is a
 # corner of records/crossings.toml or of the limits, with @VDD for a supply other than its own
-CROSSINGS ?= ss_cold ff_hot@1.62 ss_cold_rclow ss_hot_rclow ff_cold_rchigh ff_hot_rchigh
+# slow and cold is the sign-off corner ss_cold, so its figures come from the whole run
+CROSSINGS ?= ff_hot@1.62 ss_cold_rclow ss_hot_rclow ff_cold_rchigh ff_hot_rchigh
 CROSSING_BENCHES ?= ac stab hd3
-SIM_PREFIX ?=
 CROSSING_DIR := build/crossings
+CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(CROSSING_DIR)/$(b)_$(c).log))
 
-crossings: build layout
+# one run a bench and crossing, so that make -j runs them side by side
+$(CROSSING_DIR)/%.log: build layout
 	mkdir -p $(CROSSING_DIR)
+	run=$*; bench=$${run%%_*}; crossing=$${run#*_}; corner=$${crossing%@*}; at=; \
+	case $$crossing in *@*) at="--at vdd=$${crossing#*@}";; esac; \
+	signoff sim records/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+	  $$at --out $(CROSSING_DIR)/$$run > $@.part 2>&1; mv $@.part $@
+
+crossings: $(CROSSING_RUNS)
 	printf '| Crossing | Bench | Figures (extracted DDOFA in both integrators) | Rows missed |\n|---|---|---|---|\n' > $(CROSSING_DIR)/summary.md
 	for crossing in $(CROSSINGS); do \
-	  corner=$${crossing%@*}; at=; \
-	  case $$crossing in *@*) at="--at vdd=$${crossing#*@}";; esac; \
 	  for bench in $(CROSSING_BENCHES); do \
-	    run=$(CROSSING_DIR)/$${bench}_$${crossing}; \
-	    $(SIM_PREFIX) signoff sim records/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
-	      $$at --out $$run > $$run.log 2>&1; \
-	    figures=$$(grep -m1 "^$$bench " $$run.log | cut -d: -f2-); \
-	    missed=$$(grep "^row .*, missed" $$run.log | cut -d' ' -f2 | tr -d , | tr '\n' ' '); \
-	    echo "| $$crossing | $$bench |$${figures:- no figures, see $$run.log} | $$missed|" >> $(CROSSING_DIR)/summary.md; \
+	    log=$(CROSSING_DIR)/$${bench}_$${crossing}.log; \
+	    figures=$$(grep -m1 "^$$bench " $$log | cut -d: -f2-); \
+	    missed=$$(grep "^row .*, missed" $$log | cut -d' ' -f2 | tr -d , | tr '\n' ' '); \
+	    echo "| $$crossing | $$bench |$${figures:- no figures, see $$log} | $$missed|" >> $(CROSSING_DIR)/summary.md; \
 	  done; \
 	done
 	cat $(CROSSING_DIR)/summary.md

@@ -149,18 +149,22 @@ Every transistor is a generator cell with its own guard ring, an n-tap in n-well
 pfets and a p-tap for the nfets, tied to the device's body. The wells and substrate taps
 are therefore inside the cell, and the quad's two wells (on sa and sb) and those of the
 output pair (so), the CMFB pairs (ca, cb) and the X hold's sense pairs (ma, mb) stay
-apart. The devices stand in fifteen rows, all in one orientation. Above each row run m2
+apart. The devices stand in sixteen rows, all in one orientation, ordered along the
+amplifier's loop: the quad, its tails, the folding sinks, the folded mirror, the output
+pair with the CMFB pairs and the zero resistor, the diodes, then the X, Y and Z sinks,
+cascodes and tops, and the hold's rows last. Above each row run m2
 straps for its gate nets and below it the straps for drains, sources and bodies. m1 stubs
 from each gate contact strip, diffusion column and guard ring drop onto their strap. Each
 net has one vertical m3 track that takes every strap of the net, and tracks whose spans
 do not overlap share a column. The ports are labelled on their tracks in the netlist's
 order.
 
-The quad is twenty single fingers of 12 um with a dummy at each end of both rows. Five
-fingers a device can't be placed with an exact common centroid, so the pattern puts the
-ten fingers of each drain node (f1 from xqap and xqbn, f2 from xqbp and xqan) on the centre
-of the array, and each device's own centroid lies a tenth of a finger pitch and a tenth
-of a row off it. The X, Y and Z pairs are interdigitated finger by finger in each half of
+The quad is drawn in two rows of two-finger pieces of 15 um, each piece with its drain
+between two sources, so each folding node (f1 from xqap and xqbn, f2 from xqbp and xqan)
+takes half the drain diffusion of single fingers. The first row holds one piece of each
+device in the order ap bp an bn and the second in the order bn an bp ap, with a dummy of
+the same size at each end of both, so every device's centroid lies on the array's centre.
+The X, Y and Z pairs are interdigitated finger by finger in each half of
 the output rows, with every branch centred on its half (x y z z x y y z x for three
 fingers, x y z z y x x y z z y x for four). The x and y tops are 28.6 um in three fingers
 of 9.535 um, because finger widths are rounded to the 5 nm grid.
@@ -170,15 +174,15 @@ steering devices, since their balance sets the X common mode. Each sense device 
 pieces of two fingers, and each pair stands side by side with its pieces mirrored
 (xmxp xmfp xmfp xmxp on ma, then xmxn xmfn xmfn xmxn on mb). The four steering devices
 are split into single fingers in the order xsxp xsyp xsxn xsyn xsyn xsxn xsyp xsxp, so
-each has its centroid on the row's centre. The hold's
-tails share a row with the CMFB tails and the steering tail (xst), the mirror (xmex, xmem)
-stands in the diode row, and the two res_high_po resistors (xri, and the zero resistor
-xrz) are drawn upright by the kit's generator in the last row, first end at the top. The
+each has its centroid on the row's centre. The hold's two tails and the steering tail
+(xst) share the row below, the mirror (xmex, xmem) stands in the diode row, and the two
+res_high_po resistors are drawn upright by the kit's generator, first end at the top: the
+zero resistor xrz beside the output pair and the hold's xri in the last row. The
 0.35 um resistor is extracted as the kit's fixed-width device (res_high_po_0p35) and the
 1 um one as the generic res_high_po, and sign-off matches both to the schematic.
 
-The 39 by 39 um compensation capacitor is a 2 by 2 array of 19.5 um units, the same area,
-with its top plate on gc. The hold's 16 by 16 um capacitor (xci, top plate on vri) is one
+The 4 pF compensation capacitor is a 2 by 2 array of 22.35 um units, 44.7 by 44.7 um in
+all, with its top plate on gc. The hold's 16 by 16 um capacitor (xci, top plate on vri) is one
 unit beside it. The two stand below the rows with their tops level, and their bottom
 plates share one m3 bar on vss.
 
@@ -229,8 +233,8 @@ The following failures were met while drawing.
   configuration still listed the nineteen ports of the earlier amplifier. The four new
   ports (xsp, xsn, fsp, fsn) were added there in the netlist's order.
 
-Both integrators of the filter still simulate the schematic amplifier in its own
-configuration.
+Every bench of the filter now simulates this extraction in both integrators, with the
+triodes, the bias block and the switches from their schematics.
 
 Triodes in deep n-well
 ----------------------
@@ -676,3 +680,131 @@ ready still rises, because the sequencer counts clock cycles and does not watch 
 the output is not usable. This is the one failure among the cases. VC at vss lies outside
 every tuning setting, and the radio must not use it. The 2x overload does not clip at the
 output.
+
+Extracted loop margin of the DDOFA
+----------------------------------
+
+The first drawn DDOFA lost 22 deg of differential loop margin on extraction (loop bench,
+tt, open triode: 67.9 deg on the schematic, 45.4 deg extracted). Copies of the extracted
+netlist with one net's parasitic capacitors removed at a time (the loop bench's deck at
+the open-triode point, which gives the bench's figure to 0.01 deg) showed that the
+devices cost 1.4 deg and the wiring the rest. The loop's own nets ran as long m3 tracks
+at a 0.5 um gap and as m2 straps at a 0.2 um gap, so they coupled into one another, and
+the single-finger quad gave each folding node 1.67 times the schematic's drain diffusion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parasitics removed (copies of the first extraction, tt, open triode)
+     - Margin recovered
+   * - f1, f2 (104 and 106 fF, 26 fF of it between them)
+     - 9.3 deg
+   * - fd, fe1, fe2 (fd 41 fF)
+     - 6.3 deg
+   * - g (55 fF)
+     - 5.0 deg
+   * - dp, dn (66 and 72 fF)
+     - 4.8 deg
+   * - bxp, bxn (58 fF each)
+     - 2.1 deg
+   * - sa, sb
+     - 1.2 deg
+   * - only the couplings between neighbouring loop tracks
+     - 11.2 deg
+   * - all wiring
+     - 21.1 deg
+
+Three attempts followed, each with DRC and LVS passing (loop bench, tt, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - pm_block
+     - Excess phase at 5 MHz
+   * - Before
+     - 45.4 deg
+     - 6.19 deg
+   * - 1. rows ordered along the loop: f1 and f2 tracks from 206 to 44 um, g from 191 to
+       45 um
+     - 54.4 deg
+     - 6.16 deg
+   * - 2. as 1, with a 1.8 um track pitch over the rows and 0.4 um more gap around the
+       straps of f1, f2, fd, g, dp, dn, bxp and bxn
+     - 56.6 deg
+     - 6.13 deg
+   * - 3. as 2, with Rz beside the output pair, the quad in source-drain-source pieces,
+       and Rz 1.68 kohm
+     - 60.6 deg
+     - 6.33 deg
+   * - built: attempt 3 with Rz kept at 2.0 kohm
+     - 58.6 deg
+     - 6.11 deg
+
+The 1.68 kohm Rz gained 2 deg at tt and 6.3 deg at ss_cold, but lowered ff_hot from 52.2
+to 50.2 deg extracted (58.9 to 56.0 deg on the schematic), so it was not taken. The cell
+grew from 27,915 to 29,470 um2. The built layout gives 62.3 deg at ss_cold and 52.2 deg at
+ff_hot (loop bench, extracted), where the crossover falls to 77 MHz and the excess phase
+at 5 MHz is 9.3 deg. In the filter at tt it gives 58.2 and 63.1 deg for the two
+differential loops at VC = 0 V, 56.7 and 56.2 deg for the common-mode loops, and 45.7 deg
+for the first loop at VC = vdd (stab bench, tt, extracted; 44.6, 48.2, 54.9, 52.9 and 43.7
+deg before). The schematic's pm_block at tt moved from 67.9 to 68.2 deg with the quad's
+new drain areas. The whole sign-off run's figures are in the README.
+
+Output offset
+-------------
+
+The untrimmed output offset is set by the first amplifier alone. ``make offset-share``
+reads, at tt on the schematic with VC set for 5 MHz and zero input, the offset's change
+for a 1 mV threshold shift of each of the 177 transistors, one operating point a device,
+and weights each by the device's threshold sigma from the kit's mismatch formula
+(A_vt / sqrt(W L)). A 100-copy Monte Carlo of each geometry (seed 11) gives that sigma
+within 4%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (make offset-share, tt, schematic)
+     - Share of the variance
+     - Sigma
+   * - Z output pair of the first amplifier
+     - 36.0%
+     - 5.57 mV
+   * - X output pair of the first amplifier
+     - 32.9%
+     - 5.33 mV
+   * - folding cascode of the first amplifier
+     - 15.4%
+     - 3.64 mV
+   * - quad of the first amplifier
+     - 9.7%
+     - 2.90 mV
+   * - X hold of the first amplifier
+     - 6.0%
+     - 2.27 mV
+   * - every other group, the second amplifier included
+     - below 0.1% each
+     - 0.10 mV or less
+
+The sum is 9.3 mV, against 11 mV from the offset bench over 30 samples, whose 95%
+interval for the true sigma is 8.8 to 14.8 mV. The largest single devices are the Z and X
+tops (pfet_01v8_lvt, L 0.5) and sinks (nfet_01v8, L 0.5), 2.6 to 2.9 mV each at the
+output, ahead of the folding mirror (2.4 mV each) and of every quad device. A current
+error in X or Z flows through the triodes, since node A carries no DC current, so the
+output pairs outweigh the quad. Scaling one pair buys little, because the other holds
+an equal share. The Z tops and sinks hold 99.6% of the Z pair's share with 55 um2 of
+gate. Twice that area gives 3.95 mV for Z and 8.41 mV in all, and four times gives 2.80
+and 7.94 mV. Four times the area adds about 593 fF on pcm,
+in the common-mode loop, and 132 fF on each of dp and dn, which set the diode pole in
+the differential loop (estimates from the operating point's capacitances, not simulated).
+Meeting the 5 mV stretch row would need both output pairs and the fold scaled together.
+
+Each amplifier also carries a systematic input offset of -2.09 mV, which appears as the
+2.13 mV output offset at zero input. The fold's output node g is held at vcm (0.597 V)
+while the mirror's diode node fd sits at 1.160 V. The L 0.5 cascodes pass that 0.563 V
+on as 32 mV between the mirror drains (V_SD 0.380 against 0.412 V) and 7.1 mV between f1
+and f2, so the mirror (gds 19.4 uS) carries 644 nA more on its output side, and the quad
+must supply a 735 nA imbalance. Lifting the output side's cascode drains by exactly fd - g
+with an ideal source removes the offset (2.126 to -0.007 mV, a copy of the netlist). A
+mirror whose two drains sit at the same voltage would remove it in the product, and is
+left for the amplifier's next revision.
