@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each design failure met while building the filter is kept here with its cause and its
-fix. Figures name the run that made them; all come from the schematic, except those of
-the drawn DDOFA in the last section.
+fix. Figures name the run that made them and say whether they come from the schematic or
+from the extracted DDOFA. Sections before the layout of the DDOFA come from the
+schematic unless they say otherwise.
 
 Stopband of the plan's topology
 -------------------------------
@@ -307,36 +308,57 @@ Corner crossings
 ----------------
 
 ``make crossings`` runs the ac, stab and hd3 benches once at each crossing that the
-supply, temperature and passive ranges allow, outside sign-off: ss_cold (slow and cold),
-ff_hot at 1.62 V, and slow devices with passives low and fast devices with passives high
-at -40 and 85 C. The passive crossings are corners of records/crossings.toml, which
-includes signoff/wasp.toml and adds them, so that they never join the locked corners.
-The supply crossing is ff_hot with ``--at vdd=1.62``. The target writes
-build/crossings/summary.md. So far it has run at two crossings, on the present amplifier:
+supply, temperature and passive ranges allow, outside sign-off: ff_hot at 1.62 V, and
+slow devices with passives low and fast devices with passives high at -40 and 85 C. Slow
+and cold is the sign-off corner ss_cold, whose figures come from the whole run. The
+passive crossings are corners of records/crossings.toml, which includes signoff/wasp.toml
+and adds them, so that they never join the locked corners. The supply crossing is ff_hot
+with ``--at vdd=1.62``. The target writes build/crossings/summary.md. Its last run, with
+the extracted DDOFA in both integrators on commit d73b357, gave:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (schematic)
-     - ss_cold_rclow
-     - ff_hot at 1.62 V
-   * - Q, ac
-     - 0.670
-     - 0.975 (missed)
-   * - Attenuation at 20 MHz, ac
-     - 23.8 dB
-     - 23.8 dB
-   * - Lowest margin of the first and second differential loops, stab
-     - -168.1 and -164.4 deg at VC = 0 V, -14.2 and -20.5 deg with the input held
-     - -157.4 and -162.9 deg at VC = 0 V, 75.3 and 67.9 deg with the input held
-   * - HD3 at 400 mVppd and 1 MHz, hd3
-     - -23.4 dBc (missed)
-     - -37.2 dBc (missed)
+   * - Crossing (make crossings, extracted)
+     - Q
+     - Lowest margins, first and second differential loops
+     - Lowest X hold margins, first and second
+     - HD3
+   * - ff_hot at 1.62 V
+     - 0.867 (missed)
+     - 52.2 and 58.4 deg, both at VC = 0 V
+     - 53.9 and 53.5 deg
+     - -46.4 dBc
+   * - ss_cold_rclow
+     - 0.629
+     - 55.8 and 63.0 deg
+     - 50.7 and 51.3 deg
+     - -52.4 dBc
+   * - ss_hot_rclow
+     - 0.748
+     - 51.9 and 58.8 deg
+     - 50.6 and 50.4 deg
+     - -47.4 dBc
+   * - ff_cold_rchigh
+     - 0.594 (missed)
+     - 49.3 and 20.2 deg at VC = 0 V, 46.8 deg for the second with the input held
+     - 59.1 and 58.6 deg
+     - -42.8 dBc
+   * - ff_hot_rchigh
+     - 0.968 (missed)
+     - 58.3 deg (6 MHz) and 69.1 deg
+     - 60.1 and 59.5 deg
+     - -51.3 dBc
 
-Every miss is one that the corners already show (Q at the fast hot end, the open and
-starved triodes, HD3), so no new row is added. The ac bench's Q at the other crossings
-is 0.740 (ss_hot_rclow), 0.631 (ff_cold_rchigh) and 1.078 (ff_hot_rchigh), the worst
-of all runs. The whole target is still to be run after the amplifier's rework.
+Every row that a crossing misses is already open at a sign-off corner (q_5mhz, pm_ddofa1,
+pm_ddofa2, pm_cmfb1 and pm_cmfb2), and signoff/pending names the crossings' figures
+beside the corners'. Two crossings go further than any corner. With fast devices and
+passives high at -40 C the second amplifier's loop falls to 20.2 deg with the triodes
+open and to 46.8 to 51.5 deg at the 4 MHz settings. The bypass and zero resistors are
+largest there, as at ss_cold, where the return ratio crosses on the bypass resistor's
+plateau, but the cause at this crossing was not isolated. Q there is 0.594, below the window,
+while fast devices with passives high at 85 C give 0.968. The attenuation at 20 MHz is
+25.2 to 26.5 dB and HD3 -42.8 dBc or better at every crossing.
 
 Common-mode hold of the X nodes
 -------------------------------
@@ -573,6 +595,15 @@ source stepping, with transient stepping behind it as before. The same point the
 4.2 s, and the ac bench at tt 2.6 minutes with the same figures to five digits (Q
 0.693549 against 0.693542, ``signoff sim`` ac, tt, extracted). The search for VC now starts
 from a 0.1 V grid instead of 0.05 V, and its secant steps close in as before (1.5 minutes).
+The wake and power benches take 1 ns as their largest time step instead of 0.1 ns. The
+clock's edges are breakpoints, and the wake bench's figures at tt agreed to four digits
+(settle error 0.010404 against 0.010408%) and the power bench's at ff_hot within 0.2%
+(0.7713 against 0.7697 uA disabled), in a third of the time (schematic). With the 0.1 ns
+step the wake bench at ss_cold did not finish in its 20 minutes on the extraction.
+
+Without gmin stepping, some of the offset bench's mismatch samples reach their operating
+point only through ngspice's transient fallback, and signoff notes that a node may float
+or be unsettled there. The whole run's offset figures come from those points.
 
 At zero input the core at tt holds its output 2.1 mV apart, with its common mode 12 mV
 above vcm, on the schematic and the extraction alike (operating points of the ac bench's
@@ -786,8 +817,12 @@ within 4%.
      - below 0.1% each
      - 0.10 mV or less
 
-The sum is 9.3 mV, against 11 mV from the offset bench over 30 samples, whose 95%
-interval for the true sigma is 8.8 to 14.8 mV. The largest single devices are the Z and X
+The sum is 9.3 mV. The offset bench read 11 mV over 30 samples on the schematic of the
+amplifier before its rework, and now reads 6.08 mV over 30 samples at tt (whole sign-off
+run, extracted DDOFA), whose 95% interval for the true sigma is 4.8 to 8.2 mV. The
+schematic's linear estimate and the extracted bench therefore disagree. The extraction
+splits every multi-finger device into pieces, each with its own mismatch draw, and
+whether the kit's formula gives the split device the sigma of the whole was not checked. The largest single devices are the Z and X
 tops (pfet_01v8_lvt, L 0.5) and sinks (nfet_01v8, L 0.5), 2.6 to 2.9 mV each at the
 output, ahead of the folding mirror (2.4 mV each) and of every quad device. A current
 error in X or Z flows through the triodes, since node A carries no DC current, so the
@@ -808,3 +843,56 @@ must supply a 735 nA imbalance. Lifting the output side's cascode drains by exac
 with an ideal source removes the offset (2.126 to -0.007 mV, a copy of the netlist). A
 mirror whose two drains sit at the same voltage would remove it in the product, and is
 left for the amplifier's next revision.
+
+Q and the top of the tuning range at the hot corners
+----------------------------------------------------
+
+With the bypass RC the triodes were widened from W 10 to W 12, to pay for the 3.7% that
+the bypass capacitor takes off f0 at a fixed conductance, and the capacitor ratio was
+recentred on the spread over the corners: C1 30.8 pF and C2 37.6 pF a side, instead of 29
+and 40 pF. Q then reads 0.676 at tt, 0.618 at ss_cold, 0.809 at ss_hot, 0.602 at ff_cold
+and 0.790 at ff_hot on the schematic (ac bench at each corner), and 0.693, 0.642, 0.857,
+0.606 and 0.812 with the extracted DDOFA (whole sign-off run). Over the corners 1/Q spans
+1.167 to 1.651 extracted, 0.484 wide against the window's 0.447, so no capacitor ratio
+places every corner inside it. The cold corners sit at the low end and the hot corners at
+the high end, because the amplifiers' gain-bandwidth falls with mobility under a bias that
+does not rise with temperature. The converter's excess phase at 5 MHz is 3.4 deg at
+ff_cold and 9.3 deg at ff_hot (loop bench, extracted). A bias that holds the gain-bandwidth
+flat over temperature is the fix, and it is not built.
+
+The same excess phase ends the tuning range at the hot corners. The tune bench's usable
+span stops where Q passes 1.0, at 5.49 MHz (VC 1.52 V) at ss_hot and 5.89 MHz (VC 1.38 V)
+at ff_hot, both below the rail (whole sign-off run, extracted). VC for 6 MHz at ss_hot,
+extrapolated, is 1.655 V. The attempts on the row so far:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Highest f0, ss_hot
+     - Highest f0, ff_hot
+     - Q, ss_hot and ff_hot
+     - Run
+   * - W 11, p-well on vss
+     - 5.98 MHz (VC at the rail)
+     - 5.45 MHz
+     - at most 0.77, and 0.899
+     - tune and ac, schematic
+   * - W 10 in deep n-well, p-well on vcm
+     - 6.46 MHz
+     - 5.35 MHz
+     - 0.771 and 0.920
+     - tune and ac, schematic
+   * - W 12 with the bypass RC, capacitor ratio recentred
+     - 5.84 MHz
+     - 5.96 MHz
+     - 0.809 and 0.790
+     - tune and ac, schematic
+   * - the same, DDOFA extracted
+     - 5.49 MHz
+     - 5.89 MHz
+     - 0.857 and 0.812
+     - whole sign-off run
+
+The last step traded ss_hot against ff_hot, and both rows stay open until the
+gain-bandwidth is held flat.

@@ -27,8 +27,16 @@ of the output node, so that the input never reaches the output through Rf. The s
 converts node A into (vA - vout)/Ra, and its X, Y and Z pairs all drive C2, so
 H(s) = 1/(1 + s Rf C1 + s^2 Rf Ra C1 C2 / 3). Rf and Ra are nfet_01v8_lvt triode pairs on
 the tuning voltage, each device in deep n-well with its p-well on the common mode, and the
-capacitors are cap_mim_m3_1 banks, each behind a resistor of
-about 100 ohm whose zero returns the amplifiers' excess phase.
+capacitors are cap_mim_m3_1 banks (30.8 pF a side for C1, 37.6 pF for C2), each behind a
+resistor of about 100 ohm whose zero returns the amplifiers' excess phase. A 1 pF
+capacitor with about 700 ohm in series bypasses each triode, so that each amplifier's
+loop keeps a load when the triodes are open.
+
+Each DDOFA holds the common mode of its X pair at that of the far ends of its two
+resistors. The correction is steered between the X and Y pairs with a fixed sum, so it
+cancels at the output and the triodes' even-order current leaves neither X nor the output
+(`make cm-harmonic`: 1.1 mV at 2 MHz on X1 at tt against 8.6 mV without the hold,
+schematic).
 
 The input quad and the common-mode feedback pairs are pfet_01v8_lvt, not the standard
 pfet_01v8. At ss, -40 C and 1.62 V, with its gate at the 0.6 V common mode, a quad device
@@ -48,97 +56,128 @@ rail, and 0.73 V as pfet_01v8_lvt (`make quad-op`).
 | ready | out | high when the output can be used |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-## Results at tt
+## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and was made by one
-whole `signoff run signoff/wasp.toml`, in the bench that the last column names. The worst
-corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot. Rows marked open are on
-the pending list with their reasons.
+Every figure below was made by one whole `signoff run signoff/wasp.toml` on commit
+fab3104, with the drawn DDOFA extracted in both integrators (layout/ddofa.tcl, built by
+`make layout`). The triodes, the bias block, the switches and the sequencer are simulated
+from their schematics and gate netlist. The last column names the bench. The worst corner
+is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot. Rows marked open are on the
+pending list, signoff/pending, with their analysis and attempts.
 
 | Row | Limit | tt | Worst corner | Status | Bench |
 |---|---|---|---|---|---|
-| DC gain, VC for 5 MHz | -0.5 to 0.5 dB | 0.004 dB | tt only | met | ac |
-| Q, VC for 5 MHz | 0.60 to 0.82 | 0.694 | 0.899 (ff_hot) | open | ac |
-| Q, 10 mismatch samples | 0.60 to 0.82 | 0.675 to 0.711 | tt only | met | ac |
-| Attenuation at 20 MHz | at least 22 dB | 22.5 dB | 22.1 dB (ff_hot) | met | ac |
-| Lowest f0 of the tuning range | at most 4 MHz | 0.08 MHz | 0.12 MHz (ff_hot) | met | tune |
-| Highest f0 of the tuning range | at least 6 MHz | 8.13 MHz | 5.46 MHz (ff_hot) | open | tune |
-| Phase margin, first DDOFA | at least 55 deg | 38.1 deg | -27.3 deg (ff_cold) | open | stab |
-| Phase margin, second DDOFA | at least 55 deg | 30.5 deg | -30.5 deg (ff_cold) | open | stab |
-| Phase margin, first CMFB | at least 55 deg | 90.5 deg | 89.2 deg (ff_hot) | met | stab |
-| Phase margin, second CMFB | at least 55 deg | 92.4 deg | 89.0 deg (ff_hot) | met | stab |
-| HD3, 400 mVppd, 1 MHz | at most -40 dBc | -30.5 dBc | -21.7 dBc (ff_cold) | open | hd3 |
-| HD3 at tt (stretch) | at most -50 dBc | -30.5 dBc | tt only | missed | hd3 |
-| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 214.8 uVrms | tt only | open | noise |
-| Enable to ready, 200 mV held | at most 1.5 us | 1.03 us | 1.03 us | met | wake |
-| Settle error from ready | at most 1% | 0.08% | 42.6% (ff_cold) | open | wake |
-| Settled output against 200 mV (own row) | -0.5 to 0.5 dB | 0.03 dB | 0.13 dB (ff_hot) | met | wake |
-| Supply current, disabled | at most 2 uA | | 0.26 uA (ff_hot only) | met | power |
-| Supply current, active | at most 5 mA | 2.92 mA | tt only | met | power |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 11.0 mV | tt only | missed | offset |
+| DC gain, VC for 5 MHz | -0.5 to 0.5 dB | 0.104 dB | tt only | met | ac |
+| Q, VC for 5 MHz | 0.60 to 0.82 | 0.693 | 0.857 (ss_hot) | open | ac |
+| Q, 10 mismatch samples | 0.60 to 0.82 | 0.668 to 0.712 | tt only | met | ac |
+| Attenuation at 20 MHz | at least 22 dB | 25.8 dB | 25.3 dB (ff_cold) | met | ac |
+| Lowest f0 of the tuning range | at most 4 MHz | 0.08 MHz | 0.14 MHz (ff_cold) | met | tune |
+| Highest f0 of the tuning range | at least 6 MHz | 6.91 MHz | 5.49 MHz (ss_hot) | open | tune |
+| Phase margin, first DDOFA | at least 55 deg | 58.1 deg | 51.9 deg (ff_hot) | open | stab |
+| Phase margin, second DDOFA | at least 55 deg | 63.1 deg | 45.6 deg (ss_cold) | open | stab |
+| Phase margin, first common-mode loops | at least 55 deg | 56.7 deg | 54.5 deg (ff_cold) | open | stab |
+| Phase margin, second common-mode loops | at least 55 deg | 56.2 deg | 53.9 deg (ff_hot) | open | stab |
+| HD3, 400 mVppd, 1 MHz | at most -40 dBc | -44.9 dBc | -43.0 dBc (ss_cold) | met | hd3 |
+| HD3 at tt (stretch) | at most -50 dBc | -44.9 dBc | tt only | missed | hd3 |
+| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 195.7 uVrms | tt only | met | noise |
+| Enable to ready, 200 mV held | at most 1.5 us | 1.025 us | 1.026 us (ss_cold) | met | wake |
+| Settle error from ready | at most 1% | 0.02% | 0.12% (ff_cold) | met | wake |
+| Settled output against 200 mV (own row) | -0.5 to 0.5 dB | 0.23 dB | 0.51 dB (ff_hot) | open | wake |
+| Supply current, disabled | at most 2 uA | | 0.80 uA (ff_hot only) | met | power |
+| Supply current, active | at most 5 mA | 3.21 mA | tt only | met | power |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 6.08 mV | tt only | missed | offset |
+
+The phase margins are the lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with
+200 mV DC held at the input, and VC = 0 V, where the triodes are open. Every miss lies at
+VC = 0 V: at the tuning settings the differential loops keep 73 to 123 deg. A common-mode
+figure is the lower of the CMFB's margin (86 to 95 deg) and the X hold's. The sequencer
+counts are N_HOLD = 20 and N_SETTLE = 30.
 
 The rows that the specification sets at tt alone are also printed at every corner, as
-stretch rows of the project's own that gate nothing: input noise 187 to 251 uVrms, active
-current 2.66 to 3.08 mA, disabled current 0.001 to 0.26 uA, and offset sigma 8.0 to 12.2 mV
-over 10 samples.
+stretch rows of the project's own that gate nothing: input noise 157 to 249 uVrms, active
+current 2.76 to 3.45 mA, disabled current 0.007 to 0.80 uA, and offset sigma 6.5 to
+7.9 mV over 10 samples. With VC at vdd, where f0 lies far above the tuning range, the
+first DDOFA's loop keeps 23.9 deg at ff_hot and 29.7 deg at ff_cold (missed, stretch
+rows), the second 58.9 deg or more and the common-mode loops 86.5 deg or more.
 
-The phase margins are the lowest of the 4, 5 and 6 MHz settings and of the 4 MHz setting
-with 200 mV DC held at the input, which is the one that fails: with no input the
-differential loops read 72 and 64 degrees at tt (stab bench, `signoff sim`, tt). The
-sequencer counts are N_HOLD = 20 and N_SETTLE = 30.
+The drawn amplifier alone has its own configuration, signoff/ddofa.toml. DRC (the kit's
+KLayout deck and Magic's full rules) and LVS (Magic and netgen) pass on its 29,470 um2
+cell. Its loop margin as a voltage-to-current converter into the triode load, lowest from
+the 6 MHz resistance to an open triode (row pm_block of the loop bench, extracted), is
+58.6 deg at tt, 62.3 at ss_cold, 62.8 at ss_hot, 53.1 at ff_cold and 52.2 at ff_hot, so it
+is open at the two fast corners.
 
-A whole sign-off run takes about 10 minutes on 8 cores. Each bench's run at one corner
-took roughly this long on one core (the same run, schematic):
+A whole sign-off run of both configurations takes about 35 minutes on 8 cores. Each
+bench's run at one corner took this long on one core in the run above, with the machine
+fully loaded:
 
 | Bench | Per corner | Runs |
 |---|---|---|
-| ac | 10 to 15 s | 5 corners and 10 mismatch samples at tt |
-| tune | 34 to 57 s | 5 corners |
-| stab | 17 to 24 s | 5 corners |
-| hd3 | 16 to 22 s | 5 corners |
-| noise | 8 to 15 s | 5 corners |
-| wake | 176 to 240 s | 5 corners |
-| power | 116 to 138 s | 5 corners |
-| offset | 1 s | 30 samples at tt, 10 at each corner |
+| ac | 38 to 120 s | 5 corners and 10 mismatch samples at tt |
+| tune | 290 to 925 s | 5 corners |
+| stab | 256 to 499 s | 5 corners |
+| hd3 | 181 to 229 s | 5 corners |
+| noise | 47 to 88 s | 5 corners |
+| wake | 266 to 595 s | 5 corners |
+| power | 144 to 295 s | 5 corners |
+| offset | 3 to 12 s | 30 samples at tt, 10 at each corner |
+| loop (signoff/ddofa.toml) | about 7 minutes | 5 corners |
 
 ![Response over VC at tt](doc/plots/response_tt.png)
 
 ![Wake-up at tt](doc/plots/wake_tt.png)
 
+![Layout of the DDOFA, 82.7 um wide](doc/plots/ddofa_layout.png)
+
 ## Use
 
 Two commands on a fresh machine, from the repository's root. The first sets everything
-up, builds the sequencer's gate netlist from its RTL and runs the main job: every bench
-of the filter at tt, printing its figures and writing the plots into doc/plots.
+up, builds the sequencer's gate netlist from its RTL and the DDOFA's GDS from its layout
+script, and runs the main job: every bench of the filter at tt, printing its figures and
+writing the plots into doc/plots.
 
     make all
 
 The second passes the tests: the measurement code's pytest tests, then
-`signoff run signoff/wasp.toml`, whole, over every corner. CI runs it through `.ci/run`.
+`signoff run signoff/wasp.toml` and `signoff run signoff/ddofa.toml`, each whole, over
+every corner. CI runs it through `.ci/run`.
 
     make test
 
-The project needs the machine's EDA tools on PATH: ngspice, Yosys (with read_slang), the
-SKY130 PDK under PDK_ROOT, and `signoff`, the sign-off command. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list, signoff/pending, which CI prints.
+The project needs the machine's EDA tools on PATH: ngspice, Yosys (with read_slang),
+Magic, netgen and KLayout, the SKY130 PDK under PDK_ROOT, and `signoff`, the sign-off
+command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending,
+which CI prints.
 
-Records that are not part of sign-off are make targets: `make quad-op` (the quad's
-operating point at ss_cold), `make ddofa-loop` (the amplifier's loops at tt),
-`make seq-tt` (the sequencer's gate netlist at tt), `make plan-stopband` (the stopband
-of the plan's first topology, see doc/design_review.rst) and `make crossings` (the ac, stab
-and hd3 benches at the corner crossings of records/crossings.toml and at ff_hot on 1.62 V,
-with a summary table in build/crossings/summary.md).
+Records that are not part of sign-off are make targets, each run once by hand and
+written up in doc/design_notes.rst:
+
+| Target | Record |
+|---|---|
+| `make quad-op` | the quad's operating point at ss_cold, pfet_01v8 against lvt |
+| `make ddofa-loop` | the amplifier's loops at tt |
+| `make bias-wake` | the bias block's start-up at tt |
+| `make seq-tt` | the sequencer's gate netlist at tt |
+| `make plan-stopband` | the stopband of the plan's first topology |
+| `make crossings` | the ac, stab and hd3 benches at the corner crossings of records/crossings.toml and at ff_hot on 1.62 V, with a summary in build/crossings/summary.md (`make -j 8 crossings` runs them side by side) |
+| `make events` | mode changes: an en glitch during hold, en falling, power-up with en high, VC at both rails, a 2x overload |
+| `make op-check` | each corner's operating point against the end of a power-up transient |
+| `make cm-harmonic` | the X and output common modes' second harmonic before and after the X hold |
+| `make offset-share` | each transistor group's share of the output offset |
+| `make layout-plot` | doc/plots/ddofa_layout.png from the GDS |
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuits | one subcircuit a file: ddofa, triode, bias, switches, wasp_core, wasp_top |
+| layout | the DDOFA's Magic layout script and the plot script |
 | rtl | the wake-up sequencer in SystemVerilog |
 | scripts | sequencer synthesis, its SPICE writer, the main job |
-| benches | the benches that signoff runs, and record decks |
+| benches | the benches that signoff runs |
+| records | record decks and scripts outside sign-off, with the kit's start-up settings |
 | wasp | measurement and testbench code in Python |
-| tests | pytest tests, their inputs in tests/cases |
-| signoff | the sign-off configuration, the locked limits' copy and the pending list |
+| tests | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
+| signoff | the two sign-off configurations, the locked limits' copies and the pending list |
 | doc | design review, design notes, plots |
