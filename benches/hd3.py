@@ -20,15 +20,7 @@ STEP = 1e-9
 
 def main():
     corner = bench.Corner()
-    vc, _, path = bench.find_vc(corner, [F0])[F0]
-    freq, response = bench.read_response(corner, path)
-
-    # input amplitude that gives 400 mvppd at the output
-    gain = 10 ** (measure.gain_db_at(freq, response, TONE) / 20)
-    side = OUTPUT_PEAK / gain / 2
-    circuit = bench.testbench(corner, vc,
-                              tran_p=f"sin({bench.VCM} {side:.6f} {TONE:g})",
-                              tran_n=f"sin({bench.VCM} {-side:.6f} {TONE:g})")
+    vc, circuit = bench.tone_testbench(corner, F0, TONE, OUTPUT_PEAK)
     stop = PERIODS / TONE
     control = f"""
 tran {STEP:g} {stop:g} 0 {STEP:g}

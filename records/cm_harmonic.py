@@ -21,10 +21,7 @@ sys.path.insert(0, str(ROOT))
 from wasp import bench, measure  # noqa: E402
 
 CELLS = ("ddofa.sp", "triode.sp", "bias.sp", "switches.sp")
-CORNERS = {
-    "tt": ("tt", 27, 1.80, "typical"),
-    "ff_cold": ("ff", -40, 1.98, "low"),
-}
+CORNERS = {name: bench.RECORD_CORNERS[name] for name in ("tt", "ff_cold")}
 F0 = 5e6
 TONE = 1e6
 OUTPUT_PEAK = 0.2
@@ -58,13 +55,7 @@ def record(tree, label, name):
     cells = [str(tree / "circuits" / cell) for cell in CELLS]
     corner = bench.record_corner(folder, cells, process, temp, vdd, passives, name)
     corner.includes = (str(tree / "circuits" / "wasp_core.sp"), "benches/radio.sp")
-    vc, _, path = bench.find_vc(corner, [F0])[F0]
-    freq, response = bench.read_response(corner, path)
-    gain = 10 ** (measure.gain_db_at(freq, response, TONE) / 20)
-    side = OUTPUT_PEAK / gain / 2
-    circuit = bench.testbench(corner, vc,
-                              tran_p=f"sin({bench.VCM} {side:.6f} {TONE:g})",
-                              tran_n=f"sin({bench.VCM} {-side:.6f} {TONE:g})")
+    vc, circuit = bench.tone_testbench(corner, F0, TONE, OUTPUT_PEAK)
     stop = PERIODS / TONE
     vectors = "v(voutp)-v(voutn) " + " ".join(f"(v({p})+v({n}))/2" for p, n in COMMON_MODES.values())
     control = f"tran {STEP:g} {stop:g} 0 {STEP:g}\nwrdata cm.txt {vectors}"

@@ -21,14 +21,7 @@ sys.path.insert(0, str(ROOT))
 from wasp import bench  # noqa: E402
 
 CELLS = ("circuits/ddofa.sp", "circuits/triode.sp", "circuits/bias.sp", "circuits/switches.sp")
-# name: process, temperature, vdd, passives, as in the sign-off corners
-CORNERS = {
-    "tt": ("tt", 27, 1.80, "typical"),
-    "ss_cold": ("ss", -40, 1.62, "high"),
-    "ss_hot": ("ss", 85, 1.62, "high"),
-    "ff_cold": ("ff", -40, 1.98, "low"),
-    "ff_hot": ("ff", 85, 1.98, "low"),
-}
+CORNERS = bench.RECORD_CORNERS
 NODES = ("voutp", "voutn", "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.nap", "xdut.nan",
          "xdut.vcm")
 VID = 0.2

@@ -204,6 +204,27 @@ def refine(corner, target, points, circuit_for, name):
     raise BenchError(f"vc for f0 = {target / 1e6:g} MHz not found in {SEARCH_STEPS} steps")
 
 
+def tone_testbench(corner, f0, tone, output_peak):
+    """VC for f0 and the filter driven by a tone sized for output_peak at the output."""
+    vc, _, path = find_vc(corner, [f0])[f0]
+    freq, response = read_response(corner, path)
+    gain = 10 ** (measure.gain_db_at(freq, response, tone) / 20)
+    side = output_peak / gain / 2
+    circuit = testbench(corner, vc, tran_p=f"sin({VCM} {side:.6f} {tone:g})",
+                        tran_n=f"sin({VCM} {-side:.6f} {tone:g})")
+    return vc, circuit
+
+
+# record corners outside signoff: process, temperature, vdd, passives, as signoff's own
+RECORD_CORNERS = {
+    "tt": ("tt", 27, 1.80, "typical"),
+    "ss_cold": ("ss", -40, 1.62, "high"),
+    "ss_hot": ("ss", 85, 1.62, "high"),
+    "ff_cold": ("ff", -40, 1.98, "low"),
+    "ff_hot": ("ff", 85, 1.98, "low"),
+}
+
+
 def report(figures):
     for name, value in figures.items():
         if not np.isfinite(value):
