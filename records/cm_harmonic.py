@@ -17,17 +17,13 @@ from scipy.interpolate import CubicSpline
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from wasp import bench, measure  # noqa: E402
+from hd3 import F0, MEASURED_PERIODS, OUTPUT_PEAK, PERIODS, STEP, TONE  # noqa: E402
 
 CELLS = ("ddofa.sp", "triode.sp", "bias.sp", "switches.sp")
 CORNERS = {name: bench.RECORD_CORNERS[name] for name in ("tt", "ff_cold")}
-F0 = 5e6
-TONE = 1e6
-OUTPUT_PEAK = 0.2
-PERIODS = 8
-MEASURED_PERIODS = 5
-STEP = 1e-9
 # name: the two nodes whose mean is taken
 COMMON_MODES = {
     "x1": ("xdut.x1p", "xdut.x1n"),
