@@ -107,9 +107,9 @@ the 6 MHz resistance to an open triode (row pm_block of the loop bench, extracte
 58.6 deg at tt, 62.3 at ss_cold, 62.8 at ss_hot, 53.1 at ff_cold and 52.2 at ff_hot, so it
 is open at the two fast corners.
 
-A whole sign-off run of both configurations takes about 35 minutes on 8 cores. Each
-bench's run at one corner took this long on one core in the run above, with the machine
-fully loaded:
+A whole sign-off run of both configurations took 29 minutes on 8 cores in `.ci/run` on a
+clean clone. Each bench's run at one corner took this long on one core in the run above,
+with the machine fully loaded:
 
 | Bench | Per corner | Runs |
 |---|---|---|
