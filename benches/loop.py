@@ -64,7 +64,9 @@ def bypass_lines():
 
 
 # the bias block and the triode are not drawn, so their schematics are included here
-LOAD_CELLS = ("circuits/triode.sp", "circuits/bias.sp")
+TRIODE_CELL = "circuits/triode.sp"
+BIAS_CELL = "circuits/bias.sp"
+LOAD_CELLS = (TRIODE_CELL, BIAS_CELL)
 
 
 def subckt_ports(netlist, name):
@@ -83,9 +85,9 @@ def instance(name, cell, ports, nets):
 
 
 def circuit(corner):
-    bias_ports = subckt_ports(bench.ROOT / "circuits" / "bias.sp", "bias")
+    bias_ports = subckt_ports(bench.ROOT / BIAS_CELL, "bias")
     dut_ports = subckt_ports(corner.netlist, "ddofa")
-    triode_ports = subckt_ports(bench.ROOT / "circuits" / "triode.sp", "triode")
+    triode_ports = subckt_ports(bench.ROOT / TRIODE_CELL, "triode")
     lines = ["vdd vdd 0 {:.4f}".format(corner.vdd), "vss vss 0 0",
              "ven en 0 {:.4f}".format(corner.vdd)]
 
@@ -121,7 +123,7 @@ def circuit(corner):
     # integrating capacitor behind its lead resistor, and a 10 kohm stand-in for the hold;
     # z's current is read in its 0 V sources
     lines += ["vmzp zp zlp 0", "vmzn zn zln 0", "rzp zlp zcp 100", "rzn zln zcn 100",
-              "czp zcp 0 31p", "czn zcn 0 31p", "rzd zlp zln 10k",
+              f"czp zcp 0 {BANK_C1 * 1e12:.0f}p", f"czn zcn 0 {BANK_C1 * 1e12:.0f}p", "rzd zlp zln 10k",
               "cwzp zp vss 100f", "cwzn zn vss 100f"]
 
     # calibration triode: small-signal resistance against its gate, both ends near vcm

@@ -22,7 +22,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 from wasp import bench, measure  # noqa: E402
 from hd3 import F0, MEASURED_PERIODS, OUTPUT_PEAK, PERIODS, STEP, TONE  # noqa: E402
 
-CELLS = ("ddofa.sp", "triode.sp", "bias.sp", "switches.sp")
 CORNERS = {name: bench.RECORD_CORNERS[name] for name in ("tt", "ff_cold")}
 # name: the two nodes whose mean is taken
 COMMON_MODES = {
@@ -48,7 +47,7 @@ def record(tree, label, name):
     process, temp, vdd, passives = CORNERS[name]
     folder = ROOT / "build" / "records" / "cm_harmonic" / label / name
     tree = Path(tree).resolve()
-    cells = [str(tree / "circuits" / cell) for cell in CELLS]
+    cells = [str(tree / cell) for cell in bench.RECORD_CELLS]
     corner = bench.record_corner(folder, cells, process, temp, vdd, passives, name)
     corner.includes = (str(tree / "circuits" / "wasp_core.sp"), "benches/radio.sp")
     vc, circuit = bench.tone_testbench(corner, F0, TONE, OUTPUT_PEAK)

@@ -21,8 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from wasp import bench, measure  # noqa: E402
 import wake  # noqa: E402
 
-CELLS = ("circuits/ddofa.sp", "circuits/triode.sp", "circuits/bias.sp", "circuits/switches.sp",
-         "build/seq/wasp_seq.spice")
+CELLS = bench.RECORD_CELLS + ("build/seq/wasp_seq.spice",)
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 INCLUDES = ("circuits/wasp_core.sp", "circuits/wasp_top.sp", "benches/radio.sp")
 STOP = 4.5e-6

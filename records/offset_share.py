@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from wasp import bench  # noqa: E402
 
-CELLS = ("circuits/ddofa.sp", "circuits/triode.sp", "circuits/bias.sp", "circuits/switches.sp")
+CELLS = bench.RECORD_CELLS
 FOLDER = ROOT / "build" / "records" / "offset_share"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
 

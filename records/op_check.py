@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from wasp import bench  # noqa: E402
 
-CELLS = ("circuits/ddofa.sp", "circuits/triode.sp", "circuits/bias.sp", "circuits/switches.sp")
+CELLS = bench.RECORD_CELLS
 CORNERS = bench.RECORD_CORNERS
 NODES = ("voutp", "voutn", "xdut.x1p", "xdut.x1n", "xdut.x2p", "xdut.x2n", "xdut.nap", "xdut.nan",
          "xdut.vcm")

@@ -215,6 +215,9 @@ def tone_testbench(corner, f0, tone, output_peak):
     return vc, circuit
 
 
+# the filter's leaf cells as schematics, for record runs outside signoff
+RECORD_CELLS = ("circuits/ddofa.sp", "circuits/triode.sp", "circuits/bias.sp", "circuits/switches.sp")
+
 # record corners outside signoff: process, temperature, vdd, passives, as signoff's own
 RECORD_CORNERS = {
     "tt": ("tt", 27, 1.80, "typical"),
