@@ -896,3 +896,12 @@ extrapolated, is 1.655 V. The attempts on the row so far:
 
 The last step traded ss_hot against ff_hot, and both rows stay open until the
 gain-bandwidth is held flat.
+
+Settled output at ff_hot
+------------------------
+
+The wake bench's final value with 200 mV held at the 4 MHz setting reads 0.511 dB at
+ff_hot, just outside the project's own 0.5 dB row, and 0.23 to 0.28 dB at the other
+corners (whole sign-off run, extracted DDOFA). The same DC gain at the 5 MHz setting is
+0.45 dB at ff_hot (``make op-check``, schematic), so the error grows as the triodes'
+resistance rises. Its cause was not isolated and no fix has been tried; the row is open.
