@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/wasp.toml
 SEQ := build/seq/wasp_seq.spice
 
-.PHONY: all setup build layout layout-plot main test quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings clean
+.PHONY: all setup build layout layout-plot main test seq quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings clean
 
 # set up, build and run the filter at tt with its figures and plots
 all: setup main
@@ -40,6 +40,10 @@ test: build layout
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
 	signoff run signoff/ddofa.toml
+
+# the sequencer's RTL against its cycle model, and the reset test of its gate netlist
+seq: build
+	$(PYTHON) benches/seq.py
 
 # record runs outside sign-off: each runs in records/ or build/records/ beside a copy of
 # records/.spiceinit, which gives ngspice the kit's start-up settings as signoff does

@@ -712,6 +712,103 @@ the output is not usable. This is the one failure among the cases. VC at vss lie
 every tuning setting, and the radio must not use it. The 2x overload does not clip at the
 output.
 
+Sequencer bench and reset test
+------------------------------
+
+The seq bench (``make seq``, or ``signoff sim signoff/wasp.toml seq --corner tt``) runs
+two Icarus simulations. The first compares rtl/wasp_seq.sv with a cycle model of the
+sequencer, benches/seq/seq_model.sv, which counts the gated clock's rising edges since en
+rose. hold falls on edge 2 + N_HOLD and ready rises on edge 2 + N_HOLD + N_SETTLE. The
+model shares no code with the RTL. Six parameter sets run side by side, each with its own
+clock and en:
+
+.. list-table::
+   :header-rows: 1
+
+   * - N_HOLD, N_SETTLE
+     - hold falls at edge
+     - ready rises at edge
+   * - 20, 30 (the product's counts)
+     - 22
+     - 52
+   * - 1, 1
+     - 3
+     - 4
+   * - 7, 12
+     - 9
+     - 21
+   * - 40, 30
+     - 42
+     - 72
+   * - 1, 69
+     - 3
+     - 72
+   * - 69, 1
+     - 71
+     - 72
+
+The edges above are measured from the times at which hold and ready change, independently
+of the model. Each set goes through power-up with en unknown and then low, the full
+sequence with en rising while clk is low and while it is high, 200 cycles past ready, en
+falling during hold and after ready, four en glitches during hold and after ready (one
+clock low, 4 ns across a rising edge, 4 ns between edges and 0.3 ns with clk high), the
+clock held low and held high for 500 ns during hold and after ready, en pulsed low while
+the clock is held, and 300 random en steps from a fixed seed. hold and ready are compared
+with the model 0.1 ns after every clk and en event and every 10 ns while the clock is
+held. An output that changes more than once between two comparisons counts as a glitch.
+The bench prints 270,132 checks and 0 failures.
+
+The second simulation is the reset test of the gate netlist, build/seq/wasp_seq.v, with
+the kit's cell models (``-DFUNCTIONAL -DUNIT_DELAY=#1``). The kit's flip-flop primitives
+have no initial value, so every flop starts unknown, and the test stops with an error if
+either output is known before en is driven. The clock runs from the start, and en stays
+unknown for 73 ns before it is driven low. hold and ready are then sampled 5 ns after every
+clk and en event, past the cells' unit delays, and at every change of either output once
+the clear has reached both. Several enable cycles, en falling during hold and after ready,
+the four glitches and a held clock follow. It takes 1,533 samples and finds no unknown
+output. A compile error or a missing netlist fails the bench.
+
+Copies of the netlist outside the project, each with one flop's RESET_B tied to the
+constant-high net instead of en, show that the test catches an unknown output:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flop with its clear cut
+     - unknown_outputs
+   * - ready (u33)
+     - 23
+   * - released, which drives hold (u28)
+     - 23
+   * - sync[1] (u24)
+     - 304
+
+When en rises while clk is high, the AND gate gives a clock edge at the moment the clear
+is released. The RTL and the model count it as the first edge. In silicon that edge falls
+inside the flops' recovery window, but only sync[0] has a D input other than its cleared
+value, so the synchroniser absorbs it, and ready can then come one clock later, never
+earlier.
+
+The planted fault tests/faults/ready_one_early.patch makes the last count one short. The
+bench then reports 445 failures. Four other changes to copies of the RTL were caught as
+well:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to a copy of rtl/wasp_seq.sv
+     - failures
+   * - ready one clock early (the planted fault)
+     - 445
+   * - flops clocked by clk instead of the gated clock
+     - 472
+   * - the clear taken out of the sensitivity list, so it waits for a clock edge
+     - 135,090
+   * - one synchroniser stage
+     - 1,341
+   * - hold decoded from the count instead of a flop
+     - 896
+
 Extracted loop margin of the DDOFA
 ----------------------------------
 
