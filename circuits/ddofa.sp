@@ -23,8 +23,10 @@ xfncas1 fd ncas f1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd
 xfncas2 g ncas f2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xfpcas1 fd pcas fe1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xfpcas2 g pcas fe2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xfmir1 fe1 fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
-xfmir2 fe2 fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.5 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+* w 8 raises the mirror's vsg, so fd sits nearer g: the cascodes' short channels pass
+* on less of the gap between the mirror drains, the source of the systematic offset
+xfmir1 fe1 fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xfmir2 fe2 fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * compensation
 * 4 pF to ground keeps the crossover near 40 mhz with 1.2 kohm on x

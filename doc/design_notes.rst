@@ -997,8 +997,56 @@ gain-bandwidth is held flat.
 Settled output at ff_hot
 ------------------------
 
-The wake bench's final value with 200 mV held at the 4 MHz setting reads 0.511 dB at
+The wake bench's final value with 200 mV held at the 4 MHz setting read 0.511 dB at
 ff_hot, just outside the project's own 0.5 dB row, and 0.23 to 0.28 dB at the other
-corners (whole sign-off run, extracted DDOFA). The same DC gain at the 5 MHz setting is
-0.45 dB at ff_hot (``make op-check``, schematic), so the error grows as the triodes'
-resistance rises. Its cause was not isolated and no fix has been tried; the row is open.
+corners (whole sign-off run on commit fab3104, extracted DDOFA). The operating point of
+the same filter at ff_hot (schematic, VC 1.264 V) shows where it comes from. With no input
+the output sits at 8.4 mV, with -200 mV at -194.2 mV and with +200 mV at 211.5 mV, so the
+gain itself is 0.12 dB high and the rest is the amplifiers' systematic offset, four times
+its 2.1 mV at tt. The offset is that of the folding stage (see "Offset"). At ff_hot the
+mirror's diode node fd sits at 1.52 V and the output node g at 0.58 V, and the L 0.5
+cascodes pass that 0.94 V on as 138 mV between the mirror drains. Taking the hold switches
+out of a copy left the figure unchanged, so leakage plays no part.
+
+Each attempt below changed only the folding mirror or its cascodes. The DC figure is the
+operating point above (schematic), and the margin is the loop bench's pm_block
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Settled output, ff_hot
+     - pm_block, ff_hot and tt
+   * - none
+     - 0.486 dB
+     - 58.9 and 68.2 deg
+   * - mirror L 1, W 26
+     - 0.273 dB
+     - 50.4 and 57.8 deg
+   * - cascodes L 1, W 20
+     - 0.371 dB
+     - not run
+   * - cascodes W 6
+     - 0.558 dB
+     - 59.1 and 67.8 deg
+   * - mirror W 6
+     - 0.382 dB
+     - 60.5 and 68.8 deg
+   * - mirror W 9.6, L 0.6
+     - 0.346 dB
+     - 58.7 and 66.7 deg
+   * - mirror W 8
+     - 0.416 dB
+     - 59.8 and 68.5 deg
+
+A longer mirror or cascode removes more of the offset but moves the mirror's pole down
+and costs margin. A narrower mirror raises its VSG, so fd sits nearer g, and it moves the
+pole up. W 6 leaves the mirror at ss_cold with a VSG of 0.94 V against 0.33 V across it,
+so W 8 was built. Drawn and extracted, it gives a settled output of 0.441 dB at ff_hot
+(wake bench, ``signoff sim`` at ff_hot). pm_block on the extraction is 58.5, 61.9, 62.9,
+52.8 and 52.8 deg at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff run
+signoff/ddofa.toml``), against 58.6, 62.3, 62.8, 53.1 and 52.2 before. The first
+amplifier's margin at ff_hot in the filter is 52.6 deg (stab bench at ff_hot), against
+51.9 before. The offset sigma over mismatch rises with the smaller mirror. The whole sign-off
+run gives the figures at every corner.

@@ -83,7 +83,8 @@ them was reviewed before it was built (U1 to U7, in the second table).
      - risks wake_settled and the disabled state
      - Every sequencer flop is cleared asynchronously by en low. en must be low while
        vdd ramps.
-     - ``make seq-tt``; the sequencer's own bench and reset test come later
+     - seq bench (rows seq_bench and seq_reset: en glitches, en falling during hold and
+       after ready, unknown outputs after en low on the gate netlist), ``make events``
    * - R11
      - C1 is grounded, so shorting it pulls its node to 0 V and saturates three loops.
      - risks wake_time and wake_settled

@@ -21,8 +21,8 @@ set devices {
     xfncas2  nfet_01v8     10   0.5  2  g    ncas  f2   vss  1
     xfpcas1  pfet_01v8_lvt 10   0.5  2  fd   pcas  fe1  vdd  1
     xfpcas2  pfet_01v8_lvt 10   0.5  2  g    pcas  fe2  vdd  1
-    xfmir1   pfet_01v8_lvt 13   0.5  2  fe1  fd    vdd  vdd  1
-    xfmir2   pfet_01v8_lvt 13   0.5  2  fe2  fd    vdd  vdd  1
+    xfmir1   pfet_01v8_lvt 8    0.5  2  fe1  fd    vdd  vdd  1
+    xfmir2   pfet_01v8_lvt 8    0.5  2  fe2  fd    vdd  vdd  1
     xotail   pfet_01v8_lvt 120  1    30 so   pbias vdd  vdd  1
     xop      pfet_01v8_lvt 30   0.5  3  dp   g     so   so   1
     xon      pfet_01v8_lvt 30   0.5  3  dn   vcm   so   so   1
