@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/wasp.toml
 SEQ := build/seq/wasp_seq.spice
 
-.PHONY: all setup build layout layout-plot main test quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings clean
+.PHONY: all setup build layout layout-plot main test quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings flow clean
 
 # set up, build and run the filter at tt with its figures and plots
 all: setup main
@@ -32,6 +32,14 @@ $(LAYOUT): layout/ddofa.tcl
 
 layout-plot: $(LAYOUT) layout/plot.py
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/plots/ddofa_layout.png -r layout/plot.py
+
+# the sequencer's gate netlist through the kit's OpenROAD flow, with its figures and
+# doc/plots/seq_layout.png from the routed GDS
+FLOW_GDS := build/flow/results/sky130hd/wasp_seq/base/6_final.gds
+
+flow: build
+	$(PYTHON) benches/flow.py
+	klayout -zz -rd gds=$(FLOW_GDS) -rd png=doc/plots/seq_layout.png -r layout/plot.py
 
 main: build layout
 	$(PYTHON) scripts/main_job.py

@@ -905,3 +905,72 @@ ff_hot, just outside the project's own 0.5 dB row, and 0.23 to 0.28 dB at the ot
 corners (whole sign-off run, extracted DDOFA). The same DC gain at the 5 MHz setting is
 0.45 dB at ff_hot (``make op-check``, schematic), so the error grows as the triodes'
 resistance rises. Its cause was not isolated and no fix has been tried; the row is open.
+
+Place and route of the sequencer
+--------------------------------
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow scripts for
+sky130_fd_sc_hd (``make flow``, or the flow bench). The flow takes the project's own gate
+netlist, build/seq/wasp_seq.v, through SYNTH_NETLIST_FILES and skips its own synthesis, so
+the routed cells are those that the wake bench simulates at transistor level. The bench
+fails when the routed netlist holds any cell more or less than the gate netlist. Only
+names may differ, because the floorplan step replaces the tie cell with one beside its
+load. The die is 43.9 um square with 418 um2 of cells (28% of the core).
+
+The clk pin drives the and2 that gates it with en, and nothing else. Ports are not
+buffered (DONT_BUFFER_PORTS), and the tree builder is given clk alone as its root
+(CTS_ARGS), a net with one sink, so it builds nothing. The gated clock gets no tree
+either. One and2_1 drives all ten flops over a few tens of micrometres, with a slew of
+0.54 ns at the slow view, and a tree would only add cells that the simulated netlist does
+not have. With the stock settings the tree builder put three clkbuf_8 after the and2. The
+bench reads the clk net in the routed database and fails unless it holds the port and
+exactly one and2 input, whose other input is en.
+
+The clock is 50 MHz on clk, with a derate of 0.95 early and 1.05 late. en is asynchronous
+and is cut from timing. It clears every flop, and when it rises every flop but the
+synchroniser's first stage has its D equal to its cleared Q, so neither the recovery check
+nor the clock-gating check on the and2 applies. hold and ready are levels to the analog
+core, which samples neither, so they carry a load of 60 fF and no output delay. The flow
+repairs both views together with a hold margin of 0.1 ns. The detailed router runs with a
+fixed seed, and two runs gave the same DEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Liberty
+     - Reason
+   * - slow
+     - ss, 1.60 V, -40 C
+     - the slowest installed view at or below 1.62 V. At 1.60 V the cells are slower
+       cold than at 100 C, by 10% on the longest path.
+   * - fast
+     - ff, 1.95 V, -40 C
+     - the fastest installed view. No ff view above 1.95 V is installed, so the hold
+       margin covers the last 30 mV to 1.98 V.
+
+After the flow the bench loads the final database with its extracted parasitics once for
+each view alone, and reports the worst setup and hold slack. Its routing figure is the
+detailed router's last violation count, checked against its DRC report, plus the nets
+that check_antennas finds on the final database.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow view
+     - Fast view
+   * - Worst setup slack
+     - 16.665 ns
+     - 19.083 ns
+   * - Worst hold slack
+     - 0.792 ns
+     - 0.235 ns
+   * - Routing violations (router and antenna)
+     - 0
+     - 0
+
+The flow's ``make lvs`` fails as installed and is not run. Its KLayout DRC of the routed
+GDS (``make drc`` of the flow, run once outside the bench with the same settings) found no
+violation, and the bench does not repeat it. The routed GDS stays under build/flow and is
+not part of the macro's layout yet.
