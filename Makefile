@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/wasp.toml
 SEQ := build/seq/wasp_seq.spice
 
-.PHONY: all setup build layout layout-plot main test seq quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings flow clean
+.PHONY: all setup build layout layout-plot main test seq quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings flow vc-top-step clean
 
 # set up, build and run the filter at tt with its figures and plots
 all: setup main
@@ -101,6 +101,10 @@ op-check:
 # the dominant group, and the folding stage's two halves behind the systematic offset
 offset-share:
 	$(PYTHON) records/offset_share.py
+
+# a 20 mV input step with vc at vdd, where the first loop has its least margin
+vc-top-step:
+	$(PYTHON) records/vc_top_step.py
 
 # the stopband of the architecture's first topology, kept for the design review
 plan-stopband:

@@ -1119,3 +1119,44 @@ The flow's ``make lvs`` fails as installed and is not run. Its KLayout DRC of th
 GDS (``make drc`` of the flow, run once outside the bench with the same settings) found no
 violation, and the bench does not repeat it. The routed GDS stays under build/flow and is
 not part of the macro's layout yet.
+
+Step at VC = vdd
+----------------
+
+With VC at vdd the first amplifier's loop keeps only 23.9 deg at ff_hot and 29.7 deg at
+ff_cold (stretch rows of the stab bench, whole sign-off run on commit fab3104). A 20 mV
+differential step at the input, with VC at vdd, shows whether that loop rings near its
+crossover (``make vc-top-step``, schematic). The output settles at every corner as the
+filter's own response, which at VC = vdd has f0 above the tuning range and Q above 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Overshoot
+     - Peak to peak, 400 to 450 ns
+     - Peak to peak, 600 to 650 ns
+   * - tt
+     - 30.8%
+     - 50 uV
+     - 2 uV
+   * - ss_cold
+     - 25.0%
+     - 18 uV
+     - 0 uV
+   * - ss_hot
+     - 19.4%
+     - 67 uV
+     - 1 uV
+   * - ff_cold
+     - 36.7%
+     - 45 uV
+     - 1 uV
+   * - ff_hot
+     - 42.1%
+     - 655 uV
+     - 79 uV
+
+At ff_hot the tail rings at 8.8 MHz, the filter's f0 at that setting, and decays by about
+a factor of 8 every 200 ns. No ringing at the loop's crossover, near 100 MHz, is seen at any
+corner.

@@ -203,7 +203,8 @@ the proposal with the kit's start-up settings. Each finding and what answers it:
      - risks the stability rows at a legal VC
      - Cc 4 pF and a bypass resistor of about 700 ohm. VC = vdd is printed as stretch
        rows of the project's own.
-     - stab, rows pm_ddofa1_vc_top to pm_cmfb2_vc_top
+     - stab, rows pm_ddofa1_vc_top to pm_cmfb2_vc_top; ``make vc-top-step`` (an input step
+       with VC at vdd settles at every corner, schematic)
    * - U6
      - The converter's excess phase rises from cold to hot (5.2 to 7.6 deg at 5 MHz), so
        requirement 4 is not met and Q rises at ss_hot.
