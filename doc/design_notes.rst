@@ -1157,6 +1157,6 @@ filter's own response, which at VC = vdd has f0 above the tuning range and Q abo
      - 655 uV
      - 79 uV
 
-At ff_hot the tail rings at 8.8 MHz, the filter's f0 at that setting, and decays by about
-a factor of 8 every 200 ns. No ringing at the loop's crossover, near 100 MHz, is seen at any
+At ff_hot the tail rings at 8.8 MHz, the filter's f0 at that setting, and decays by a
+factor of 8 to 20 every 200 ns. No ringing at the loop's crossover, near 100 MHz, is seen at any
 corner.
