@@ -16,18 +16,9 @@ xct1p x1p xt1p sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xrt1p xt1p voutp vss sky130_fd_pr__res_high_po w=1 l=1
 xct1n x1n xt1n sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xrt1n xt1n voutn vss sky130_fd_pr__res_high_po w=1 l=1
-* 30.8 pf per side: q near 0.68 at tt centres the spread over the corners in 1/q
-* rz, about 100 ohm, puts a zero near 55 mhz that returns the amplifiers' excess phase
-xrz1p nap nacp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrz1n nan nacn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xc1p1 nacp vss sky130_fd_pr__cap_mim_m3_1 w=61.83 l=61.83
-xc1p2 nacp vss sky130_fd_pr__cap_mim_m3_1 w=61.83 l=61.83
-xc1p3 nacp vss sky130_fd_pr__cap_mim_m3_1 w=61.83 l=61.83
-xc1p4 nacp vss sky130_fd_pr__cap_mim_m3_1 w=61.83 l=61.83
-xc1n1 nacn vss sky130_fd_pr__cap_mim_m3_1 w=61.83 l=61.83
-xc1n2 nacn vss sky130_fd_pr__cap_mim_m3_1 w=61.83 l=61.83
-xc1n3 nacn vss sky130_fd_pr__cap_mim_m3_1 w=61.83 l=61.83
-xc1n4 nacn vss sky130_fd_pr__cap_mim_m3_1 w=61.83 l=61.83
+* c1 with its lead, 30.8 pf per side
+xbank1p nap vss c1_bank
+xbank1n nan vss c1_bank
 
 * second integrator, node a to output
 * x, y and z all reach the output, so c2 integrates three times ra's current
@@ -40,17 +31,9 @@ xct2p x2p xt2p sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xrt2p xt2p voutp vss sky130_fd_pr__res_high_po w=1 l=1
 xct2n x2n xt2n sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xrt2n xt2n voutn vss sky130_fd_pr__res_high_po w=1 l=1
-* 37.6 pf per side, so that c1 c2 and the tuning law keep their values, and the 1 pf load beside it
-xrz2p voutp vocp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrz2n voutn vocn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xc2p1 vocp vss sky130_fd_pr__cap_mim_m3_1 w=68.6 l=68.6
-xc2p2 vocp vss sky130_fd_pr__cap_mim_m3_1 w=68.6 l=68.6
-xc2p3 vocp vss sky130_fd_pr__cap_mim_m3_1 w=68.6 l=68.6
-xc2p4 vocp vss sky130_fd_pr__cap_mim_m3_1 w=68.6 l=68.6
-xc2n1 vocn vss sky130_fd_pr__cap_mim_m3_1 w=68.6 l=68.6
-xc2n2 vocn vss sky130_fd_pr__cap_mim_m3_1 w=68.6 l=68.6
-xc2n3 vocn vss sky130_fd_pr__cap_mim_m3_1 w=68.6 l=68.6
-xc2n4 vocn vss sky130_fd_pr__cap_mim_m3_1 w=68.6 l=68.6
+* c2 with its lead, 37.6 pf per side, and the 1 pf load beside it
+xbank2p voutp vss c2_bank
+xbank2n voutn vss c2_bank
 
 xsw nap nan voutp voutn hold en vc vg vdd vss switches
 

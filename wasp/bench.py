@@ -216,7 +216,9 @@ def tone_testbench(corner, f0, tone, output_peak):
 
 
 # the filter's leaf cells as schematics, for record runs outside signoff
-RECORD_CELLS = ("circuits/ddofa.sp", "circuits/triode.sp", "circuits/bias.sp", "circuits/switches.sp")
+RECORD_CELLS = (
+    "circuits/ddofa.sp", "circuits/triode.sp", "circuits/bias.sp", "circuits/switches.sp", "circuits/banks.sp",
+)
 
 # record corners outside signoff: process, temperature, vdd, passives, as signoff's own
 RECORD_CORNERS = {
