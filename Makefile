@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/wasp.toml
 SEQ := build/seq/wasp_seq.spice
 
-.PHONY: all setup build layout layout-plot main test quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings clean
+.PHONY: all setup build layout layout-plot main test quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings model-corners model-tt clean
 
 # set up, build and run the filter at tt with its figures and plots
 all: setup main
@@ -121,6 +121,15 @@ crossings: $(CROSSING_RUNS)
 	  done; \
 	done
 	cat $(CROSSING_DIR)/summary.md
+
+# the model of errors and noise against the transistors: f0 and Q against VC at the five
+# corners, and HD3 against amplitude and the noise densities at tt, each through the model
+# bench in signoff sim (the extracted DDOFA), into doc/plots
+model-corners: build layout
+	$(PYTHON) records/model_corners.py
+
+model-tt: build layout
+	$(PYTHON) records/model_tt.py
 
 clean:
 	rm -rf build spec

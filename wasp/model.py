@@ -1,0 +1,427 @@
+"""Model of errors and noise: f0, Q, HD3 and output noise of the filter against VC.
+
+Every parameter comes from a block simulation at the corner (one triode, the DDOFA biased
+by the bias cell, the capacitor banks, the switches). The filter itself is the differential
+half circuit of wasp_core in four nodes, x1, a, x2 and out, solved at each frequency.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+from wasp import bench, measure
+
+BOLTZMANN = 1.380649e-23
+CELSIUS = 273.15
+
+X1, A, X2, OUT = range(4)
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _finite(values, name, minimum=1):
+    try:
+        array = np.asarray(values, dtype=complex if np.iscomplexobj(values) else float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not numeric") from None
+    if array.ndim != 1 or array.size < minimum:
+        raise ModelError(f"{name} needs at least {minimum} points, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} has a value that is not finite")
+    return array
+
+
+def _sweep(x_values, y_values, x_name, y_name, minimum):
+    x = _finite(x_values, x_name, minimum)
+    y = _finite(y_values, y_name, minimum)
+    if x.size != y.size:
+        raise ModelError(f"{x_name} has {x.size} points but {y_name} has {y.size}")
+    if np.any(np.diff(x) <= 0):
+        raise ModelError(f"{x_name} must rise strictly")
+    return x, y
+
+
+# triode
+
+@dataclass(frozen=True)
+class Triode:
+    """g = K u / (1 + theta u), u the overdrive VG - VG0, rounded off over a few tens of
+    millivolts near VG0 so that the moderate-inversion knee is followed as well.
+
+    The threshold moves with the level of the channel (both ends together, against the
+    p-well at VCM) as VG0 + shift level + curvature level^2, which is what leaves a third
+    harmonic in the out-of-phase pair.
+    """
+
+    k: float
+    vg0: float
+    theta: float
+    knee: float
+    shift: float = 1.0
+    curvature: float = 0.0
+    end_capacitance: float = 0.0
+
+    def conductance(self, vg, level=0.0):
+        threshold = self.vg0 + self.shift * level + self.curvature * level ** 2
+        overdrive = self.knee * np.logaddexp(0.0, (np.asarray(vg) - threshold) / self.knee)
+        return self.k * overdrive / (1 + self.theta * overdrive)
+
+
+TRIODE_FLOOR = 0.03
+TRIODE_TOLERANCE = 0.05
+
+
+def fit_triode(gate, conductance, floor=TRIODE_FLOOR):
+    """K, VG0, theta and the knee from a sweep of the gate at small VDS, both ends at VCM.
+
+    Points below floor times the largest conductance are left out: there leakage and
+    weak inversion, not the channel's resistance, set the reading.
+    """
+    gate, conductance = _sweep(gate, conductance, "gate", "conductance", 8)
+    if conductance.max() <= 0:
+        raise ModelError("the triode never conducts over the gate sweep")
+    keep = conductance >= floor * conductance.max()
+    if keep.sum() < 6:
+        raise ModelError(f"only {keep.sum()} gate points above {floor:g} of the largest conductance")
+    vg, g = gate[keep], conductance[keep]
+    if np.any(np.diff(g) <= 0):
+        raise ModelError("triode conductance does not rise with its gate")
+
+    upper = vg >= np.median(vg)
+    slope, intercept = np.polyfit(vg[upper], g[upper], 1)
+    start = [slope, -intercept / slope, 0.1, 0.04]
+
+    def residual(p):
+        return Triode(*p).conductance(vg) / g - 1
+
+    result = least_squares(residual, start, bounds=([1e-6, -1.0, 0.0, 1e-3], [1.0, 3.0, 10.0, 0.3]))
+    worst = float(np.abs(result.fun).max())
+    if not result.success or worst > TRIODE_TOLERANCE:
+        raise ModelError(f"triode fit misses the sweep by {100 * worst:.1f}%")
+    return Triode(*map(float, result.x))
+
+
+def fit_level(triode, gate, levels, conductances, floor=TRIODE_FLOOR):
+    """The threshold's shift and curvature against the channel level, from gate sweeps at
+    several levels with K, theta and the knee of the level-zero fit."""
+    levels = _finite(levels, "levels", 3)
+    if len(conductances) != levels.size:
+        raise ModelError(f"{levels.size} levels but {len(conductances)} sweeps")
+    thresholds = []
+    for level, conductance in zip(levels, conductances):
+        vg, g = _sweep(gate, conductance, "gate", f"conductance at level {level:g}", 8)
+        keep = g >= floor * g.max()
+        if keep.sum() < 4:
+            raise ModelError(f"the triode barely conducts at level {level:g} V")
+
+        def residual(p, vg=vg[keep], g=g[keep]):
+            shifted = Triode(triode.k, p[0], triode.theta, triode.knee)
+            return shifted.conductance(vg) / g - 1
+
+        result = least_squares(residual, [triode.vg0 + level])
+        if not result.success:
+            raise ModelError(f"no threshold fits the sweep at level {level:g} V")
+        thresholds.append(result.x[0])
+    curvature, shift, offset = np.polyfit(levels, thresholds, 2)
+    return Triode(triode.k, float(offset), triode.theta, triode.knee, float(shift), float(curvature),
+                  triode.end_capacitance)
+
+
+# amplifier
+
+@dataclass(frozen=True)
+class Amplifier:
+    """The DDOFA as a transconductor from its differential input, (A - B), to each of its
+    X, Y and Z pairs: Gm(s) = Gm0 (1 + s/wz1) (1 + s/wz2) / ((1 + s/wp1) (1 + s/wp2)^3),
+    the dominant pole, the compensation zero, and the folding, mirror and output poles
+    lumped behind a second zero."""
+
+    gm0: float
+    pole_hz: float
+    zero_hz: float
+    zero2_hz: float
+    pole2_hz: float
+    output_conductance: float
+    output_capacitance: float
+    input_capacitance: float
+    noise_freq: np.ndarray = field(default_factory=lambda: np.array([1.0, 1e12]), repr=False)
+    noise_density: np.ndarray = field(default_factory=lambda: np.zeros(2), repr=False)
+
+    def transconductance(self, freq):
+        s = 2j * np.pi * np.asarray(freq)
+        zeros = (1 + s / (2 * np.pi * self.zero_hz)) * (1 + s / (2 * np.pi * self.zero2_hz))
+        poles = (1 + s / (2 * np.pi * self.pole_hz)) * (1 + s / (2 * np.pi * self.pole2_hz)) ** 3
+        return self.gm0 * zeros / poles
+
+    def output_admittance(self, freq):
+        return self.output_conductance + 2j * np.pi * np.asarray(freq) * self.output_capacitance
+
+    def input_noise(self, freq):
+        """Differential input-referred density (V/rtHz), log-log between the simulated points."""
+        freq = np.asarray(freq, dtype=float)
+        low, high = self.noise_freq[0], self.noise_freq[-1]
+        if np.any(freq < low * (1 - 1e-9)) or np.any(freq > high * (1 + 1e-9)):
+            raise ModelError(f"amplifier noise known from {low:g} to {high:g} Hz only")
+        return np.exp(np.interp(np.log(freq), np.log(self.noise_freq), np.log(self.noise_density)))
+
+
+GM_FIT_TOP = 100e6
+GM_TOLERANCE = 0.05
+
+
+def fit_transconductance(freq, gm, top=GM_FIT_TOP):
+    """Gm0, the poles and the zeros of Amplifier, fitted up to top in log magnitude and
+    phase."""
+    freq, gm = _sweep(freq, gm, "freq", "transconductance", 8)
+    if not np.iscomplexobj(gm):
+        raise ModelError("the transconductance must be complex")
+    keep = freq <= top
+    if keep.sum() < 8:
+        raise ModelError(f"fewer than 8 transconductance points below {top:g} Hz")
+    freq, gm = freq[keep], gm[keep]
+    if np.any(gm == 0):
+        raise ModelError("the transconductance is zero at some frequency")
+
+    def model(p):
+        return Amplifier(*np.exp(p), 0.0, 0.0, 0.0).transconductance(freq)
+
+    def residual(p):
+        error = np.log(model(p) / gm)
+        return np.concatenate([error.real, error.imag])
+
+    # the integrating stretch sets the start: Gm f is the gain-bandwidth there
+    middle = np.argmin(np.abs(np.angle(gm) + np.pi / 2))
+    gbw = abs(gm[middle]) * freq[middle]
+    gm0 = abs(gm[0])
+    start = np.log([gm0, gbw / gm0, 20 * freq[middle], 100 * freq[middle], 200 * freq[middle]])
+    result = least_squares(residual, start)
+    worst = float(np.abs(residual(result.x)).max())
+    if not result.success or worst > GM_TOLERANCE:
+        raise ModelError(f"transconductance fit misses by {100 * worst:.1f}% up to {top:g} Hz")
+    return tuple(float(v) for v in np.exp(result.x))
+
+
+def low_frequency(freq, admittance, top):
+    """Conductance and capacitance of an admittance, medians of its points below top."""
+    freq, admittance = _sweep(freq, admittance, "freq", "admittance", 2)
+    keep = freq <= top
+    if not keep.any():
+        raise ModelError(f"no admittance point below {top:g} Hz")
+    conductance = float(np.median(admittance[keep].real))
+    capacitance = float(np.median(admittance[keep].imag / (2 * np.pi * freq[keep])))
+    return conductance, capacitance
+
+
+# passives
+
+@dataclass(frozen=True)
+class SeriesRC:
+    """A capacitor behind its series resistor: a bank with its lead, or the triodes' bypass."""
+
+    resistance: float
+    capacitance: float
+
+    def admittance(self, freq):
+        s = 2j * np.pi * np.asarray(freq)
+        return s * self.capacitance / (1 + s * self.resistance * self.capacitance)
+
+
+def fit_series_rc(freq, impedance, top=10e6):
+    freq, impedance = _sweep(freq, impedance, "freq", "impedance", 2)
+    keep = freq <= top
+    if not keep.any():
+        raise ModelError(f"no impedance point below {top:g} Hz")
+    resistance = float(np.median(impedance[keep].real))
+    capacitance = float(np.median(-1 / (2 * np.pi * freq[keep] * impedance[keep].imag)))
+    if resistance <= 0 or capacitance <= 0:
+        raise ModelError(f"not a series RC: {resistance:.4g} ohm, {capacitance:.4g} F")
+    return SeriesRC(resistance, capacitance)
+
+
+# filter
+
+@dataclass(frozen=True)
+class Loads:
+    """Capacitance of each node to ac ground besides the amplifiers, triodes and banks, and
+    the switches' admittance (their off devices) on node a and the output, each a half
+    circuit's share."""
+
+    x: float
+    a: float
+    out: float
+    switch_a: float = 0.0
+    switch_out: float = 0.0
+
+
+@dataclass
+class Filter:
+    """The filter from its blocks. level is the triodes' channel above their p-well and
+    well the p-well above the triode sweep's own, both at DC."""
+
+    triode: Triode
+    amplifier: Amplifier
+    c1: SeriesRC
+    c2: SeriesRC
+    bypass: SeriesRC
+    loads: Loads
+    temp: float = 27.0
+    gate: object = None
+    level: float = 0.0
+    well: float = 0.0
+
+    def gate_voltage(self, vc):
+        return vc if self.gate is None else float(self.gate(vc))
+
+    def conductance(self, vc, level=0.0):
+        """Each triode's conductance, level the signal on its channel beyond the DC level
+        at which the common-mode loops hold both of its ends.
+
+        The triode's sweep holds its p-well at VCM, and the filter's p-wells sit on the bias
+        cell's vcm, well above VCM: the gate counts from the p-well, so it moves by as much.
+        """
+        return self.triode.conductance(self.gate_voltage(vc) - self.well, self.level + level)
+
+    def _admittances(self, freq, vc):
+        s = 2j * np.pi * freq
+        amplifier = self.amplifier
+        output = amplifier.output_admittance(freq)
+        ends = s * self.triode.end_capacitance
+        return {
+            "gm": amplifier.transconductance(freq),
+            "r": self.conductance(vc) + self.bypass.admittance(freq),
+            "x": output + ends + s * self.loads.x,
+            "a": (self.c1.admittance(freq) + output + s * (self.loads.a + amplifier.input_capacitance
+                                                            + self.loads.switch_a)),
+            "out": (self.c2.admittance(freq) + 3 * output + 2 * ends
+                    + s * (self.loads.out + self.loads.switch_out)),
+        }
+
+    def matrix(self, freq, vc):
+        """Node equations of the half circuit at each frequency, and the input's column.
+
+        x1: Gm1 (vin - x1) = Yr (x1 - out) + Yx x1, the first X pair into Rf
+        a:  Gm1 (vin - x1) = Ya a, its Z pair into C1
+        x2: Gm2 (a - x2) = Yr (x2 - out) + Yx x2, the second X pair into Ra
+        out: Yr (x1 - out) - Gm1 (vin - x1) + Yr (x2 - out) + 2 Gm2 (a - x2) = Yout out,
+             Rf and the crossed first Y pair, Ra and the second Y and Z pairs
+        """
+        freq = np.atleast_1d(np.asarray(freq, dtype=float))
+        y = self._admittances(freq, vc)
+        gm, yr = y["gm"], y["r"]
+        zero = np.zeros_like(gm)
+        rows = [
+            [gm + yr + y["x"], zero, zero, -yr],
+            [gm, y["a"], zero, zero],
+            [zero, -gm, gm + yr + y["x"], -yr],
+            [-(yr + gm), -2 * gm, 2 * gm - yr, 2 * yr + y["out"]],
+        ]
+        matrix = np.moveaxis(np.array(rows), (0, 1), (1, 2))
+        drive = np.moveaxis(np.array([gm, gm, zero, -gm]), 0, 1)
+        return matrix, drive
+
+    def solve(self, freq, vc, vin=1.0):
+        matrix, drive = self.matrix(freq, vc)
+        return np.linalg.solve(matrix, (drive * vin)[..., None])[..., 0]
+
+    def response(self, freq, vc):
+        return self.solve(freq, vc)[:, OUT]
+
+    def transimpedance(self, freq, vc, into, out_of=None):
+        """Output per unit current into node into (and out of node out_of)."""
+        matrix, _ = self.matrix(freq, vc)
+        injection = np.zeros(matrix.shape[:2], dtype=complex)
+        injection[:, into] = 1
+        if out_of is not None:
+            injection[:, out_of] = -1
+        return np.linalg.solve(matrix, injection[..., None])[..., 0][:, OUT]
+
+    def f0_q(self, vc, freq=None):
+        if freq is None:
+            decades = math.log10(bench.F_STOP / bench.F_START)
+            freq = np.logspace(math.log10(bench.F_START), math.log10(bench.F_STOP),
+                               round(decades * bench.POINTS_PER_DECADE) + 1)
+        return bench.fit(freq, self.response(freq, vc))
+
+    def vc_for(self, f0, low, high):
+        """The VC that gives f0, between low and high, where f0 rises with VC."""
+        def error(vc):
+            return math.log(self.f0_q(vc)["f0_hz"] / f0)
+        if error(low) > 0 or error(high) < 0:
+            raise ModelError(f"f0 = {f0 / 1e6:g} MHz lies outside the model's reach for VC "
+                             f"{low:g} to {high:g} V")
+        return brentq(error, low, high, xtol=1e-4)
+
+    # noise
+
+    def noise_sources(self, freq, vc):
+        """Each source's output density squared (V^2/Hz, differential), by name."""
+        freq = np.atleast_1d(np.asarray(freq, dtype=float))
+        four_kt = 4 * BOLTZMANN * (self.temp + CELSIUS)
+        amplifier = self.amplifier
+        conductance = self.conductance(vc)
+        bypass = self.bypass
+        bypass_current = four_kt * bypass.resistance * np.abs(bypass.admittance(freq)) ** 2
+        matrix, drive = self.matrix(freq, vc)
+
+        def through(into, out_of=None):
+            return np.abs(self.transimpedance(freq, vc, into, out_of)) ** 2
+
+        rf, ra = through(OUT, X1), through(OUT, X2)
+        # each source is one device of a pair, so both sides count
+        sources = {
+            "rf": 2 * four_kt * conductance * rf,
+            "ra": 2 * four_kt * conductance * ra,
+            "bypass": 2 * bypass_current * (rf + ra),
+            "c1_lead": 2 * four_kt * self.c1.resistance * np.abs(self.c1.admittance(freq)) ** 2 * through(A),
+            "c2_lead": 2 * four_kt * self.c2.resistance * np.abs(self.c2.admittance(freq)) ** 2 * through(OUT),
+        }
+        density = amplifier.input_noise(freq) ** 2
+        sources["amp1"] = density * np.abs(self.response(freq, vc)) ** 2
+        # the second amplifier's input noise acts as a voltage on node a at its own input
+        second = np.zeros(matrix.shape[:2], dtype=complex)
+        gm = amplifier.transconductance(freq)
+        second[:, X2] = gm
+        second[:, OUT] = 2 * gm
+        sources["amp2"] = density * np.abs(np.linalg.solve(matrix, second[..., None])[..., 0][:, OUT]) ** 2
+        return sources
+
+    def output_noise(self, freq, vc):
+        return np.sqrt(sum(self.noise_sources(freq, vc).values()))
+
+    def input_noise(self, freq, vc):
+        return self.output_noise(freq, vc) / np.abs(self.response(freq, vc))
+
+    def input_noise_rms(self, vc, band, points_per_decade=40):
+        count = max(2, round(math.log10(band[1] / band[0]) * points_per_decade) + 1)
+        freq = np.logspace(math.log10(band[0]), math.log10(band[1]), count)
+        return measure.integrate_noise(freq, self.input_noise(freq, vc), *band)
+
+    # distortion
+
+    def level_coefficient(self, vc, step=0.01):
+        """g2 of g(level) = g0 + g1 level + g2 level^2, the only term that the out-of-phase
+        pair keeps in its differential current."""
+        plus, zero, minus = (self.conductance(vc, level) for level in (step, 0.0, -step))
+        return float((plus + minus - 2 * zero) / (2 * step ** 2))
+
+    def hd3_dbc(self, vc, tone, output_ppd):
+        """Third harmonic of the output with output_ppd peak to peak (differential) at tone.
+
+        Each pair's differential current is (g0 + g2 vm^2) (vx - vout) in the half circuit,
+        vm the mean of its two ends, so its third harmonic is g2 Vm^2 D / 4 in phasors. Both
+        currents are carried to the output at three times the tone.
+        """
+        nodes = self.solve([tone], vc)[0]
+        nodes = nodes * (output_ppd / 4) / abs(nodes[OUT])
+        g2 = self.level_coefficient(vc)
+        third = 0j
+        for x in (X1, X2):
+            mean = (nodes[x] + nodes[OUT]) / 2
+            across = nodes[x] - nodes[OUT]
+            current = g2 * mean ** 2 * across / 4
+            third += current * self.transimpedance([3 * tone], vc, OUT, x)[0]
+        return float(20 * math.log10(abs(third) / abs(nodes[OUT])))
