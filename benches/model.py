@@ -36,7 +36,8 @@ BLOCK_START = 100e3
 BLOCK_STOP = 100e6
 AMPLIFIER_START = 10e3
 AMPLIFIER_STOP = 500e6
-NOISE_STOP = 50e6
+# .noise can stop short of its last decade point, so the sweep runs past the records' 50 MHz
+NOISE_STOP = 60e6
 # the X node's dc load on the amplifier alone, near Rf at 5 MHz
 AMPLIFIER_LOAD = 1.6e3
 TRANSRESISTANCE = 1e3
@@ -59,7 +60,7 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 def capacitor(path, name):
     for line in (ROOT / path).read_text().splitlines():
         tokens = line.split()
-        if tokens[:1] == [name]:
+        if len(tokens) >= 4 and tokens[0] == name:
             match = re.fullmatch(r"([0-9.]+)([fpnu]?)", tokens[3].lower())
             if match:
                 return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
@@ -184,6 +185,9 @@ def amplifier_circuit(corner):
              "vzp zp zcp 0", "vzn zn zcn 0", "czp zcp 0 10u", "czn zcn 0 10u",
              "rzd zp zn 10k noisy=0",
              f"hzp zmp 0 vzp {TRANSRESISTANCE:g}", f"hzn zmn 0 vzn {TRANSRESISTANCE:g}",
+             f"hyp ymp 0 vyp {TRANSRESISTANCE:g}", f"hyn ymn 0 vyn {TRANSRESISTANCE:g}",
+             # z less y: what the two pairs do not share, their own noise
+             "ezy zy 0 poly(2) zmp zmn ymp ymn 0 1 -1",
              # common-mode current into z, for the common-mode loop's dc resistance
              "izp 0 zp dc 0", "izn 0 zn dc 0"]
     return "\n".join(lines)
@@ -226,6 +230,9 @@ alter vyn ac = 0
 noise v(zmp,zmn) vap dec {bench.POINTS_PER_DECADE} {AMPLIFIER_START:g} {NOISE_STOP:g}
 setplot previous
 wrdata amplifier_noise.txt onoise_spectrum
+noise v(zy) vap dec {bench.POINTS_PER_DECADE} {AMPLIFIER_START:g} {NOISE_STOP:g}
+setplot previous
+wrdata pair_noise.txt onoise_spectrum
 """
 
 
@@ -242,12 +249,25 @@ def build_amplifier(corner):
     _, input_capacitance = model.low_frequency(freq, input_admittance, 1e6)
 
     onoise = measure.read_table(corner.dir / "amplifier_noise.txt", 2)
+    pair = measure.read_table(corner.dir / "pair_noise.txt", 2)
     noise_freq = onoise[:, 0]
+    if pair.shape != onoise.shape or not np.allclose(pair[:, 0], noise_freq):
+        raise bench.BenchError("the amplifier's two noise runs differ in their frequencies")
     if noise_freq[0] < freq[0] * (1 - 1e-6) or noise_freq[-1] > freq[-1] * (1 + 1e-6):
         raise bench.BenchError("the noise grid reaches outside the ac grid")
     gain = np.exp(np.interp(np.log(noise_freq), np.log(freq), np.log(np.abs(transfer))))
+
+    # z's current carries the core's noise, the X pair's through the X loop and its own
+    # pair's; z less y carries only the two pairs' own, which are taken as alike
+    pair_power = (pair[:, 1] / TRANSRESISTANCE) ** 2 / 2
+    amplifier = model.Amplifier(*transconductance, conductance, capacitance, input_capacitance)
+    gm = amplifier.transconductance(noise_freq)
+    share = np.abs(gm / (gm + 1 / AMPLIFIER_LOAD)) ** 2
+    core_power = ((onoise[:, 1] / TRANSRESISTANCE) ** 2 - (1 + share) * pair_power) / (gain / TRANSRESISTANCE) ** 2
+    if np.any(core_power <= 0):
+        raise bench.BenchError("the output pairs' noise exceeds the amplifier's whole noise")
     amplifier = model.Amplifier(*transconductance, conductance, capacitance, input_capacitance,
-                                noise_freq, onoise[:, 1] / gain)
+                                noise_freq, np.sqrt(core_power), np.sqrt(pair_power))
     # the output's common-mode loop holds it at z_level above vcm, less what the first
     # amplifier's X and Y pairs push into it through its dc resistance; X sits at x_hold
     # from the output

@@ -905,3 +905,149 @@ ff_hot, just outside the project's own 0.5 dB row, and 0.23 to 0.28 dB at the ot
 corners (whole sign-off run, extracted DDOFA). The same DC gain at the 5 MHz setting is
 0.45 dB at ff_hot (``make op-check``, schematic), so the error grows as the triodes'
 resistance rises. Its cause was not isolated and no fix has been tried; the row is open.
+
+Model of errors and noise
+-------------------------
+
+wasp/model.py predicts f0, Q, HD3 and output noise against VC from the differential half
+circuit of wasp_core, four nodes (x1, a, x2 and the output) solved at each frequency. Each
+DDOFA is a transconductor Gm(s) from its differential input, A less B, into each of its X, Y
+and Z pairs, so the node equations read:
+
+.. code-block:: text
+
+   x1:  Gm (vin - x1) = Yr (x1 - out) + Yx x1
+   a:   Gm (vin - x1) = Ya a
+   x2:  Gm (a - x2)   = Yr (x2 - out) + Yx x2
+   out: Yr (x1 - out) - Gm (vin - x1) + Yr (x2 - out) + 2 Gm (a - x2) = Yout out
+
+Yr is one triode's conductance with its bypass RC, Ya is the C1 bank behind its lead with
+the Z pair's output admittance, amp 2's input and the wires, and Yout is the C2 bank behind
+its lead, three output pairs, the 1 pF load and the wires. With ideal amplifiers and no
+leads this is H(s) = 1/(1 + s R C1 + s^2 R^2 C1 C2 / 3). f0 and Q are fitted from the
+model's response exactly as the benches fit the transistors'. The triode's conductance is
+
+.. code-block:: text
+
+   g = K u / (1 + theta u),  u = knee ln(1 + exp((VG - VG0(level)) / knee))
+   VG0(level) = VG0 + shift level + curvature level^2
+
+where level is the channel's voltage above its p-well and the knee follows moderate
+inversion. Gm(s) = Gm0 (1 + s/wz1)(1 + s/wz2) / ((1 + s/wp1)(1 + s/wp2)^3), fitted up to
+100 MHz. Every parameter comes from block simulations at the corner, in the model bench's
+own decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+     - tt (extracted DDOFA)
+   * - K, VG0, theta, knee
+     - one triode, VG swept from 0 V to vdd, 10 mV across, both ends and p-well at 0.6 V
+     - 3.70 mS/V, 1.102 V, 0.182 /V, 47.8 mV
+   * - shift, curvature
+     - the same sweep with both ends moved from -100 to +100 mV
+     - 1.198, -0.057 /V
+   * - triode end capacitance
+     - both ends driven together, ac
+     - 58 fF
+   * - Gm0, wp1, wz1, wz2, wp2
+     - the DDOFA with the bias cell, as a converter into 1.6 kohm, Z read in ac shorts
+     - 294 mS, 59.6 kHz, 19.4 MHz, 107 MHz, 199 MHz
+   * - output conductance and capacitance
+     - the same, Y driven
+     - 3.2 uS (312 kohm), 75 fF
+   * - core and output-pair noise
+     - the same, .noise of Z and of Z less Y
+     - 32 nV/rtHz and 34 pA/rtHz at 1 MHz
+   * - triode level, p-well level
+     - the same, operating point and 1 uA into Z
+     - 10.7 mV, -3.4 mV
+   * - C1, C2, lead, bypass
+     - c1_bank, c2_bank and the bypass of wasp_core, ac
+     - 30.73 pF, 37.81 pF, 101.1 ohm, 704.5 ohm with 1.013 pF
+   * - switch loads and VC gate
+     - switches with en high, ac and a dc sweep of vc
+     - 11 fF on node a and 5 fF on the output a side, vg equal to vc
+
+The triode's level in the filter is the output's common mode above vcm plus half the X
+hold's offset. The CMFB holds the output at its own offset above vcm (z_level), less what
+the first amplifier's X and Y pairs push into that node, times the CMFB's dc resistance
+read by injecting 1 uA into Z. The p-well sits on vcm, so the gate is counted from vcm
+less 0.6 V.
+
+The model bench (``signoff sim signoff/wasp.toml model``) runs these blocks, builds the
+model, places five VC settings evenly in log f0 from 4 to 6 MHz by the model (or up to
+where its Q passes 1.0) and runs the filter there. At tt it also finds VC for 5 MHz as the
+ac bench does, and runs the hd3 bench's tone and the noise bench's .noise there. It took
+103 to 110 s at tt and 17 s at ss_hot on one core. ``make model-corners`` writes
+doc/plots/model_tuning.png and its table, and gave (extracted DDOFA against the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest f0 error
+     - Largest Q error
+   * - tt
+     - 0.23%
+     - 1.1%
+   * - ss_cold
+     - 2.4%
+     - 1.6%
+   * - ss_hot
+     - 0.55%
+     - 1.8%
+   * - ff_cold
+     - 1.2%
+     - 1.1%
+   * - ff_hot
+     - 0.68%
+     - 2.5%
+
+At tt with VC for 5 MHz (model bench), Q is 0.692 on the transistors and 0.688 in the
+model, and the input noise from 10 kHz to 5 MHz is 196.4 uVrms (.noise estimate) against
+196.8 uVrms. HD3 at 400 mVppd is -44.8 dBc on the transistors and -62.2 dBc in the model,
+which is open (see below). ``make model-tt`` writes HD3 against output amplitude and the
+noise densities to 50 MHz into doc/plots, each with its check against the transistors. At
+1 MHz the output density is 80.7 nV/rtHz on the transistors and 79.9 in the model, and the
+input-referred density 80.1 and 80.2 nV/rtHz.
+
+.. image:: plots/model_tuning.png
+
+The following failures were met while building the model.
+
+* With the triode at the sweep's own level, f0 read 3.2% high at tt and 16% low at
+  ff_cold. The filter holds each triode's channel 11 mV above its p-well at tt, and the
+  bias cell's vcm, which carries the p-wells, is 20.6 mV below 0.6 V at ff_cold, where the
+  4 MHz setting has only 61 mV of overdrive. The level and the p-well's voltage were added
+  from the amplifier's block run, and f0 came within 1.2% at tt, ff_cold and ff_hot.
+* With the output level taken as the CMFB's offset alone, f0 read 9.4% high at ss_cold.
+  There the filter's output sits 11.9 mV below vcm against the CMFB's 3.2 mV above it,
+  because the first amplifier's X and Y pairs push -10.9 uA into that node. Their current
+  times the CMFB's dc resistance predicts the output's level within 1.3 mV at the five
+  corners (operating points of the filter at the 5 MHz setting), and f0 within 2.4%.
+* Gm(s) with one zero and a double pole missed the amplifier's data by 6.3% up to
+  100 MHz at ss_hot, and the bench stopped. A second zero and a triple pole fit within 2.1%.
+* The amplifier's noise referred to its input as one voltage gave 220.9 uVrms at tt
+  against 196.4. The X, Y and Z pairs' own noise is not shared between them and dominates
+  (34 pA/rtHz at 1 MHz, 55 nV/rtHz on 1.6 kohm, against the core's 32 nV/rtHz). It is
+  now read apart from the core in Z less Y and injected at each pair's node, which gave
+  196.8 uVrms.
+
+HD3 is open. The model carries each triode pair's odd-order current over one period of
+the tone with the whole conductance law: 48.7 nA at 3 MHz in Rf at tt, against 46.5 nA in
+a pair of triodes alone driven with the filter's terminal voltages (transient). Ideal
+linear resistors in place of the triodes give -89.8 dBc (hd3 bench on a copy, tt), so the
+rest comes from the triodes in the circuit. In the filter the third harmonic appears at
+node a (0.37 mV a side) while x1 follows the input to -70.5 dBc, and the Z pair copies
+Rf's current at 3 MHz within 4%. The X nodes carry 1.36 mV of common mode at 2 MHz and the
+p-wells' vcm line 0.26 mV, and mixing those in the triodes accounts for about 14 nA more.
+The remaining factor of about four was not isolated.
+
+The planted fault tests/faults/c2_unit_missing.patch leaves one unit out of c2_bank. On
+a patched copy at tt the ac bench reads Q 0.566 (VC 1.267 V for 5 MHz) against 0.693,
+below the 0.6 of the q_5mhz rows, and the model bench reads the model's C2 as 28.36 pF
+against 37.81 pF, with Q 0.563 in the model against 0.565 on the transistors (0.688 and
+0.692 unpatched).

@@ -95,23 +95,25 @@ def test_level_fit_recovers_the_threshold_shift():
     assert fitted.vg0 == pytest.approx(1.05, abs=0.002)
 
 
-def test_level_coefficient_is_the_theta_curvature():
-    # g = K u / (1 + theta u) with u = VG - VG0 - level: g2 = -K theta / (1 + theta u)^3
+def test_pair_third_harmonic_is_the_theta_curvature():
+    # g = K u / (1 + theta u), u = VG - VG0 - level: the pair keeps g2 = -K theta / (1 + theta u)^3,
+    # and g2 m^2 d / 4 at three times the tone
     triode = model.Triode(3e-3, 1.0, 0.3, 1e-6)
     filter_model = ideal_filter(triode)
-    u = 0.3
-    expected = -3e-3 * 0.3 / (1 + 0.3 * u) ** 3
-    assert filter_model.level_coefficient(1.0 + u, step=1e-3) == pytest.approx(expected, rel=1e-3)
+    u, mean, across = 0.3, 0.01, 0.003j
+    g2 = -3e-3 * 0.3 / (1 + 0.3 * u) ** 3
+    current = filter_model.pair_third_harmonic(1.0 + u, mean, across)
+    assert current == pytest.approx(g2 * mean**2 * across / 4, rel=1e-3)
+    # a linear triode's pair makes none
+    assert abs(ideal_filter(linear_triode()).pair_third_harmonic(1.5, mean, across)) < 1e-15
 
 
 def test_hd3_rises_12_db_per_doubling():
-    triode = model.Triode(3e-3, 1.0, 0.3, 1e-6)
-    filter_model = ideal_filter(triode)
-    small = filter_model.hd3_dbc(1.3, 1e6, 0.2)
-    large = filter_model.hd3_dbc(1.3, 1e6, 0.4)
+    filter_model = ideal_filter(model.Triode(3e-3, 1.0, 0.3, 1e-6))
+    small = filter_model.hd3_dbc(1.3, 1e6, 0.02)
+    large = filter_model.hd3_dbc(1.3, 1e6, 0.04)
     assert large - small == pytest.approx(20 * math.log10(4), abs=0.01)
-    assert model.Filter(linear_triode(), filter_model.amplifier, filter_model.c1, filter_model.c2,
-                        filter_model.bypass, filter_model.loads).level_coefficient(1.3) == pytest.approx(0, abs=1e-9)
+    assert -90 < filter_model.hd3_dbc(1.3, 1e6, 0.4) < -40
 
 
 def test_input_noise_at_low_frequency_is_rf_alone():

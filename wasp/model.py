@@ -138,7 +138,12 @@ class Amplifier:
     """The DDOFA as a transconductor from its differential input, (A - B), to each of its
     X, Y and Z pairs: Gm(s) = Gm0 (1 + s/wz1) (1 + s/wz2) / ((1 + s/wp1) (1 + s/wp2)^3),
     the dominant pole, the compensation zero, and the folding, mirror and output poles
-    lumped behind a second zero."""
+    lumped behind a second zero.
+
+    Its noise is split in two: the core's (input pairs, folding stage, output
+    transconductor) as a differential input voltage, and each output pair's own as a
+    differential current at its node, since the X, Y and Z pairs' noise is not shared.
+    """
 
     gm0: float
     pole_hz: float
@@ -150,6 +155,7 @@ class Amplifier:
     input_capacitance: float
     noise_freq: np.ndarray = field(default_factory=lambda: np.array([1.0, 1e12]), repr=False)
     noise_density: np.ndarray = field(default_factory=lambda: np.zeros(2), repr=False)
+    pair_noise_density: np.ndarray = field(default_factory=lambda: np.zeros(2), repr=False)
 
     def transconductance(self, freq):
         s = 2j * np.pi * np.asarray(freq)
@@ -161,12 +167,20 @@ class Amplifier:
         return self.output_conductance + 2j * np.pi * np.asarray(freq) * self.output_capacitance
 
     def input_noise(self, freq):
-        """Differential input-referred density (V/rtHz), log-log between the simulated points."""
+        """The core's differential input-referred density (V/rtHz)."""
+        return self._noise(freq, self.noise_density)
+
+    def pair_noise(self, freq):
+        """One output pair's differential current density (A/rtHz)."""
+        return self._noise(freq, self.pair_noise_density)
+
+    def _noise(self, freq, density):
+        # log-log between the simulated points; a zero density stays zero
         freq = np.asarray(freq, dtype=float)
         low, high = self.noise_freq[0], self.noise_freq[-1]
         if np.any(freq < low * (1 - 1e-9)) or np.any(freq > high * (1 + 1e-9)):
             raise ModelError(f"amplifier noise known from {low:g} to {high:g} Hz only")
-        return np.exp(np.interp(np.log(freq), np.log(self.noise_freq), np.log(self.noise_density)))
+        return np.sqrt(np.interp(np.log(freq), np.log(self.noise_freq), np.asarray(density) ** 2))
 
 
 GM_FIT_TOP = 100e6
@@ -365,7 +379,7 @@ class Filter:
         conductance = self.conductance(vc)
         bypass = self.bypass
         bypass_current = four_kt * bypass.resistance * np.abs(bypass.admittance(freq)) ** 2
-        matrix, drive = self.matrix(freq, vc)
+        matrix, _ = self.matrix(freq, vc)
 
         def through(into, out_of=None):
             return np.abs(self.transimpedance(freq, vc, into, out_of)) ** 2
@@ -379,14 +393,18 @@ class Filter:
             "c1_lead": 2 * four_kt * self.c1.resistance * np.abs(self.c1.admittance(freq)) ** 2 * through(A),
             "c2_lead": 2 * four_kt * self.c2.resistance * np.abs(self.c2.admittance(freq)) ** 2 * through(OUT),
         }
-        density = amplifier.input_noise(freq) ** 2
-        sources["amp1"] = density * np.abs(self.response(freq, vc)) ** 2
-        # the second amplifier's input noise acts as a voltage on node a at its own input
+        core = amplifier.input_noise(freq) ** 2
+        pair = amplifier.pair_noise(freq) ** 2
+        sources["amp1_core"] = core * np.abs(self.response(freq, vc)) ** 2
+        # the second amplifier's core acts as a voltage on node a at its own input
         second = np.zeros(matrix.shape[:2], dtype=complex)
         gm = amplifier.transconductance(freq)
         second[:, X2] = gm
         second[:, OUT] = 2 * gm
-        sources["amp2"] = density * np.abs(np.linalg.solve(matrix, second[..., None])[..., 0][:, OUT]) ** 2
+        sources["amp2_core"] = core * np.abs(np.linalg.solve(matrix, second[..., None])[..., 0][:, OUT]) ** 2
+        # X1 into x1, Y1 into the output, Z1 into node a; X2 into x2, Y2 and Z2 into the output
+        sources["amp1_pairs"] = pair * (through(X1) + through(OUT) + through(A))
+        sources["amp2_pairs"] = pair * (through(X2) + 2 * through(OUT))
         return sources
 
     def output_noise(self, freq, vc):
@@ -402,26 +420,28 @@ class Filter:
 
     # distortion
 
-    def level_coefficient(self, vc, step=0.01):
-        """g2 of g(level) = g0 + g1 level + g2 level^2, the only term that the out-of-phase
-        pair keeps in its differential current."""
-        plus, zero, minus = (self.conductance(vc, level) for level in (step, 0.0, -step))
-        return float((plus + minus - 2 * zero) / (2 * step ** 2))
+    def pair_third_harmonic(self, vc, mean, across, points=64):
+        """Third-harmonic phasor of one pair's differential current in the half circuit.
+
+        mean and across are the phasors of the mean of a device's two ends and of the voltage
+        across it at the tone. The p device sits at +mean and the n device at -mean, so the
+        pair's current is (g(+mean) + g(-mean)) / 2 times the voltage across, taken over one
+        period of the tone with the whole conductance law.
+        """
+        angle = 2 * np.pi * np.arange(points) / points
+        level = np.real(mean * np.exp(1j * angle))
+        voltage = np.real(across * np.exp(1j * angle))
+        current = (self.conductance(vc, level) + self.conductance(vc, -level)) / 2 * voltage
+        return 2 * np.sum(current * np.exp(-3j * angle)) / points
 
     def hd3_dbc(self, vc, tone, output_ppd):
-        """Third harmonic of the output with output_ppd peak to peak (differential) at tone.
-
-        Each pair's differential current is (g0 + g2 vm^2) (vx - vout) in the half circuit,
-        vm the mean of its two ends, so its third harmonic is g2 Vm^2 D / 4 in phasors. Both
-        currents are carried to the output at three times the tone.
-        """
+        """Third harmonic of the output with output_ppd peak to peak (differential) at tone,
+        from Rf and Ra, each pair's third-harmonic current carried to the output at three
+        times the tone."""
         nodes = self.solve([tone], vc)[0]
         nodes = nodes * (output_ppd / 4) / abs(nodes[OUT])
-        g2 = self.level_coefficient(vc)
         third = 0j
         for x in (X1, X2):
-            mean = (nodes[x] + nodes[OUT]) / 2
-            across = nodes[x] - nodes[OUT]
-            current = g2 * mean ** 2 * across / 4
+            current = self.pair_third_harmonic(vc, (nodes[x] + nodes[OUT]) / 2, nodes[x] - nodes[OUT])
             third += current * self.transimpedance([3 * tone], vc, OUT, x)[0]
         return float(20 * math.log10(abs(third) / abs(nodes[OUT])))
