@@ -130,9 +130,11 @@ Operating conditions
      -
      - uA
 
-The output common mode is set inside the macro (VCM_FIGURE). The input common mode
-must match it within a few tens of millivolts, because the first amplifier compares the
-input with its X node, which is held at the output's common mode.
+The output common mode is set inside the macro from its own reference. It lies between
+0.601 and 0.623 V over the five corners with 200 mV held at the 5 MHz setting (operating
+point, ``make op-check``, schematic). The input common mode should stay within a few tens of
+millivolts of it, because the first amplifier compares the input with its X node, which is
+held at the output's common mode.
 
 Enable and ready
 ----------------
@@ -163,7 +165,7 @@ clock stops the count and the sequence resumes when the clock returns.
    * - en low to ready low
      - one gate delay
    * - Supply current while en is low
-     - IDD_OFF_FIGURE
+     - 0.79 uA at most (ff_hot, 85 C)
 
 Tuning law
 ----------
@@ -180,19 +182,267 @@ K, VG0 and theta fall with temperature and move with the process, so VC for a gi
 depends on the corner. The radio sets VC by a tuning loop or a per-part table. The model
 takes K, VG0 and theta from a sweep of one triode block at each corner:
 
-TUNING_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - K (mS/V)
+     - VG0 (V)
+     - theta (1/V)
+     - C1, C2 a side (pF)
+     - VC for 4 MHz (V)
+     - VC for 6 MHz (V)
+   * - tt
+     - 3.70
+     - 1.102
+     - 0.18
+     - 30.7, 37.8
+     - 1.248
+     - 1.369
+   * - ss_cold
+     - 5.17
+     - 1.168
+     - 0.07
+     - 34.4, 42.3
+     - 1.269
+     - 1.359 (5.94 MHz)
+   * - ss_hot
+     - 2.73
+     - 1.084
+     - 0.18
+     - 34.4, 42.3
+     - 1.322
+     - not reached (5.49 MHz at most)
+   * - ff_cold
+     - 6.03
+     - 1.140
+     - 0.29
+     - 27.3, 33.6
+     - 1.199
+     - 1.253
+   * - ff_hot
+     - 2.97
+     - 1.048
+     - 0.25
+     - 27.3, 33.6
+     - 1.235
+     - 1.392
+
+K, VG0, theta and the capacitors come from the model bench's block simulations, and the
+VC settings are those at which the model bench ran the filter (extracted DDOFA), whose
+f0 there lies within 2.5% of the target (whole sign-off run on commit aa0f408). The
+continuous range with Q at most 1.0 ends at 5.49 MHz at ss_hot and 5.88 MHz at ff_hot
+(tune bench), so the top of the tuning range is not met at the hot corners. Q rises with
+f0 along the range, from about 0.61 at 4 MHz to 0.82 at 6 MHz at tt.
 
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Every figure below comes from one whole sign-off run (``signoff run
+signoff/wasp.toml`` in ``.ci/run`` on a clean clone, commit aa0f408). The analog rows
+simulate the filter with the drawn DDOFA extracted in both integrators and the other
+blocks as schematics. The worst figure is the worst over tt, ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with resistors
+and capacitors high at ss and low at ff. Rows marked open are not met and stay on the
+pending list with their analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+     - Status
+     - Source (bench)
+   * - Lowest f0 of the tuning range
+     - at most 4 MHz
+     - 0.14 MHz
+     - ff_cold
+     - met
+     - extracted DDOFA (tune)
+   * - Highest f0 of the tuning range
+     - at least 6 MHz
+     - 5.49 MHz
+     - ss_hot
+     - open
+     - extracted DDOFA (tune)
+   * - Q, VC for 5 MHz
+     - 0.60 to 0.82
+     - 0.857
+     - ss_hot
+     - open
+     - extracted DDOFA (ac)
+   * - Q, VC for 5 MHz, 10 mismatch samples
+     - 0.60 to 0.82
+     - 0.653
+     - tt
+     - met
+     - extracted DDOFA (ac)
+   * - DC gain, VC for 5 MHz
+     - -0.5 to 0.5 dB
+     - 0.104 dB
+     - tt
+     - met
+     - extracted DDOFA (ac)
+   * - Attenuation at 20 MHz
+     - at least 22 dB
+     - 25.3 dB
+     - ff_cold
+     - met
+     - extracted DDOFA (ac)
+   * - Phase margin, first DDOFA's loop
+     - at least 55 deg
+     - 52.2 deg
+     - ff_cold
+     - open
+     - extracted DDOFA (stab)
+   * - Phase margin, second DDOFA's loop
+     - at least 55 deg
+     - 46.0 deg
+     - ss_cold
+     - open
+     - extracted DDOFA (stab)
+   * - Phase margin, first common-mode loops
+     - at least 55 deg
+     - 54.5 deg
+     - ff_cold
+     - open
+     - extracted DDOFA (stab)
+   * - Phase margin, second common-mode loops
+     - at least 55 deg
+     - 53.9 deg
+     - ff_hot
+     - open
+     - extracted DDOFA (stab)
+   * - HD3, 400 mVppd, 1 MHz tone
+     - at most -40 dBc
+     - -43.0 dBc
+     - ss_cold
+     - met
+     - extracted DDOFA (hd3)
+   * - HD3 at tt (stretch)
+     - at most -50 dBc
+     - -44.9 dBc
+     - tt
+     - missed
+     - extracted DDOFA (hd3)
+   * - Input-referred noise, 10 kHz to 5 MHz, .noise estimate
+     - at most 200 uVrms
+     - 195.5 uVrms
+     - tt
+     - met
+     - extracted DDOFA (noise)
+   * - Enable to ready, 200 mV held
+     - at most 1.5 us
+     - 1.026 us
+     - ss_cold
+     - met
+     - extracted DDOFA and the sequencer's gate netlist (wake)
+   * - Output error after ready
+     - at most 1%
+     - 0.07%
+     - ff_hot
+     - met
+     - extracted DDOFA and the sequencer's gate netlist (wake)
+   * - Settled output against the 200 mV input (the project's own row)
+     - -0.5 to 0.5 dB
+     - 0.44 dB
+     - ff_hot
+     - met
+     - extracted DDOFA and the sequencer's gate netlist (wake)
+   * - Supply current, disabled
+     - at most 2 uA
+     - 0.79 uA
+     - ff_hot
+     - met
+     - schematic with the extracted DDOFA (power)
+   * - Supply current, active
+     - at most 5 mA
+     - 3.21 mA
+     - tt
+     - met
+     - schematic with the extracted DDOFA (power)
+   * - Output offset sigma, 30 fixed-seed samples (stretch)
+     - at most 5 mV
+     - 7.07 mV
+     - tt
+     - missed
+     - schematic with the extracted DDOFA (offset)
+   * - Model's f0 against the filter, five VC settings from 4 to 6 MHz
+     - at most 5%
+     - 2.42%
+     - ss_cold
+     - met
+     - model against the extracted DDOFA (model)
+   * - Sequencer bench failures
+     - 0
+     - 0
+     - no corner
+     - met
+     - RTL in Icarus (seq)
+   * - Unknown sequencer outputs after en low
+     - 0
+     - 0
+     - no corner
+     - met
+     - gate netlist in Icarus (seq)
+   * - Routing violations of the sequencer
+     - 0
+     - 0
+     - no corner
+     - met
+     - routed layout, kit's OpenROAD flow (flow)
+   * - Worst slack, slow view (ss, 1.60 V, -40 C), 5% derate
+     - at least 0 ns
+     - 0.792 ns
+     - slow view
+     - met
+     - routed layout (flow)
+   * - Worst slack, fast view (ff, 1.95 V, -40 C), 5% derate
+     - at least 0 ns
+     - 0.235 ns
+     - fast view
+     - met
+     - routed layout (flow)
+
+The phase margins are the lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with
+200 mV held at the input, and VC = 0 V, where the triodes are open. Every miss lies at
+VC = 0 V, and at the tuning settings the differential loops keep 73 deg or more. The rows
+that the specification sets at tt alone were also run at every corner as stretch rows:
+input noise 157 to 249 uVrms, active current 2.76 to 3.45 mA, disabled current up to
+0.79 uA. The model's Q and input noise at tt lie within 0.6% and 0.3% of the transistors',
+and its HD3 reads 17.4 dB lower than theirs.
+
+The drawn DDOFA passes DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic
+and netgen) on 29,470 um2. Its own loop margin as a converter into the triode load
+(``signoff run signoff/ddofa.toml`` in the same ``.ci/run``, extracted) is 58.5 deg at tt,
+61.9 at ss_cold, 62.9 at ss_hot, 52.8 at ff_cold and 52.8 at ff_hot, open at the two fast
+corners.
 
 Curves
 ------
 
 .. figure:: plots/response_tt.png
 
-   Response over VC at tt (extracted DDOFA, ``make all``).
+   Response over VC at tt (the tune bench's settings from 3.5 to 7 MHz, extracted DDOFA,
+   ``make all``).
+
+.. figure:: plots/model_tuning.png
+
+   f0 and Q against VC at the five corners. Lines are the model, points the filter with
+   the extracted DDOFA (``make model-corners``, part of ``make all``).
+
+.. figure:: plots/model_hd3_tt.png
+
+   HD3 against output amplitude at tt with a 1 MHz tone, from the model, with the
+   transistors' figure at 400 mVppd (``make model-tt``). The model reads 17.4 dB better
+   than the transistors there, so the curve gives the shape of the law and not its level.
+
+.. figure:: plots/model_noise_tt.png
+
+   Output and input-referred noise density at tt from 10 kHz to 50 MHz, from the model,
+   checked at 1 MHz against the transistors' .noise (``make model-tt``).
 
 .. figure:: plots/wake_tt.png
 
@@ -201,3 +451,8 @@ Curves
 .. figure:: plots/ddofa_layout.png
 
    Layout of the DDOFA with its compensation capacitor (``make layout-plot``).
+
+.. figure:: plots/seq_layout.png
+
+   The sequencer placed and routed by the kit's OpenROAD flow (``make flow``). It is not
+   yet part of the macro's layout.

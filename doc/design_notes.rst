@@ -619,7 +619,9 @@ One operating point
 An earlier X-pair loop settled at two different DC gains. ``make op-check`` compares each
 corner's operating point with the end of a power-up transient of the same circuit. VC is
 set for 5 MHz with 200 mV held at the input. vdd ramps over 1 us with en low, and en rises
-at 1.5 us. The run ends 8 us later. All figures are from the schematic.
+at 1.5 us. The run ends 8 us later. All figures are from the schematic, on commit aa0f408
+with the folding mirror at W 8 (the run on the W 13 mirror before it gave the same
+picture, with 0.445 dB at ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -628,31 +630,39 @@ at 1.5 us. The run ends 8 us later. All figures are from the schematic.
      - Largest difference, operating point against power-up
      - DC gain, operating point
      - DC gain, power-up
+     - Output common mode (vcm)
    * - tt
-     - -0.029 mV (x1p)
-     - +0.204 dB
-     - +0.204 dB
+     - -0.208 mV (x2p)
+     - +0.194 dB
+     - +0.191 dB
+     - 0.610 V (0.597 V)
    * - ss_cold
      - below 0.001 mV
-     - +0.256 dB
-     - +0.256 dB
+     - +0.249 dB
+     - +0.249 dB
+     - 0.602 V (0.611 V)
    * - ss_hot
      - below 0.001 mV
-     - +0.211 dB
-     - +0.211 dB
+     - +0.189 dB
+     - +0.189 dB
+     - 0.609 V (0.611 V)
    * - ff_cold
-     - +0.885 mV (x2p)
-     - +0.204 dB
-     - +0.234 dB
+     - -0.730 mV (x2p)
+     - +0.251 dB
+     - +0.228 dB
+     - 0.601 V (0.582 V)
    * - ff_hot
-     - -0.143 mV (x1n)
-     - +0.445 dB
-     - +0.441 dB
+     - -0.151 mV (x1n)
+     - +0.376 dB
+     - +0.371 dB
+     - 0.623 V (0.583 V)
 
-A second DC solution would show as tens of millivolts. The 0.9 mV at ff_cold is the
+A second DC solution would show as tens of millivolts. The 0.7 mV at ff_cold is the
 largest difference, so every corner has one operating point. The DC gain with 200 mV held
-is 0.2 to 0.45 dB, against 0.08 to 0.21 dB for the ac bench's small signal. The triodes'
-resistance moves with the signal.
+is 0.19 to 0.38 dB, against 0.08 to 0.21 dB for the ac bench's small signal. Most of the
+difference is the amplifiers' systematic offset (see "Settled output at ff_hot"). The
+output's common mode sits up to 40 mV above vcm at the fast corners. Its cause was not
+examined.
 
 Mode changes
 ------------
@@ -1048,8 +1058,12 @@ so W 8 was built. Drawn and extracted, it gives a settled output of 0.441 dB at 
 52.8 and 52.8 deg at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff run
 signoff/ddofa.toml``), against 58.6, 62.3, 62.8, 53.1 and 52.2 before. The first
 amplifier's margin at ff_hot in the filter is 52.6 deg (stab bench at ff_hot), against
-51.9 before. The offset sigma over mismatch rises with the smaller mirror. The whole sign-off
-run gives the figures at every corner.
+51.9 before. In the whole sign-off run on commit aa0f408 (extracted DDOFA) the settled
+output lies between 0.21 and 0.44 dB at the five corners, and the row is met. The
+untrimmed offset sigma over 30 samples at tt went from 6.08 to 7.07 mV (stretch row), while
+the 10-sample figures at the corners went from 6.5 to 7.9 mV down to 5.3 to 6.5 mV. The
+mismatch draws follow the devices, so the two runs' samples differ, and the change of
+the offset was not split into the mirror's share and the draw's.
 
 Place and route of the sequencer
 --------------------------------
@@ -1237,7 +1251,8 @@ model, places five VC settings evenly in log f0 from 4 to 6 MHz by the model (or
 where its Q passes 1.0) and runs the filter there. At tt it also finds VC for 5 MHz as the
 ac bench does, and runs the hd3 bench's tone and the noise bench's .noise there. It took
 103 to 110 s at tt and 17 s at ss_hot on one core. ``make model-corners`` writes
-doc/plots/model_tuning.png and its table, and gave (extracted DDOFA against the model):
+doc/plots/model_tuning.png and its table, and gave on commit aa0f408 (extracted DDOFA
+against the model):
 
 .. list-table::
    :header-rows: 1
@@ -1258,16 +1273,17 @@ doc/plots/model_tuning.png and its table, and gave (extracted DDOFA against the 
      - 1.2%
      - 1.1%
    * - ff_hot
-     - 0.68%
-     - 2.5%
+     - 0.71%
+     - 2.3%
 
 At tt with VC for 5 MHz (model bench), Q is 0.692 on the transistors and 0.688 in the
 model, and the input noise from 10 kHz to 5 MHz is 196.4 uVrms (.noise estimate) against
 196.8 uVrms. HD3 at 400 mVppd is -44.8 dBc on the transistors and -62.2 dBc in the model,
 which is open (see below). ``make model-tt`` writes HD3 against output amplitude and the
-noise densities to 50 MHz into doc/plots, each with its check against the transistors. At
-1 MHz the output density is 80.7 nV/rtHz on the transistors and 79.9 in the model, and the
-input-referred density 80.1 and 80.2 nV/rtHz.
+noise densities to 50 MHz into doc/plots, each with its check against the transistors. On
+commit aa0f408 it gave -44.84 dBc on the transistors against -62.22 dBc in the model at
+400 mVppd, and at 1 MHz an output density of 80.6 nV/rtHz on the transistors and 79.8 in
+the model, and an input-referred density of 80.0 and 80.1 nV/rtHz.
 
 .. image:: plots/model_tuning.png
 

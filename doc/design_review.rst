@@ -10,6 +10,11 @@ After the first landing the plan gained its overdrive window, and a third readin
 plan found T1 to T5. The change to the amplifier and the resistor arrangement that answers
 them was reviewed before it was built (U1 to U7, in the second table).
 
+A bench or row named in the last column is run by the whole sign-off run of
+signoff/wasp.toml (or signoff/ddofa.toml for the loop bench), whose latest figures, on
+commit aa0f408, are in the README and the datasheet. A make target is a record run outside
+sign-off, written up in the design notes.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 38 12 30 15

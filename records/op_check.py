@@ -71,7 +71,8 @@ def check(name):
     worst = max(differences, key=lambda node: abs(differences[node]))
     return (f"{name}: vc {vc:.4f} V, largest difference {1e3 * differences[worst]:+.3f} mV at {worst}, "
             f"dc gain {20 * np.log10(abs(gain_op)):+.3f} dB (op) and {20 * np.log10(abs(gain_tran)):+.3f} dB "
-            f"(power-up)")
+            f"(power-up), output common mode {op['v(voutp)'] / 2 + op['v(voutn)'] / 2:.4f} V against vcm "
+            f"{op['v(xdut.vcm)']:.4f} V (op)")
 
 
 def main():

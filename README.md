@@ -58,34 +58,42 @@ rail, and 0.73 V as pfet_01v8_lvt (`make quad-op`).
 
 ## Results
 
-Every figure below was made by one whole `signoff run signoff/wasp.toml` on commit
-fab3104, with the drawn DDOFA extracted in both integrators (layout/ddofa.tcl, built by
-`make layout`). The triodes, the bias block, the switches and the sequencer are simulated
-from their schematics and gate netlist. The last column names the bench. The worst corner
-is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot. Rows marked open are on the
-pending list, signoff/pending, with their analysis and attempts.
+The [datasheet](doc/datasheet.rst) gives the macro's pins, operating conditions, timing,
+tuning law and every row with its curves. Every figure below was made by one whole
+`signoff run signoff/wasp.toml` on commit aa0f408, in `.ci/run` on a clean clone, with
+the drawn DDOFA extracted in both integrators (layout/ddofa.tcl, built by `make layout`).
+The triodes, the bias block, the switches, the capacitor banks and the sequencer are
+simulated from their schematics and gate netlist. The last column names the bench. The
+worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot. Rows marked open
+are on the pending list, signoff/pending, with their analysis and attempts.
 
 | Row | Limit | tt | Worst corner | Status | Bench |
 |---|---|---|---|---|---|
 | DC gain, VC for 5 MHz | -0.5 to 0.5 dB | 0.104 dB | tt only | met | ac |
-| Q, VC for 5 MHz | 0.60 to 0.82 | 0.693 | 0.857 (ss_hot) | open | ac |
-| Q, 10 mismatch samples | 0.60 to 0.82 | 0.668 to 0.712 | tt only | met | ac |
+| Q, VC for 5 MHz | 0.60 to 0.82 | 0.692 | 0.857 (ss_hot) | open | ac |
+| Q, 10 mismatch samples | 0.60 to 0.82 | 0.653 to 0.716 | tt only | met | ac |
 | Attenuation at 20 MHz | at least 22 dB | 25.8 dB | 25.3 dB (ff_cold) | met | ac |
 | Lowest f0 of the tuning range | at most 4 MHz | 0.08 MHz | 0.14 MHz (ff_cold) | met | tune |
 | Highest f0 of the tuning range | at least 6 MHz | 6.91 MHz | 5.49 MHz (ss_hot) | open | tune |
-| Phase margin, first DDOFA | at least 55 deg | 58.1 deg | 51.9 deg (ff_hot) | open | stab |
-| Phase margin, second DDOFA | at least 55 deg | 63.1 deg | 45.6 deg (ss_cold) | open | stab |
-| Phase margin, first common-mode loops | at least 55 deg | 56.7 deg | 54.5 deg (ff_cold) | open | stab |
-| Phase margin, second common-mode loops | at least 55 deg | 56.2 deg | 53.9 deg (ff_hot) | open | stab |
+| Phase margin, first DDOFA | at least 55 deg | 58.0 deg | 52.2 deg (ff_cold) | open | stab |
+| Phase margin, second DDOFA | at least 55 deg | 62.9 deg | 46.0 deg (ss_cold) | open | stab |
+| Phase margin, first common-mode loops | at least 55 deg | 58.2 deg | 54.5 deg (ff_cold) | open | stab |
+| Phase margin, second common-mode loops | at least 55 deg | 56.1 deg | 53.9 deg (ff_hot) | open | stab |
 | HD3, 400 mVppd, 1 MHz | at most -40 dBc | -44.9 dBc | -43.0 dBc (ss_cold) | met | hd3 |
 | HD3 at tt (stretch) | at most -50 dBc | -44.9 dBc | tt only | missed | hd3 |
-| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 195.7 uVrms | tt only | met | noise |
+| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 195.5 uVrms | tt only | met | noise |
 | Enable to ready, 200 mV held | at most 1.5 us | 1.025 us | 1.026 us (ss_cold) | met | wake |
-| Settle error from ready | at most 1% | 0.02% | 0.12% (ff_cold) | met | wake |
-| Settled output against 200 mV (own row) | -0.5 to 0.5 dB | 0.23 dB | 0.51 dB (ff_hot) | open | wake |
-| Supply current, disabled | at most 2 uA | | 0.80 uA (ff_hot only) | met | power |
+| Settle error from ready | at most 1% | 0.005% | 0.07% (ff_hot) | met | wake |
+| Settled output against 200 mV (own row) | -0.5 to 0.5 dB | 0.22 dB | 0.44 dB (ff_hot) | met | wake |
+| Supply current, disabled | at most 2 uA | | 0.79 uA (ff_hot only) | met | power |
 | Supply current, active | at most 5 mA | 3.21 mA | tt only | met | power |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 6.08 mV | tt only | missed | offset |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 7.07 mV | tt only | missed | offset |
+| Model's f0 against the filter, five VC settings | at most 5% | 0.23% | 2.42% (ss_cold) | met | model |
+| Sequencer bench failures | 0 | 0 | tt only | met | seq |
+| Unknown sequencer outputs after en low | 0 | 0 | tt only | met | seq |
+| Routing violations of the sequencer | 0 | 0 | tt only | met | flow |
+| Worst slack, slow view, 5% derate | at least 0 ns | 0.792 ns | tt only | met | flow |
+| Worst slack, fast view, 5% derate | at least 0 ns | 0.235 ns | tt only | met | flow |
 
 The phase margins are the lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with
 200 mV DC held at the input, and VC = 0 V, where the triodes are open. Every miss lies at
@@ -95,32 +103,40 @@ counts are N_HOLD = 20 and N_SETTLE = 30.
 
 The rows that the specification sets at tt alone are also printed at every corner, as
 stretch rows of the project's own that gate nothing: input noise 157 to 249 uVrms, active
-current 2.76 to 3.45 mA, disabled current 0.007 to 0.80 uA, and offset sigma 6.5 to
-7.9 mV over 10 samples. With VC at vdd, where f0 lies far above the tuning range, the
+current 2.76 to 3.45 mA, disabled current 0.003 to 0.79 uA, and offset sigma 5.3 to
+6.5 mV over 10 samples. With VC at vdd, where f0 lies far above the tuning range, the
 first DDOFA's loop keeps 23.9 deg at ff_hot and 29.7 deg at ff_cold (missed, stretch
-rows), the second 58.9 deg or more and the common-mode loops 86.5 deg or more.
+rows), the second 59.0 deg or more and the common-mode loops 86.5 deg or more. An input
+step with VC at vdd settles at every corner (`make vc-top-step`, schematic). The model's
+Q and input noise at tt lie within 0.55% and 0.21% of the transistors', and its HD3 at
+400 mVppd reads 17.4 dB lower than theirs (stretch rows of the model bench).
 
 The drawn amplifier alone has its own configuration, signoff/ddofa.toml. DRC (the kit's
 KLayout deck and Magic's full rules) and LVS (Magic and netgen) pass on its 29,470 um2
 cell. Its loop margin as a voltage-to-current converter into the triode load, lowest from
-the 6 MHz resistance to an open triode (row pm_block of the loop bench, extracted), is
-58.6 deg at tt, 62.3 at ss_cold, 62.8 at ss_hot, 53.1 at ff_cold and 52.2 at ff_hot, so it
-is open at the two fast corners.
+the 6 MHz resistance to an open triode (row pm_block of the loop bench, extracted, in the
+same run), is 58.5 deg at tt, 61.9 at ss_cold, 62.9 at ss_hot, 52.8 at ff_cold and 52.8 at
+ff_hot, so it is open at the two fast corners.
 
-A whole sign-off run of both configurations took 29 minutes on 8 cores in `.ci/run` on a
-clean clone. Each bench's run at one corner took this long on one core in the run above,
+A whole `.ci/run` on a clean clone took 49 minutes on 8 cores: the wasp configuration's
+benches 33 minutes and its faults 7, the DDOFA's configuration about 8, and the builds
+and tests the rest. That is well over the 30 minutes aimed at. The tune bench alone takes 68 of the 242 core-minutes
+of the benches. Each bench's run at one corner took this long on one core in that run,
 with the machine fully loaded:
 
 | Bench | Per corner | Runs |
 |---|---|---|
-| ac | 38 to 120 s | 5 corners and 10 mismatch samples at tt |
-| tune | 290 to 925 s | 5 corners |
-| stab | 256 to 499 s | 5 corners |
-| hd3 | 181 to 229 s | 5 corners |
-| noise | 47 to 88 s | 5 corners |
-| wake | 266 to 595 s | 5 corners |
-| power | 144 to 295 s | 5 corners |
-| offset | 3 to 12 s | 30 samples at tt, 10 at each corner |
+| ac | 83 to 149 s | 5 corners and 10 mismatch samples at tt |
+| tune | 471 to 1135 s | 5 corners |
+| stab | 251 to 619 s | 5 corners |
+| hd3 | 215 to 288 s | 5 corners |
+| noise | 71 to 142 s | 5 corners |
+| wake | 396 to 830 s | 5 corners |
+| power | 213 to 405 s | 5 corners |
+| offset | 3 to 20 s | 30 samples at tt, 10 at each corner |
+| model | 27 to 204 s | 5 corners |
+| seq | 1 s | once |
+| flow | 86 s | once |
 | loop (signoff/ddofa.toml) | about 7 minutes | 5 corners |
 
 ![Response over VC at tt](doc/plots/response_tt.png)
@@ -134,7 +150,9 @@ with the machine fully loaded:
 Two commands on a fresh machine, from the repository's root. The first sets everything
 up, builds the sequencer's gate netlist from its RTL and the DDOFA's GDS from its layout
 script, and runs the main job: every bench of the filter at tt, printing its figures and
-writing the plots into doc/plots.
+writing the plots into doc/plots. It then runs the model against the extracted filter at
+the five corners and the model's records at tt (`make model-corners model-tt`), which draw
+the datasheet's other curves.
 
     make all
 
@@ -145,8 +163,8 @@ every corner. CI runs it through `.ci/run`.
     make test
 
 The project needs the machine's EDA tools on PATH: ngspice, Yosys (with read_slang),
-Magic, netgen and KLayout, the SKY130 PDK under PDK_ROOT, and `signoff`, the sign-off
-command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+Magic, netgen, KLayout, Icarus Verilog and OpenROAD, the kit's OpenROAD flow scripts
+under FLOW_HOME, the SKY130 PDK under PDK_ROOT, and `signoff`, the sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending,
 which CI prints.
 
@@ -166,18 +184,24 @@ written up in doc/design_notes.rst:
 | `make cm-harmonic` | the X and output common modes' second harmonic before and after the X hold |
 | `make offset-share` | each transistor group's share of the output offset |
 | `make layout-plot` | doc/plots/ddofa_layout.png from the GDS |
+| `make seq` | the sequencer's self-checking bench and gate-level reset test (also the seq bench of sign-off) |
+| `make flow` | the sequencer through the kit's OpenROAD flow (also the flow bench of sign-off), and doc/plots/seq_layout.png |
+| `make vc-top-step` | a 20 mV input step with VC at vdd at every corner |
+| `make model-corners` | f0 and Q against VC at the five corners, model against the extracted filter, into doc/plots/model_tuning.png and .txt |
+| `make model-tt` | HD3 against output amplitude and the noise densities from 10 kHz to 50 MHz at tt from the model, each checked at one point against the transistors, into doc/plots/model_hd3_tt and model_noise_tt |
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| circuits | one subcircuit a file: ddofa, triode, bias, switches, wasp_core, wasp_top |
+| circuits | one block a file: ddofa, triode, bias, switches, the capacitor banks, wasp_core, wasp_top |
 | layout | the DDOFA's Magic layout script and the plot script |
 | rtl | the wake-up sequencer in SystemVerilog |
+| flow | the sequencer's OpenROAD flow settings, constraints and script |
 | scripts | sequencer synthesis, its SPICE writer, the main job |
-| benches | the benches that signoff runs |
+| benches | the benches that signoff runs, with the sequencer's testbenches in benches/seq |
 | records | record decks and scripts outside sign-off, with the kit's start-up settings |
-| wasp | measurement and testbench code in Python |
+| wasp | measurement and testbench code, and the model of errors and noise, in Python |
 | tests | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
 | signoff | the two sign-off configurations, the locked limits' copies and the pending list |
-| doc | design review, design notes, plots |
+| doc | datasheet, design review, design notes, plots |
