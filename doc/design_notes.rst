@@ -1240,8 +1240,10 @@ own decks:
      - switches with en high, ac and a dc sweep of vc
      - 11 fF on node a and 5 fF on the output a side, vg equal to vc
 
-The triode's level in the filter is the output's common mode above vcm plus half the X
-hold's offset. The CMFB holds the output at its own offset above vcm (z_level), less what
+The estimated wire loads and the ADC driver's 1 pF are read from wasp_core and the
+testbench's receiver netlist. The triode's level in the filter is the output's common mode
+above vcm plus half the X hold's offset. The CMFB holds the output at its own offset above
+vcm (z_level), less what
 the first amplifier's X and Y pairs push into that node, times the CMFB's dc resistance
 read by injecting 1 uA into Z. The p-well sits on vcm, so the gate is counted from vcm
 less 0.6 V.
@@ -1249,8 +1251,10 @@ less 0.6 V.
 The model bench (``signoff sim signoff/wasp.toml model``) runs these blocks, builds the
 model, places five VC settings evenly in log f0 from 4 to 6 MHz by the model (or up to
 where its Q passes 1.0) and runs the filter there. At tt it also finds VC for 5 MHz as the
-ac bench does, and runs the hd3 bench's tone and the noise bench's .noise there. It took
-103 to 110 s at tt and 17 s at ss_hot on one core. ``make model-corners`` writes
+ac bench does, and runs the hd3 bench's tone and the noise bench's .noise there. On one
+core it took 103 to 110 s at tt and 17 s at ss_hot with the machine lightly loaded, and
+233 to 271 s and 34 s with it busy, most of it at tt in the hd3 bench's 8 us transient. In
+the whole sign-off run on commit aa0f408 it took 27 to 204 s a corner. ``make model-corners`` writes
 doc/plots/model_tuning.png and its table, and gave on commit aa0f408 (extracted DDOFA
 against the model):
 
