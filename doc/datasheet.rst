@@ -145,8 +145,9 @@ unknown state after a ramp with en high is cleared only by the next en low.
 On the rising edge of en the clock reaches the sequencer through one AND gate. Two
 clock cycles synchronise en, then the sequencer holds C1 shorted and the output clamped
 for N_HOLD = 20 cycles, releases both, and asserts ready N_SETTLE = 30 cycles later. ready
-therefore rises on the 52nd clock edge after en, 1.04 us at 50 MHz, and the output is then
-within 1% of its final value. When en rises with clk high, the gate's edge falls in the
+therefore rises on the 52nd clock edge after en, 1.02 to 1.04 us at 50 MHz with the
+clock's phase (1.025 us in the wake bench at every corner), and the output is then within
+1% of its final value. When en rises with clk high, the gate's edge falls in the
 flops' recovery window and ready can come one cycle later, never earlier.
 
 en low clears every flop at once, whatever the clock does: ready falls with en, the
@@ -159,7 +160,7 @@ clock stops the count and the sequence resumes when the clock returns.
    * - Parameter
      - Value
    * - en to ready, 50 MHz clock
-     - 52 clock cycles
+     - 52 clock edges
    * - Hold (C1 shorted, output clamped)
      - clock edges 1 to 22 after en
    * - en low to ready low
