@@ -4,8 +4,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from wasp import bench, measure  # noqa: E402
@@ -27,14 +25,20 @@ tran {STEP:g} {stop:g} 0 {STEP:g}
 wrdata hd3.txt v(voutp)-v(voutn)
 """
     bench.run(corner, "hd3", bench.deck(corner, "* hd3", circuit, control))
-    data = measure.read_table(corner.dir / "hd3.txt", 2)
-    time, signal = data[:, 0], data[:, 1]
-    last = time >= stop - MEASURED_PERIODS / TONE - STEP
+    time, signal = settled(corner.dir, stop)
     bench.report({
-        "hd3_dbc": measure.hd3_dbc(time[last], signal[last], TONE, MEASURED_PERIODS),
-        "vout_ppd_mv": 1e3 * (signal[last].max() - signal[last].min()),
+        "hd3_dbc": measure.hd3_dbc(time, signal, TONE, MEASURED_PERIODS),
+        "vout_ppd_mv": 1e3 * (signal.max() - signal.min()),
         "vc_v": vc,
     })
+
+
+def settled(folder, stop):
+    """The last MEASURED_PERIODS of the output that a run ending at stop wrote into hd3.txt."""
+    data = measure.read_table(folder / "hd3.txt", 2)
+    time, signal = data[:, 0], data[:, 1]
+    last = time >= stop - MEASURED_PERIODS / TONE - STEP
+    return time[last], signal[last]
 
 
 if __name__ == "__main__":

@@ -171,9 +171,8 @@ def amplifier_circuit(corner):
     vdd = corner.vdd
     vcm = bench.VCM
     lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}", f"vbr vbr 0 {vdd}",
-             "iref ibd 0 10u",
-             "xmr1 ibd ibd vbr vbr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-             "xmr2 ib ibd vbr vbr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             # the receiver's ib mirror, its signal pins unused
+             "xradio vss vss vss vss vss vss ib vbr radio",
              "xbias ib en vcm nbias ncas pbias pcas vdd vss bias",
              f"vap ap 0 dc {vcm} ac 0.5", f"van an 0 dc {vcm} ac -0.5",
              "xamp ap an xp xn xp xn yp yn zp zn zp zn xp xn fp fn vcm nbias ncas pbias pcas vdd vss ddofa",
@@ -336,11 +335,7 @@ def settings(filter_model, vdd):
 def full_comparison(corner, filter_model, points, circuit_for):
     """Q at the VC for 5 MHz, HD3 and input noise there, transistors against the model."""
     vc, result, path = bench.refine(corner, F_TARGET, points, circuit_for, "filter_5mhz")
-    freq, response = bench.read_response(corner, path)
-    gain = 10 ** (measure.gain_db_at(freq, response, hd3.TONE) / 20)
-    side = hd3.OUTPUT_PEAK / gain / 2
-    circuit = bench.testbench(corner, vc, tran_p=f"sin({bench.VCM} {side:.6f} {hd3.TONE:g})",
-                              tran_n=f"sin({bench.VCM} {-side:.6f} {hd3.TONE:g})")
+    circuit = bench.tone_circuit(corner, vc, path, hd3.TONE, hd3.OUTPUT_PEAK)
     stop = hd3.PERIODS / hd3.TONE
     band = noise.BAND
     control = f"""
@@ -354,17 +349,11 @@ wrdata hd3.txt v(voutp)-v(voutn)
 """
     bench.run(corner, "full", bench.deck(corner, "* model full", circuit, control))
 
-    gain = measure.read_table(corner.dir / "gain.txt", 3)
-    onoise = measure.read_table(corner.dir / "onoise.txt", 2)
-    noise_freq = onoise[:, 0]
-    magnitude = np.exp(np.interp(np.log(noise_freq), np.log(gain[:, 0]),
-                                 np.log(np.abs(bench.differential_response(gain)))))
-    noise_filter = measure.integrate_noise(noise_freq, onoise[:, 1] / magnitude, *band)
+    noise_freq, _, density = noise.densities(corner.dir)
+    noise_filter = measure.integrate_noise(noise_freq, density, *band)
 
-    data = measure.read_table(corner.dir / "hd3.txt", 2)
-    time, signal = data[:, 0], data[:, 1]
-    last = time >= stop - hd3.MEASURED_PERIODS / hd3.TONE - hd3.STEP
-    hd3_filter = measure.hd3_dbc(time[last], signal[last], hd3.TONE, hd3.MEASURED_PERIODS)
+    time, signal = hd3.settled(corner.dir, stop)
+    hd3_filter = measure.hd3_dbc(time, signal, hd3.TONE, hd3.MEASURED_PERIODS)
 
     q_model = filter_model.f0_q(vc)["q"]
     hd3_model = filter_model.hd3_dbc(vc, hd3.TONE, 2 * hd3.OUTPUT_PEAK)

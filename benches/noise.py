@@ -31,20 +31,26 @@ setplot noise1
 wrdata onoise.txt onoise_spectrum
 """
     bench.run(corner, "noise", bench.deck(corner, "* noise", bench.testbench(corner, vc), control))
-    gain = measure.read_table(corner.dir / "gain.txt", 3)
-    onoise = measure.read_table(corner.dir / "onoise.txt", 2)
+    freq, _, density = densities(corner.dir)
+    bench.report({
+        "vn_in_uvrms": 1e6 * measure.integrate_noise(freq, density, *BAND),
+        "vn_in_1mhz_nv": 1e9 * float(np.interp(np.log(1e6), np.log(freq), density)),
+        "vc_v": vc,
+    })
+
+
+def densities(folder):
+    """Frequency, output and input-referred noise densities of a run that wrote gain.txt
+    and onoise.txt."""
+    gain = measure.read_table(folder / "gain.txt", 3)
+    onoise = measure.read_table(folder / "onoise.txt", 2)
     freq = onoise[:, 0]
     if freq[0] < gain[0, 0] * (1 - 1e-6) or freq[-1] > gain[-1, 0] * (1 + 1e-6):
         raise bench.BenchError("the noise grid reaches outside the ac grid")
     # ngspice steps .noise and .ac differently in a decade, so the gain is interpolated
     magnitude = np.exp(np.interp(np.log(freq), np.log(gain[:, 0]),
                                  np.log(np.abs(bench.differential_response(gain)))))
-    density = onoise[:, 1] / magnitude
-    bench.report({
-        "vn_in_uvrms": 1e6 * measure.integrate_noise(freq, density, *BAND),
-        "vn_in_1mhz_nv": 1e9 * float(np.interp(np.log(1e6), np.log(freq), density)),
-        "vc_v": vc,
-    })
+    return freq, onoise[:, 1], onoise[:, 1] / magnitude
 
 
 if __name__ == "__main__":

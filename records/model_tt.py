@@ -15,10 +15,10 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model_runs import ROOT, bench, figures, filter_model, simulate  # noqa: E402
-from wasp import measure  # noqa: E402
+from model_runs import ROOT, figures, filter_model, simulate  # noqa: E402
 
 import hd3  # noqa: E402
+import noise  # noqa: E402
 
 CORNER = "tt"
 RUNS = ROOT / "build" / "records" / "model_tt"
@@ -28,16 +28,6 @@ CHECK_MVPPD = 2e3 * hd3.OUTPUT_PEAK
 NOISE_BAND = (10e3, 50e6)
 NOISE_CHECK = 1e6
 HEADER = "# written by records/model_tt.py (make model-tt): model at tt, VC for 5 MHz ({vc:.4f} V)"
-
-
-def transistor_noise(folder):
-    """Output and input-referred densities of the model bench's .noise run."""
-    gain = measure.read_table(folder / "gain.txt", 3)
-    onoise = measure.read_table(folder / "onoise.txt", 2)
-    freq = onoise[:, 0]
-    magnitude = np.exp(np.interp(np.log(freq), np.log(gain[:, 0]),
-                                 np.log(np.abs(bench.differential_response(gain)))))
-    return freq, onoise[:, 1], onoise[:, 1] / magnitude
 
 
 def at(freq, density, point):
@@ -77,7 +67,7 @@ def main():
     freq = np.logspace(*np.log10(NOISE_BAND), round(decades * 20) + 1)
     output = model.output_noise(freq, vc)
     referred = model.input_noise(freq, vc)
-    filter_freq, filter_output, filter_referred = transistor_noise(folder)
+    filter_freq, filter_output, filter_referred = noise.densities(folder)
     checks = {
         "output": (at(filter_freq, filter_output, NOISE_CHECK), at(freq, output, NOISE_CHECK)),
         "input-referred": (at(filter_freq, filter_referred, NOISE_CHECK), at(freq, referred, NOISE_CHECK)),

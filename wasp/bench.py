@@ -204,15 +204,20 @@ def refine(corner, target, points, circuit_for, name):
     raise BenchError(f"vc for f0 = {target / 1e6:g} MHz not found in {SEARCH_STEPS} steps")
 
 
-def tone_testbench(corner, f0, tone, output_peak):
-    """VC for f0 and the filter driven by a tone sized for output_peak at the output."""
-    vc, _, path = find_vc(corner, [f0])[f0]
+def tone_circuit(corner, vc, path, tone, output_peak):
+    """The filter at vc driven by a tone sized for output_peak at the output, from the gain
+    of the ac run that wrote path."""
     freq, response = read_response(corner, path)
     gain = 10 ** (measure.gain_db_at(freq, response, tone) / 20)
     side = output_peak / gain / 2
-    circuit = testbench(corner, vc, tran_p=f"sin({VCM} {side:.6f} {tone:g})",
-                        tran_n=f"sin({VCM} {-side:.6f} {tone:g})")
-    return vc, circuit
+    return testbench(corner, vc, tran_p=f"sin({VCM} {side:.6f} {tone:g})",
+                     tran_n=f"sin({VCM} {-side:.6f} {tone:g})")
+
+
+def tone_testbench(corner, f0, tone, output_peak):
+    """VC for f0 and the filter driven by a tone sized for output_peak at the output."""
+    vc, _, path = find_vc(corner, [f0])[f0]
+    return vc, tone_circuit(corner, vc, path, tone, output_peak)
 
 
 # the filter's leaf cells as schematics, for record runs outside signoff
