@@ -1,5 +1,5 @@
 * bias lines, common mode reference and power-down
-.subckt bias ib en vcm nbias ncas pbias pcas vdd vss
+.subckt bias ib en vcm nbias ncas pbias pcas pgm vdd vss
 
 * enable inverse
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -13,15 +13,18 @@ xibsw ib en nref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnrpd nref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pmos reference, 40 uA for the nbias, ncas and vcm feeds
+* pmos reference, 40 uA for the ncas, vcm and servo feeds
 * l 2 on this group, since mismatch of the vcm feed moves vcm
 xprsrc pref nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=8.58 ps=12.87
 xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xprpu pref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nbias, eight 10 uA units like the folded-cascode sinks
-* 80 uA slews the amplifiers' sink gates up in about 25 ns
-xnbsrc nbias pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* nbias, a pgm unit, so the folding sinks follow the servo
+* 80 uA at tt slews the amplifiers' sink gates up in about 25 ns
+xnbsrc nbsw pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* opens while disabled, which stops most of the source's leakage at ff_hot
+* lvt, so it stays on with nbias near 0.8 v at ss_cold
+xnbsw nbsw en nbias vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xnbpd nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -50,15 +53,52 @@ xncpd ncas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * common mode reference
 * lvt diode at about 12 uA a square, near its zero-temperature-coefficient point,
 * so vref moves with the process alone and vcm follows it through an exact ratio
-* 53 uA leaves vcm near 19 kohm, which the two amplifiers' gates charge in about 10 ns
-xvsrc vref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=5 ad=2.9 as=2.9 pd=21.45 ps=21.45
+* w 22.8 leaves the diode the current it had with a divider of half the current,
+* so vcm stays within 2 mv of its value at every corner
+xvsrc vref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.8 l=2 nf=5 ad=3.306 as=3.306 pd=24.25 ps=24.25
 xvdiode vref vref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* five equal high_po units, vcm at 0.8 of vref, 7 uA
-xvrt vref vcm vss sky130_fd_pr__res_high_po w=0.35 l=20
-xvr1 vcm vr1 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xvr2 vr1 vr2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xvr3 vr2 vr3 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xvr4 vr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
-* 1.5 pf keeps the amplifiers' gate coupling off vcm, 25 ns with the divider
+* five equal high_po units, vcm at 0.8 of vref, 14 uA
+* l 10 leaves vcm near 8 kohm, so it settles within 1% in under 200 ns at ss_hot
+xvrt vref vcm vss sky130_fd_pr__res_high_po w=0.35 l=10
+xvr1 vcm vr1 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xvr2 vr1 vr2 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xvr3 vr2 vr3 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xvr4 vr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+* 1.5 pf keeps the amplifiers' gate coupling off vcm, 13 ns with the divider
 xvcap vcm vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* constant-gm servo
+* the servo sets the replica's tail so that i1 - i2 = iref with 10 uA rref between its gates,
+* so each device's gm is near 1 / rref
+xrsrc rtop pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* l 6.2 gives the quad's tails 70 uA at tt; drawn long, so the body and its
+* temperature coefficient set the value
+xrref rtop rbot vss sky130_fd_pr__res_high_po w=1 l=6.2
+* lvt diode holds the replica's gates near the quad's 0.6 v
+xrdiode rbot rbot vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* iref
+xisrc ctl pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* replica of one quad pair and its tail, the quad's own devices
+xrpa rd rbot rs rs sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
+xrpb ctl rtop rs rs sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
+xrtail rtsw pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+* opens the tail's leakage path into ctl while disabled
+* lvt at the shortest length, under 20 mv at ss_cold, where the tail has 0.26 v
+xrtsw rtsw enb rs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* the low-gate device's current, folded onto ctl against the other's and iref
+* lvt w 16 keeps rd near 0.57 v at ff_hot, so the replica stays saturated
+xrmd rd rd vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xrmo ctl rd vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* dominant pole: 0.5 pf puts the crossover at 7 to 19 mhz, below pgm's pole on every tail
+xscap ctl vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xsvpd ctl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pgm master, 80 uA at tt
+* twice the mirror diode at the same density, so ctl sits at rd and both replica drains match
+xsvdrv pgm ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* the tails' unit, 8:7 against each quad tail
+xpgm pgm pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xpgpu pgm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

@@ -1,5 +1,5 @@
 * differential difference operational floating amplifier
-.subckt ddofa ap an bp bn xp xn yp yn zp zn sp sn xsp xsn fsp fsn vcm nbias ncas pbias pcas vdd vss
+.subckt ddofa ap an bp bn xp xn yp yn zp zn sp sn xsp xsn fsp fsn vcm nbias ncas pbias pcas pgm vdd vss
 
 * input quad
 * lvt keeps vsg near 0.66 v at ss_cold, so the tails keep headroom at 1.62 v
@@ -11,8 +11,8 @@ xqbp f2 bp sa sa sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=4 ad=8.7 as=17.4 pd=
 xqan f2 an sb sb sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
 xqbn f1 bn sb sb sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
 * 70 uA tails, fourteen pbias units
-xtaila sa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
-xtailb sb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xtaila sa pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xtailb sb pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
 
 * folded cascode
 * 110 uA sinks, eleven nbias units, l 2 for low noise and high output resistance
@@ -37,7 +37,7 @@ xcc gc vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * output transconductor
 * 150 uA tail, thirty pbias units, for a 1:2 mirror into the output sinks
-xotail so pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
+xotail so pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
 * lvt pair against vcm, w 30 keeps the gate load behind the zero resistor small
 xop dp g so so sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xon dn vcm so so sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16

@@ -1,12 +1,12 @@
 * analog core of the filter
 .subckt wasp_core vinp vinn voutp voutn vc en hold ib vdd vss
 
-xbias ib en vcm nbias ncas pbias pcas vdd vss bias
+xbias ib en vcm nbias ncas pbias pcas pgm vdd vss bias
 
 * first integrator, input to node a
 * y pair crossed into the output: it cancels rf's current there
 * x1's common mode is held at the far end of rf
-xamp1 vinp vinn x1p x1n x1p x1n voutn voutp nap nan nap nan x1p x1n voutp voutn vcm nbias ncas pbias pcas vdd vss ddofa
+xamp1 vinp vinn x1p x1n x1p x1n voutn voutp nap nan nap nan x1p x1n voutp voutn vcm nbias ncas pbias pcas pgm vdd vss ddofa
 xrf1p x1p voutp vg vcm vdd vss triode
 xrf1n x1n voutn vg vcm vdd vss triode
 * bypass across each triode: 1 pF loads x when the triode is open, and its 700 ohm
@@ -23,7 +23,7 @@ xbank1n nan vss c1_bank
 * second integrator, node a to output
 * x, y and z all reach the output, so c2 integrates three times ra's current
 * x2's common mode is held at the far end of ra
-xamp2 nap nan x2p x2n x2p x2n voutp voutn voutp voutn voutp voutn x2p x2n voutp voutn vcm nbias ncas pbias pcas vdd vss ddofa
+xamp2 nap nan x2p x2n x2p x2n voutp voutn voutp voutn voutp voutn x2p x2n voutp voutn vcm nbias ncas pbias pcas pgm vdd vss ddofa
 xrap x2p voutp vg vcm vdd vss triode
 xran x2n voutn vg vcm vdd vss triode
 * bypass as across rf

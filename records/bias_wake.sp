@@ -18,13 +18,13 @@ ven enx 0 pwl(0 0 100n 0 100.2n {vdd})
 vhigh enh enx 0
 ren enh en 100
 
-xbias ib en vcm nbias ncas pbias pcas vddb 0 bias
+xbias ib en vcm nbias ncas pbias pcas pgm vddb 0 bias
 
-* two amplifiers, inputs and outputs held at 0.6 v
+* two amplifiers, each with port b on its own x, input and far ends held at 0.6 v
 vin in 0 0.6
 vout out 0 0.6
-xamp1 in in in in x1p x1n y1p y1n z1p z1n z1p z1n vcm nbias ncas pbias pcas vdd 0 ddofa
-xamp2 in in in in x2p x2n y2p y2n z2p z2n z2p z2n vcm nbias ncas pbias pcas vdd 0 ddofa
+xamp1 in in x1p x1n x1p x1n y1p y1n z1p z1n z1p z1n x1p x1n out out vcm nbias ncas pbias pcas pgm vdd 0 ddofa
+xamp2 in in x2p x2n x2p x2n y2p y2n z2p z2n z2p z2n x2p x2n out out vcm nbias ncas pbias pcas pgm vdd 0 ddofa
 rx1p x1p out 1.6k
 rx1n x1n out 1.6k
 ry1p y1p out 1.6k
@@ -57,10 +57,12 @@ let vsg = vsup - v(pbias)
 set final_pbias = "$&vsg"
 let vsg = vsup - v(pcas)
 set final_pcas = "$&vsg"
+let vsg = vsup - v(pgm)
+set final_pgm = "$&vsg"
 
 * wake from the disabled state
 alter vhigh dc = 0
-save v(vcm) v(nbias) v(ncas) v(pbias) v(pcas) v(en) i(vdd) i(vddb)
+save v(vcm) v(nbias) v(ncas) v(pbias) v(pcas) v(pgm) v(en) i(vdd) i(vddb)
 tran 0.1n 1.5u
 meas tran ten when v(en)=$&vsup/2 rise=1
 
@@ -78,7 +80,8 @@ let err_nbias = abs(v(nbias) - $final_nbias) - 0.01*$final_nbias
 let err_ncas = abs(v(ncas) - $final_ncas) - 0.01*$final_ncas
 let err_pbias = abs(vsup - v(pbias) - $final_pbias) - 0.01*$final_pbias
 let err_pcas = abs(vsup - v(pcas) - $final_pcas) - 0.01*$final_pcas
-foreach line vcm nbias ncas pbias pcas
+let err_pgm = abs(vsup - v(pgm) - $final_pgm) - 0.01*$final_pgm
+foreach line vcm nbias ncas pbias pcas pgm
   meas tran tin_{$line} when err_{$line}=0 fall=last
   let t_ns = (tin_{$line} - ten)*1e9
   let end_err = err_{$line}[length(err_{$line}) - 1]

@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+"""bias bench: start-up of the bias lines from enable, the servo's loop margin and its gm.
+
+The bias block alone drives both amplifiers and the triodes' p-wells, so every line carries
+the gates that it drives in the filter. Each amplifier holds its X at the input, and the
+input and the far ends of the X, Y and Z loads sit at VCM. The servo's loop is opened at
+the gate of xsvdrv by double injection. The quad's own tail current and gm are printed
+where the DDOFA is simulated from its schematic, whose device names they need.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from wasp import bench, measure  # noqa: E402
+
+T_ENABLE = 200e-9
+T_STOP = 1.5e-6
+T_STEP = 0.1e-9
+BAND = 0.01
+# each line's voltage is taken from the rail that it is referred to
+LINES = {"vcm": "vss", "nbias": "vss", "ncas": "vss", "pbias": "vdd", "pcas": "vdd", "pgm": "vdd"}
+F_START = 1e3
+F_STOP = 3e9
+BREAK_DEVICE = "xsvdrv"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+REPLICA = ("xrpa", "xrpb")
+QUAD = ("xqap", "xqbp", "xqan", "xqbn")
+QUAD_TAIL = "xtaila"
+
+
+def netlist_lines(path, seen=None):
+    """The netlist's lines with its .include files read in place."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) == 2 and tokens[0].lower() == ".include":
+            lines += netlist_lines(path.parent / tokens[1].strip("'\""), seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt(lines, name):
+    """The lines of one subcircuit, its .subckt line first and its .ends line last."""
+    start = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(start) != 1:
+        raise bench.BenchError(f"subcircuit {name} not found once in the netlist")
+    for end in range(start[0], len(lines)):
+        if lines[end].lower().split()[:1] == [".ends"]:
+            return lines[start[0]:end + 1]
+    raise bench.BenchError(f"subcircuit {name} has no .ends")
+
+
+def opened_bias(lines):
+    """bias_open: the bias block with a source in series with the gate of the servo's
+    driver and a current source on the driving side."""
+    body = subckt(lines, "bias")
+    hits = [i for i, line in enumerate(body) if line.split()[:1] == [BREAK_DEVICE]]
+    if len(hits) != 1:
+        raise bench.BenchError(f"{BREAK_DEVICE} not found once in the bias block")
+    tokens = body[hits[0]].split()
+    drive = tokens[2]
+    tokens[2] = "svgate"
+    body[hits[0]] = " ".join(tokens)
+    body[0] = body[0].replace(" bias ", " bias_open ", 1)
+    body[-1:] = [f"vz {drive} svgate dc 0 ac 0", f"iz 0 {drive} dc 0 ac 0", ".ends bias_open"]
+    return "\n".join(body)
+
+
+def has_devices(lines, cell, names):
+    devices = {line.split()[0] for line in subckt(lines, cell)[1:] if line.split()}
+    return all(name in devices for name in names)
+
+
+def circuit(corner, cell="bias"):
+    vdd = corner.vdd
+    lines = [f"vdd vdd 0 {vdd}", f"vddb vddb 0 {vdd}"]
+
+    # bench reference, 10 uA from its own rail through a pmos mirror
+    lines += [f"vrib rib 0 {vdd}", "iref ribd 0 10u",
+              "xribd ribd ribd rib rib sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "xribo ib ribd rib rib sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+
+    # enable through the driver's resistance; vhigh holds it high for the enabled op
+    lines += [f"ven enx 0 pwl(0 0 {T_ENABLE:g} 0 {T_ENABLE + 0.2e-9:g} {vdd})", "vhigh enh enx 0",
+              "ren enh en 100",
+              f"xbias ib en vcm nbias ncas pbias pcas pgm vddb 0 {cell}"]
+
+    # two amplifiers as load, each with port b on its own x as in the filter, and the
+    # input and the far ends of the x, y and z loads held at vcm
+    lines += [f"vin in 0 {bench.VCM}", f"vout out 0 {bench.VCM}"]
+    for amp in ("1", "2"):
+        x, y, z = (f"{name}{amp}" for name in "xyz")
+        lines.append(f"xamp{amp} in in {x}p {x}n {x}p {x}n {y}p {y}n {z}p {z}n {z}p {z}n {x}p {x}n out out "
+                     "vcm nbias ncas pbias pcas pgm vdd 0 ddofa")
+        lines += [f"r{node}{side} {node}{side} out 1.6k" for node in (x, y, z) for side in "pn"]
+    # the four triodes, whose p-wells sit on vcm
+    lines.append("vvg vg 0 0")
+    lines += [f"xt{index} in out vg vcm vdd 0 triode" for index in range(4)]
+    lines.append("cwvcm vcm 0 50f")
+    return "\n".join(lines)
+
+
+def line_voltage(line, rail):
+    return f"v({line})" if rail == "vss" else f"v(vddb) - v({line})"
+
+
+def operating_point(corner, quad):
+    """Final values of the lines and the servo's figures, enabled."""
+    replica = [f"@m.xbias.{name}.m{PFET}" for name in REPLICA]
+    lines = [f"alter vhigh dc = {corner.vdd}", "op"]
+    lines += [f"let final_{line} = {line_voltage(line, rail)}" for line, rail in LINES.items()]
+    lines += [f"let gm_replica_us = 0.5e6 * ({replica[0]}[gm] + {replica[1]}[gm])",
+              f"let itail_replica_ua = 1e6 * ({replica[0]}[id] + {replica[1]}[id])",
+              f"let rref_ohm = (v(xbias.rtop) - v(xbias.rbot)) / @m.xbias.xrsrc.m{PFET}[id]"]
+    names = [f"final_{line}" for line in LINES] + ["gm_replica_us", "itail_replica_ua", "rref_ohm"]
+    lines.append("let gm_rref_replica = 1e-6 * gm_replica_us * rref_ohm")
+    names.append("gm_rref_replica")
+    if quad:
+        total = " + ".join(f"@m.xamp1.{name}.m{PFET}[gm]" for name in QUAD)
+        lines += [f"let gm_quad_us = 1e6 * ({total}) / {len(QUAD)}",
+                  f"let itail_quad_ua = 1e6 * @m.xamp1.{QUAD_TAIL}.m{PFET}[id]",
+                  "let gm_rref = 1e-6 * gm_quad_us * rref_ohm"]
+        names += ["gm_quad_us", "itail_quad_ua", "gm_rref"]
+    lines += [f'echo "{name} = $&{name}"' for name in names]
+    return "\n".join(lines), names
+
+
+def wake_control():
+    columns = " ".join(f"v({line})" for line in LINES)
+    return "\n".join([
+        "alter vhigh dc = 0",
+        f"save v(en) i(vdd) i(vddb) {columns}",
+        f"tran {T_STEP:g} {T_STOP:g} 0 {T_STEP:g}",
+        f"meas tran ibias_off avg i(vddb) from={0.1 * T_ENABLE:g} to={0.95 * T_ENABLE:g}",
+        f"meas tran iamp_off avg i(vdd) from={0.1 * T_ENABLE:g} to={0.95 * T_ENABLE:g}",
+        "let idd_off_bias_ua = -1e6 * ibias_off",
+        "let idd_off_amps_ua = -1e6 * iamp_off",
+        'echo "idd_off_bias_ua = $&idd_off_bias_ua"',
+        'echo "idd_off_amps_ua = $&idd_off_amps_ua"',
+        f"wrdata wake.txt v(en) {columns}",
+    ])
+
+
+def loop_control(corner):
+    return "\n".join([
+        f"alter vhigh dc = {corner.vdd}",
+        "alter v.xbias.vz ac = 1",
+        f"ac dec {bench.POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
+        "let tv = -v(xbias.ctl) / v(xbias.svgate)",
+        "alter v.xbias.vz ac = 0",
+        "alter i.xbias.iz ac = 1",
+        f"ac dec {bench.POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
+        "let ti = (1 - i(v.xbias.vz)) / i(v.xbias.vz)",
+        "let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)",
+        "wrdata servo_loop.txt t ac1.tv",
+    ])
+
+
+def echoed(log, names):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise bench.BenchError(f"{name} not printed once by the bench's run")
+        values[name] = float(found[0])
+    return values
+
+
+def settle_time(time, values, final, t_enable):
+    """Time from enable until the line stays within BAND of its final value."""
+    outside = np.flatnonzero(np.abs(values - final) > BAND * final)
+    if outside.size and outside[-1] == len(values) - 1:
+        raise bench.BenchError(f"the line is still outside its band at {time[-1] * 1e9:.0f} ns")
+    last = time[outside[-1] + 1] if outside.size else time[0]
+    return max(last - t_enable, 0.0)
+
+
+def main():
+    corner = bench.Corner()
+    netlist = netlist_lines(corner.netlist)
+    corner.includes = ()
+    quad = has_devices(netlist, "ddofa", QUAD + (QUAD_TAIL,))
+
+    point, names = operating_point(corner, quad)
+    log = bench.run(corner, "bias", bench.deck(corner, "* bias", circuit(corner),
+                                               point + "\n" + wake_control()))
+    figures = echoed(log, names + ["idd_off_bias_ua", "idd_off_amps_ua"])
+
+    data = measure.read_table(corner.dir / "wake.txt", 2 + len(LINES))
+    time, enable = data[:, 0], data[:, 1]
+    t_enable = measure.first_crossing(time, enable, corner.vdd / 2, "rise")
+    times = {}
+    for index, (line, rail) in enumerate(LINES.items()):
+        values = data[:, 2 + index]
+        if rail == "vdd":
+            values = corner.vdd - values
+        try:
+            times[line] = settle_time(time, values, figures[f"final_{line}"], t_enable)
+        except bench.BenchError as error:
+            raise bench.BenchError(f"{line}: {error}") from None
+    figures["t_bias_ns"] = max(times.values()) * 1e9
+    figures.update({f"t_{line}_ns": value * 1e9 for line, value in times.items()})
+
+    circuit_open = opened_bias(netlist) + "\n" + circuit(corner, "bias_open")
+    bench.run(corner, "bias_loop", bench.deck(corner, "* bias loop", circuit_open, loop_control(corner)))
+    data = measure.read_table(corner.dir / "servo_loop.txt", 5)
+    freq, loop, injected = data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+    margin = measure.phase_margin(freq, loop)
+    figures["pm_servo_deg"] = margin["pm_deg"]
+    figures["ugf_servo_mhz"] = margin["ugf_hz"] / 1e6
+    figures["pm_servo_vinj_deg"] = measure.phase_margin(freq, injected)["pm_deg"]
+    figures["gain_servo_db"] = 20 * np.log10(abs(loop[0]))
+    figures["vcm_v"] = figures.pop("final_vcm")
+    bench.report({name: value for name, value in figures.items() if not name.startswith("final_")})
+
+
+if __name__ == "__main__":
+    main()
