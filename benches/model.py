@@ -173,9 +173,9 @@ def amplifier_circuit(corner):
     lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}", f"vbr vbr 0 {vdd}",
              # the receiver's ib mirror, its signal pins unused
              "xradio vss vss vss vss vss vss ib vbr radio",
-             "xbias ib en vcm nbias ncas pbias pcas vdd vss bias",
+             "xbias ib en vcm nbias ncas pbias pcas pgm vdd vss bias",
              f"vap ap 0 dc {vcm} ac 0.5", f"van an 0 dc {vcm} ac -0.5",
-             "xamp ap an xp xn xp xn yp yn zp zn zp zn xp xn fp fn vcm nbias ncas pbias pcas vdd vss ddofa",
+             "xamp ap an xp xn xp xn yp yn zp zn zp zn xp xn fp fn vcm nbias ncas pbias pcas pgm vdd vss ddofa",
              # noiseless loads, so that only the amplifier's own noise is read
              f"rxp xp fp {AMPLIFIER_LOAD:g} noisy=0", f"rxn xn fn {AMPLIFIER_LOAD:g} noisy=0",
              f"vfp fp 0 {vcm}", f"vfn fn 0 {vcm}",

@@ -3,7 +3,7 @@
 
 set output build/layout/ddofa.gds
 
-set ports {ap an bp bn xp xn yp yn zp zn sp sn xsp xsn fsp fsn vcm nbias ncas pbias pcas vdd vss}
+set ports {ap an bp bn xp xn yp yn zp zn sp sn xsp xsn fsp fsn vcm nbias ncas pbias pcas pgm vdd vss}
 
 # devices, one line per netlist instance
 # w is the total width; a device is drawn as units equal pieces of nf / units fingers each
@@ -13,8 +13,8 @@ set devices {
     xqbp     pfet_01v8_lvt 60   0.75 4  f2   bp    sa   sa   2
     xqan     pfet_01v8_lvt 60   0.75 4  f2   an    sb   sb   2
     xqbn     pfet_01v8_lvt 60   0.75 4  f1   bn    sb   sb   2
-    xtaila   pfet_01v8_lvt 56   1    14 sa   pbias vdd  vdd  1
-    xtailb   pfet_01v8_lvt 56   1    14 sb   pbias vdd  vdd  1
+    xtaila   pfet_01v8_lvt 56   1    14 sa   pgm   vdd  vdd  1
+    xtailb   pfet_01v8_lvt 56   1    14 sb   pgm   vdd  vdd  1
     xfsink1  nfet_01v8     44   2    11 f1   nbias vss  vss  1
     xfsink2  nfet_01v8     44   2    11 f2   nbias vss  vss  1
     xfncas1  nfet_01v8     10   0.5  2  fd   ncas  f1   vss  1
@@ -23,26 +23,26 @@ set devices {
     xfpcas2  pfet_01v8_lvt 10   0.5  2  g    pcas  fe2  vdd  1
     xfmir1   pfet_01v8_lvt 8    0.5  2  fe1  fd    vdd  vdd  1
     xfmir2   pfet_01v8_lvt 8    0.5  2  fe2  fd    vdd  vdd  1
-    xotail   pfet_01v8_lvt 120  1    30 so   pbias vdd  vdd  1
+    xotail   pfet_01v8_lvt 120  1    30 so   pgm   vdd  vdd  1
     xop      pfet_01v8_lvt 30   0.5  3  dp   g     so   so   1
     xon      pfet_01v8_lvt 30   0.5  3  dn   vcm   so   so   1
     xdcasp   nfet_01v8     15   0.5  1  dp   ncas  dpl  vss  1
     xdcasn   nfet_01v8     15   0.5  1  dn   ncas  dnl  vss  1
     xdp      nfet_01v8     8    0.5  2  dpl  dp    vss  vss  1
     xdn      nfet_01v8     8    0.5  2  dnl  dn    vss  vss  1
-    xtopxp   pfet_01v8_lvt 28.6 0.5  3  txp  pcm   vdd  vdd  3
+    xtopxp   pfet_01v8_lvt 23.4 0.5  3  txp  pcm   vdd  vdd  3
     xpcasxp  pfet_01v8_lvt 30   0.5  3  xp   pcas  txp  vdd  3
     xncasxp  nfet_01v8     30   0.5  3  xp   ncas  bxp  vss  3
     xsinkxp  nfet_01v8     16   0.5  4  bxp  dp    vss  vss  4
-    xtopxn   pfet_01v8_lvt 28.6 0.5  3  txn  pcm   vdd  vdd  3
+    xtopxn   pfet_01v8_lvt 23.4 0.5  3  txn  pcm   vdd  vdd  3
     xpcasxn  pfet_01v8_lvt 30   0.5  3  xn   pcas  txn  vdd  3
     xncasxn  nfet_01v8     30   0.5  3  xn   ncas  bxn  vss  3
     xsinkxn  nfet_01v8     16   0.5  4  bxn  dn    vss  vss  4
-    xtopyp   pfet_01v8_lvt 28.6 0.5  3  typ  pcm   vdd  vdd  3
+    xtopyp   pfet_01v8_lvt 23.4 0.5  3  typ  pcm   vdd  vdd  3
     xpcasyp  pfet_01v8_lvt 30   0.5  3  yp   pcas  typ  vdd  3
     xncasyp  nfet_01v8     30   0.5  3  yp   ncas  byp  vss  3
     xsinkyp  nfet_01v8     16   0.5  4  byp  dp    vss  vss  4
-    xtopyn   pfet_01v8_lvt 28.6 0.5  3  tyn  pcm   vdd  vdd  3
+    xtopyn   pfet_01v8_lvt 23.4 0.5  3  tyn  pcm   vdd  vdd  3
     xpcasyn  pfet_01v8_lvt 30   0.5  3  yn   pcas  tyn  vdd  3
     xncasyn  nfet_01v8     30   0.5  3  yn   ncas  byn  vss  3
     xsinkyn  nfet_01v8     16   0.5  4  byn  dn    vss  vss  4
@@ -54,8 +54,8 @@ set devices {
     xpcaszn  pfet_01v8_lvt 30   0.5  3  zn   pcas  tzn  vdd  3
     xncaszn  nfet_01v8     30   0.5  3  zn   ncas  bzn  vss  3
     xsinkzn  nfet_01v8     16   0.5  4  bzn  dn    vss  vss  4
-    xctaila  pfet_01v8_lvt 16   1    4  ca   pbias vdd  vdd  1
-    xctailb  pfet_01v8_lvt 16   1    4  cb   pbias vdd  vdd  1
+    xctaila  pfet_01v8_lvt 16   1    4  ca   pgm   vdd  vdd  1
+    xctailb  pfet_01v8_lvt 16   1    4  cb   pgm   vdd  vdd  1
     xcsp     pfet_01v8_lvt 4    0.5  1  cs   sp    ca   ca   1
     xcvp     pfet_01v8_lvt 4    0.5  1  cv   vcm   ca   ca   1
     xcsn     pfet_01v8_lvt 4    0.5  1  cs   sn    cb   cb   1
@@ -73,7 +73,7 @@ set devices {
     xmfn     pfet_01v8_lvt 40   1    4  vi   fsn   mb   mb   2
     xmex     nfet_01v8_lvt 4    1    1  ex   ex    vss  vss  1
     xmem     nfet_01v8_lvt 4    1    1  vi   ex    vss  vss  1
-    xst      pfet_01v8_lvt 128  1    32 st   pbias vdd  vdd  1
+    xst      pfet_01v8_lvt 192  1    48 st   pgm   vdd  vdd  1
     xsxp     pfet_01v8_lvt 4    0.5  2  bxp  vi    st   vdd  2
     xsxn     pfet_01v8_lvt 4    0.5  2  bxn  vi    st   vdd  2
     xsyp     pfet_01v8_lvt 4    0.5  2  byp  vcm   st   vdd  2

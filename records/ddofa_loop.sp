@@ -12,14 +12,14 @@ iref ribd 0 10u
 xribd ribd ribd rib rib sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xribo ib ribd rib rib sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xbias ib en vcm nbias ncas pbias pcas vdd 0 bias
+xbias ib en vcm nbias ncas pbias pcas pgm vdd 0 bias
 
 * amplifier under test
 vinp inp 0 0.6
 vinn inn 0 0.6
 rinp inp ap 1k
 rinn inn an 1k
-xdut ap an bp bn xp xn yp yn zp zn sp sn xp xn out out vcm nbias ncas pbias pcas vdd 0 ddofa
+xdut ap an bp bn xp xn yp yn zp zn sp sn xp xn out out vcm nbias ncas pbias pcas pgm vdd 0 ddofa
 
 * loop breaks at the gates of b and of the common-mode sense
 vbp bp xp dc 0 ac 0.5
@@ -52,7 +52,7 @@ rsatn satxn saton 1.6k
 rsatyp satyp satop 1.6k
 rsatyn satyn saton 1.6k
 rsatz satzp satzn 1.667k
-xsat satap satan satxp satxn satxp satxn satyp satyn satzp satzn satzp satzn satxp satxn satop saton vcm nbias ncas pbias pcas satvdd 0 ddofa
+xsat satap satan satxp satxn satxp satxn satyp satyn satzp satzn satzp satzn satxp satxn satop saton vcm nbias ncas pbias pcas pgm satvdd 0 ddofa
 
 * resistor calibration device
 vta ta 0 0.61
