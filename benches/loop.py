@@ -5,11 +5,13 @@ The amplifier is connected as the first integrator's voltage-to-current converte
 on the input common mode through the mixer's 1 kohm, port B on its own X pair, X through a
 triode pair into the output, Y crossed into the output and Z into the integrating
 capacitor. The output is an ac ground behind the filter's bank. The loop is opened at the
-B gates, which draw no current. The triodes' gate is set for resistances from the 6 MHz
-setting with the capacitors high up to an open triode (VC = 0 V), and the lowest margin
-over these points is printed with each point's own margin.
+B gates and the return ratio taken by double injection, a voltage run and a current run at
+the same break. The triodes' gate is set for resistances from the 6 MHz setting with the
+capacitors high up to an open triode (VC = 0 V), and the lowest margin over these points
+is printed with each point's own margin.
 """
 
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -36,10 +38,12 @@ F_START = 100e3
 F_STOP = 5e9
 CALIBRATION_VOLTS = 0.01
 CALIBRATION_CEILING = 1e6
+DIFFERENTIAL = (0.5, -0.5)
+OPENED = ("bp", "bn")
 
 # ddofa and bias ports by name; every other port of the amplifier is an error
 DUT_NETS = {
-    "ap": "ap", "an": "an", "bp": "bp", "bn": "bn", "xp": "xp", "xn": "xn",
+    "ap": "ap", "an": "an", "bp": "xp", "bn": "xn", "xp": "xp", "xn": "xn",
     "yp": "outn", "yn": "outp", "zp": "zp", "zn": "zn", "sp": "zp", "sn": "zn",
     "xsp": "xp", "xsn": "xn", "fsp": "outp", "fsn": "outn",
 }
@@ -84,10 +88,8 @@ def instance(name, cell, ports, nets):
     return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
 
 
-def circuit(corner):
+def bias_lines(corner):
     bias_ports = subckt_ports(bench.ROOT / BIAS_CELL, "bias")
-    dut_ports = subckt_ports(corner.netlist, "ddofa")
-    triode_ports = subckt_ports(bench.ROOT / TRIODE_CELL, "triode")
     lines = ["vdd vdd 0 {:.4f}".format(corner.vdd), "vss vss 0 0",
              "ven en 0 {:.4f}".format(corner.vdd)]
 
@@ -97,12 +99,20 @@ def circuit(corner):
               "xmr2 ib ibd vbr vbr sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
     lines.append(instance("xbias", "bias", bias_ports,
                           {**SUPPLY_NETS, **{port: port for port in bias_ports}}))
+    return lines
 
-    # amplifier, loop opened at the b gates
+
+def circuit(corner):
+    """The amplifier and its load, with the b gates opened, and the breaks' names."""
+    bias_ports = subckt_ports(bench.ROOT / BIAS_CELL, "bias")
+    dut_ports = subckt_ports(corner.netlist, "ddofa")
+    triode_ports = subckt_ports(bench.ROOT / TRIODE_CELL, "triode")
+    lines = bias_lines(corner)
+
+    # amplifier, its b pair on its own x pair
     lines += ["vinp inp 0 dc {:.4f} ac 0".format(bench.VCM),
               "vinn inn 0 dc {:.4f} ac 0".format(bench.VCM),
-              "rinp inp ap 1k noisy=0", "rinn inn an 1k noisy=0",
-              "vbp bp xp dc 0 ac 0", "vbn bn xn dc 0 ac 0"]
+              "rinp inp ap 1k noisy=0", "rinn inn an 1k noisy=0"]
     nets = {**SUPPLY_NETS, **DUT_NETS}
     nets.update({port: port for port in dut_ports if port not in nets
                  and port in bias_ports})
@@ -126,9 +136,21 @@ def circuit(corner):
               f"czp zcp 0 {BANK_C1 * 1e12:.0f}p", f"czn zcn 0 {BANK_C1 * 1e12:.0f}p", "rzd zlp zln 10k",
               "cwzp zp vss 100f", "cwzn zn vss 100f"]
 
-    # calibration triode: small-signal resistance against its gate, both ends near vcm
+    text, breaks = "\n".join(lines), []
+    for port in OPENED:
+        text, brk = bench.open_terminal(text, bench.TOP, "xdut", port, f"diff_{port}",
+                                        library=corner.netlist.read_text())
+        breaks.append(brk)
+    return text, breaks
+
+
+def calibration_circuit(corner):
+    """A lone triode beside the bias block: small-signal resistance against its gate, both
+    ends near vcm."""
+    triode_ports = subckt_ports(bench.ROOT / TRIODE_CELL, "triode")
     calibration = {"a": "ta", "b": "tb", "g": "tg", "vss": "vss", "vdd": "vdd"}
     calibration.update({port: "vcm" for port in TRIODE_WELL})
+    lines = bias_lines(corner)
     lines.append(instance("xrcal", "triode", triode_ports, calibration))
     lines += ["vta ta 0 {:.4f}".format(bench.VCM + CALIBRATION_VOLTS),
               "vtb tb 0 {:.4f}".format(bench.VCM), "vtg tg 0 0"]
@@ -143,7 +165,7 @@ let r = {CALIBRATION_VOLTS}/abs(i(vta))
 wrdata calibration.txt r
 """
     bench.run(corner, "loop_calibration",
-              bench.deck(corner, "* loop calibration", circuit(corner), control))
+              bench.deck(corner, "* loop calibration", calibration_circuit(corner), control))
     data = measure.read_table(corner.dir / "calibration.txt", 2)
     # below about 1 Mohm, where leakage no longer sets the reading
     data = data[data[:, 1] < CALIBRATION_CEILING]
@@ -160,18 +182,17 @@ wrdata calibration.txt r
     return gates
 
 
-def loop_control(gates, phase_gate):
+def loop_control(breaks, gates, phase_gate):
     # closed loop first: z's current against the input at the 5 MHz setting
     lines = ["alter vinp ac = 0.5", "alter vinn ac = -0.5", f"alter vvg dc = {phase_gate:.6f}",
              f"ac dec {bench.POINTS_PER_DECADE} {F_START:g} {F_PHASE:g}",
              "wrdata converter.txt (i(vmzp) - i(vmzn)) / (v(inp) - v(inn))",
-             "alter vinp ac = 0", "alter vinn ac = 0",
-             "alter vbp ac = 0.5", "alter vbn ac = -0.5"]
+             "alter vinp ac = 0", "alter vinn ac = 0"]
     for name, vg in gates.items():
-        lines += [f"alter vvg dc = {vg:.6f}",
-                  f"ac dec {bench.POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
-                  "let t = -(v(xp) - v(xn)) / (v(bp) - v(bn))",
-                  f"wrdata loop_{name}.txt t"]
+        lines.append(f"alter vvg dc = {vg:.6f}")
+        lines += bench.injection_control(breaks, DIFFERENTIAL,
+                                         f"ac dec {bench.POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
+                                         f"loop_{name}_v.txt", f"loop_{name}_i.txt")
     return "\n".join(lines)
 
 
@@ -183,6 +204,11 @@ def crossover_margin(freq, loop_gain):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--record", action="store_true",
+                        help="print the voltage-injection margins and their difference too")
+    args = parser.parse_args()
+
     corner = bench.Corner()
     # the deck carries its own load, so of the filter's files only the blocks around the
     # amplifier are included
@@ -192,18 +218,18 @@ def main():
     gates = gate_for(corner, resistances)
     phase_gate = gates.pop("nominal")
     gates[OPEN_POINT] = 0.0
-    bench.run(corner, "loop", bench.deck(corner, "* loop", circuit(corner),
-                                         loop_control(gates, phase_gate)))
+    text, breaks = circuit(corner)
+    bench.run(corner, "loop", bench.deck(corner, "* loop", text, loop_control(breaks, gates, phase_gate)))
 
     data = measure.read_table(corner.dir / "converter.txt", 3)
     converter = data[:, 1] + 1j * data[:, 2]
     excess = -np.degrees(np.angle(converter[-1] / converter[0]))
 
-    margins, crossings = {}, {}
+    margins, crossings, voltage = {}, {}, {}
     for name in gates:
-        data = measure.read_table(corner.dir / f"loop_{name}.txt", 3)
-        freq, gain = data[:, 0], data[:, 1] + 1j * data[:, 2]
+        freq, tv, gain = bench.read_injection(corner, f"loop_{name}_v.txt", f"loop_{name}_i.txt")
         margins[name] = crossover_margin(freq, gain)
+        voltage[name] = crossover_margin(freq, tv)
         start = int(np.argmax(np.abs(gain)))
         crossings[name] = measure.phase_margin(freq[start:], gain[start:])["ugf_hz"]
     figures = {"pm_deg": measure.worst(margins, "min")[1], "r_min_ohm": R_MIN,
@@ -211,6 +237,9 @@ def main():
     figures.update({f"pm_{name}_deg": pm for name, pm in margins.items()})
     figures.update({f"ugf_{name}_mhz": ugf / 1e6 for name, ugf in crossings.items()})
     figures.update({f"vg_{name}_v": vg for name, vg in gates.items() if name != OPEN_POINT})
+    if args.record:
+        figures.update({f"pm_{name}_vi_deg": pm for name, pm in voltage.items()})
+        figures.update({f"dpm_{name}_deg": margins[name] - voltage[name] for name in gates})
     bench.report(figures)
 
 

@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""tune bench: the continuous tuning range of f0 over VC from 0 to vdd."""
+"""tune bench: the continuous tuning range of f0 over VC from 0 to vdd.
+
+VC is swept on a coarse grid, and then on the fine grid between the coarse settings that
+hold each end of the usable span and 6 MHz, which gives the figures of a sweep on the fine
+grid alone as long as f0 is smooth in VC inside the span.
+"""
 
 import sys
 from pathlib import Path
@@ -11,6 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wasp import bench  # noqa: E402
 
 STEP = 0.02
+# fine steps to a coarse one
+COARSE = 5
 TARGET = 5e6
 TOP = 6e6
 GAIN_WINDOW_DB = 1.0
@@ -61,12 +68,53 @@ def vc_for(span, target):
     return float(vcs[-1] + slope * (np.log(target) - logs[-1])), False
 
 
+def grid(vdd):
+    vcs = [float(v) for v in np.round(np.arange(0.0, vdd + 1e-9, STEP), 4)]
+    if vcs[-1] < vdd:
+        vcs.append(vdd)
+    return vcs
+
+
+def coarse(fine):
+    return [fine[index] for index in sorted(set(range(0, len(fine), COARSE)) | {len(fine) - 1})]
+
+
+def refinement(fine, swept, span, target):
+    """The fine settings not yet swept around each end of the span and between the two
+    settings that bracket the target: those the fine sweep alone would have used."""
+    wanted = set()
+
+    def between(low, high):
+        wanted.update(vc for vc in fine if low < vc < high)
+
+    below = [vc for vc in swept if vc < span[0][0]]
+    if below:
+        between(below[-1], span[0][0])
+    above = [vc for vc in swept if vc > span[-1][0]]
+    if above:
+        between(span[-1][0], above[0])
+    # the fine setting under the top, from which an unreached target is extrapolated
+    top = fine.index(span[-1][0])
+    if top > 0:
+        wanted.add(fine[top - 1])
+    for (vc_low, f0_low), (vc_high, f0_high) in zip(span, span[1:]):
+        if f0_low <= target <= f0_high:
+            between(vc_low, vc_high)
+    return sorted(wanted - set(swept))
+
+
 def main():
     corner = bench.Corner()
-    vcs = [float(v) for v in np.round(np.arange(0.0, corner.vdd + 1e-9, STEP), 4)]
-    if vcs[-1] < corner.vdd:
-        vcs.append(corner.vdd)
-    results = bench.sweep(corner, "tune", lambda vc: bench.testbench(corner, vc), vcs)
+    fine = grid(corner.vdd)
+
+    def circuit_for(vc):
+        return bench.testbench(corner, vc)
+
+    results = bench.sweep(corner, "tune", circuit_for, coarse(fine))
+    extra = refinement(fine, [vc for vc, _, _ in results], continuous_span(results, TARGET), TOP)
+    if extra:
+        results = sorted(results + bench.sweep(corner, "tune_fine", circuit_for, extra),
+                         key=lambda entry: entry[0])
     span = continuous_span(results, TARGET)
     vc_top, reached = vc_for(span, TOP)
     if not reached:

@@ -117,3 +117,26 @@ def test_report_refuses_a_non_number(capsys):
     assert capsys.readouterr().out == "q = 0.7\n"
     with pytest.raises(bench.BenchError, match="q"):
         bench.report({"q": float("nan")})
+
+
+def synthetic_fit(vc):
+    # usable from 0.93 V; q passes 1.0 near 1.47 V
+    if vc < 0.93:
+        return None
+    return fit(1e6 * math.exp(6 * (vc - 1.1)), q=0.6 + 0.4 * (vc - 0.9) / 0.57)
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
+def test_coarse_sweep_and_refinement_match_the_fine_sweep(vdd):
+    fine = tune.grid(vdd)
+    assert fine[-1] == vdd and fine[1] == 0.02
+    full = tune.continuous_span([(vc, synthetic_fit(vc), "") for vc in fine], 5e6)
+    coarse = tune.coarse(fine)
+    assert len(coarse) < len(fine) / 4
+    results = [(vc, synthetic_fit(vc), "") for vc in coarse]
+    extra = tune.refinement(fine, coarse, tune.continuous_span(results, 5e6), 6e6)
+    assert set(extra) <= set(fine) - set(coarse)
+    span = tune.continuous_span(sorted(results + [(vc, synthetic_fit(vc), "") for vc in extra]), 5e6)
+    assert span[0] == full[0] and span[-1] == full[-1]
+    assert tune.vc_for(span, 6e6) == tune.vc_for(full, 6e6)
+    assert tune.vc_for(span, 9e6) == tune.vc_for(full, 9e6)

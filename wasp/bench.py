@@ -1,9 +1,10 @@
-"""Shared testbench code: the corner, the filter testbench, ngspice runs and the VC search."""
+"""Shared testbench code: the corner, the filter testbench, ngspice runs, loop breaks and the VC search."""
 
 import os
 import re
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -59,8 +60,8 @@ class Corner:
 CORE_INCLUDES = ("circuits/wasp_core.sp", "benches/radio.sp")
 
 
-def deck(corner, title, circuit, control, includes=None):
-    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+def deck(corner, title, circuit, control, includes=None, netlist=None):
+    lines = [title, f".include {corner.header}", f".include {netlist or corner.netlist}"]
     lines += [f".include {ROOT / name}" for name in (includes or corner.includes)]
     lines += [circuit.strip(), ".control", "set num_threads=1", "set wr_singlescale",
               control.strip(), ".endc", ".end", ""]
@@ -80,6 +81,242 @@ def run(corner, name, text):
         detail = bad[0] if bad else f"exit code {result.returncode}"
         raise BenchError(f"ngspice failed on {path}: {detail}")
     return log
+
+
+# terminals of the kit's mos devices, which no netlist text here defines
+MOS_TERMINALS = ("d", "g", "s", "b")
+TOP = None
+
+
+class Break(NamedTuple):
+    """An opened terminal: the net that drove it, its new node, and the zero-volt source
+    between them and the current source into the net, both at ac 0 until a run sets them."""
+    drive: str
+    load: str
+    vsource: str
+    isource: str
+
+
+def netlist_lines(text):
+    """The lines of a netlist text, each continuation joined onto the line it continues."""
+    lines = []
+    last = None
+    for line in text.splitlines():
+        if line.startswith("+") and last is not None:
+            lines[last] += " " + line[1:].strip()
+            continue
+        if line.strip() and not line.lstrip().startswith("*"):
+            last = len(lines)
+        lines.append(line)
+    return lines
+
+
+def _owners(lines):
+    """The subcircuit that holds each line (TOP outside every one), and where each ends."""
+    owners, ends, stack = [], {}, []
+    for index, line in enumerate(lines):
+        tokens = line.lower().split()
+        key = tokens[0] if tokens else ""
+        if key == ".subckt":
+            if len(tokens) < 2:
+                raise BenchError(f"line {index + 1}: .subckt without a name")
+            owners.append(TOP)
+            stack.append(tokens[1])
+        elif key == ".ends":
+            if not stack:
+                raise BenchError(f"line {index + 1}: .ends outside a subcircuit")
+            owners.append(TOP)
+            ends.setdefault(stack.pop(), []).append(index)
+        else:
+            owners.append(stack[-1] if stack else TOP)
+    if stack:
+        raise BenchError(f"subcircuit {stack[-1]} has no .ends")
+    return owners, ends
+
+
+def subckt_ports(text, cell):
+    """The port names of cell in a netlist text, or None where the text does not define it."""
+    found = [line.lower().split() for line in netlist_lines(text)
+             if line.lower().split()[:2] == [".subckt", cell.lower()]]
+    if len(found) > 1:
+        raise BenchError(f"subcircuit {cell} is defined {len(found)} times")
+    if not found:
+        return None
+    return [token for token in found[0][2:] if "=" not in token and token != "params:"]
+
+
+def _instance(tokens, text):
+    """The nodes of an instance line and the names of the terminals they sit on."""
+    letter = tokens[0][0].lower()
+    if letter == "m":
+        return tokens[1:5], list(MOS_TERMINALS)
+    if letter != "x":
+        raise BenchError(f"{tokens[0]}: only subcircuit and mos instances can be opened")
+    names = [token for token in tokens[1:] if "=" not in token]
+    if len(names) < 2:
+        raise BenchError(f"{tokens[0]}: instance line without nodes")
+    cell, nodes = names[-1], names[:-1]
+    ports = subckt_ports(text, cell)
+    if ports is None and "fet" in cell.lower() and len(nodes) == len(MOS_TERMINALS):
+        ports = list(MOS_TERMINALS)
+    if ports is None:
+        raise BenchError(f"{tokens[0]}: no definition of {cell} and no known terminals")
+    if len(ports) != len(nodes):
+        raise BenchError(f"{tokens[0]}: {len(nodes)} nodes against {len(ports)} ports of {cell}")
+    return nodes, ports
+
+
+def open_terminal(text, subckt, instance, terminal, tag, library=""):
+    """Opens one terminal of an instance inside a subcircuit (TOP for the top level) of a
+    netlist text for double injection: the terminal moves onto a new node, a zero-volt
+    source runs from the net to it and a current source feeds the net, both inside the
+    same subcircuit. library holds definitions of the instanced cells that the text lacks.
+    Returns the new text and the Break, in the subcircuit's own names."""
+    lines = netlist_lines(text)
+    owners, ends = _owners(lines)
+    where = "the top level" if subckt is TOP else f"subcircuit {subckt}"
+    key = TOP if subckt is TOP else subckt.lower()
+    if key is not TOP and len(ends.get(key, [])) != 1:
+        raise BenchError(f"subcircuit {subckt} is defined {len(ends.get(key, []))} times")
+    block = [index for index, owner in enumerate(owners) if owner == key]
+    if key is TOP:
+        block = [index for index in block if not lines[index].lower().startswith((".subckt", ".ends"))]
+    matches = [index for index in block if lines[index].split()[:1]
+               and lines[index].split()[0].lower() == instance.lower()]
+    if len(matches) != 1:
+        raise BenchError(f"{instance} is found {len(matches)} times in {where}")
+    brk = Break("", f"brk_{tag}", f"vbrk_{tag}", f"ibrk_{tag}")
+    taken = {token.lower() for index in block for token in lines[index].split()}
+    clash = [name for name in brk[1:] if name.lower() in taken]
+    if clash:
+        raise BenchError(f"{clash[0]} is already used in {where}")
+
+    tokens = lines[matches[0]].split()
+    nodes, ports = _instance(tokens, text + "\n" + library)
+    if terminal.lower() not in ports:
+        raise BenchError(f"{instance} has no terminal {terminal} (it has {' '.join(ports)})")
+    position = 1 + ports.index(terminal.lower())
+    brk = brk._replace(drive=tokens[position])
+    tokens[position] = brk.load
+    lines[matches[0]] = " ".join(tokens)
+    sources = [f"{brk.vsource} {brk.drive} {brk.load} dc 0 ac 0", f"{brk.isource} 0 {brk.drive} dc 0 ac 0"]
+    if key is TOP:
+        end = [index for index in block if lines[index].lower().split()[:1] == [".end"]]
+        at = end[0] if end else len(lines)
+    else:
+        at = ends[key][0]
+    lines[at:at] = sources
+    return "\n".join(lines) + "\n", brk
+
+
+def instance_chain(text, subckt, library=""):
+    """The instances from the top level down to the one copy of subckt, as (instance,
+    cell) pairs; empty for the top level itself."""
+    if subckt is TOP:
+        return []
+    lines = netlist_lines(text)
+    owners, _ = _owners(lines)
+    definitions = text + "\n" + library
+    found = []
+
+    def descend(cell, chain):
+        if cell is not TOP and cell == subckt.lower():
+            found.append(chain)
+            return
+        if len(chain) > 20:
+            raise BenchError("the netlist's hierarchy is deeper than 20 levels")
+        for index, owner in enumerate(owners):
+            tokens = lines[index].split()
+            if owner != cell or not tokens or tokens[0][0].lower() != "x":
+                continue
+            if cell is TOP and tokens[0].lower().startswith((".subckt", ".ends")):
+                continue
+            names = [token for token in tokens[1:] if "=" not in token]
+            if names and subckt_ports(definitions, names[-1]) is not None:
+                descend(names[-1].lower(), chain + [(tokens[0], names[-1])])
+
+    descend(TOP, [])
+    if len(found) != 1:
+        raise BenchError(f"subcircuit {subckt} is instanced {len(found)} times")
+    return found[0]
+
+
+def probe(text, chain, brk, library=""):
+    """A break's node and source names as ngspice gives them at the top level."""
+    if not chain:
+        return brk
+    lines = netlist_lines(text)
+    definitions = text + "\n" + library
+    owners, _ = _owners(lines)
+    # the instance line of each level, in its parent
+    calls = []
+    for depth, (instance, _) in enumerate(chain):
+        parent = TOP if depth == 0 else chain[depth - 1][1].lower()
+        line = next((lines[index] for index, owner in enumerate(owners) if owner == parent
+                     and lines[index].split()[:1] and lines[index].split()[0].lower() == instance.lower()),
+                    None)
+        if line is None:
+            raise BenchError(f"{instance} not found in {parent or 'the top level'}")
+        calls.append(_instance(line.split(), definitions))
+
+    def node(name):
+        for depth in range(len(chain) - 1, -1, -1):
+            nodes, ports = calls[depth]
+            if name.lower() not in ports:
+                path = ".".join(instance for instance, _ in chain[:depth + 1])
+                return f"{path}.{name}"
+            name = nodes[ports.index(name.lower())]
+        return name
+
+    path = ".".join(instance for instance, _ in chain)
+    return Break(node(brk.drive), node(brk.load), f"v.{path}.{brk.vsource}", f"i.{path}.{brk.isource}")
+
+
+def _signed(terms, weights):
+    text = ""
+    for term, weight in zip(terms, weights):
+        if weight > 0:
+            text += f" + {term}" if text else term
+        else:
+            text += f" - {term}"
+    return text
+
+
+def injection_control(breaks, weights, analysis, voltage_file=None, current_file=None):
+    """Control lines for one loop, each side's break injected with its weight (+0.5 and
+    -0.5 for a differential loop, +0.5 and +0.5 for a common-mode one): the voltage run
+    writes Tv into voltage_file, and the current run the share of the injected current
+    that flows into the opened terminals into current_file."""
+    if len(breaks) != len(weights) or not breaks or 0 in weights:
+        raise BenchError("each break needs one nonzero weight")
+    total = sum(abs(weight) for weight in weights)
+    lines = []
+    if voltage_file is not None:
+        drive = _signed([f"v({brk.drive})" for brk in breaks], weights)
+        load = _signed([f"v({brk.load})" for brk in breaks], weights)
+        lines += [f"alter {brk.vsource} ac = {weight:g}" for brk, weight in zip(breaks, weights)]
+        lines += [analysis, f"let tv = -({drive}) / ({load})", f"wrdata {voltage_file} tv"]
+        lines += [f"alter {brk.vsource} ac = 0" for brk in breaks]
+    if current_file is None:
+        return lines
+    current = _signed([f"i({brk.vsource})" for brk in breaks], weights)
+    lines += [f"alter {brk.isource} ac = {weight:g}" for brk, weight in zip(breaks, weights)]
+    lines += [analysis, f"let ix = ({current}) / {total:g}", f"wrdata {current_file} ix"]
+    lines += [f"alter {brk.isource} ac = 0" for brk in breaks]
+    return lines
+
+
+def read_injection(corner, voltage_file, current_file=None):
+    """Frequency, Tv and, given the current run's file, T by double injection."""
+    voltage = measure.read_table(corner.dir / voltage_file, 3)
+    tv = voltage[:, 1] + 1j * voltage[:, 2]
+    if current_file is None:
+        return voltage[:, 0], tv, None
+    current = measure.read_table(corner.dir / current_file, 3)
+    if current.shape != voltage.shape or not np.allclose(current[:, 0], voltage[:, 0], rtol=1e-9):
+        raise measure.MeasureError(f"{current_file}: frequencies differ from {voltage_file}")
+    ti = measure.current_return(current[:, 1] + 1j * current[:, 2])
+    return voltage[:, 0], tv, measure.double_injection(tv, ti)
 
 
 def testbench(corner, vc, vid=0.0, hold="0", tran_p="", tran_n=""):

@@ -224,6 +224,31 @@ def phase_margin(freq_hz, loop_gain):
     }
 
 
+def current_return(ix):
+    """Ti of a current injection: ix is the share of the injected current that flows into
+    the opened terminal, and the rest returns through the driving side."""
+    share = _vector(ix, "ix", "current_return", complex)
+    zero = np.flatnonzero(share == 0)
+    if zero.size:
+        raise MeasureError(f"current_return: no current flows into the load at index {zero[0]}")
+    return (1 - share) / share
+
+
+def double_injection(tv, ti):
+    """The return ratio from a voltage and a current injection at one break (Middlebrook),
+    T = (Tv Ti - 1) / (Tv + Ti + 2), exact whatever the load draws."""
+    where = "double_injection"
+    tv = _vector(tv, "tv", where, complex)
+    ti = _vector(ti, "ti", where, complex)
+    if tv.size != ti.size or not tv.size:
+        raise MeasureError(f"{where}: tv has {tv.size} points but ti has {ti.size}")
+    denominator = tv + ti + 2
+    zero = np.flatnonzero(denominator == 0)
+    if zero.size:
+        raise MeasureError(f"{where}: Tv + Ti + 2 vanishes at index {zero[0]}")
+    return (tv * ti - 1) / denominator
+
+
 def _band_power(f_a, f_b, s_a, s_b):
     if s_a <= 0 or s_b <= 0:
         return 0.5 * (s_a + s_b) * (f_b - f_a)

@@ -1,0 +1,255 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from wasp import bench
+from wasp.measure import MeasureError, current_return, double_injection
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import stab  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+NETLIST = """* two levels with a servo in the bias
+.subckt bias ib en vref vdd vss
+xsvamp vref fb sv vdd vss servo_amp
+xsvdrv ib sv vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+rfb ib fb 10k
+.ends bias
+.subckt servo_amp inp inn out vdd vss
+rload out vss 1meg
+.ends servo_amp
+.subckt core in out en vdd vss
+xbias in en vref vdd vss bias
+rout vref out 1k
+.ends core
+"""
+
+TESTBENCH = """
+vdd vdd 0 1.8
+xdut in out en vdd vss core
+"""
+
+
+def opened(terminal="g"):
+    return bench.open_terminal(NETLIST, "bias", "xsvdrv", terminal, "servo")
+
+
+def block(text, name):
+    lines = text.splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {name} ")))
+    end = lines.index(f".ends {name}", start)
+    return lines[start:end + 1]
+
+
+# opening a terminal
+
+def test_open_gate_of_a_device_inside_a_subcircuit():
+    text, brk = opened()
+    assert brk == bench.Break("sv", "brk_servo", "vbrk_servo", "ibrk_servo")
+    bias = block(text, "bias")
+    assert "xsvdrv ib brk_servo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58" in bias
+    assert "vbrk_servo sv brk_servo dc 0 ac 0" in bias
+    assert "ibrk_servo 0 sv dc 0 ac 0" in bias
+    # the amplifier still drives the net, and nothing else moved
+    assert "xsvamp vref fb sv vdd vss servo_amp" in bias
+    assert block(text, "core") == block(NETLIST, "core")
+
+
+def test_open_a_port_of_a_subcircuit_instance():
+    text, brk = bench.open_terminal(NETLIST, "bias", "xsvamp", "inn", "fb")
+    assert brk.drive == "fb"
+    assert "xsvamp vref brk_fb sv vdd vss servo_amp" in block(text, "bias")
+
+
+def test_open_at_the_top_level_with_a_library():
+    text, brk = bench.open_terminal(TESTBENCH, bench.TOP, "xdut", "out", "out", library=NETLIST)
+    assert "xdut in brk_out en vdd vss core" in text
+    assert text.splitlines()[-2:] == ["vbrk_out out brk_out dc 0 ac 0", "ibrk_out 0 out dc 0 ac 0"]
+    assert brk.drive == "out"
+
+
+def test_two_breaks_on_one_instance():
+    text, _ = bench.open_terminal(NETLIST, "bias", "xsvamp", "inp", "a")
+    text, _ = bench.open_terminal(text, "bias", "xsvamp", "inn", "b")
+    assert "xsvamp brk_a brk_b sv vdd vss servo_amp" in block(text, "bias")
+
+
+@pytest.mark.parametrize(
+    "subckt, instance, terminal, tag, message",
+    [
+        ("bias", "xnone", "g", "t", "xnone is found 0 times"),
+        ("bias", "xsvdrv", "gate", "t", "no terminal gate"),
+        ("nobias", "xsvdrv", "g", "t", "nobias is defined 0 times"),
+        ("bias", "rfb", "1", "t", "only subcircuit and mos"),
+        ("core", "xbias", "vout", "t", "no terminal vout"),
+    ],
+)
+def test_open_refuses_what_is_not_there(subckt, instance, terminal, tag, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.open_terminal(NETLIST, subckt, instance, terminal, tag)
+
+
+def test_open_refuses_a_tag_used_twice_and_an_unknown_cell():
+    text, _ = opened()
+    with pytest.raises(bench.BenchError, match="already used"):
+        bench.open_terminal(text, "bias", "xsvamp", "inp", "servo")
+    with pytest.raises(bench.BenchError, match="no definition of mystery"):
+        bench.open_terminal("xa a b mystery\n", bench.TOP, "xa", "a", "t")
+
+
+def test_probe_names_from_the_top_level():
+    text, brk = opened()
+    seen = text + TESTBENCH
+    chain = bench.instance_chain(seen, "bias")
+    assert chain == [("xdut", "core"), ("xbias", "bias")]
+    names = bench.probe(seen, chain, brk)
+    assert names == bench.Break("xdut.xbias.sv", "xdut.xbias.brk_servo", "v.xdut.xbias.vbrk_servo",
+                                "i.xdut.xbias.ibrk_servo")
+    # a driving net that is a port resolves to the net outside
+    text, brk = bench.open_terminal(NETLIST, "bias", "xsvamp", "inp", "ref")
+    seen = text + TESTBENCH
+    assert bench.probe(seen, bench.instance_chain(seen, "bias"), brk).drive == "xdut.vref"
+
+
+def test_instance_chain_refuses_two_copies():
+    with pytest.raises(bench.BenchError, match="instanced 2 times"):
+        bench.instance_chain(NETLIST + TESTBENCH + "xdut2 a b c d e core\n", "bias")
+
+
+# the return ratio
+
+def test_double_injection_of_a_loaded_loop():
+    # gain A behind Ro into a load RL || CL, which draws current: T = A ZL / (ZL + Ro)
+    freq = np.logspace(3, 9, 61)
+    s = 2j * math.pi * freq
+    gain = 100 / (1 + s / (2 * math.pi * 1e6))
+    ro, zl = 1e3, 1 / (1 / 2e3 + s * 1e-12)
+    expected = gain * zl / (zl + ro)
+    tv = gain + ro / zl
+    ti = (1 + gain) * zl / ro
+    assert np.allclose(double_injection(tv, ti), expected, rtol=1e-12)
+    assert not np.allclose(tv, expected, rtol=0.1)
+
+
+def test_double_injection_equals_tv_with_a_gate_load():
+    tv = np.array([10 + 5j, -3 + 1j])
+    ti = np.array([1e12, 1e12])
+    assert np.allclose(double_injection(tv, ti), tv, rtol=1e-9)
+
+
+def test_current_return_and_bad_input():
+    assert current_return([0.25]) == pytest.approx([3.0])
+    with pytest.raises(MeasureError, match="no current"):
+        current_return([0.5, 0.0])
+    with pytest.raises(MeasureError, match="non-finite"):
+        double_injection([1.0, np.nan], [1.0, 1.0])
+    with pytest.raises(MeasureError, match="vanishes"):
+        double_injection([-1.0], [-1.0])
+    with pytest.raises(MeasureError, match="points"):
+        double_injection([1.0, 2.0], [1.0])
+
+
+def write_ac(path, freq, values):
+    path.write_text("".join(f" {f:.8e} {v.real:.8e} {v.imag:.8e}\n" for f, v in zip(freq, values)))
+
+
+@pytest.fixture
+def loop_files(tmp_path):
+    freq = np.logspace(5, 9, 9)
+    write_ac(tmp_path / "v.txt", freq, np.full(9, 10.5 + 0j))
+    write_ac(tmp_path / "i.txt", freq, np.full(9, 1 / 23 + 0j))
+    return SimpleNamespace(dir=tmp_path), freq
+
+
+def test_read_injection(loop_files):
+    corner, freq = loop_files
+    read, tv, gain = bench.read_injection(corner, "v.txt", "i.txt")
+    assert np.allclose(read, freq)
+    assert np.allclose(tv, 10.5)
+    assert np.allclose(gain, 10 * 2 / 3)
+
+
+def test_read_injection_fails_on_bad_files(loop_files):
+    corner, freq = loop_files
+    text = (corner.dir / "i.txt").read_text().splitlines()
+    text[4] = text[4].replace("e-02", "e-O2")
+    (corner.dir / "garbled.txt").write_text("\n".join(text))
+    with pytest.raises(MeasureError, match="line 5: .* is not a number"):
+        bench.read_injection(corner, "v.txt", "garbled.txt")
+    shutil.copy(CASES / "garbled.txt", corner.dir / "two.txt")
+    with pytest.raises(MeasureError, match="expected 3 columns"):
+        bench.read_injection(corner, "two.txt", "i.txt")
+    with pytest.raises(MeasureError, match="file not found"):
+        bench.read_injection(corner, "v.txt", "absent.txt")
+    (corner.dir / "empty.txt").write_text("")
+    with pytest.raises(MeasureError, match="empty"):
+        bench.read_injection(corner, "empty.txt", "i.txt")
+    write_ac(corner.dir / "short.txt", freq[:-1], np.full(8, 0.5 + 0j))
+    with pytest.raises(MeasureError, match="frequencies differ"):
+        bench.read_injection(corner, "v.txt", "short.txt")
+    write_ac(corner.dir / "zero.txt", freq, np.zeros(9, dtype=complex))
+    with pytest.raises(MeasureError, match="no current"):
+        bench.read_injection(corner, "v.txt", "zero.txt")
+
+
+# a differential loop in ngspice: each side's gain A behind Ro into the other side's
+# gate, loaded by RL || CL; the common mode has no gain at all
+LOOP = """* differential loop
+.subckt amp inp inn outp outn
+rinp inp 0 2k
+cinp inp 0 1p
+rinn inn 0 2k
+cinn inn 0 1p
+ep ep 0 inp inn -5
+en en 0 inp inn 5
+rop ep outp 1k
+ron en outn 1k
+.ends amp
+xa xp xn xp xn amp
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("weights, gain", [((0.5, -0.5), 10.0), ((0.5, 0.5), 0.0)])
+def test_double_injection_in_ngspice(tmp_path, weights, gain):
+    text, breaks = LOOP, []
+    for terminal in ("inp", "inn"):
+        text, brk = bench.open_terminal(text, bench.TOP, "xa", terminal, terminal)
+        breaks.append(brk)
+    control = bench.injection_control(breaks, weights, "ac dec 10 1k 1g", "v.txt", "i.txt")
+    deck = "\n".join([text, ".control", "set wr_singlescale", *control, ".endc", ".end", ""])
+    corner = SimpleNamespace(dir=tmp_path)
+    bench.run(corner, "loop", deck)
+    freq, tv, measured = bench.read_injection(corner, "v.txt", "i.txt")
+    zl = 1 / (1 / 2e3 + 2j * math.pi * freq * 1e-12)
+    assert np.allclose(measured, gain * zl / (zl + 1e3), rtol=1e-6, atol=1e-6)
+    # voltage injection alone adds Ro / ZL, which grows with frequency
+    assert np.allclose(tv, gain + 1e3 / zl, rtol=1e-6)
+
+
+# where the stab bench takes its current runs
+
+def test_current_runs_near_each_loop_lowest():
+    voltage = {}
+    for loop in stab.LOOPS:
+        voltage.update({(loop, "4mhz"): 90.0, (loop, "5mhz"): 100.0, (loop, "vc0"): 60.0,
+                        (loop, "4mhz_held"): 60.0 + stab.WINDOW_DEG, (loop, stab.TOP_POINT): 120.0})
+    runs = stab.chosen(voltage, record=False)
+    for loop in stab.LOOPS:
+        assert {point for name, point in runs if name == loop} == {"vc0", "4mhz_held", stab.TOP_POINT}
+    assert stab.chosen(voltage, record=True) == set(voltage)
+
+
+def test_point_figures_say_how_each_margin_was_taken():
+    figures = stab.point_figures("diff1", {"vc0": 52.0}, {"vc0": 57.0, "4mhz": 90.0}, record=False)
+    assert figures == {"pm_diff1_vc0_deg": 52.0, "pm_diff1_4mhz_vi_deg": 90.0}
+    figures = stab.point_figures("diff1", {"vc0": 52.0}, {"vc0": 57.0}, record=True)
+    assert figures == {"pm_diff1_vc0_deg": 52.0, "pm_diff1_vc0_vi_deg": 57.0, "dpm_diff1_vc0_deg": -5.0}
