@@ -23,8 +23,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wasp import bench, measure  # noqa: E402
 
 # 6 MHz with both banks 11.5% high: R = sqrt(3) / (2 pi f sqrt(C1 C2))
-BANK_C1 = 30.8e-12
-BANK_C2 = 37.6e-12
+BANK_C1 = 21.5e-12
+BANK_C2 = 54.0e-12
 CAP_HIGH = 1.115
 F_TOP = 6e6
 R_MIN = math.sqrt(3) / (2 * math.pi * F_TOP * math.sqrt(BANK_C1 * BANK_C2) * CAP_HIGH)
@@ -67,10 +67,10 @@ def bypass_lines():
     return lines
 
 
-# the bias block and the triode are not drawn, so their schematics are included here
+# the bias block, the triode and the banks are not drawn, so their schematics are included here
 TRIODE_CELL = "circuits/triode.sp"
 BIAS_CELL = "circuits/bias.sp"
-LOAD_CELLS = (TRIODE_CELL, BIAS_CELL)
+LOAD_CELLS = (TRIODE_CELL, BIAS_CELL, "circuits/banks.sp")
 
 
 def subckt_ports(netlist, name):
@@ -130,11 +130,10 @@ def circuit(corner):
               "cwxp xp vss 50f", "cwxn xn vss 50f"]
     lines += bypass_lines()
 
-    # integrating capacitor behind its lead resistor, and a 10 kohm stand-in for the hold;
-    # z's current is read in its 0 V sources
-    lines += ["vmzp zp zlp 0", "vmzn zn zln 0", "rzp zlp zcp 100", "rzn zln zcn 100",
-              f"czp zcp 0 {BANK_C1 * 1e12:.0f}p", f"czn zcn 0 {BANK_C1 * 1e12:.0f}p", "rzd zlp zln 10k",
-              "cwzp zp vss 100f", "cwzn zn vss 100f"]
+    # the first integrator's bank with its lead, and a 10 kohm stand-in for the hold; z's
+    # current is read in its 0 V sources
+    lines += ["vmzp zp zlp 0", "vmzn zn zln 0", "xbzp zlp vss c1_bank", "xbzn zln vss c1_bank",
+              "rzd zlp zln 10k", "cwzp zp vss 100f", "cwzn zn vss 100f"]
 
     text, breaks = "\n".join(lines), []
     for port in OPENED:

@@ -10,7 +10,8 @@ of the required tuning range (or the end of VC's reach, where the range is not r
 At 4 MHz the loops are also opened with the wake bench's 200 mV DC held at the input,
 which starves one side's triodes, and at VC = 0 V, where the triodes are open. The lowest
 margin of each loop over these points is printed, and each point's own margin. At VC = vdd
-f0 lies far above the tuning range, and the margins there are printed apart.
+f0 lies far above the tuning range, and the margins there are printed apart. The bias
+block's constant-gm servo is opened at the gate of xsvdrv, at the 5 MHz setting alone.
 
 Every point is first read by voltage injection alone, and the current run is added where
 that margin lies within WINDOW_DEG of its loop's lowest. A point read by voltage injection
@@ -44,7 +45,10 @@ LOOPS = {
     "cmfb2": ("wasp_core", "xamp2", ("sp", "sn"), COMMON),
     "xcm1": ("wasp_core", "xamp1", ("xsp", "xsn"), COMMON),
     "xcm2": ("wasp_core", "xamp2", ("xsp", "xsn"), COMMON),
+    "servo": ("bias", "xsvdrv", ("g",), (1.0,)),
 }
+# the servo sees neither vc nor the input, so it is opened at one point
+LOOP_POINTS = {"servo": ("5mhz",)}
 # each amplifier's common-mode figure is the lowest of its own common-mode loops
 COMMON_MODE = {"cm1": ("cmfb1", "xcm1"), "cm2": ("cmfb2", "xcm2")}
 # against voltage injection, double injection moved a loop's margins by up to 8.6 deg, but
@@ -120,7 +124,8 @@ def chosen(voltage_margins, record):
                   if name == loop and point != TOP_POINT}
         lowest = min(tuning.values())
         runs.update((loop, point) for point, pm in tuning.items() if pm <= lowest + WINDOW_DEG)
-        runs.add((loop, TOP_POINT))
+        if (loop, TOP_POINT) in voltage_margins:
+            runs.add((loop, TOP_POINT))
     return runs
 
 
@@ -158,7 +163,7 @@ def main():
     points[TOP_POINT] = (corner.vdd, 0.0)
 
     # voltage injection everywhere
-    every = [(loop, point) for point in points for loop in LOOPS]
+    every = [(loop, point) for point in points for loop in LOOPS if point in LOOP_POINTS.get(loop, points)]
     bench.run(corner, "stab", bench.deck(corner, "* stab", circuit, control(points, every, probes, True),
                                          netlist=opened))
     voltage = {}
@@ -182,8 +187,8 @@ def main():
         by_point = {point: double[loop, point] for point in points if (loop, point) in double}
         tuning = {point: pm for point, pm in by_point.items() if point != TOP_POINT}
         figures[f"pm_{loop}_deg"] = measure.worst(tuning, "min")[1]
-        figures.update(point_figures(loop, by_point, {point: voltage[loop, point] for point in points},
-                                     args.record))
+        figures.update(point_figures(loop, by_point, {point: voltage[loop, point] for point in points
+                                                      if (loop, point) in voltage}, args.record))
     for name, loops in COMMON_MODE.items():
         by_point = {point: min(double[loop, point] for loop in loops) for point in points
                     if all((loop, point) in double for loop in loops)}

@@ -68,16 +68,17 @@ xvr4 vr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 xvcap vcm vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * constant-gm servo
-* the servo sets the replica's tail so that i1 - i2 = iref with 10 uA rref between its gates,
-* so each device's gm is near 1 / rref
-xrsrc rtop pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* l 6.2 gives the quad's tails 70 uA at tt; drawn long, so the body and its
+* the servo sets the replica's tail so that i1 - i2 = iref with 20 uA through rref between its
+* gates, so each device's gm is near 1 / rref
+* 20 uA puts about 50 mV across rref, so the replica's offset moves gm by 5% (1 sigma), not 10%
+xrsrc rtop pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* l 6.25 gives the quad's tails 70 uA at tt; drawn long, so the body and its
 * temperature coefficient set the value
-xrref rtop rbot vss sky130_fd_pr__res_high_po w=1 l=6.2
+xrref rtop rbot vss sky130_fd_pr__res_high_po w=1 l=6.25
 * lvt diode holds the replica's gates near the quad's 0.6 v
 xrdiode rbot rbot vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * iref
-xisrc ctl pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xisrc ctl pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * replica of one quad pair and its tail, the quad's own devices
 xrpa rd rbot rs rs sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
@@ -88,16 +89,17 @@ xrtail rtsw pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=14 ad=8.12 as=9.
 xrtsw rtsw enb rs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * the low-gate device's current, folded onto ctl against the other's and iref
-* lvt w 16 keeps rd near 0.57 v at ff_hot, so the replica stays saturated
-xrmd rd rd vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xrmo ctl rd vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* dominant pole: 0.5 pf puts the crossover at 7 to 19 mhz, below pgm's pole on every tail
-xscap ctl vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* lvt keeps rd near 0.57 v at ff_hot, so the replica stays saturated
+* w 32, since this mirror's error reaches gm multiplied by i1 / iref, about 2.5
+xrmd rd rd vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrmo ctl rd vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* dominant pole: 2.6 pf keeps the crossover below pgm's pole on every tail
+xscap ctl vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xsvpd ctl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pgm master, 80 uA at tt
 * twice the mirror diode at the same density, so ctl sits at rd and both replica drains match
-xsvdrv pgm ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xsvdrv pgm ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 * the tails' unit, 8:7 against each quad tail
 xpgm pgm pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xpgpu pgm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
