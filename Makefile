@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/wasp.toml
 SEQ := build/seq/wasp_seq.spice
 
-.PHONY: all setup build layout layout-plot main test seq quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings flow vc-top-step model-corners model-tt clean
+.PHONY: all setup build layout layout-plot main test seq quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings flow vc-top-step model-corners model-tt loop-injection clean
 
 # set up, build and run the filter at tt with its figures and plots
 all: setup main model-corners model-tt
@@ -146,6 +146,19 @@ model-corners: build layout
 
 model-tt: build layout
 	$(PYTHON) records/model_tt.py
+
+# every loop by voltage and by double injection at every point, and their difference, at
+# tt and ss_cold (extracted DDOFA), into build/loops
+LOOP_CORNERS ?= tt ss_cold
+loop-injection: build layout
+	mkdir -p build/loops
+	for corner in $(LOOP_CORNERS); do \
+	  signoff sim records/loops.toml stab_record --corner $$corner --samples 0 -j 1 \
+	    --out build/loops/stab_$$corner > build/loops/stab_$$corner.log 2>&1 & \
+	  signoff sim records/loop_block.toml loop_record --corner $$corner --samples 0 -j 1 \
+	    --out build/loops/loop_$$corner > build/loops/loop_$$corner.log 2>&1 & \
+	done; wait
+	for log in build/loops/*/spec/*/*/command.log; do echo "$$log"; grep "pm_" $$log; done
 
 clean:
 	rm -rf build spec

@@ -50,21 +50,21 @@ xdn dnl dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.5
 
 * output pairs
 * 150 uA a branch, sinks at gm 1.4 mS
-* x and y tops carry 90 uA and the steering below adds 60 uA, z's top carries all 150 uA
+* x and y tops carry 110 uA and the steering below adds 40 uA, z's top carries all 150 uA
 * cascodes at l 0.5 for a small load on x
-xtopxp txp pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23.4 l=0.5 nf=3 ad=4.524 as=4.524 pd=32.36 ps=32.36
+xtopxp txp pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.6 l=0.5 nf=3 ad=5.5293 as=5.5293 pd=39.2933 ps=39.2933
 xpcasxp xp pcas txp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xncasxp xp ncas bxp vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xsinkxp bxp dp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xtopxn txn pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23.4 l=0.5 nf=3 ad=4.524 as=4.524 pd=32.36 ps=32.36
+xtopxn txn pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.6 l=0.5 nf=3 ad=5.5293 as=5.5293 pd=39.2933 ps=39.2933
 xpcasxn xn pcas txn vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xncasxn xn ncas bxn vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xsinkxn bxn dn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xtopyp typ pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23.4 l=0.5 nf=3 ad=4.524 as=4.524 pd=32.36 ps=32.36
+xtopyp typ pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.6 l=0.5 nf=3 ad=5.5293 as=5.5293 pd=39.2933 ps=39.2933
 xpcasyp yp pcas typ vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xncasyp yp ncas byp vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xsinkyp byp dp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xtopyn tyn pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23.4 l=0.5 nf=3 ad=4.524 as=4.524 pd=32.36 ps=32.36
+xtopyn tyn pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.6 l=0.5 nf=3 ad=5.5293 as=5.5293 pd=39.2933 ps=39.2933
 xpcasyn yn pcas tyn vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xncasyn yn ncas byn vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xsinkyn byn dn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -114,9 +114,9 @@ xri vi vri vss sky130_fd_pr__res_high_po w=0.35 l=20
 xci vri vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * steered between the x and y sinks' cascode sources: x gains what y loses, so the
 * correction cancels at the output, and the steering's output conductance stays off x
-* 240 uA on pgm, forty-eight units: the tops it tops up follow the sinks, and +-60 uA a side
-* still covers the 27 uA that rf draws during hold when the servo's lines fall to 0.7 at ss_cold
-xst st pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=48 ad=27.84 as=29.0 pd=205.92 ps=214.5
+* 160 uA at tt on pgm, thirty-two units, since the tops it tops up follow the sinks
+* +-40 uA a side at tt; wider steering cost the hold's loop 5 deg and moved the output level
+xst st pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 * w 4 l 0.5 keeps the gate load on vi small; the reference side sits on vcm, which holds the
 * sense pairs' drains in saturation from ss_cold to ff_hot
 xsxp bxp vi st vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

@@ -1,9 +1,10 @@
 * one tunable resistor of the filter
 .subckt triode a b g pwell vdd vss
 * l 1 keeps the channel long enough that velocity saturation and dibl stay out of the i-v curve
-* w 12 sets 6 mhz at ss_hot near vc = 1.55 v with the p-well at vcm and the bypass across it
+* w 14 against the banks' 25 and 66 pf: 5 mhz near vc = 1.28 v at tt, with the p-well at vcm
+* and the bypass across it
 * the p-well sits at vcm in deep n-well, so the body adds no threshold at the 0.6 v ends
-xm a g b pwell sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xm a g b pwell sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * p-well to deep n-well junction, estimated load
 * the kit's pw2dn card is not instanced: its series resistance reaches ngspice near 1e-11 ohm

@@ -1326,3 +1326,166 @@ a patched copy at tt the ac bench reads Q 0.566 (VC 1.267 V for 5 MHz) against 0
 below the 0.6 of the q_5mhz rows, and the model bench reads the model's C2 as 28.36 pF
 against 37.81 pF, with Q 0.563 in the model against 0.565 on the transistors (0.688 and
 0.692 unpatched).
+
+Constant-gm servo
+-----------------
+
+Under a copy of the bench's 10 uA every transconductance of the amplifiers falls with
+mobility, and Q at 5 MHz spread from 0.606 (ff_cold) to 0.857 (ss_hot). The bias block now
+holds the gm of a replica of one quad pair at 1/Rref, a res_high_po resistor. A 20 uA
+copy of the bench current puts about 50 mV across Rref between the replica's gates, and
+the servo sets the replica's tail until the pair's current difference equals another
+20 uA copy (Iref). The low-gate device's current is folded through an lvt mirror onto the
+control node against the other device and Iref, and the control node drives xsvdrv, whose
+drain is the diode of the new line pgm. Iref alone lifts the control node when the tail is
+off, so the loop starts whenever the bench current does and needs no start-up circuit.
+pgm drives the quad's tails, the output transconductor's tail, the CMFB's tails and the X
+hold's steering, and the folding sinks through nbias. vcm, pcas, ncas and the X hold's
+sense tails (pbias) stay on the bench current.
+
+The bias bench (the bias block loading both amplifiers, extracted DDOFA) gave these
+figures on the tree of commit 292300c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Replica tail (uA)
+     - gm x Rref
+     - Servo margin (deg)
+     - Every line within 1% (ns)
+   * - tt
+     - 72.2
+     - 1.025
+     - 65.1
+     - 171.8
+   * - ss_cold
+     - 50.6
+     - 1.029
+     - 65.3
+     - 173.3
+   * - ss_hot
+     - 66.3
+     - 1.023
+     - 67.1
+     - 189.7
+   * - ff_cold
+     - 75.1
+     - 1.028
+     - 63.1
+     - 154.9
+   * - ff_hot
+     - 102.6
+     - 1.027
+     - 73.4
+     - 163.5
+
+The lines follow at 0.70 of their tt current at ss_cold and 1.42 at ff_hot, not the 0.57
+and 1.7 that the plan estimated. That is what the devices need to hold gm at 1/Rref.
+
+The first cut compared a 10 uA Iref against a 24 mV reference. Its mismatch moved the
+replica's tail by 19% (sigma of 10 samples at tt, bias bench) and Q at 5 MHz by 0.109
+(0.597 to 0.898 over 10 samples at tt, ac bench), so q_5mhz_mismatch failed, which had
+passed at 0.653 to 0.716 on the bench current. The replica's offset (2.3 mV against
+24 mV) and the mirror's error, which reaches gm multiplied by I1/Iref, about 4, were the
+largest terms. Iref and the reference current were raised to 20 uA, the mirror widened to
+W 32 and the compensating capacitor raised from 0.5 to 2.6 pF for the higher loop gain.
+The tail's sigma fell to 9.2% and Q spread over 0.622 to 0.760 (sigma 0.051) on the same
+samples. A replica of twice the width at twice the current, with 40 uA references, gave
+6.2% but left the servo 42 to 46 deg at tt before its compensation was reworked, and was
+not taken.
+
+The plan asks that the converter's excess phase at 5 MHz move less than 1.5 deg from
+-40 to 85 C at one process. It moves more. The loop bench (extracted, first servo) gave
+8.12 and 9.87 deg at ss_cold and ss_hot (1.75 deg) and 3.12 and 5.73 deg at ff_cold and
+ff_hot (2.61 deg), against 4.37 to 7.98 and 3.66 to 9.77 deg on the bench current. Two
+causes remain. The reference resistor's body rises 5.6% over the range, so the servo's
+gm falls with it, and the output pair runs at a stronger inversion than the quad, so its
+gm falls further than the replica's. A replica at another inversion level was tried, each
+with Rref set for 70 uA at tt (loop bench, extracted, first servo):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica devices
+     - ss_cold to ss_hot (deg)
+     - ff_cold to ff_hot (deg)
+   * - W 60, L 0.75 (the quad's own)
+     - 8.12 to 9.87
+     - 3.12 to 5.73
+   * - W 60, L 0.5
+     - 8.10 to 10.01
+     - 3.17 to 5.48
+   * - W 60, L 1.5
+     - 8.06 to 10.04
+     - 2.76 to 5.45
+   * - W 60, L 2.25
+     - 7.28 to 9.93
+     - 2.61 to 5.39
+
+None brings both under 1.5 deg, and at L 0.35 the servo's loop gain fell below one. The
+quad's own device was kept. The remaining swing is absorbed by the leads and the capacitor
+ratio below, and the aim stays missed.
+
+The servo's lines at ff_hot carry 1.4 times their tt current, so the output sinks do too.
+With only the quad, the folding stage and the output transconductor on the servo, the
+design review found the output's common mode at 0.37 V at ff_hot and 0.71 V at ss_cold,
+because the CMFB's tails and the X hold's steering, which balance those sinks, stayed on
+the bench current. Both now follow the servo. The steering grew from 160 to 240 uA at tt,
+so that its range at ss_cold (about 42 uA a side) still covers the 27 uA that Rf draws
+during hold, and the X and Y tops were narrowed to W 23.4 to carry 90 uA. The wider
+steering costs the X hold's loop margin at VC = 0 V about 5 deg (double injection at tt,
+extracted): 50.3 and 50.0 deg against 55.5 and 53.4 with 160 uA on the bench current. A
+steering pair at L 0.75 gave 52.0 deg for the first amplifier's hold, and at L 1 49.6 and
+45.7 deg, so L 0.5 was kept. The margins are the next change's.
+
+Bank leads and the capacitor ratio
+----------------------------------
+
+Each bank's lead adds its R C1 (or R C2) to the damping term of the filter, so it lowers
+Q in proportion to Rz / R, and Rz / R at 5 MHz follows the poly resistor and the MIM
+capacitor. Under the servo the amplifiers' lag follows their square, so with leads that
+only cancel the lag at tt (about 100 ohm) Q at 5 MHz spread from 0.594 (ff_cold) to 0.897
+(ss_hot), wider than under the bench current. Larger leads damp the slow corners more
+than the fast ones. Q at 5 MHz (ac bench, extracted, servo of commit 292300c), with C2/C1
+raised to bring the centre back:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leads, C1 and C2 a side
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 101 ohm (W 5.73, L 0.5), 30.8 and 37.6 pF
+     - 0.677
+     - 0.728
+     - 0.897
+     - 0.594
+     - 0.685
+   * - 252 ohm (two strips, L 7.6), 30.8 and 37.6 pF
+     - 0.402
+     - 0.360
+     - 0.423
+     - 0.418
+     - 0.474
+   * - 182 ohm (two strips, L 5.13), 22.8 and 50.9 pF
+     - 0.692
+     - 0.690
+     - 0.812
+     - 0.651
+     - 0.748
+   * - 202 ohm (two strips, L 5.84), 21.3 and 54.3 pF
+     - 0.671
+     - 0.652
+     - 0.781
+     - 0.646
+     - 0.742
+
+The last row's ratio was then raised by 1.2% (C1 21.5 pF, C2 54.0 pF) to centre it in
+1/Q. The product C1 C2 is kept, so the tuning law is unchanged. Each lead is two strips of
+W 5.73 and L 5.84, so the resistor's body carries 86% of its value. With leads of 252 ohm
+the cold slow corner fell lowest, so the order of the corners turns over near 200 ohm.
+The lead zeros lower the attenuation at 20 MHz from about 25.8 to 24.2 dB at tt.

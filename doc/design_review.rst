@@ -223,3 +223,86 @@ the proposal with the kit's start-up settings. Each finding and what answers it:
      - misleads review
      - Every figure was rerun on the merged tree and quoted with its bench and corner.
      - the whole sign-off run
+
+After the corners were closed on the drawn DDOFA the plan gained a bias that holds the
+lag-setting transconductances over temperature and the measurement of every loop by double
+injection, and its third reading found V1 to V5. The servo and the long bank leads that
+answer them were then reviewed as a written proposal, before they were built into the
+filter, by a reviewer who had no part in them. The reviewer stood an ideal current in for
+the servo on copies of the landed circuits and ran operating points and the loop bench
+there (schematic). A first cut of the servo was built on a separate branch while the review
+ran, and the findings were applied before it was merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 30 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Leads sized to cancel the lag at 5 MHz at tt can't cancel it at every f0 and
+       corner, because the lag grows as f0 squared and, under a poly-referenced servo,
+       as the square of the passives, while the lead grows as f0 and as the passives.
+       About 59 of each 100 ohm lead was the resistor's head.
+     - risks q_5mhz and q_5mhz_mismatch
+     - Each lead is two res_high_po strips of W 5.73 and L 5.84 (the body carries 86%
+       of its 202 ohm). With leads that only cancel the lag at tt, Q spanned 0.594 to
+       0.897 under the servo, so the leads were doubled to damp the slow corners
+       harder and C2/C1 was raised to 2.5 (design notes).
+     - q_5mhz at every corner, q_4mhz and q_6mhz (stretch), loop
+       (excess_phase_5mhz_deg)
+   * - V2
+     - Voltage injection alone reads the loops high once the B gates load X, by 4 to
+       8 deg with the triodes open.
+     - blocks pm_ddofa1, pm_ddofa2, pm_cmfb1, pm_cmfb2, pm_block
+     - Every margin of the stab and loop benches is taken by double injection where it
+       can set the row; ``make loop-injection`` prints both and their difference at
+       every point.
+     - stab and loop at every corner
+   * - V3
+     - If vcm's reference followed the servo it would leave its zero-temperature
+       point and move by up to 70 mV.
+     - blocks gain_dc, risks hd3
+     - vcm, pbias (the X hold's sense tails), pcas and ncas stay on the bench current.
+     - gain_dc, ``make op-check``
+   * - V4
+     - The X hold's steering starves at ss_cold if it follows the servo.
+     - risks wake_settled, hd3 at ss_cold
+     - The steering does follow the servo (W1) but was widened to 240 uA at tt, so it
+       keeps about 42 uA a side at ss_cold against the 27 uA that Rf draws during hold.
+     - wake and hd3 at ss_cold
+   * - V5
+     - The CI budget was out of date and the new checks would add about a third.
+     - misses the 30 minute aim
+     - The tune bench searches from a 0.1 V grid; double injection only where a margin
+       can be set; the servo's loop is opened at one point.
+     - the README's core-minutes from the run's own logs
+   * - W1
+     - Under the servo the output sinks carry 0.7 to 1.5 times their tt current, while
+       the tops are set through a CMFB whose tails and the steering stayed on the bench
+       current. At ff_hot the output common mode fell to 0.37 V and the quad steered
+       fully; at ss_cold it rose to 0.71 V.
+     - blocks gain_dc, offset, q_5mhz, hd3, wake_settled
+     - The CMFB tails and the steering follow the servo, and the X and Y tops were
+       narrowed to W 23.4 as the steering grew.
+     - ``make op-check``, gain_dc, wake and hd3 at every corner
+   * - W2
+     - The excess phase still moves by about 3 deg from -40 to 85 C at ff, because the
+       output pair sits at a stronger inversion than the quad and the reference
+       resistor's body rises 5.6% over the range.
+     - misses the 1.5 deg aim of the plan, risks q_5mhz
+     - Not fixed. Replicas at L 0.5, 1.5 and 2.25 were tried and none held the swing
+       under 1.5 deg (design notes). The leads and C2/C1 absorb what is left.
+     - loop at every corner (excess_phase_5mhz_deg)
+   * - W3
+     - The servo's own mismatch (a 22 mV reference against the replica's 2.3 mV offset,
+       and a mirror error multiplied by four) is about 10% of gm, common to both
+       amplifiers.
+     - risks q_5mhz_mismatch
+     - The reference current and Iref were doubled to 20 uA (about 50 mV across Rref)
+       and the servo's mirror widened to W 32. The replica's tail sigma fell from 19% to
+       9% (bias bench, 10 samples at tt).
+     - q_5mhz_mismatch, the bias bench's mismatch run

@@ -30,19 +30,19 @@ set devices {
     xdcasn   nfet_01v8     15   0.5  1  dn   ncas  dnl  vss  1
     xdp      nfet_01v8     8    0.5  2  dpl  dp    vss  vss  1
     xdn      nfet_01v8     8    0.5  2  dnl  dn    vss  vss  1
-    xtopxp   pfet_01v8_lvt 23.4 0.5  3  txp  pcm   vdd  vdd  3
+    xtopxp   pfet_01v8_lvt 28.6 0.5  3  txp  pcm   vdd  vdd  3
     xpcasxp  pfet_01v8_lvt 30   0.5  3  xp   pcas  txp  vdd  3
     xncasxp  nfet_01v8     30   0.5  3  xp   ncas  bxp  vss  3
     xsinkxp  nfet_01v8     16   0.5  4  bxp  dp    vss  vss  4
-    xtopxn   pfet_01v8_lvt 23.4 0.5  3  txn  pcm   vdd  vdd  3
+    xtopxn   pfet_01v8_lvt 28.6 0.5  3  txn  pcm   vdd  vdd  3
     xpcasxn  pfet_01v8_lvt 30   0.5  3  xn   pcas  txn  vdd  3
     xncasxn  nfet_01v8     30   0.5  3  xn   ncas  bxn  vss  3
     xsinkxn  nfet_01v8     16   0.5  4  bxn  dn    vss  vss  4
-    xtopyp   pfet_01v8_lvt 23.4 0.5  3  typ  pcm   vdd  vdd  3
+    xtopyp   pfet_01v8_lvt 28.6 0.5  3  typ  pcm   vdd  vdd  3
     xpcasyp  pfet_01v8_lvt 30   0.5  3  yp   pcas  typ  vdd  3
     xncasyp  nfet_01v8     30   0.5  3  yp   ncas  byp  vss  3
     xsinkyp  nfet_01v8     16   0.5  4  byp  dp    vss  vss  4
-    xtopyn   pfet_01v8_lvt 23.4 0.5  3  tyn  pcm   vdd  vdd  3
+    xtopyn   pfet_01v8_lvt 28.6 0.5  3  tyn  pcm   vdd  vdd  3
     xpcasyn  pfet_01v8_lvt 30   0.5  3  yn   pcas  tyn  vdd  3
     xncasyn  nfet_01v8     30   0.5  3  yn   ncas  byn  vss  3
     xsinkyn  nfet_01v8     16   0.5  4  byn  dn    vss  vss  4
@@ -73,7 +73,7 @@ set devices {
     xmfn     pfet_01v8_lvt 40   1    4  vi   fsn   mb   mb   2
     xmex     nfet_01v8_lvt 4    1    1  ex   ex    vss  vss  1
     xmem     nfet_01v8_lvt 4    1    1  vi   ex    vss  vss  1
-    xst      pfet_01v8_lvt 192  1    48 st   pgm   vdd  vdd  1
+    xst      pfet_01v8_lvt 128  1    32 st   pgm   vdd  vdd  1
     xsxp     pfet_01v8_lvt 4    0.5  2  bxp  vi    st   vdd  2
     xsxn     pfet_01v8_lvt 4    0.5  2  bxn  vi    st   vdd  2
     xsyp     pfet_01v8_lvt 4    0.5  2  byp  vcm   st   vdd  2

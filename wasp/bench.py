@@ -484,7 +484,7 @@ def typical_corner(folder, cells):
     return record_corner(folder, cells)
 
 
-KIT_LIBS = ("parameters_fet_{process}", "parameters_res_nom", "parameters_cap_nom", "models_global",
+KIT_LIBS = ("parameters_fet_{process}", "parameters_res_{level}", "parameters_cap_{level}", "models_global",
             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
 
 
@@ -499,7 +499,9 @@ def record_corner(folder, cells, process="tt", temp=27.0, vdd=1.8, passives="typ
     rescap = f"res_{passives}__cap_{passives}"
     lines = [f"* {name}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {kit}/continuous/{lib.format(process=process)}.spice" for lib in KIT_LIBS]
+    # the sheet resistances and capacitor densities follow the passives, as in signoff's own runs
+    level = {"typical": "nom"}.get(passives, passives)
+    lines += [f".include {kit}/continuous/{lib.format(process=process, level=level)}.spice" for lib in KIT_LIBS]
     lines += [f".include {kit}/corners/{process}.spice",
               f".include {kit}/corners/{process}/specialized_cells.spice",
               f".include {kit}/rescap/{rescap}.spice",

@@ -15,7 +15,7 @@ off between bursts and use its output as soon as ready rises. The corner is tune
            node A ──► A ┌────────┐ X ──► x2 ──[Ra pair]─────────┤
                         │ DDOFA2 │◄── B (senses x2)             │
                         └────────┘ Y, Z ─────────────────────────┴──[Rz]──[C2 to vss]
- ib, en ──► bias (mirrors, vcm, power-down)      vc ──► gate switch ──► triode gates
+ ib, en ──► bias (servo, mirrors, vcm, power-down) vc ──► gate switch ──► triode gates
  clk, en ──► sequencer ──► hold (C1 shorted, output clamped), ready
 ```
 
@@ -27,8 +27,10 @@ of the output node, so that the input never reaches the output through Rf. The s
 converts node A into (vA - vout)/Ra, and its X, Y and Z pairs all drive C2, so
 H(s) = 1/(1 + s Rf C1 + s^2 Rf Ra C1 C2 / 3). Rf and Ra are nfet_01v8_lvt triode pairs on
 the tuning voltage, each device in deep n-well with its p-well on the common mode, and the
-capacitors are cap_mim_m3_1 banks (30.8 pF a side for C1, 37.6 pF for C2), each behind a
-resistor of about 100 ohm whose zero returns the amplifiers' excess phase. A 1 pF
+capacitors are cap_mim_m3_1 banks (21.5 pF a side for C1, 54.0 pF for C2), each behind a
+res_high_po lead of about 200 ohm. A lead adds its R C to the filter's damping term, so
+it lowers Q as the amplifiers' lag raises it, and it grows with the poly at the slow
+corners, where that lag is largest. A 1 pF
 capacitor with about 700 ohm in series bypasses each triode, so that each amplifier's
 loop keeps a load when the triodes are open.
 
@@ -37,6 +39,13 @@ resistors. The correction is steered between the X and Y pairs with a fixed sum,
 cancels at the output and the triodes' even-order current leaves neither X nor the output
 (`make cm-harmonic`: 1.1 mV at 2 MHz on X1 at tt against 8.6 mV without the hold,
 schematic).
+
+The lines that set each converter's lag follow a constant-gm servo in the bias block
+rather than the bench current. The servo holds the gm of a replica of one quad pair at
+1/Rref, a res_high_po resistor, and drives the line pgm, which feeds the quad's tails, the
+output transconductor, the CMFB's tails, the X hold's steering and, through nbias, the
+folding sinks. The servo's lines carry 0.70 of their tt current at ss_cold and 1.42 times
+at ff_hot. vcm, the cascode lines and the X hold's sense tails stay on the bench current.
 
 The input quad and the common-mode feedback pairs are pfet_01v8_lvt, not the standard
 pfet_01v8. At ss, -40 C and 1.62 V, with its gate at the 0.6 V common mode, a quad device
