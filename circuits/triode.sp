@@ -1,7 +1,7 @@
 * one tunable resistor of the filter
 .subckt triode a b g pwell vdd vss
 * l 1 keeps the channel long enough that velocity saturation and dibl stay out of the i-v curve
-* w 14 against the banks' 25 and 66 pf: 5 mhz near vc = 1.28 v at tt, with the p-well at vcm
+* w 14 against the banks' 24.5 and 68 pf: 5 mhz near vc = 1.28 v at tt, with the p-well at vcm
 * and the bypass across it
 * the p-well sits at vcm in deep n-well, so the body adds no threshold at the 0.6 v ends
 xm a g b pwell sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16

@@ -19,9 +19,13 @@ holds its X node at the input and drives (vin - vout)/Rf into C1. The second dri
 
    H(s) = \frac{1}{1 + s R_f C_1 + s^2 R_f R_a C_1 C_2 / 3}
 
-Rf and Ra are nfet_01v8_lvt triode pairs whose gates follow VC. Q is set by the ratio of
-C1 (30.8 pF a side) and C2 (37.6 pF a side), and VC moves f0 alone. Both capacitors are
-cap_mim_m3_1 banks.
+Rf and Ra are nfet_01v8_lvt triode pairs whose gates follow VC. Both capacitors are
+cap_mim_m3_1 banks, C1 (25.3 pF a side) and C2 (66 pF a side), each behind a res_high_po
+lead Rz of about 200 ohm. The leads add Rz (C1 + C2) to the damping term and Rz C1 C2 Rf
+to the second-order term, so Q is set by the ratio of C2 to C1 together with the leads,
+and VC moves f0 alone. The lines that set the amplifiers' bandwidth follow a constant-gm
+servo in the bias block, which holds the gm of a replica of the amplifiers' input pair at
+the inverse of a res_high_po resistor over temperature.
 
 .. code-block:: text
 
@@ -32,7 +36,7 @@ cap_mim_m3_1 banks.
     node A ──────► A ┌────────┐ X ─► x2 ──[Ra]───────────────┤
                      │ DDOFA2 │◄─ B (x2)                     │
                      └────────┘ Y, Z ────────────────────────┴──[C2]
-    ib, en ─► bias (mirrors, common mode, power-down)
+    ib, en ─► bias (constant-gm servo, mirrors, common mode, power-down)
     vc ─► gate switch ─► triode gates
     clk, en ─► sequencer ─► hold (C1 shorted, output clamped), ready
 

@@ -1431,13 +1431,16 @@ The servo's lines at ff_hot carry 1.4 times their tt current, so the output sink
 With only the quad, the folding stage and the output transconductor on the servo, the
 design review found the output's common mode at 0.37 V at ff_hot and 0.71 V at ss_cold,
 because the CMFB's tails and the X hold's steering, which balance those sinks, stayed on
-the bench current. Both now follow the servo. The steering grew from 160 to 240 uA at tt,
-so that its range at ss_cold (about 42 uA a side) still covers the 27 uA that Rf draws
-during hold, and the X and Y tops were narrowed to W 23.4 to carry 90 uA. The wider
-steering costs the X hold's loop margin at VC = 0 V about 5 deg (double injection at tt,
-extracted): 50.3 and 50.0 deg against 55.5 and 53.4 with 160 uA on the bench current. A
-steering pair at L 0.75 gave 52.0 deg for the first amplifier's hold, and at L 1 49.6 and
-45.7 deg, so L 0.5 was kept. The margins are the next change's.
+the bench current. Both now follow the servo, at their old sizes. The steering was first
+widened from 160 to 240 uA at tt, with the X and Y tops narrowed to W 23.4, to keep 42 uA
+a side for the hold at ss_cold. That cost the X hold's loop at VC = 0 V about 5 deg (50.3
+and 50.0 deg by double injection at tt, extracted, against 55.5 and 53.4), with steering
+pairs at L 0.75 and L 1 no better (52.0, and 49.6 and 45.7 deg). In the whole sign-off
+run on commit 292300c it also left the model's f0 32% off the filter's at ss_cold, where
+the model reads the output's level from the X and Y pairs' currents, and it added to the
+input noise. The steering went back to 160 uA (+-40 uA a side at tt, 28 uA at ss_cold)
+and the tops to W 28.6. The wake bench with 200 mV held settles within 0.30% at ss_cold
+(schematic bias, extracted DDOFA, on the same tree with the banks below).
 
 Bank leads and the capacitor ratio
 ----------------------------------
@@ -1447,45 +1450,170 @@ Q in proportion to Rz / R, and Rz / R at 5 MHz follows the poly resistor and the
 capacitor. Under the servo the amplifiers' lag follows their square, so with leads that
 only cancel the lag at tt (about 100 ohm) Q at 5 MHz spread from 0.594 (ff_cold) to 0.897
 (ss_hot), wider than under the bench current. Larger leads damp the slow corners more
-than the fast ones. Q at 5 MHz (ac bench, extracted, servo of commit 292300c), with C2/C1
-raised to bring the centre back:
+than the fast ones, and C2/C1 then brings the centre back. Q at 5 MHz (ac bench,
+extracted, on the servo of commit 292300c; the first four rows with the X hold's steering
+at 240 uA, the last three at 160 uA):
 
 .. list-table::
    :header-rows: 1
 
-   * - Leads, C1 and C2 a side
+   * - Leads, C1 and C2 a side, triode W
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
-   * - 101 ohm (W 5.73, L 0.5), 30.8 and 37.6 pF
+   * - 101 ohm (W 5.73, L 0.5), 30.8 and 37.6 pF, W 12
      - 0.677
      - 0.728
      - 0.897
      - 0.594
      - 0.685
-   * - 252 ohm (two strips, L 7.6), 30.8 and 37.6 pF
+   * - 252 ohm (two strips, L 7.6), 30.8 and 37.6 pF, W 12
      - 0.402
      - 0.360
      - 0.423
      - 0.418
      - 0.474
-   * - 182 ohm (two strips, L 5.13), 22.8 and 50.9 pF
+   * - 182 ohm (two strips, L 5.13), 22.8 and 50.9 pF, W 12
      - 0.692
      - 0.690
      - 0.812
      - 0.651
      - 0.748
-   * - 202 ohm (two strips, L 5.84), 21.3 and 54.3 pF
-     - 0.671
-     - 0.652
-     - 0.781
-     - 0.646
-     - 0.742
+   * - 202 ohm (two strips, L 5.84), 21.5 and 54.0 pF, W 12 (whole run, 292300c)
+     - 0.668
+     - 0.650
+     - 0.778
+     - 0.644
+     - 0.739
+   * - 456 ohm on C1 and 101 ohm on C2, 18.7 and 62.0 pF, W 12
+     - 0.701
+     - 0.650
+     - 0.773
+     - 0.691
+     - 0.789
+   * - 202 ohm, 25.3 and 66.0 pF, W 14
+     - 0.665
+     - 0.619
+     - 0.782
+     - 0.638
+     - 0.759
+   * - 185 ohm, 25.3 and 66.0 pF, W 14
+     - 0.720
+     - 0.689
+     - 0.849
+     - 0.674
+     - 0.804
 
-The last row's ratio was then raised by 1.2% (C1 21.5 pF, C2 54.0 pF) to centre it in
-1/Q. The product C1 C2 is kept, so the tuning law is unchanged. Each lead is two strips of
-W 5.73 and L 5.84, so the resistor's body carries 86% of its value. With leads of 252 ohm
-the cold slow corner fell lowest, so the order of the corners turns over near 200 ohm.
-The lead zeros lower the attenuation at 20 MHz from about 25.8 to 24.2 dB at tt.
+The whole sign-off run on commit 292300c met Q at every corner and the top of the tuning
+range (6.27 MHz at ss_hot, where 6 MHz needed VC = 1.487 V), but missed the input noise at
+tt (213.0 uVrms against 200). The noise follows the triodes' resistance at 5 MHz: the
+leads add Rz2 C2 R C1 to the s squared term, so VC for 5 MHz fell and R rose, and a smaller
+C1 raised it further (221.0 uVrms with C1 at 18.7 pF, noise bench at tt). Both banks were
+raised by 1.2 and the triodes widened from W 12 to W 14, which brought the noise to
+184.7 uVrms at tt on the same leads, and to 178.8 with 185 ohm leads, which raised Q at
+ss_hot to 0.849. The 202 ohm leads were kept. The ratio C2/C1 is 2.61, and each lead is
+two strips of W 5.73 and L 5.84, so the resistor's body carries 86% of its value.
+
+The lead on C2 sits in the second amplifier's loop. At high frequency the output node
+is that lead, and the amplifier's X, Y and Z pairs all drive it, so the loop sees three
+times the lead in series with Ra's bypass. With 202 ohm there the second loop's margin at
+VC = 0 V fell to 37.1 deg at tt and 29.5 deg at ff_cold (double injection, whole run on
+292300c), against 57.2 deg at tt with the 101 ohm leads. Moving the damping onto C1 (456
+ohm on C1, 101 ohm on C2) gave 45.5 deg at ff_cold, but needed C1 at 18.7 pF and cost the
+noise above. The loops' margins are the next change's, and this one is listed there.
+
+The lead zeros lower the attenuation at 20 MHz from about 25.8 to 24.0 dB at tt.
+
+
+Loops by double injection
+-------------------------
+
+Every margin of the stab and loop benches is taken by double injection at the gate
+inputs that the benches open. The B gates load the X node through their capacitance once
+the triodes are open, so voltage injection alone reads the amplifiers' own loops high.
+``make loop-injection`` takes both at every point. On commit 66f9bfc (extracted DDOFA) it
+gave these differences, double injection less voltage injection, in degrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - 4, 5, 6 MHz, tt
+     - 4 MHz held, tt
+     - VC = 0 V, tt
+     - VC = vdd, tt
+     - 4, 5, 6 MHz, ss_cold
+     - 4 MHz held, ss_cold
+     - VC = 0 V, ss_cold
+     - VC = vdd, ss_cold
+   * - first differential (diff1)
+     - -5.3, -4.7, -3.4
+     - -5.0
+     - -4.9
+     - 0.0
+     - -4.4, -3.8, -2.4
+     - -4.2
+     - -5.0
+     - 0.0
+   * - second differential (diff2)
+     - -9.3, -9.5, -9.6
+     - -8.3
+     - -7.1
+     - -2.1
+     - -8.1, -8.2, -9.1
+     - -7.2
+     - -5.1
+     - -7.5
+   * - first CMFB, second CMFB
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - first X hold (xcm1)
+     - -1.4, -0.6, -0.3
+     - -2.4
+     - -2.7
+     - 0.0
+     - -1.9, -0.8, -0.3
+     - -2.6
+     - -2.4
+     - 0.0
+   * - second X hold (xcm2)
+     - -1.3, -0.5, -0.2
+     - -2.2
+     - -2.6
+     - 0.0
+     - -1.7, -0.6, -0.2
+     - -2.2
+     - -2.4
+     - 0.0
+   * - servo, 5 MHz setting
+     - -5.5
+     -
+     -
+     -
+     - -5.0
+     -
+     -
+     -
+   * - amplifier alone (loop bench), 6 MHz resistance to open
+     - -1.7 to -4.7
+     -
+     - -4.4
+     -
+     - -1.6 to -4.3
+     -
+     - -4.3
+     -
+
+Within one loop the difference moves by at most 2.5 deg between the points whose margin
+lies near the lowest (-9.6 to -7.1 for the second loop at tt is the widest), so the benches
+take the current run only where the voltage-injection margin lies within 15 deg of that
+loop's lowest, and the figure of a point read by voltage injection alone carries _vi in
+its name. The lowest point of each loop was the same by either method at both corners.

@@ -251,7 +251,7 @@ ran, and the findings were applied before it was merged.
      - Each lead is two res_high_po strips of W 5.73 and L 5.84 (the body carries 86%
        of its 202 ohm). With leads that only cancel the lag at tt, Q spanned 0.594 to
        0.897 under the servo, so the leads were doubled to damp the slow corners
-       harder and C2/C1 was raised to 2.5 (design notes).
+       harder and C2/C1 was raised to 2.61 (C1 25.3 pF, C2 66 pF, design notes).
      - q_5mhz at every corner, q_4mhz and q_6mhz (stretch), loop
        (excess_phase_5mhz_deg)
    * - V2
@@ -271,8 +271,10 @@ ran, and the findings were applied before it was merged.
    * - V4
      - The X hold's steering starves at ss_cold if it follows the servo.
      - risks wake_settled, hd3 at ss_cold
-     - The steering does follow the servo (W1) but was widened to 240 uA at tt, so it
-       keeps about 42 uA a side at ss_cold against the 27 uA that Rf draws during hold.
+     - The steering follows the servo (W1) at its old 160 uA. A 240 uA steering that
+       kept 42 uA a side at ss_cold cost the hold's loop 5 deg, the input noise and the
+       model's f0 at ss_cold, and was taken back. The wake bench with 200 mV held is
+       the judge at ss_cold.
      - wake and hd3 at ss_cold
    * - V5
      - The CI budget was out of date and the new checks would add about a third.
@@ -286,8 +288,8 @@ ran, and the findings were applied before it was merged.
        current. At ff_hot the output common mode fell to 0.37 V and the quad steered
        fully; at ss_cold it rose to 0.71 V.
      - blocks gain_dc, offset, q_5mhz, hd3, wake_settled
-     - The CMFB tails and the steering follow the servo, and the X and Y tops were
-       narrowed to W 23.4 as the steering grew.
+     - The CMFB tails and the steering follow the servo, so every source that balances
+       a sink keeps the sink's ratio.
      - ``make op-check``, gain_dc, wake and hd3 at every corner
    * - W2
      - The excess phase still moves by about 3 deg from -40 to 85 C at ff, because the

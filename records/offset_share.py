@@ -66,8 +66,8 @@ NODE_LOOPS = {
     "pcm": "tops' gate: common-mode loop (pm_cmfb1, pm_cmfb2)",
     "xp": "x output: differential loop and x hold, beside the 1 pF bypass",
     "xn": "x output: differential loop and x hold, beside the 1 pF bypass",
-    "zp": "z output: node a (25.3 pF) at amplifier 1, the output (66 pF) at amplifier 2",
-    "zn": "z output: node a (25.3 pF) at amplifier 1, the output (66 pF) at amplifier 2",
+    "zp": "z output: node a (24.5 pF) at amplifier 1, the output (68 pF) at amplifier 2",
+    "zn": "z output: node a (24.5 pF) at amplifier 1, the output (68 pF) at amplifier 2",
     "pcas": "bias line, no loop: start-up time of the cascode gates (bias-wake)",
     "ncas": "bias line, no loop: start-up time of the cascode gates (bias-wake)",
 }

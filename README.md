@@ -198,6 +198,7 @@ written up in doc/design_notes.rst:
 | `make vc-top-step` | a 20 mV input step with VC at vdd at every corner |
 | `make model-corners` | f0 and Q against VC at the five corners, model against the extracted filter, into doc/plots/model_tuning.png and .txt |
 | `make model-tt` | HD3 against output amplitude and the noise densities from 10 kHz to 50 MHz at tt from the model, each checked at one point against the transistors, into doc/plots/model_hd3_tt and model_noise_tt |
+| `make loop-injection` | every loop of the stab and loop benches by voltage and by double injection at every point, with their difference, at tt and ss_cold (records/loops.toml and records/loop_block.toml) |
 
 ## Layout of the repository
 
