@@ -154,6 +154,10 @@ clock's phase (1.025 us in the wake bench at every corner), and the output is th
 1% of its final value. When en rises with clk high, the gate's edge falls in the
 flops' recovery window and ready can come one cycle later, never earlier.
 
+The bias block's constant-gm servo starts from the bench current without a start-up
+circuit, and every bias line is within 1% of its final value BIASNS after en rises (bias
+bench, every corner), well inside the hold.
+
 en low clears every flop at once, whatever the clock does: ready falls with en, the
 core is disabled, and a glitch of en, however short, restarts the sequence. A stopped
 clock stops the count and the sequence resumes when the clock returns.

@@ -1526,6 +1526,20 @@ noise above. The loops' margins are the next change's, and this one is listed th
 
 The lead zeros lower the attenuation at 20 MHz from about 25.8 to 24.0 dB at tt.
 
+The wider triodes and the narrower steering cost HD3 its margin. The whole run on commit
+66f9bfc reads -42.1 dBc at ss_cold and -43.6 dBc at tt (hd3 bench, extracted), against
+-57.3 and -48.7 dBc on commit 292300c, where the triodes were W 12 and the steering
+240 uA. The row is met, but not by the 3 dB that the plan asks. A W 14 triode runs at 86%
+of the W 12 overdrive, and the hold's loop gain at twice the tone falls with the steering's
+current. Neither was traded back, because the noise and the model's f0 bound them.
+
+With the real bank behind Z, the loop bench reads the converter's excess phase at 5 MHz as
+8.97 and 11.95 deg at ss_cold and ss_hot and 4.54 and 7.92 deg at ff_cold and ff_hot
+(whole run on commit 66f9bfc, extracted), so it moves by 3.0 and 3.4 deg over temperature,
+over the 1.5 deg aimed at. Q at 5 MHz over the corners is held by the leads instead, and
+Q at the 6 MHz setting still rises to 0.98 at ss_hot (stab bench), where the tuning range
+ends at 5.99 MHz.
+
 
 Loops by double injection
 -------------------------
