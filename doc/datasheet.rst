@@ -155,7 +155,7 @@ clock's phase (1.025 us in the wake bench at every corner), and the output is th
 flops' recovery window and ready can come one cycle later, never earlier.
 
 The bias block's constant-gm servo starts from the bench current without a start-up
-circuit, and every bias line is within 1% of its final value BIASNS after en rises (bias
+circuit, and every bias line is within 1% of its final value 149 to 177 ns after en rises (bias
 bench, every corner), well inside the hold.
 
 en low clears every flop at once, whatever the clock does: ready falls with en, the
@@ -174,7 +174,7 @@ clock stops the count and the sequence resumes when the clock returns.
    * - en low to ready low
      - one gate delay
    * - Supply current while en is low
-     - 0.79 uA at most (ff_hot, 85 C)
+     - 0.85 uA at most (ff_hot, 85 C)
 
 Tuning law
 ----------
@@ -202,53 +202,54 @@ takes K, VG0 and theta from a sweep of one triode block at each corner:
      - VC for 4 MHz (V)
      - VC for 6 MHz (V)
    * - tt
-     - 3.70
+     - 4.35
      - 1.102
-     - 0.18
-     - 30.7, 37.8
-     - 1.248
-     - 1.369
+     - 0.19
+     - 24.4, 68.5
+     - 1.237
+     - 1.330
    * - ss_cold
-     - 5.17
-     - 1.168
-     - 0.07
-     - 34.4, 42.3
-     - 1.269
-     - 1.359 (5.94 MHz)
+     - 6.14
+     - 1.167
+     - 0.08
+     - 27.3, 76.5
+     - 1.261
+     - 1.332
    * - ss_hot
-     - 2.73
-     - 1.084
-     - 0.18
-     - 34.4, 42.3
-     - 1.322
-     - not reached (5.49 MHz at most)
+     - 3.21
+     - 1.085
+     - 0.19
+     - 27.3, 76.5
+     - 1.301
+     - 1.553
    * - ff_cold
-     - 6.03
+     - 7.16
      - 1.140
-     - 0.29
-     - 27.3, 33.6
-     - 1.199
-     - 1.253
+     - 0.31
+     - 21.7, 60.8
+     - 1.194
+     - 1.238
    * - ff_hot
-     - 2.97
-     - 1.048
+     - 3.47
+     - 1.049
      - 0.25
-     - 27.3, 33.6
-     - 1.235
-     - 1.392
+     - 21.7, 60.8
+     - 1.230
+     - 1.345
 
 K, VG0, theta and the capacitors come from the model bench's block simulations, and the
 VC settings are those at which the model bench ran the filter (extracted DDOFA), whose
-f0 there lies within 2.5% of the target (whole sign-off run on commit aa0f408). The
-continuous range with Q at most 1.0 ends at 5.49 MHz at ss_hot and 5.88 MHz at ff_hot
-(tune bench), so the top of the tuning range is not met at the hot corners. Q rises with
-f0 along the range, from about 0.61 at 4 MHz to 0.82 at 6 MHz at tt.
+f0 there lies within 3% of the target (whole sign-off run on commit 6016ff9). The
+continuous range with Q at most 1.0 reaches 6.01 MHz at ss_hot, where it ends at VC =
+1.56 V, and 6.65 MHz or more at the other corners (tune bench). Q at the 4, 5 and 6 MHz
+settings is 0.654, 0.678 and 0.728 at tt, and Q at the 6 MHz setting rises to 0.996 at
+ss_hot (stab and ac benches).
 
 Performance
 -----------
 
 Every figure below comes from one whole sign-off run (``signoff run
-signoff/wasp.toml`` in ``.ci/run`` on a clean clone, commit aa0f408). The analog rows
+signoff/wasp.toml`` in ``.ci/run`` on a clean clone, commit 6016ff9). The analog rows
 simulate the filter with the drawn DDOFA extracted in both integrators and the other
 blocks as schematics. The worst figure is the worst over tt, ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with resistors
@@ -260,177 +261,205 @@ pending list with their analysis.
 
    * - Row
      - Limit
-     - Worst figure
-     - Corner
+     - tt
+     - Worst figure (corner)
      - Status
      - Source (bench)
-   * - Lowest f0 of the tuning range
-     - at most 4 MHz
-     - 0.14 MHz
-     - ff_cold
-     - met
-     - extracted DDOFA (tune)
-   * - Highest f0 of the tuning range
-     - at least 6 MHz
-     - 5.49 MHz
-     - ss_hot
-     - open
-     - extracted DDOFA (tune)
-   * - Q, VC for 5 MHz
-     - 0.60 to 0.82
-     - 0.857
-     - ss_hot
-     - open
-     - extracted DDOFA (ac)
-   * - Q, VC for 5 MHz, 10 mismatch samples
-     - 0.60 to 0.82
-     - 0.653
-     - tt
-     - met
-     - extracted DDOFA (ac)
    * - DC gain, VC for 5 MHz
      - -0.5 to 0.5 dB
-     - 0.104 dB
-     - tt
+     - 0.117 dB
+     - tt only
+     - met
+     - extracted DDOFA (ac)
+   * - Q, VC for 5 MHz
+     - 0.6 to 0.82
+     - 0.678
+     - 0.797 (ss_hot)
+     - met
+     - extracted DDOFA (ac)
+   * - Q, 10 mismatch samples
+     - 0.6 to 0.82
+     - 0.610 to 0.769
+     - tt only
      - met
      - extracted DDOFA (ac)
    * - Attenuation at 20 MHz
      - at least 22 dB
-     - 25.3 dB
-     - ff_cold
+     - 23.9 dB
+     - 23.5 dB (ss_hot)
      - met
      - extracted DDOFA (ac)
-   * - Phase margin, first DDOFA's loop
+   * - Lowest f0 of the tuning range
+     - at most 4 MHz
+     - 0.08 MHz
+     - 0.24 MHz (ff_hot)
+     - met
+     - extracted DDOFA (tune)
+   * - Highest f0 of the tuning range
+     - at least 6 MHz
+     - 7.68 MHz
+     - 6.01 MHz (ss_hot)
+     - met
+     - extracted DDOFA (tune)
+   * - Phase margin, first DDOFA
      - at least 55 deg
-     - 52.2 deg
-     - ff_cold
+     - 53.9 deg
+     - 47.3 deg (ff_cold)
      - open
      - extracted DDOFA (stab)
-   * - Phase margin, second DDOFA's loop
+   * - Phase margin, second DDOFA
      - at least 55 deg
-     - 46.0 deg
-     - ss_cold
+     - 37.7 deg
+     - 27.4 deg (ss_cold)
      - open
      - extracted DDOFA (stab)
    * - Phase margin, first common-mode loops
      - at least 55 deg
-     - 54.5 deg
-     - ff_cold
+     - 53.5 deg
+     - 50.5 deg (ff_hot)
      - open
      - extracted DDOFA (stab)
    * - Phase margin, second common-mode loops
      - at least 55 deg
-     - 53.9 deg
-     - ff_hot
+     - 52.9 deg
+     - 49.5 deg (ff_hot)
      - open
      - extracted DDOFA (stab)
-   * - HD3, 400 mVppd, 1 MHz tone
+   * - Phase margin, constant-gm servo (own row)
+     - at least 55 deg
+     - 67.2 deg
+     - 65.3 deg (ff_cold)
+     - met
+     - extracted DDOFA (stab)
+   * - HD3, 400 mVppd, 1 MHz
      - at most -40 dBc
-     - -43.0 dBc
-     - ss_cold
+     - -43.7 dBc
+     - -42.3 dBc (ss_cold)
      - met
      - extracted DDOFA (hd3)
    * - HD3 at tt (stretch)
      - at most -50 dBc
-     - -44.9 dBc
-     - tt
+     - -43.7 dBc
+     - tt only
      - missed
      - extracted DDOFA (hd3)
-   * - Input-referred noise, 10 kHz to 5 MHz, .noise estimate
+   * - Input noise, 10 kHz to 5 MHz (.noise estimate)
      - at most 200 uVrms
-     - 195.5 uVrms
-     - tt
+     - 184.2 uVrms
+     - tt only
      - met
      - extracted DDOFA (noise)
    * - Enable to ready, 200 mV held
      - at most 1.5 us
-     - 1.026 us
-     - ss_cold
+     - 1.025 us
+     - 1.026 us (ss_cold)
      - met
-     - extracted DDOFA and the sequencer's gate netlist (wake)
-   * - Output error after ready
-     - at most 1%
-     - 0.07%
-     - ff_hot
+     - extracted DDOFA (wake)
+   * - Settle error from ready
+     - at most 1 %
+     - 0.132 %
+     - 0.338 % (ss_cold)
      - met
-     - extracted DDOFA and the sequencer's gate netlist (wake)
-   * - Settled output against the 200 mV input (the project's own row)
+     - extracted DDOFA (wake)
+   * - Settled output against 200 mV (own row)
      - -0.5 to 0.5 dB
-     - 0.44 dB
-     - ff_hot
+     - 0.24 dB
+     - 0.43 dB (ff_hot)
      - met
-     - extracted DDOFA and the sequencer's gate netlist (wake)
+     - extracted DDOFA (wake)
+   * - Bias lines within 1% from en (own row)
+     - at most 200 ns
+     - 162 ns
+     - 177 ns (ss_hot)
+     - met
+     - extracted DDOFA (bias)
    * - Supply current, disabled
      - at most 2 uA
-     - 0.79 uA
-     - ff_hot
+     - 
+     - 0.85 uA (ff_hot only)
      - met
-     - schematic with the extracted DDOFA (power)
+     - extracted DDOFA (power)
    * - Supply current, active
      - at most 5 mA
-     - 3.21 mA
-     - tt
+     - 3.51 mA
+     - tt only
      - met
-     - schematic with the extracted DDOFA (power)
-   * - Output offset sigma, 30 fixed-seed samples (stretch)
+     - extracted DDOFA (power)
+   * - Output offset sigma, 30 samples (stretch)
      - at most 5 mV
-     - 7.07 mV
-     - tt
+     - 6.24 mV
+     - tt only
      - missed
-     - schematic with the extracted DDOFA (offset)
-   * - Model's f0 against the filter, five VC settings from 4 to 6 MHz
-     - at most 5%
-     - 2.42%
-     - ss_cold
+     - extracted DDOFA (offset)
+   * - Q, VC for 4 MHz (stretch)
+     - 0.6 to 0.82
+     - 0.654
+     - 0.610 (ss_cold)
+     - met
+     - extracted DDOFA (stab)
+   * - Q, VC for 6 MHz or the end of the span (stretch)
+     - 0.6 to 0.82
+     - 0.728
+     - 0.996 (ss_hot)
+     - missed
+     - extracted DDOFA (stab)
+   * - Model's f0 against the filter, five VC settings
+     - at most 5 %
+     - 0.38 %
+     - 2.73 % (ss_cold)
      - met
      - model against the extracted DDOFA (model)
    * - Sequencer bench failures
      - 0
      - 0
-     - no corner
+     - tt only
      - met
-     - RTL in Icarus (seq)
+     - RTL and gate netlist (seq)
    * - Unknown sequencer outputs after en low
      - 0
      - 0
-     - no corner
+     - tt only
      - met
-     - gate netlist in Icarus (seq)
+     - RTL and gate netlist (seq)
    * - Routing violations of the sequencer
      - 0
      - 0
-     - no corner
+     - tt only
      - met
-     - routed layout, kit's OpenROAD flow (flow)
-   * - Worst slack, slow view (ss, 1.60 V, -40 C), 5% derate
+     - routed layout (flow)
+   * - Worst slack, slow view, 5% derate
      - at least 0 ns
      - 0.792 ns
-     - slow view
+     - tt only
      - met
      - routed layout (flow)
-   * - Worst slack, fast view (ff, 1.95 V, -40 C), 5% derate
+   * - Worst slack, fast view, 5% derate
      - at least 0 ns
      - 0.235 ns
-     - fast view
+     - tt only
      - met
      - routed layout (flow)
 
-The phase margins are the lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with
-200 mV held at the input, and VC = 0 V, where the triodes are open. Every miss lies at
-VC = 0 V, and at the tuning settings the differential loops keep 73 deg or more. The rows
-that the specification sets at tt alone were also run at every corner as stretch rows:
-input noise 157 to 249 uVrms, active current 2.76 to 3.45 mA, disabled current up to
-0.79 uA. The model's Q and input noise at tt lie within 0.6% and 0.3% of the transistors',
-and its HD3 reads 17.4 dB lower than theirs.
+The phase margins are taken by double injection where they can set the row, and are the
+lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV held at the input,
+and VC = 0 V, where the triodes are open. Every miss lies at VC = 0 V, and at the tuning
+settings the differential loops keep 55.9 deg or more. The rows that the specification
+sets at tt alone were also run at every corner as stretch rows: input noise 150 to
+223 uVrms, active current 2.64 to 4.80 mA, disabled current up to 0.85 uA. The model's Q
+and input noise at tt lie within 0.2% and 0.01% of the transistors', and its HD3 reads
+11.7 dB off theirs.
 
 The drawn DDOFA passes DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic
-and netgen) on 29,470 um2. Its own loop margin as a converter into the triode load
-(``signoff run signoff/ddofa.toml`` in the same ``.ci/run``, extracted) is 58.5 deg at tt,
-61.9 at ss_cold, 62.9 at ss_hot, 52.8 at ff_cold and 52.8 at ff_hot, open at the two fast
-corners.
+and netgen) on 29,520 um2. Its own loop margin as a converter into the triode load by
+double injection (``signoff run signoff/ddofa.toml`` in the same ``.ci/run``, extracted)
+is 54.6 deg at tt, 61.6 at ss_cold, 59.7 at ss_hot, 48.6 at ff_cold and 50.5 at ff_hot,
+open at tt and the two fast corners.
 
 Curves
 ------
+
+The curves were drawn on commit aa0f408, before the constant-gm servo and the present
+banks, and were not redrawn for this change.
 
 .. figure:: plots/response_tt.png
 

@@ -69,7 +69,7 @@ rail, and 0.73 V as pfet_01v8_lvt (`make quad-op`).
 
 The [datasheet](doc/datasheet.rst) gives the macro's pins, operating conditions, timing,
 tuning law and every row with its curves. Every figure below was made by one whole
-`signoff run signoff/wasp.toml` on commit aa0f408, in `.ci/run` on a clean clone, with
+`signoff run signoff/wasp.toml` on commit 6016ff9, in `.ci/run` on a clean clone, with
 the drawn DDOFA extracted in both integrators (layout/ddofa.tcl, built by `make layout`).
 The triodes, the bias block, the switches, the capacitor banks and the sequencer are
 simulated from their schematics and gate netlist. The last column names the bench. The
@@ -78,75 +78,84 @@ are on the pending list, signoff/pending, with their analysis and attempts.
 
 | Row | Limit | tt | Worst corner | Status | Bench |
 |---|---|---|---|---|---|
-| DC gain, VC for 5 MHz | -0.5 to 0.5 dB | 0.104 dB | tt only | met | ac |
-| Q, VC for 5 MHz | 0.60 to 0.82 | 0.692 | 0.857 (ss_hot) | open | ac |
-| Q, 10 mismatch samples | 0.60 to 0.82 | 0.653 to 0.716 | tt only | met | ac |
-| Attenuation at 20 MHz | at least 22 dB | 25.8 dB | 25.3 dB (ff_cold) | met | ac |
-| Lowest f0 of the tuning range | at most 4 MHz | 0.08 MHz | 0.14 MHz (ff_cold) | met | tune |
-| Highest f0 of the tuning range | at least 6 MHz | 6.91 MHz | 5.49 MHz (ss_hot) | open | tune |
-| Phase margin, first DDOFA | at least 55 deg | 58.0 deg | 52.2 deg (ff_cold) | open | stab |
-| Phase margin, second DDOFA | at least 55 deg | 62.9 deg | 46.0 deg (ss_cold) | open | stab |
-| Phase margin, first common-mode loops | at least 55 deg | 58.2 deg | 54.5 deg (ff_cold) | open | stab |
-| Phase margin, second common-mode loops | at least 55 deg | 56.1 deg | 53.9 deg (ff_hot) | open | stab |
-| HD3, 400 mVppd, 1 MHz | at most -40 dBc | -44.9 dBc | -43.0 dBc (ss_cold) | met | hd3 |
-| HD3 at tt (stretch) | at most -50 dBc | -44.9 dBc | tt only | missed | hd3 |
-| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 195.5 uVrms | tt only | met | noise |
+| DC gain, VC for 5 MHz | -0.5 to 0.5 dB | 0.117 dB | tt only | met | ac |
+| Q, VC for 5 MHz | 0.6 to 0.82 | 0.678 | 0.797 (ss_hot) | met | ac |
+| Q, 10 mismatch samples | 0.6 to 0.82 | 0.610 to 0.769 | tt only | met | ac |
+| Attenuation at 20 MHz | at least 22 dB | 23.9 dB | 23.5 dB (ss_hot) | met | ac |
+| Lowest f0 of the tuning range | at most 4 MHz | 0.08 MHz | 0.24 MHz (ff_hot) | met | tune |
+| Highest f0 of the tuning range | at least 6 MHz | 7.68 MHz | 6.01 MHz (ss_hot) | met | tune |
+| Phase margin, first DDOFA | at least 55 deg | 53.9 deg | 47.3 deg (ff_cold) | open | stab |
+| Phase margin, second DDOFA | at least 55 deg | 37.7 deg | 27.4 deg (ss_cold) | open | stab |
+| Phase margin, first common-mode loops | at least 55 deg | 53.5 deg | 50.5 deg (ff_hot) | open | stab |
+| Phase margin, second common-mode loops | at least 55 deg | 52.9 deg | 49.5 deg (ff_hot) | open | stab |
+| Phase margin, constant-gm servo (own row) | at least 55 deg | 67.2 deg | 65.3 deg (ff_cold) | met | stab |
+| HD3, 400 mVppd, 1 MHz | at most -40 dBc | -43.7 dBc | -42.3 dBc (ss_cold) | met | hd3 |
+| HD3 at tt (stretch) | at most -50 dBc | -43.7 dBc | tt only | missed | hd3 |
+| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 184.2 uVrms | tt only | met | noise |
 | Enable to ready, 200 mV held | at most 1.5 us | 1.025 us | 1.026 us (ss_cold) | met | wake |
-| Settle error from ready | at most 1% | 0.005% | 0.07% (ff_hot) | met | wake |
-| Settled output against 200 mV (own row) | -0.5 to 0.5 dB | 0.22 dB | 0.44 dB (ff_hot) | met | wake |
-| Supply current, disabled | at most 2 uA | | 0.79 uA (ff_hot only) | met | power |
-| Supply current, active | at most 5 mA | 3.21 mA | tt only | met | power |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 7.07 mV | tt only | missed | offset |
-| Model's f0 against the filter, five VC settings | at most 5% | 0.23% | 2.42% (ss_cold) | met | model |
+| Settle error from ready | at most 1 % | 0.132 % | 0.338 % (ss_cold) | met | wake |
+| Settled output against 200 mV (own row) | -0.5 to 0.5 dB | 0.24 dB | 0.43 dB (ff_hot) | met | wake |
+| Bias lines within 1% from en (own row) | at most 200 ns | 162 ns | 177 ns (ss_hot) | met | bias |
+| Supply current, disabled | at most 2 uA |  | 0.85 uA (ff_hot only) | met | power |
+| Supply current, active | at most 5 mA | 3.51 mA | tt only | met | power |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 6.24 mV | tt only | missed | offset |
+| Q, VC for 4 MHz (stretch) | 0.6 to 0.82 | 0.654 | 0.610 (ss_cold) | met | stab |
+| Q, VC for 6 MHz or the end of the span (stretch) | 0.6 to 0.82 | 0.728 | 0.996 (ss_hot) | missed | stab |
+| Model's f0 against the filter, five VC settings | at most 5 % | 0.38 % | 2.73 % (ss_cold) | met | model |
 | Sequencer bench failures | 0 | 0 | tt only | met | seq |
 | Unknown sequencer outputs after en low | 0 | 0 | tt only | met | seq |
 | Routing violations of the sequencer | 0 | 0 | tt only | met | flow |
 | Worst slack, slow view, 5% derate | at least 0 ns | 0.792 ns | tt only | met | flow |
 | Worst slack, fast view, 5% derate | at least 0 ns | 0.235 ns | tt only | met | flow |
 
-The phase margins are the lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with
-200 mV DC held at the input, and VC = 0 V, where the triodes are open. Every miss lies at
-VC = 0 V: at the tuning settings the differential loops keep 73 to 123 deg. A common-mode
-figure is the lower of the CMFB's margin (86 to 95 deg) and the X hold's. The sequencer
-counts are N_HOLD = 20 and N_SETTLE = 30.
+Every phase margin is taken by double injection where it can set the row (voltage
+injection alone elsewhere, and the design notes give both at every point). The margins
+are the lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV DC held at
+the input, and VC = 0 V, where the triodes are open. Every miss lies at VC = 0 V: at the
+tuning settings the differential loops keep 55.9 deg or more. A common-mode figure is
+the lower of the CMFB's margin (92 deg or more) and the X hold's. The second loop's misses
+come mostly from the 202 ohm lead on C2, which sits in that loop at high frequency (design
+notes). The sequencer counts are N_HOLD = 20 and N_SETTLE = 30.
 
 The rows that the specification sets at tt alone are also printed at every corner, as
-stretch rows of the project's own that gate nothing: input noise 157 to 249 uVrms, active
-current 2.76 to 3.45 mA, disabled current 0.003 to 0.79 uA, and offset sigma 5.3 to
-6.5 mV over 10 samples. With VC at vdd, where f0 lies far above the tuning range, the
-first DDOFA's loop keeps 23.9 deg at ff_hot and 29.7 deg at ff_cold (missed, stretch
-rows), the second 59.0 deg or more and the common-mode loops 86.5 deg or more. An input
-step with VC at vdd settles at every corner (`make vc-top-step`, schematic). The model's
-Q and input noise at tt lie within 0.55% and 0.21% of the transistors', and its HD3 at
-400 mVppd reads 17.4 dB lower than theirs (stretch rows of the model bench).
+stretch rows of the project's own that gate nothing: input noise 150 to 223 uVrms, active current 2.64 to 4.80 mA, disabled current 0.007 to 0.85 uA, and offset sigma 4.3 to 5.4 mV over 10 samples. With VC at vdd,
+where f0 lies far above the tuning range, the first DDOFA's loop keeps 32.8 deg at ff_hot and 32.9 deg at ff_cold (missed,
+stretch rows), the second and the common-mode loops 92.4 deg or more. The model's Q and input
+noise at tt lie within 0.17% and 0.01% of the transistors', and its HD3 at 400 mVppd
+reads 11.7 dB off theirs (stretch rows of the model bench).
 
 The drawn amplifier alone has its own configuration, signoff/ddofa.toml. DRC (the kit's
-KLayout deck and Magic's full rules) and LVS (Magic and netgen) pass on its 29,470 um2
+KLayout deck and Magic's full rules) and LVS (Magic and netgen) pass on its 29,520 um2
 cell. Its loop margin as a voltage-to-current converter into the triode load, lowest from
-the 6 MHz resistance to an open triode (row pm_block of the loop bench, extracted, in the
-same run), is 58.5 deg at tt, 61.9 at ss_cold, 62.9 at ss_hot, 52.8 at ff_cold and 52.8 at
-ff_hot, so it is open at the two fast corners.
+the 6 MHz resistance to an open triode by double injection (row pm_block of the loop
+bench, extracted, in the same run), is 54.6 deg at tt, 61.6 at ss_cold, 59.7 at ss_hot, 48.6 at ff_cold and 50.5 at ff_hot, so it is open at tt and the two fast corners.
 
-A whole `.ci/run` on a clean clone took 49 minutes on 8 cores: the wasp configuration's
-benches 33 minutes and its faults 7, the DDOFA's configuration about 8, and the builds
-and tests the rest. That is well over the 30 minutes aimed at. The tune bench alone takes 68 of the 242 core-minutes
-of the benches. Each bench's run at one corner took this long on one core in that run,
-with the machine fully loaded:
+That `.ci/run` on a clean clone took 22 minutes on 8 cores. Its benches and faults of
+signoff/wasp.toml took 137 core-minutes in all, from the first to the last file of each
+run folder (`python3 scripts/core_minutes.py build/signoff/wasp`), under the 150 aimed at
+for a machine of 2 cores, and the DDOFA's configuration took 1.1 more. The
+stab bench, with double injection and the servo's loop, and the wake bench take the
+most:
 
-| Bench | Per corner | Runs |
+| Bench | Runs | Core-minutes |
 |---|---|---|
-| ac | 83 to 149 s | 5 corners and 10 mismatch samples at tt |
-| tune | 471 to 1135 s | 5 corners |
-| stab | 251 to 619 s | 5 corners |
-| hd3 | 215 to 288 s | 5 corners |
-| noise | 71 to 142 s | 5 corners |
-| wake | 396 to 830 s | 5 corners |
-| power | 213 to 405 s | 5 corners |
-| offset | 3 to 20 s | 30 samples at tt, 10 at each corner |
-| model | 27 to 204 s | 5 corners |
-| seq | 1 s | once |
-| flow | 86 s | once |
-| loop (signoff/ddofa.toml) | about 7 minutes | 5 corners |
+| stab | 5 | 29.4 |
+| wake | 5 | 25.9 |
+| ac | 15 (5 corners, 10 samples) | 15.2 |
+| tune | 5 | 12.6 |
+| hd3 | 5 | 11.4 |
+| power | 5 | 11.2 |
+| bias | 5 | 8.6 |
+| noise | 5 | 5.7 |
+| offset | 70 (30 samples at tt, 10 a corner) | 5.4 |
+| model | 5 | 3.9 |
+| flow | 1 | 0.8 |
+| seq | 1 | 0.0 |
+| the three faults | | 6.9 |
+| total | | 137.0 |
+
+The plots below were drawn on commit aa0f408, before the servo and the new banks, and
+were not redrawn for this change.
 
 ![Response over VC at tt](doc/plots/response_tt.png)
 
@@ -208,7 +217,7 @@ written up in doc/design_notes.rst:
 | layout | the DDOFA's Magic layout script and the plot script |
 | rtl | the wake-up sequencer in SystemVerilog |
 | flow | the sequencer's OpenROAD flow settings, constraints and script |
-| scripts | sequencer synthesis, its SPICE writer, the main job |
+| scripts | sequencer synthesis, its SPICE writer, the main job, the core-minutes of a run |
 | benches | the benches that signoff runs, with the sequencer's testbenches in benches/seq |
 | records | record decks and scripts outside sign-off, with the kit's start-up settings |
 | wasp | measurement and testbench code, and the model of errors and noise, in Python |
