@@ -1631,3 +1631,25 @@ lies near the lowest (-9.6 to -7.1 for the second loop at tt is the widest), so 
 take the current run only where the voltage-injection margin lies within 15 deg of that
 loop's lowest, and the figure of a point read by voltage injection alone carries _vi in
 its name. The lowest point of each loop was the same by either method at both corners.
+
+Record corners outside sign-off
+-------------------------------
+
+Record runs outside signoff (``make op-check``, ``make events`` and the others built on
+wasp/bench.py's record corners) always read the kit's nominal resistor and capacitor
+parameters, so a record at a corner with passives high or low moved only the rescap
+models and not the sheet resistance of res_high_po. The record corners now read the
+parameters of their own passives, as signoff's runs do. Record figures in these notes made
+before commit d3fb8b0 at ss and ff corners carry the nominal sheet resistance.
+
+Closing figures
+---------------
+
+The whole sign-off run on commit 6016ff9 (``.ci/run`` on a clean clone, extracted DDOFA)
+reads Q at 5 MHz from 0.631 (ss_cold) to 0.797 (ss_hot), 0.610 to 0.769 over the 10
+mismatch samples at tt, the top of the tuning range at 6.01 MHz at ss_hot (VC 1.56 V, where
+Q passes 1.0) and 6.65 MHz or more elsewhere, input noise 184.2 uVrms at tt, HD3 -42.3
+dBc at worst (ss_cold), and the servo's margin 65.3 deg or more. The plan's aims of Q
+inside 0.64 to 0.78, a tuning top of 6.3 MHz, 6 MHz at ss_hot below VC = 1.50 V (1.558 V)
+and HD3 3 dB under its limit are not reached. The loops' margins are listed on the pending
+list.
