@@ -1640,7 +1640,7 @@ wasp/bench.py's record corners) always read the kit's nominal resistor and capac
 parameters, so a record at a corner with passives high or low moved only the rescap
 models and not the sheet resistance of res_high_po. The record corners now read the
 parameters of their own passives, as signoff's runs do. Record figures in these notes made
-before commit d3fb8b0 at ss and ff corners carry the nominal sheet resistance.
+before commit 66f9bfc at ss and ff corners carry the nominal sheet resistance.
 
 Closing figures
 ---------------
