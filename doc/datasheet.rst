@@ -458,8 +458,10 @@ open at tt and the two fast corners.
 Curves
 ------
 
-The curves were drawn on commit aa0f408, before the constant-gm servo and the present
-banks, and were not redrawn for this change.
+The response, the wake-up, f0 and Q against VC, and the layout were redrawn on commit
+ab40768 (``make main``, ``make model-corners`` and ``make layout-plot``). The model's HD3
+and noise curves at tt were drawn on commit aa0f408, before the constant-gm servo and the
+present banks, and were not redrawn.
 
 .. figure:: plots/response_tt.png
 

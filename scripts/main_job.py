@@ -37,14 +37,18 @@ def run_folder(name):
 def plot_response():
     folder = run_folder("tune")
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for path in sorted(folder.glob("tune_*.txt"), key=lambda p: int(p.stem.split("_")[1])):
+    # the tune bench's coarse grid and its search points, in order of f0
+    curves = []
+    for path in folder.glob("tune_*.txt"):
         freq, response = bench.read_response(type("run", (), {"dir": folder}), path.name)
         try:
             f0 = bench.fit(freq, response)["f0_hz"]
         except measure.MeasureError:
             continue
         if 3.5e6 <= f0 <= 7e6:
-            axes.semilogx(freq, 20 * np.log10(np.abs(response)), lw=1, label=f"{f0 / 1e6:.1f} MHz")
+            curves.append((f0, freq, response))
+    for f0, freq, response in sorted(curves, key=lambda curve: curve[0]):
+        axes.semilogx(freq, 20 * np.log10(np.abs(response)), lw=1, label=f"{f0 / 1e6:.1f} MHz")
     axes.set(xlim=(1e5, 1e8), ylim=(-50, 5), xlabel="frequency (Hz)", ylabel="gain (dB)",
              title="Response over VC, extracted DDOFA, tt")
     axes.grid(True, which="both", lw=0.3)

@@ -154,8 +154,8 @@ most:
 | the three faults | | 6.9 |
 | total | | 137.0 |
 
-The plots below were drawn on commit aa0f408, before the servo and the new banks, and
-were not redrawn for this change.
+The plots below were redrawn on commit ab40768 (`make main` and `make layout-plot`, extracted
+DDOFA), with the figures of the run above.
 
 ![Response over VC at tt](doc/plots/response_tt.png)
 
