@@ -74,11 +74,10 @@ LOAD_CELLS = (TRIODE_CELL, BIAS_CELL, "circuits/banks.sp")
 
 
 def subckt_ports(netlist, name):
-    for line in netlist.read_text().splitlines():
-        tokens = line.split()
-        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
-            return [token.lower() for token in tokens[2:] if "=" not in token]
-    raise bench.BenchError(f"subcircuit {name} not found in {netlist}")
+    ports = bench.subckt_ports(netlist.read_text(), name)
+    if ports is None:
+        raise bench.BenchError(f"subcircuit {name} not found in {netlist}")
+    return ports
 
 
 def instance(name, cell, ports, nets):
