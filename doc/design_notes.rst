@@ -1541,6 +1541,25 @@ Q at the 6 MHz setting still rises to 0.98 at ss_hot (stab bench), where the tun
 ends at 5.99 MHz.
 
 
+Q of the mismatch samples
+-------------------------
+
+With C2/C1 at 2.61 (C1 25.3 pF, C2 66 pF) the whole run on commit 66f9bfc met Q at every
+corner, 0.619 to 0.782, but its tenth-sample range at tt read 0.598 to 0.753, so one
+sample fell under the 0.6 of q_5mhz_mismatch, a row that had been met. The servo's own
+mismatch moves Q by about 0.06 (one sigma) at tt, and the corner spread left tt at 0.665.
+The ratio was raised by 5.5% and then 2% more (C1 24.5 pF, C2 68 pF), which puts tt at
+0.678, the samples at 0.610 to 0.769 and ss_hot at 0.797 (whole run on commit 6016ff9),
+balancing the two margins.
+
+Response plot after the tune search
+-----------------------------------
+
+The tune bench's search writes its extra settings as tune_fine_N, and the main job's
+response plot read the number after the first underscore of every tune file, so ``make
+main`` stopped after its benches. The plot now fits every tune file and draws those
+between 3.5 and 7 MHz in order of f0.
+
 Loops by double injection
 -------------------------
 
