@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/wasp.toml
 SEQ := build/seq/wasp_seq.spice
 
-.PHONY: all setup build layout layout-plot main test seq quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings flow vc-top-step model-corners model-tt loop-injection clean
+.PHONY: all setup build layout layout-plot main test seq quad-op ddofa-loop bias-wake seq-tt events op-check offset-share cm-harmonic plan-stopband crossings flow vc-top-step vc-top-loop model-corners model-tt loop-injection clean
 
 # set up, build and run the filter at tt with its figures and plots
 all: setup main model-corners model-tt
@@ -105,6 +105,11 @@ offset-share:
 # a 20 mV input step with vc at vdd, where the first loop has its least margin
 vc-top-step:
 	$(PYTHON) records/vc_top_step.py
+
+# the first loop at vc = vdd with node a free and held at ac ground, which tells the
+# filter's own resonance from the amplifier's loop
+vc-top-loop:
+	$(PYTHON) records/vc_top_loop.py
 
 # the stopband of the architecture's first topology, kept for the design review
 plan-stopband:

@@ -1175,6 +1175,16 @@ At ff_hot the tail rings at 8.8 MHz, the filter's f0 at that setting, and decays
 factor of 8 to 20 every 200 ns. No ringing at the loop's crossover, near 100 MHz, is seen at any
 corner.
 
+The stretch row pm_ddofa1_vc_top is the filter's own resonance, not the amplifier's loop.
+With VC at vdd the first loop's return ratio falls through 0 dB at 10.3 MHz at ff_hot, just
+above f0 at that setting, with the phase of the two-integrator loop through the second
+amplifier. ``make vc-top-loop`` opens the same loop by double injection once more with node A
+held at ac ground (1 uF on each side, on a copy of the netlist), which leaves the amplifier's
+own loop. That loop crosses at 7.3 MHz with 103.0 deg at ff_hot and at 6.5 MHz with 101.1 deg
+at ff_cold, and |T| stays under -5.7 dB everywhere above 20 MHz in both runs (schematic, commit
+3b4f057). With the filter's loop closed the crossing reads 32.4 and 28.4 deg, the figure that
+the stretch row prints and the Q above 1 of the filter at VC = vdd that the step above shows.
+
 Model of errors and noise
 -------------------------
 

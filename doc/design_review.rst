@@ -228,7 +228,7 @@ After the corners were closed on the drawn DDOFA the plan gained a bias that hol
 lag-setting transconductances over temperature and the measurement of every loop by double
 injection, and its third reading found V1 to V5. The servo and the long bank leads that
 answer them were then reviewed as a written proposal, before they were built into the
-filter, by a reviewer who had no part in them. The reviewer stood an ideal current in for
+filter, by a reviewer who had no part in them, whose findings are P1 to P3. The reviewer stood an ideal current in for
 the servo on copies of the landed circuits and ran operating points and the loop bench
 there (schematic). A first cut of the servo was built on a separate branch while the review
 ran, and the findings were applied before it was merged.
@@ -271,7 +271,7 @@ ran, and the findings were applied before it was merged.
    * - V4
      - The X hold's steering starves at ss_cold if it follows the servo.
      - risks wake_settled, hd3 at ss_cold
-     - The steering follows the servo (W1) at its old 160 uA. A 240 uA steering that
+     - The steering follows the servo (P1) at its old 160 uA. A 240 uA steering that
        kept 42 uA a side at ss_cold cost the hold's loop 5 deg, the input noise and the
        model's f0 at ss_cold, and was taken back. The wake bench with 200 mV held is
        the judge at ss_cold.
@@ -282,7 +282,7 @@ ran, and the findings were applied before it was merged.
      - The tune bench searches from a 0.1 V grid; double injection only where a margin
        can be set; the servo's loop is opened at one point.
      - the README's core-minutes from the run's own logs
-   * - W1
+   * - P1
      - Under the servo the output sinks carry 0.7 to 1.5 times their tt current, while
        the tops are set through a CMFB whose tails and the steering stayed on the bench
        current. At ff_hot the output common mode fell to 0.37 V and the quad steered
@@ -291,7 +291,7 @@ ran, and the findings were applied before it was merged.
      - The CMFB tails and the steering follow the servo, so every source that balances
        a sink keeps the sink's ratio.
      - ``make op-check``, gain_dc, wake and hd3 at every corner
-   * - W2
+   * - P2
      - The excess phase still moves by about 3 deg from -40 to 85 C at ff, because the
        output pair sits at a stronger inversion than the quad and the reference
        resistor's body rises 5.6% over the range.
@@ -299,7 +299,7 @@ ran, and the findings were applied before it was merged.
      - Not fixed. Replicas at L 0.5, 1.5 and 2.25 were tried and none held the swing
        under 1.5 deg (design notes). The leads and C2/C1 absorb what is left.
      - loop at every corner (excess_phase_5mhz_deg)
-   * - W3
+   * - P3
      - The servo's own mismatch (a 22 mV reference against the replica's 2.3 mV offset,
        and a mirror error multiplied by four) is about 10% of gm, common to both
        amplifiers.

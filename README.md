@@ -205,6 +205,7 @@ written up in doc/design_notes.rst:
 | `make seq` | the sequencer's self-checking bench and gate-level reset test (also the seq bench of sign-off) |
 | `make flow` | the sequencer through the kit's OpenROAD flow (also the flow bench of sign-off), and doc/plots/seq_layout.png |
 | `make vc-top-step` | a 20 mV input step with VC at vdd at every corner |
+| `make vc-top-loop` | the first loop at VC = vdd by double injection, with node A free and held at ac ground, at ff_hot and ff_cold |
 | `make model-corners` | f0 and Q against VC at the five corners, model against the extracted filter, into doc/plots/model_tuning.png and .txt |
 | `make model-tt` | HD3 against output amplitude and the noise densities from 10 kHz to 50 MHz at tt from the model, each checked at one point against the transistors, into doc/plots/model_hd3_tt and model_noise_tt |
 | `make loop-injection` | every loop of the stab and loop benches by voltage and by double injection at every point, with their difference, at tt and ss_cold (records/loops.toml and records/loop_block.toml) |
