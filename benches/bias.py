@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""bias bench: start-up of the bias lines from enable, the servo's loop margin and its gm.
+"""bias bench: start-up of the bias lines from enable, and the servo's gm.
 
 The bias block alone drives both amplifiers and the triodes' p-wells, so every line carries
 the gates that it drives in the filter. Each amplifier holds its X at the input, and the
-input and the far ends of the X, Y and Z loads sit at VCM. The servo's loop is opened at
-the gate of xsvdrv by double injection. The quad's own tail current and gm are printed
-where the DDOFA is simulated from its schematic, whose device names they need.
+input and the far ends of the X, Y and Z loads sit at VCM. The quad's own tail current and
+gm are printed where the DDOFA is simulated from its schematic, whose device names they
+need. The servo's loop margin is taken in the filter by the stab bench.
 """
 
 import re
@@ -24,65 +24,13 @@ T_STEP = 0.1e-9
 BAND = 0.01
 # each line's voltage is taken from the rail that it is referred to
 LINES = {"vcm": "vss", "nbias": "vss", "ncas": "vss", "pbias": "vdd", "pcas": "vdd", "pgm": "vdd"}
-F_START = 1e3
-F_STOP = 3e9
-BREAK_DEVICE = "xsvdrv"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 REPLICA = ("xrpa", "xrpb")
 QUAD = ("xqap", "xqbp", "xqan", "xqbn")
 QUAD_TAIL = "xtaila"
 
 
-def netlist_lines(path, seen=None):
-    """The netlist's lines with its .include files read in place."""
-    seen = set() if seen is None else seen
-    path = Path(path).resolve()
-    if path in seen:
-        return []
-    seen.add(path)
-    lines = []
-    for line in path.read_text().splitlines():
-        tokens = line.split()
-        if len(tokens) == 2 and tokens[0].lower() == ".include":
-            lines += netlist_lines(path.parent / tokens[1].strip("'\""), seen)
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt(lines, name):
-    """The lines of one subcircuit, its .subckt line first and its .ends line last."""
-    start = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
-    if len(start) != 1:
-        raise bench.BenchError(f"subcircuit {name} not found once in the netlist")
-    for end in range(start[0], len(lines)):
-        if lines[end].lower().split()[:1] == [".ends"]:
-            return lines[start[0]:end + 1]
-    raise bench.BenchError(f"subcircuit {name} has no .ends")
-
-
-def opened_bias(lines):
-    """bias_open: the bias block with a source in series with the gate of the servo's
-    driver and a current source on the driving side."""
-    body = subckt(lines, "bias")
-    hits = [i for i, line in enumerate(body) if line.split()[:1] == [BREAK_DEVICE]]
-    if len(hits) != 1:
-        raise bench.BenchError(f"{BREAK_DEVICE} not found once in the bias block")
-    tokens = body[hits[0]].split()
-    drive = tokens[2]
-    tokens[2] = "svgate"
-    body[hits[0]] = " ".join(tokens)
-    body[0] = body[0].replace(" bias ", " bias_open ", 1)
-    body[-1:] = [f"vz {drive} svgate dc 0 ac 0", f"iz 0 {drive} dc 0 ac 0", ".ends bias_open"]
-    return "\n".join(body)
-
-
-def has_devices(lines, cell, names):
-    devices = {line.split()[0] for line in subckt(lines, cell)[1:] if line.split()}
-    return all(name in devices for name in names)
-
-
-def circuit(corner, cell="bias"):
+def circuit(corner):
     vdd = corner.vdd
     lines = [f"vdd vdd 0 {vdd}", f"vddb vddb 0 {vdd}"]
 
@@ -94,7 +42,7 @@ def circuit(corner, cell="bias"):
     # enable through the driver's resistance; vhigh holds it high for the enabled op
     lines += [f"ven enx 0 pwl(0 0 {T_ENABLE:g} 0 {T_ENABLE + 0.2e-9:g} {vdd})", "vhigh enh enx 0",
               "ren enh en 100",
-              f"xbias ib en vcm nbias ncas pbias pcas pgm vddb 0 {cell}"]
+              "xbias ib en vcm nbias ncas pbias pcas pgm vddb 0 bias"]
 
     # two amplifiers as load, each with port b on its own x as in the filter, and the
     # input and the far ends of the x, y and z loads held at vcm
@@ -152,21 +100,6 @@ def wake_control():
     ])
 
 
-def loop_control(corner):
-    return "\n".join([
-        f"alter vhigh dc = {corner.vdd}",
-        "alter v.xbias.vz ac = 1",
-        f"ac dec {bench.POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
-        "let tv = -v(xbias.ctl) / v(xbias.svgate)",
-        "alter v.xbias.vz ac = 0",
-        "alter i.xbias.iz ac = 1",
-        f"ac dec {bench.POINTS_PER_DECADE} {F_START:g} {F_STOP:g}",
-        "let ti = (1 - i(v.xbias.vz)) / i(v.xbias.vz)",
-        "let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)",
-        "wrdata servo_loop.txt t ac1.tv",
-    ])
-
-
 def echoed(log, names):
     values = {}
     for name in names:
@@ -188,9 +121,9 @@ def settle_time(time, values, final, t_enable):
 
 def main():
     corner = bench.Corner()
-    netlist = netlist_lines(corner.netlist)
     corner.includes = ()
-    quad = has_devices(netlist, "ddofa", QUAD + (QUAD_TAIL,))
+    devices = bench.subckt_devices(corner.netlist.read_text(), "ddofa")
+    quad = set(QUAD + (QUAD_TAIL,)) <= devices
 
     point, names = operating_point(corner, quad)
     log = bench.run(corner, "bias", bench.deck(corner, "* bias", circuit(corner),
@@ -212,15 +145,6 @@ def main():
     figures["t_bias_ns"] = max(times.values()) * 1e9
     figures.update({f"t_{line}_ns": value * 1e9 for line, value in times.items()})
 
-    circuit_open = opened_bias(netlist) + "\n" + circuit(corner, "bias_open")
-    bench.run(corner, "bias_loop", bench.deck(corner, "* bias loop", circuit_open, loop_control(corner)))
-    data = measure.read_table(corner.dir / "servo_loop.txt", 5)
-    freq, loop, injected = data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
-    margin = measure.phase_margin(freq, loop)
-    figures["pm_servo_deg"] = margin["pm_deg"]
-    figures["ugf_servo_mhz"] = margin["ugf_hz"] / 1e6
-    figures["pm_servo_vinj_deg"] = measure.phase_margin(freq, injected)["pm_deg"]
-    figures["gain_servo_db"] = 20 * np.log10(abs(loop[0]))
     figures["vcm_v"] = figures.pop("final_vcm")
     bench.report({name: value for name, value in figures.items() if not name.startswith("final_")})
 

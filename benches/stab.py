@@ -8,14 +8,22 @@ cm2) is the lowest of its two common-mode loops, the cmfb on its s pins and the 
 common-mode hold, whose own margins are printed too. VC is set for the ends and the middle
 of the required tuning range (or the end of VC's reach, where the range is not reached).
 At 4 MHz the loops are also opened with the wake bench's 200 mV DC held at the input,
-which starves one side's triodes, and at VC = 0 V, where the triodes are open. The lowest
-margin of each loop over these points is printed, and each point's own margin. At VC = vdd
-f0 lies far above the tuning range, and the margins there are printed apart. The bias
-block's constant-gm servo is opened at the gate of xsvdrv, at the 5 MHz setting alone.
+which starves one side's triodes, and at VC = 0 V, where the triodes are open, with and
+without the held input. The lowest margin of each loop over these points is its figure,
+and each point's own margin is printed too. At VC = vdd f0 lies far above the tuning
+range, and the margins there are printed apart. The bias block's constant-gm servo is
+opened at the gate of xsvdrv, at the 5 MHz setting alone.
 
-Every point is first read by voltage injection alone, and the current run is added where
-that margin lies within WINDOW_DEG of its loop's lowest. A point read by voltage injection
-alone prints its margin as pm_LOOP_POINT_vi_deg.
+Every loop is taken by double injection at every point, so each figure is the lowest
+double-injection margin of its loop by construction. Reading the points by voltage
+injection first and adding the current run near each loop's lowest would rest on the
+difference between the two methods staying alike over a loop's points. On commit 66f9bfc
+it moved by up to 2.5 deg between the points near a loop's lowest, but by 4.0 deg over all
+the second loop's points at ss_cold (-5.1 at VC = 0 V, -9.1 at 6 MHz), and any change to
+the compensation moves it again. Each point's operating point is first found once from
+scratch, and its solution is the nodeset of that point's own deck. Every analysis there
+then starts on the solution, which is checked against the first one, so a current run
+costs about as much as its sweep. Each point's margins by both methods go to stderr.
 """
 
 import argparse
@@ -31,9 +39,9 @@ from wasp import bench, measure  # noqa: E402
 SETTINGS = (4e6, 5e6, 6e6)
 # name, f0 setting (or None for a fixed vc) and differential dc input of each point
 POINTS = (("4mhz", 4e6, 0.0), ("5mhz", 5e6, 0.0), ("6mhz", 6e6, 0.0), ("4mhz_held", 4e6, 0.2),
-          ("vc0", None, 0.0))
+          ("vc0", None, 0.0), ("vc0_held", None, 0.2))
 # the fixed vc points: open triodes, and the far end of vc
-FIXED_VC = {"vc0": 0.0}
+FIXED_VC = {"vc0": 0.0, "vc0_held": 0.0}
 TOP_POINT = "vcvdd"
 DIFFERENTIAL = (0.5, -0.5)
 COMMON = (0.5, 0.5)
@@ -51,10 +59,9 @@ LOOPS = {
 LOOP_POINTS = {"servo": ("5mhz",)}
 # each amplifier's common-mode figure is the lowest of its own common-mode loops
 COMMON_MODE = {"cm1": ("cmfb1", "xcm1"), "cm2": ("cmfb2", "xcm2")}
-# against voltage injection, double injection moved a loop's margins by up to 8.6 deg, but
-# by no more than 2.5 deg at one point than at another point of the same loop (tt and
-# ss_cold, extracted ddofa)
-WINDOW_DEG = 15.0
+# a node of the nodeset's solution may move this far before the deck counts as another
+# operating point; newton's own tolerances leave a few microvolts
+SAME_POINT_V = 1e-3
 F_START = 100e3
 F_STOP = 3e9
 ANALYSIS = f"ac dec {bench.POINTS_PER_DECADE} {F_START:g} {F_STOP:g}"
@@ -82,17 +89,78 @@ def point_lines(vc, vid):
             f"alter vsn dc = {bench.VCM - vid / 2:.6f}"]
 
 
-def control(points, runs, probes, voltage):
-    """One deck's runs: for each point, each listed loop's voltage run or current run."""
-    lines = ["alter vsp ac = 0", "alter vsn ac = 0"]
-    for point, (vc, vid) in points.items():
-        loops = [loop for loop, name in runs if name == point]
-        if not loops:
+def op_file(point, check=False):
+    return f"op_{point}{'_check' if check else ''}.txt"
+
+
+def read_nodes(path):
+    """Node voltages of an operating point printed by ngspice's print all, without the
+    devices' internal nodes and the branch currents, whose names carry a #."""
+    nodes = {}
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise measure.MeasureError(f"{path}: file not found") from None
+    for number, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
             continue
-        lines += point_lines(vc, vid)
-        for loop in loops:
-            files = {"voltage_file" if voltage else "current_file": data_file(loop, point, voltage)}
-            lines += bench.injection_control(probes[loop], LOOPS[loop][3], ANALYSIS, **files)
+        if len(tokens) != 3 or tokens[1] != "=":
+            raise measure.MeasureError(f"{path}, line {number}: not a name = value line")
+        try:
+            value = float(tokens[2])
+        except ValueError:
+            raise measure.MeasureError(f"{path}, line {number}: '{tokens[2]}' is not a number") from None
+        if not np.isfinite(value):
+            raise measure.MeasureError(f"{path}, line {number}: '{tokens[2]}' is not a finite number")
+        if "#" not in tokens[0]:
+            nodes[tokens[0].lower()] = value
+    if not nodes:
+        raise measure.MeasureError(f"{path}: no node voltages")
+    return nodes
+
+
+def nodeset(nodes):
+    return "\n".join(f".nodeset v({name})={value:.10g}" for name, value in sorted(nodes.items()))
+
+
+def check_point(point, reference, nodes):
+    """Fails unless the deck's operating point is the one found from scratch."""
+    missing = sorted(set(reference) - set(nodes))
+    if missing:
+        raise bench.BenchError(f"{point}: node {missing[0]} is missing from the deck's operating point")
+    name = max(reference, key=lambda node: abs(nodes[node] - reference[node]))
+    moved = abs(nodes[name] - reference[name])
+    if moved > SAME_POINT_V:
+        raise bench.BenchError(f"{point}: the deck's operating point differs from the one found from "
+                               f"scratch, {name} by {moved * 1e3:.3g} mV")
+
+
+def operating_control(points):
+    """Each point's operating point, from scratch, printed into its own file."""
+    lines = []
+    for point, (vc, vid) in points.items():
+        lines += point_lines(vc, vid) + ["op", f"print all > {op_file(point)}"]
+    return "\n".join(lines)
+
+
+def saved(loops, probes):
+    names = set()
+    for loop in loops:
+        for brk in probes[loop]:
+            names.update({brk.drive, brk.load, f"{brk.vsource}#branch"})
+    return "save " + " ".join(sorted(names))
+
+
+def point_control(point, vc, vid, loops, probes):
+    """One point's deck: its operating point for the check, then each loop's voltage and
+    current runs, saving only the vectors that they read."""
+    lines = ["alter vsp ac = 0", "alter vsn ac = 0"] + point_lines(vc, vid)
+    lines += ["op", f"print all > {op_file(point, check=True)}", saved(loops, probes)]
+    for loop in loops:
+        lines += bench.injection_control(probes[loop], LOOPS[loop][3], ANALYSIS,
+                                         voltage_file=data_file(loop, point, True),
+                                         current_file=data_file(loop, point, False))
     return "\n".join(lines)
 
 
@@ -112,44 +180,29 @@ def crossover_margin(freq, loop_gain):
     return (pm + 180) % 360 - 180
 
 
-def chosen(voltage_margins, record):
-    """The (loop, point) pairs that get a current run: those whose voltage-injection margin
-    lies within the window of the lowest of their loop's tuning points, and the top point,
-    which its own rows hold."""
-    if record:
-        return set(voltage_margins)
-    runs = set()
-    for loop in LOOPS:
-        tuning = {point: pm for (name, point), pm in voltage_margins.items()
-                  if name == loop and point != TOP_POINT}
-        lowest = min(tuning.values())
-        runs.update((loop, point) for point, pm in tuning.items() if pm <= lowest + WINDOW_DEG)
-        if (loop, TOP_POINT) in voltage_margins:
-            runs.add((loop, TOP_POINT))
-    return runs
-
-
-def point_figures(name, by_point, voltage_by_point, record):
-    """Each point's margin: the double-injection value where there is one, else the
-    voltage-injection value under a name that says so; with record, both and their
-    difference."""
+def point_figures(name, double, voltage, record):
+    """Each point's margin by double injection; with record, by voltage injection too and
+    their difference."""
     figures = {}
-    for point, vi in voltage_by_point.items():
-        di = by_point.get(point)
-        if di is None:
-            figures[f"pm_{name}_{point}_vi_deg"] = vi
-            continue
+    for point, di in double.items():
         figures[f"pm_{name}_{point}_deg"] = di
         if record:
-            figures[f"pm_{name}_{point}_vi_deg"] = vi
-            figures[f"dpm_{name}_{point}_deg"] = di - vi
+            figures[f"pm_{name}_{point}_vi_deg"] = voltage[point]
+            figures[f"dpm_{name}_{point}_deg"] = di - voltage[point]
     return figures
+
+
+def log_margins(double, voltage):
+    for loop, point in double:
+        di, vi = double[loop, point], voltage[loop, point]
+        print(f"stab: {loop} at {point}: {di:.2f} deg by double injection, {vi:.2f} deg by voltage "
+              f"injection ({di - vi:+.2f})", file=sys.stderr)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--record", action="store_true",
-                        help="double injection at every point, with both margins and their difference")
+                        help="print the voltage-injection margins and their difference as figures too")
     args = parser.parse_args()
 
     corner = bench.Corner()
@@ -162,36 +215,36 @@ def main():
               for name, target, vid in POINTS}
     points[TOP_POINT] = (corner.vdd, 0.0)
 
-    # voltage injection everywhere
-    every = [(loop, point) for point in points for loop in LOOPS if point in LOOP_POINTS.get(loop, points)]
-    bench.run(corner, "stab", bench.deck(corner, "* stab", circuit, control(points, every, probes, True),
-                                         netlist=opened))
-    voltage = {}
-    for loop, point in every:
-        freq, tv, _ = bench.read_injection(corner, data_file(loop, point, True))
-        voltage[loop, point] = crossover_margin(freq, tv)
+    # operating points from scratch
+    bench.run(corner, "stab_op", bench.deck(corner, "* stab operating points", circuit,
+                                            operating_control(points), netlist=opened))
+    solutions = {point: read_nodes(corner.dir / op_file(point)) for point in points}
 
-    # the current runs where a margin can be set
-    runs = chosen(voltage, args.record)
-    bench.run(corner, "stab_current",
-              bench.deck(corner, "* stab current runs", circuit,
-                         control(points, sorted(runs), probes, False), netlist=opened))
-    double = {}
-    for loop, point in runs:
-        freq, _, gain = bench.read_injection(corner, data_file(loop, point, True),
-                                             data_file(loop, point, False))
-        double[loop, point] = crossover_margin(freq, gain)
+    # both injections at every point, each deck starting on its point's solution
+    voltage, double = {}, {}
+    for point, (vc, vid) in points.items():
+        loops = [loop for loop in LOOPS if point in LOOP_POINTS.get(loop, points)]
+        text = circuit + "\n" + nodeset(solutions[point])
+        bench.run(corner, f"stab_{point}", bench.deck(corner, f"* stab at {point}", text,
+                                                      point_control(point, vc, vid, loops, probes),
+                                                      netlist=opened))
+        check_point(point, solutions[point], read_nodes(corner.dir / op_file(point, check=True)))
+        for loop in loops:
+            freq, tv, gain = bench.read_injection(corner, data_file(loop, point, True),
+                                                  data_file(loop, point, False))
+            voltage[loop, point] = crossover_margin(freq, tv)
+            double[loop, point] = crossover_margin(freq, gain)
+    log_margins(double, voltage)
 
     figures = {}
     for loop in LOOPS:
         by_point = {point: double[loop, point] for point in points if (loop, point) in double}
         tuning = {point: pm for point, pm in by_point.items() if point != TOP_POINT}
         figures[f"pm_{loop}_deg"] = measure.worst(tuning, "min")[1]
-        figures.update(point_figures(loop, by_point, {point: voltage[loop, point] for point in points
-                                                      if (loop, point) in voltage}, args.record))
+        figures.update(point_figures(loop, by_point, {point: voltage[loop, point] for point in by_point},
+                                     args.record))
     for name, loops in COMMON_MODE.items():
-        by_point = {point: min(double[loop, point] for loop in loops) for point in points
-                    if all((loop, point) in double for loop in loops)}
+        by_point = {point: min(double[loop, point] for loop in loops) for point in points}
         figures[f"pm_{name}_deg"] = min(figures[f"pm_{loop}_deg"] for loop in loops)
         figures.update(point_figures(name, by_point,
                                      {point: min(voltage[loop, point] for loop in loops) for point in points},

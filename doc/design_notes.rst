@@ -1647,9 +1647,71 @@ gave these differences, double injection less voltage injection, in degrees:
 
 Within one loop the difference moves by at most 2.5 deg between the points whose margin
 lies near the lowest (-9.6 to -7.1 for the second loop at tt is the widest), so the benches
-take the current run only where the voltage-injection margin lies within 15 deg of that
-loop's lowest, and the figure of a point read by voltage injection alone carries _vi in
+took the current run only where the voltage-injection margin lay within 15 deg of that
+loop's lowest, and the figure of a point read by voltage injection alone carried _vi in
 its name. The lowest point of each loop was the same by either method at both corners.
+The stab bench now takes every point by double injection (see "Every stab point by double
+injection").
+
+Every stab point by double injection
+------------------------------------
+
+The window of 15 deg rested on the difference between the two methods staying alike over
+a loop's points. Over all of the second loop's points it spans 4.0 deg at ss_cold (-5.1
+at VC = 0 V, -9.1 at 6 MHz, commit 66f9bfc), and a change to the compensation will move
+it again. Once VC = 0 V is mended, another point such as 5 MHz at the cold corners may be
+the lowest, and its figure was read by voltage injection alone, 8 to 10 deg high. The stab
+bench now takes every loop at every point by double injection, and the window is gone.
+It also opens every loop but the servo at VC = 0 V with the wake bench's 200 mV held at
+the input (vc0_held). Each point's margins by both methods are written to the bench's
+stderr, one line per loop and point.
+
+Each ac run of the stab bench took about 3.5 s on the extraction, and 3.4 s of it was the
+operating point, which ngspice reaches only by source stepping and finds again from scratch
+before every analysis. The sweep itself takes about 0.45 s. The bench now finds each
+point's operating point once from scratch, in one deck, and writes the node voltages
+(without the devices' internal body nodes) as .nodeset lines into a deck of that point
+alone. Every analysis there starts on the solution and converges in a few iterations.
+Each point's deck first checks its operating point against the one found from scratch and
+fails if any node differs by more than 1 mV. At tt the differences were a few microvolts.
+Each point's deck saves only the nodes and branch currents that the loops read.
+
+The figures did not move (``signoff sim signoff/wasp.toml stab``, extracted DDOFA, tree of
+commit 3b4f057 against this change). The second loop at VC = 0 V read 37.7446 and
+37.7456 deg at tt and 27.4486 and 27.4488 deg at ss_cold, and every other row agreed to
+within 0.001 deg. The new point is not the lowest of any loop at these two corners. The
+second loop reads 38.6 deg at tt and 29.0 deg at ss_cold there, against 37.7 and 27.4 deg
+without the held input. The second loop's 4 MHz setting at ss_cold,
+which voltage injection read as 60.0 deg, is 51.9 deg by double injection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stab bench, one core
+     - tt
+     - ss_cold
+   * - Window, 6 points with VC = vdd, 56 ac runs (commit 3b4f057)
+     - 5.08 min
+     - 7.97 min
+   * - Every point, 7 points with VC = vdd, 86 ac runs on their own operating points
+     - 2.58 min
+     - 3.71 min
+
+Search for VC
+-------------
+
+The VC search brackets each target between two settings of its 0.1 V grid and closes in
+by false position in log f0. Near the triodes' threshold log f0 is steeply concave in VC,
+so the false position moves the upper end alone and converges linearly. At ss_cold
+(commit 3b4f057, stab bench) the grid gave 2.17 MHz at 1.21 V and 5.39 MHz at 1.31 V, and
+the steps for 4 MHz read 4.436, 4.102, 4.035, 4.012 and 4.004 MHz, five of the six steps
+that the search allows. On a trial copy of the tree with a steeper curve the search ran out of
+steps at ss_cold and ff_cold. The search now scales the stored error of an end that stays twice in a row by
+the Anderson and Bjorck factor (one half where that factor is not positive), which pulls
+the next step across the target. The same targets at ss_cold took four, three and three
+steps (4 MHz at 3.99987 MHz), and at tt three each. The count stays at six. Because the
+search lands anywhere within 0.2% of its target, Q at the 4 and 6 MHz settings moved by up
+to 0.0016 (0.610425 to 0.610071 at ss_cold, 4 MHz).
 
 Record corners outside sign-off
 -------------------------------

@@ -140,3 +140,63 @@ def test_coarse_sweep_and_refinement_match_the_fine_sweep(vdd):
     assert span[0] == full[0] and span[-1] == full[-1]
     assert tune.vc_for(span, 6e6) == tune.vc_for(full, 6e6)
     assert tune.vc_for(span, 9e6) == tune.vc_for(full, 9e6)
+
+
+# f0 of a triode filter just above threshold: log f0 is steeply concave in vc
+THRESHOLD = 0.895
+
+
+def curved_f0(vc):
+    return 5e6 * (vc - THRESHOLD) / (0.95 - THRESHOLD)
+
+
+def fake_sweep(calls, f0_of=curved_f0):
+    def sweep(corner, name, circuit_for, vcs):
+        calls.extend(vcs)
+        return [(vc, None if f0_of(vc) is None else fit(f0_of(vc)), f"{name}.txt") for vc in vcs]
+    return sweep
+
+
+def plain_false_position(low, high, target, steps):
+    for _ in range(steps):
+        error_low, error_high = math.log(curved_f0(low) / target), math.log(curved_f0(high) / target)
+        vc = low - error_low * (high - low) / (error_high - error_low)
+        if abs(curved_f0(vc) / target - 1) < bench.SEARCH_TOLERANCE:
+            return vc
+        low, high = (vc, high) if curved_f0(vc) < target else (low, vc)
+    return None
+
+
+GRID = [(vc, curved_f0(vc)) for vc in (0.9, 1.0, 1.1)]
+
+
+@pytest.mark.parametrize("target", [4e6, 5e6, 6e6])
+def test_refine_converges_where_plain_false_position_stalls(monkeypatch, target):
+    assert plain_false_position(0.9, 1.0, target, bench.SEARCH_STEPS) is None
+    calls = []
+    monkeypatch.setattr(bench, "sweep", fake_sweep(calls))
+    vc, result, path = bench.refine(None, target, GRID, None, "search")
+    expected = THRESHOLD + (0.95 - THRESHOLD) * target / 5e6
+    assert vc == pytest.approx(expected, abs=2e-4)
+    assert result["f0_hz"] == pytest.approx(target, rel=bench.SEARCH_TOLERANCE)
+    assert len(calls) <= bench.SEARCH_STEPS
+    assert path == f"search_{len(calls) - 1}.txt"
+
+
+def test_refine_finds_a_falling_f0_in_either_order(monkeypatch):
+    points = [(1.0, 7e6), (1.1, 5.5e6), (1.2, 4e6)]
+    monkeypatch.setattr(bench, "sweep", fake_sweep([], lambda vc: 7e6 * math.exp(-2.8 * (vc - 1.0))))
+    vc = bench.refine(None, 5e6, points[::-1], None, "search")[0]
+    assert vc == pytest.approx(1.0 + math.log(7 / 5) / 2.8, abs=bench.SEARCH_TOLERANCE / 2.8)
+
+
+def test_refine_refuses_a_bad_bracket_or_sweep(monkeypatch):
+    monkeypatch.setattr(bench, "sweep", fake_sweep([], lambda vc: None))
+    with pytest.raises(bench.BenchError, match="outside the reach"):
+        bench.refine(None, 30e6, GRID, None, "search")
+    with pytest.raises(bench.BenchError, match="two swept settings"):
+        bench.refine(None, 5e6, GRID[:1], None, "search")
+    with pytest.raises(bench.BenchError, match="no usable f0"):
+        bench.refine(None, 5e6, [(0.9, float("nan"))] + GRID[1:], None, "search")
+    with pytest.raises(bench.BenchError, match="no lowpass"):
+        bench.refine(None, 5e6, GRID, None, "search")

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from wasp import bench
 from wasp.bench import BenchError
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -18,40 +19,19 @@ xpgm pgm pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16
 """
 
 
-def test_opened_bias_breaks_the_driver_gate():
-    opened = bias.opened_bias(CELL.splitlines()).splitlines()
-    assert opened[0] == ".subckt bias_open ib en ctl pgm vdd vss"
-    assert "xsvdrv pgm svgate vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8" in opened
-    assert "vz ctl svgate dc 0 ac 0" in opened
-    assert "iz 0 ctl dc 0 ac 0" in opened
-    assert opened[-1] == ".ends bias_open"
+def test_subckt_devices_names_each_instance_of_the_cell():
+    text = CELL + ".subckt ddofa ap an\nxqap f1 ap sa sa sky130_fd_pr__pfet_01v8_lvt w=15\n+ l=0.75\n.ends ddofa\n"
+    assert bench.subckt_devices(text, "bias") == {"xsvdrv", "xpgm"}
+    assert bench.subckt_devices(text, "DDOFA") == {"xqap"}
 
 
-def test_opened_bias_needs_the_driver_once():
-    lines = CELL.replace("xsvdrv", "xdrive").splitlines()
-    with pytest.raises(BenchError, match="xsvdrv"):
-        bias.opened_bias(lines)
-    lines = CELL.replace("xpgm", "xsvdrv").splitlines()
-    with pytest.raises(BenchError, match="xsvdrv"):
-        bias.opened_bias(lines)
-
-
-def test_subckt_must_be_found_once():
-    with pytest.raises(BenchError, match="ddofa"):
-        bias.subckt(CELL.splitlines(), "ddofa")
-    with pytest.raises(BenchError, match="bias"):
-        bias.subckt((CELL + CELL).splitlines(), "bias")
-    with pytest.raises(BenchError, match=".ends"):
-        bias.subckt(CELL.splitlines()[:-1], "bias")
-
-
-def test_netlist_lines_reads_includes(tmp_path):
-    (tmp_path / "bias.sp").write_text(CELL)
-    (tmp_path / "cells.spice").write_text(f".include {tmp_path / 'bias.sp'}\n* end\n")
-    lines = bias.netlist_lines(tmp_path / "cells.spice")
-    assert bias.has_devices(lines, "bias", ("xsvdrv", "xpgm"))
-    assert not bias.has_devices(lines, "bias", ("xtaila",))
-    assert lines[-1] == "* end"
+def test_subckt_devices_needs_one_definition():
+    with pytest.raises(BenchError, match="ddofa is defined 0 times"):
+        bench.subckt_devices(CELL, "ddofa")
+    with pytest.raises(BenchError, match="bias is defined 2 times"):
+        bench.subckt_devices(CELL + CELL, "bias")
+    with pytest.raises(BenchError, match="no .ends"):
+        bench.subckt_devices(CELL.replace(".ends bias", ""), "bias")
 
 
 def test_settle_time_of_a_first_order_step():

@@ -235,21 +235,77 @@ def test_double_injection_in_ngspice(tmp_path, weights, gain):
     assert np.allclose(tv, gain + 1e3 / zl, rtol=1e-6)
 
 
-# where the stab bench takes its current runs
+# the stab bench's points
 
-def test_current_runs_near_each_loop_lowest():
-    voltage = {}
-    for loop in stab.LOOPS:
-        voltage.update({(loop, "4mhz"): 90.0, (loop, "5mhz"): 100.0, (loop, "vc0"): 60.0,
-                        (loop, "4mhz_held"): 60.0 + stab.WINDOW_DEG, (loop, stab.TOP_POINT): 120.0})
-    runs = stab.chosen(voltage, record=False)
-    for loop in stab.LOOPS:
-        assert {point for name, point in runs if name == loop} == {"vc0", "4mhz_held", stab.TOP_POINT}
-    assert stab.chosen(voltage, record=True) == set(voltage)
+def test_every_loop_but_the_servo_has_the_held_point_at_vc0():
+    points = {name: (stab.FIXED_VC.get(name), vid) for name, _, vid in stab.POINTS}
+    assert points["vc0_held"] == (0.0, 0.2)
+    assert points["vc0"] == (0.0, 0.0)
+    assert stab.LOOP_POINTS == {"servo": ("5mhz",)}
 
 
-def test_point_figures_say_how_each_margin_was_taken():
-    figures = stab.point_figures("diff1", {"vc0": 52.0}, {"vc0": 57.0, "4mhz": 90.0}, record=False)
-    assert figures == {"pm_diff1_vc0_deg": 52.0, "pm_diff1_4mhz_vi_deg": 90.0}
+def test_point_figures_give_double_injection_and_on_record_the_difference():
+    figures = stab.point_figures("diff1", {"vc0": 52.0, "4mhz": 88.0}, {"vc0": 57.0, "4mhz": 90.0}, record=False)
+    assert figures == {"pm_diff1_vc0_deg": 52.0, "pm_diff1_4mhz_deg": 88.0}
     figures = stab.point_figures("diff1", {"vc0": 52.0}, {"vc0": 57.0}, record=True)
     assert figures == {"pm_diff1_vc0_deg": 52.0, "pm_diff1_vc0_vi_deg": 57.0, "dpm_diff1_vc0_deg": -5.0}
+
+
+def test_log_margins_names_loop_point_and_method(capsys):
+    stab.log_margins({("diff2", "vc0_held"): 41.25, ("diff2", "5mhz"): 70.5},
+                     {("diff2", "vc0_held"): 48.0, ("diff2", "5mhz"): 80.0})
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == ["stab: diff2 at vc0_held: 41.25 deg by double injection, 48.00 deg by voltage injection (-6.75)",
+                     "stab: diff2 at 5mhz: 70.50 deg by double injection, 80.00 deg by voltage injection (-9.50)"]
+
+
+# the operating point that each point's deck starts on
+
+PRINTED = """en = 1.8000000000e+00
+m.xdut.xamp1.x0.msky130_fd_pr__nfet_01v8#body = 1.78e-11
+xdut.x1p = 6.0968283146e-01
+vdd#branch = -3.51e-03
+"""
+
+
+def test_read_nodes_keeps_the_nodes_alone(tmp_path):
+    (tmp_path / "op.txt").write_text(PRINTED)
+    nodes = stab.read_nodes(tmp_path / "op.txt")
+    assert nodes == {"en": 1.8, "xdut.x1p": 0.60968283146}
+    assert stab.nodeset(nodes).splitlines() == [".nodeset v(en)=1.8", ".nodeset v(xdut.x1p)=0.6096828315"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no node voltages"),
+    ("vdd#branch = 1e-3\n", "no node voltages"),
+    ("en = 1.8\nxdut.x1p 0.6\n", "line 2: not a name = value"),
+    ("en = 1.8\nxdut.x1p = O.6\n", "line 2: 'O.6' is not a number"),
+    ("en = nan\n", "line 1: 'nan' is not a finite"),
+])
+def test_read_nodes_refuses_a_garbled_print(tmp_path, text, message):
+    (tmp_path / "op.txt").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        stab.read_nodes(tmp_path / "op.txt")
+    with pytest.raises(MeasureError, match="file not found"):
+        stab.read_nodes(tmp_path / "absent.txt")
+
+
+def test_check_point_passes_newton_noise_and_catches_another_solution():
+    reference = {"a": 0.6, "b": 1.2}
+    stab.check_point("vc0", reference, {"a": 0.6 + 4e-6, "b": 1.2 - 4e-6, "c": 0.0})
+    with pytest.raises(bench.BenchError, match="b by 2 mV"):
+        stab.check_point("vc0", reference, {"a": 0.6, "b": 1.202})
+    with pytest.raises(bench.BenchError, match="b by 2 mV"):
+        stab.check_point("vc0", reference, {"a": 0.6, "b": 1.198})
+    with pytest.raises(bench.BenchError, match="node b is missing"):
+        stab.check_point("vc0", reference, {"a": 0.6})
+
+
+def test_point_control_checks_the_point_before_saving_the_probes():
+    brk = bench.Break("xdut.x1p", "xdut.brk_p", "v.xdut.vbrk_p", "i.xdut.ibrk_p")
+    lines = stab.point_control("vc0_held", 0.0, 0.2, ["servo"], {"servo": [brk]}).splitlines()
+    assert lines[2:7] == ["alter vvc dc = 0.000000", "alter vsp dc = 0.700000", "alter vsn dc = 0.500000",
+                          "op", "print all > op_vc0_held_check.txt"]
+    assert lines[7] == "save v.xdut.vbrk_p#branch xdut.brk_p xdut.x1p"
+    assert "wrdata loop_servo_vc0_held_v.txt tv" in lines
+    assert "wrdata loop_servo_vc0_held_i.txt ix" in lines

@@ -145,6 +145,17 @@ def subckt_ports(text, cell):
     return [token for token in found[0][2:] if "=" not in token and token != "params:"]
 
 
+def subckt_devices(text, cell):
+    """The instance names inside the one definition of cell in a netlist text, in lower case."""
+    lines = netlist_lines(text)
+    owners, ends = _owners(lines)
+    key = cell.lower()
+    if len(ends.get(key, [])) != 1:
+        raise BenchError(f"subcircuit {cell} is defined {len(ends.get(key, []))} times")
+    return {lines[index].split()[0].lower() for index, owner in enumerate(owners)
+            if owner == key and lines[index].split() and not lines[index].lstrip().startswith(("*", "."))}
+
+
 def _instance(tokens, text):
     """The nodes of an instance line and the names of the terminals they sit on."""
     letter = tokens[0][0].lower()
@@ -414,30 +425,51 @@ def find_vc(corner, targets_hz, circuit_for=None, name="search", clamp=False):
     return found
 
 
-def refine(corner, target, points, circuit_for, name):
+def bracket(target, points):
+    """The two neighbouring settings, in order of vc, whose f0 lie on either side of the
+    target: the first such pair from the low end of vc."""
     points = sorted(points)
-    below = [p for p in points if p[1] <= target]
-    above = [p for p in points if p[1] >= target]
-    if not below or not above:
-        span = f"{points[0][1] / 1e6:.3f} to {points[-1][1] / 1e6:.3f} MHz"
-        raise BenchError(f"f0 = {target / 1e6:g} MHz lies outside the reach of vc ({span})")
-    low, high = below[-1], [p for p in above if p[0] >= below[-1][0]][0]
+    if len(points) < 2:
+        raise BenchError(f"f0 = {target / 1e6:g} MHz needs at least two swept settings, got {len(points)}")
+    bad = [vc for vc, f0 in points if not (np.isfinite(vc) and np.isfinite(f0) and f0 > 0)]
+    if bad:
+        raise BenchError(f"the setting at vc = {bad[0]} has no usable f0")
+    for low, high in zip(points, points[1:]):
+        if min(low[1], high[1]) <= target <= max(low[1], high[1]):
+            return low, high
+    span = f"{min(f0 for _, f0 in points) / 1e6:.3f} to {max(f0 for _, f0 in points) / 1e6:.3f} MHz"
+    raise BenchError(f"f0 = {target / 1e6:g} MHz lies outside the reach of vc ({span})")
+
+
+def refine(corner, target, points, circuit_for, name):
+    """The vc for the target f0: (vc, fit, data file).
+
+    Regula falsi in log f0 inside the bracket, with the Anderson-Bjorck weight on the end
+    that stays. log f0 is concave in vc, steeply so near the triodes' threshold, and a plain
+    false position there moves one end alone and takes more than SEARCH_STEPS steps. The
+    weight pulls the next step towards the kept end, so both ends close in.
+    """
+    ends = [(vc, np.log(f0 / target)) for vc, f0 in bracket(target, points)]
+    kept = None
     for step in range(SEARCH_STEPS):
-        if high[1] == low[1]:
-            vc = low[0]
-        else:
-            share = np.log(target / low[1]) / np.log(high[1] / low[1])
-            vc = low[0] + share * (high[0] - low[0])
+        (vc_a, error_a), (vc_b, error_b) = ends
+        vc = vc_a if error_a == error_b else vc_a - error_a * (vc_b - vc_a) / (error_b - error_a)
         [(vc, result, path)] = sweep(corner, f"{name}_{step}", circuit_for, [float(vc)])
         if result is None:
             raise BenchError(f"no lowpass response at vc = {vc:.4f} V")
         f0 = result["f0_hz"]
         if abs(f0 / target - 1) < SEARCH_TOLERANCE:
             return float(vc), result, path
-        if f0 < target:
-            low = (vc, f0)
-        else:
-            high = (vc, f0)
+        error = float(np.log(f0 / target))
+
+        # the end whose error has the same sign is replaced, and the other one stays
+        moved = 0 if np.sign(error) == np.sign(error_a) else 1
+        stays = 1 - moved
+        if kept == stays:
+            weight = 1 - error / ends[moved][1]
+            ends[stays] = (ends[stays][0], ends[stays][1] * (weight if weight > 0 else 0.5))
+        ends[moved] = (vc, error)
+        kept = stays
     raise BenchError(f"vc for f0 = {target / 1e6:g} MHz not found in {SEARCH_STEPS} steps")
 
 
