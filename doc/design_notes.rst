@@ -1713,6 +1713,34 @@ steps (4 MHz at 3.99987 MHz), and at tt three each. The count stays at six. Beca
 search lands anywhere within 0.2% of its target, Q at the 4 and 6 MHz settings moved by up
 to 0.0016 (0.610425 to 0.610071 at ss_cold, 4 MHz).
 
+Operating point of the offset bench
+-----------------------------------
+
+At ss_cold 9 of the offset bench's 30 mismatch samples failed source stepping and took
+ngspice's transient fallback (``signoff sim signoff/wasp.toml offset --corner ss_cold``,
+commit 3b4f057, schematic). The other corners and tt converged by source stepping. The
+fallback's transient runs 10 us, and it leaves the amplifiers' compensation nodes
+unsettled. Newton started from its result converged in a few iterations to another
+solution, 13.567 mV against the fallback's 14.383 mV for sample 12, and 5.825 against
+6.038 mV for sample 2, so the figure depended on the fallback.
+
+The deck now sets the nodes that the loops hold at the input's common mode (X, node A and
+the output of both halves, and vcm) as nodesets at 0.6 V, which holds at every corner, and
+turns gmin stepping back on for itself (``.option gminsteps=1``, dynamic and then true gmin
+stepping, against the configuration's gminsteps=0). At ss_cold 28 of the 30 samples then
+converge directly: 20 by true gmin stepping, 1 by dynamic gmin stepping and 7 by source
+stepping. The last two still take the fallback, whose transient now runs 100 us. For
+sample 4 the fallback read -14.174 mV at 10 us, -13.969 mV at 100 us and -13.958 mV at
+1 ms, against -13.958 mV from Newton on its settled result. The nodesets alone left 8
+samples on the fallback, and gmin stepping alone 4.
+
+The samples moved by up to 0.79 mV, and the sigma of 30 samples at ss_cold went from 6.756
+to 6.678 mV (10 samples 5.364 to 5.267 mV). The bench takes 3.9 minutes on one core at
+ss_cold, because gmin stepping is tried first on every sample. Before the change it was
+not timed at ss_cold, and it took about 2.0 minutes at ss_hot. At tt every sample
+converged directly before and after, the sigma of 30 samples stayed at 6.238 mV, and the
+bench took 4.1 minutes on one core against 2.4 core-minutes before.
+
 Record corners outside sign-off
 -------------------------------
 
