@@ -157,7 +157,7 @@ def build_passives(corner):
     return {
         "end_capacitance": end_capacitance,
         "c1": model.fit_series_rc(freq, bank1),
-        "c2": model.fit_series_rc(freq, bank2),
+        "c2": model.fit_split_bank(freq, bank2),
         "bypass": model.fit_series_rc(freq, bypass),
         "switch_a": capacitance_a,
         "switch_out": capacitance_out,
@@ -404,8 +404,9 @@ def main():
         "zero_mhz": amplifier.zero_hz / 1e6, "zero2_mhz": amplifier.zero2_hz / 1e6,
         "pole2_mhz": amplifier.pole2_hz / 1e6,
         "ro_kohm": 1e-3 / amplifier.output_conductance,
-        "c1_pf": 1e12 * filter_model.c1.capacitance, "c2_pf": 1e12 * filter_model.c2.capacitance,
-        "lead_ohm": filter_model.c1.resistance,
+        "c1_pf": 1e12 * filter_model.c1.capacitance, "c1_lead_ohm": filter_model.c1.resistance,
+        "c2_pf": 1e12 * filter_model.c2.capacitance, "c2_direct_pf": 1e12 * filter_model.c2.direct,
+        "c2_lead_ohm": filter_model.c2.lead.resistance,
     })
     if corner.name in FULL_CORNERS:
         figures.update(full_comparison(corner, filter_model, points, circuit_for))

@@ -1672,3 +1672,136 @@ dBc at worst (ss_cold), and the servo's margin 65.3 deg or more. The plan's aims
 inside 0.64 to 0.78, a tuning top of 6.3 MHz, 6 MHz at ss_hot below VC = 1.50 V (1.558 V)
 and HD3 3 dB under its limit are not reached. The loops' margins are listed on the pending
 list.
+
+Split of the C2 bank
+--------------------
+
+The single lead in series with the whole C2 bank left the output resistive above its zero,
+inside the second amplifier's loop. Each C2 bank is now split into one unit straight on the
+output (C2a) and three units behind their own lead Rb, two res_high_po strips of W 5.73 and
+L 11.7 (about 360 ohm, 92% of it body). Below f0 the lead part acts as the single lead did
+when Rb C2b^2 = Rz C2^2, so it keeps both the damping and the lower R at 5 MHz. The ports of
+c2_bank are unchanged, and C1 keeps its 202 ohm lead.
+
+The first cut (C2a 17 pF, C2b 51 pF, C1 24.5 pF) read Q at 5 MHz from 0.633 (ss_cold) to
+0.777 (ss_hot), 0.668 at tt, and the attenuation at 20 MHz fell about 1 dB, to 22.69 dB at
+ss_hot (ac bench, extracted DDOFA, commit 3b4f057 with the new banks). Q is steep in
+both leads, and they shape its spread in opposite directions over the two corner axes.
+Counted in 1/Q, a larger lead widens the spread between cold and hot, and a smaller one
+widens the spread between the fast and slow passives. Rb at 290 and 450 ohm moved Q at tt to
+0.744 and 0.588, and C1's lead at 105 and 300 ohm to 0.785 and 0.569, each with a wider
+spread than 202 and 360 ohm (same bench and commit, scratch copies). Trading C1's lead
+against Rb (290 and 250 ohm) gave 0.636 to 0.780 and 0.5 dB more attenuation. On the
+24.7 and 76.8 pF banks with the compensation change below, the same trade raised Q at
+ss_hot from 0.787 to 0.801 and left the tuning top at 5.88 MHz, so it was not taken.
+
+The spread follows R at 5 MHz. The amplifiers' lag grows as R falls, so larger banks
+lower the input noise and widen the spread of Q, and a smaller C1 narrows it by raising R.
+The runs below had the DDOFA's zero resistor at about 1.4 kohm (L 3.22) and the triodes'
+bypass resistors at about 1.1 kohm (L 2.27), the compensation change expected next, on the
+schematic DDOFA (ac and noise benches on scratch copies, ``signoff sim --schematic``). C2/C1
+is 1.11 times the landed ratio in every row, and both banks are scaled together with the
+leads kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1, C2 a side
+     - Q at 5 MHz, tt
+     - lowest (corner)
+     - highest (corner)
+     - Input noise at tt
+   * - 22.0 pF, 68.5 pF
+     - 0.682
+     - 0.642 (ss_cold)
+     - 0.779 (ss_hot)
+     - 201.4 uVrms
+   * - 23.3 pF, 72.6 pF
+     - 0.678
+     - 0.636 (ss_cold)
+     - 0.783 (ss_hot)
+     - 193.5 uVrms
+   * - 24.7 pF, 76.8 pF
+     - 0.673
+     - 0.631 (ss_cold)
+     - 0.787 (ss_hot)
+     - 186.6 uVrms
+   * - 27.5 pF, 85.6 pF
+     - 0.664
+     - 0.619 (ss_cold)
+     - 0.794 (ss_hot)
+     - 173.8 uVrms
+
+Scaling the leads down with the banks, to keep their time constants, left Q at 0.809 at tt
+and 1.036 at ss_hot for 27.5 and 85.6 pF. The largest banks also end the tuning range
+below 6 MHz at ss_hot, since Q at the 6 MHz setting passes 1.0 first (5.94 MHz with 24.7
+and 76.8 pF, tune bench, extracted). The banks are set at 23.3 pF and 72.6 pF, where the
+tuning top at ss_hot is 6.01 MHz on the extracted DDOFA. C2a is one 18.2 pF unit, C2b
+three.
+
+Figures with these banks, each from one bench at one corner (``signoff sim
+signoff/wasp.toml BENCH --corner CORNER``). The extracted column is the committed tree on
+the drawn DDOFA. The other column is the same tree on the schematic DDOFA with the
+compensation change above, which is not part of the tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted DDOFA
+     - Schematic DDOFA, zero 1.4 kohm, bypass 1.1 kohm
+   * - Q at 5 MHz, tt
+     - 0.688
+     - 0.678
+   * - Q at 5 MHz, ss_cold, ss_hot
+     - 0.653, 0.802
+     - 0.636, 0.783
+   * - Q at 5 MHz, ff_cold, ff_hot
+     - 0.663, 0.782
+     - 0.659, 0.768
+   * - Q at 5 MHz, 10 mismatch samples at tt
+     - 0.621 to 0.776
+     - not run
+   * - Top of the tuning range, ss_hot
+     - 6.01 MHz
+     - 5.93 MHz (Q passes 1.0)
+   * - Input noise, tt
+     - 189.8 uVrms
+     - 193.5 uVrms
+   * - HD3, ss_cold
+     - -42.5 dBc
+     - not run
+   * - Attenuation at 20 MHz, worst corner
+     - 22.60 dB (ss_hot)
+     - 22.34 dB (ff_hot)
+
+Q at ss_hot on the extracted DDOFA (0.802) and at ss_cold with the compensation change
+(0.636) stay outside 0.64 to 0.78, and no capacitor ratio puts both columns inside. With the
+compensation change the tuning range ends at 5.93 MHz at ss_hot, the attenuation at 20 MHz
+falls under 22.5 dB at the fast corners, and the input noise rises over 190 uVrms. Each of
+those needs either smaller banks (a higher R, less lag) at the cost of the input noise, or
+less lag from the amplifier. With 24.7 and 76.8 pF banks and the compensation change, HD3
+at ss_cold read -43.5 dBc and the 10 mismatch samples 0.610 to 0.775 at tt.
+
+The model of errors and noise now fits the C2 bank as a direct capacitance beside a series
+RC (``fit_split_bank``), from the same ac run of c2_bank alone, over 100 kHz to 100 MHz.
+The output node's admittance in the node equations is that pair, and only Rb's noise is
+injected there. The model bench at tt on the committed tree (extracted DDOFA) fitted C2 at
+72.60 pF, 18.15 pF of it direct and 54.44 pF behind 367.7 ohm, and C1 at 23.31 pF behind
+201.7 ohm. That run fitted the direct part in log scale, and the committed fit, which lets
+it reach zero, returns the same three values from the run's data. Its f0 is within 0.39%
+of the transistors' from 4 to 6 MHz, Q at 5 MHz is 0.687
+against 0.688, and the input noise 190.13 against 190.09 uVrms (.noise estimate). HD3 reads
+-52.9 dBc in the model against -43.4 dBc on the transistors, still open as above.
+
+The planted fault tests/faults/c2_unit_missing.patch now leaves out the unit that sits
+straight on the output. Leaving out a unit behind the lead instead takes C2 from 72.6 to
+54.5 pF but also cuts Rb C2b^2 to 0.44 of its value, so the lost damping cancels the lower
+capacitor ratio: on a patched copy of the committed tree the ac bench read Q 0.699 at tt
+and 0.640 to 0.770 over the 10 samples (extracted DDOFA), and the row still passed.
+With the direct unit left out, the ac bench on a patched copy of the committed tree reads Q
+0.430 at tt (extracted DDOFA), six samples read 0.442 to 0.482, and the VC search finds no
+5 MHz setting in the other four, so q_5mhz_mismatch fails. The model's fit of the bank,
+given the committed bank's simulated admittance less its direct part, returns 54.4 pF
+behind 367.7 ohm with no direct part, so the fault moves the model's C2. The model bench
+itself was not run on the patched copy.

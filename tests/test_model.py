@@ -32,7 +32,8 @@ def linear_triode(k=2e-3, vg0=1.0):
 def ideal_filter(triode, temp=27.0):
     amplifier = model.Amplifier(1e6, 1e15, 1e15, 1e15, 1e16, 0.0, 0.0, 0.0,
                                 np.array([1.0, 1e12]), np.full(2, 1e-30))
-    return model.Filter(triode, amplifier, model.SeriesRC(0.0, C1), model.SeriesRC(0.0, C2),
+    return model.Filter(triode, amplifier, model.SeriesRC(0.0, C1),
+                        model.SplitBank(0.25 * C2, model.SeriesRC(0.0, 0.75 * C2)),
                         model.SeriesRC(0.0, 0.0), model.Loads(0.0, 0.0, 0.0), temp=temp)
 
 
@@ -141,6 +142,53 @@ def test_series_rc_fit():
     assert rc.capacitance == pytest.approx(30e-12, rel=1e-9)
     with pytest.raises(model.ModelError):
         model.fit_series_rc(freq, -impedance)
+
+
+def split_impedance(freq, direct=17e-12, resistance=360.0, capacitance=51e-12):
+    s = 2j * np.pi * freq
+    return 1 / (s * direct + s * capacitance / (1 + s * resistance * capacitance))
+
+
+def test_split_bank_fit():
+    freq = np.logspace(5, 8, 61)
+    bank = model.fit_split_bank(freq, split_impedance(freq))
+    assert bank.direct == pytest.approx(17e-12, rel=1e-6)
+    assert bank.lead.resistance == pytest.approx(360.0, rel=1e-6)
+    assert bank.lead.capacitance == pytest.approx(51e-12, rel=1e-6)
+    assert bank.capacitance == pytest.approx(68e-12, rel=1e-6)
+    # the two parts swapped in size come back swapped, not averaged
+    swapped = model.fit_split_bank(freq, split_impedance(freq, 51e-12, 360.0, 17e-12))
+    assert swapped.direct == pytest.approx(51e-12, rel=1e-6)
+    assert swapped.lead.capacitance == pytest.approx(17e-12, rel=1e-6)
+
+
+def test_bank_without_a_direct_part_fits():
+    freq = np.logspace(5, 8, 61)
+    bank = model.fit_split_bank(freq, 100 + 1 / (2j * np.pi * freq * 30e-12))
+    assert bank.direct < 1e-3 * 30e-12
+    assert bank.lead.resistance == pytest.approx(100, rel=1e-3)
+    assert bank.capacitance == pytest.approx(30e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("impedance", [
+    lambda freq: 1 / (2j * np.pi * freq * 68e-12),
+    lambda freq: -split_impedance(freq),
+    lambda freq: split_impedance(freq) * (1 + 0.2 * np.sin(np.arange(freq.size))),
+    lambda freq: np.full(freq.size, np.nan),
+])
+def test_bad_split_bank_fails(impedance):
+    freq = np.logspace(5, 8, 61)
+    with pytest.raises(model.ModelError):
+        model.fit_split_bank(freq, impedance(freq))
+
+
+def test_split_lead_noise_is_its_resistor_alone():
+    # the direct part is noiseless: far above the lead's zero the current is 4kT / Rb
+    bank = model.SplitBank(17e-12, model.SeriesRC(360.0, 51e-12))
+    freq = np.array([10e9])
+    assert bank.noise_current(freq, BOLTZMANN_300K)[0] == pytest.approx(BOLTZMANN_300K / 360.0, rel=1e-3)
+    low = bank.noise_current(np.array([1e3]), BOLTZMANN_300K)[0]
+    assert low == pytest.approx(BOLTZMANN_300K * 360.0 * (2 * math.pi * 1e3 * 51e-12) ** 2, rel=1e-3)
 
 
 @pytest.mark.parametrize("gate, conductance", [

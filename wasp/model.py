@@ -243,6 +243,28 @@ class SeriesRC:
         s = 2j * np.pi * np.asarray(freq)
         return s * self.capacitance / (1 + s * self.resistance * self.capacitance)
 
+    def noise_current(self, freq, four_kt):
+        """Short-circuit current density squared of the resistor's noise (A^2/Hz)."""
+        return four_kt * self.resistance * np.abs(self.admittance(freq)) ** 2
+
+
+@dataclass(frozen=True)
+class SplitBank:
+    """A bank split into a direct capacitance on its node and a part behind its own lead."""
+
+    direct: float
+    lead: SeriesRC
+
+    @property
+    def capacitance(self):
+        return self.direct + self.lead.capacitance
+
+    def admittance(self, freq):
+        return 2j * np.pi * np.asarray(freq) * self.direct + self.lead.admittance(freq)
+
+    def noise_current(self, freq, four_kt):
+        return self.lead.noise_current(freq, four_kt)
+
 
 def fit_series_rc(freq, impedance, top=10e6):
     freq, impedance = _sweep(freq, impedance, "freq", "impedance", 2)
@@ -254,6 +276,43 @@ def fit_series_rc(freq, impedance, top=10e6):
     if resistance <= 0 or capacitance <= 0:
         raise ModelError(f"not a series RC: {resistance:.4g} ohm, {capacitance:.4g} F")
     return SeriesRC(resistance, capacitance)
+
+
+BANK_TOLERANCE = 0.02
+
+
+def fit_split_bank(freq, impedance):
+    """Direct capacitance, lead resistance and lead capacitance of a split bank, fitted to
+    its admittance over the whole sweep. A bank without a direct part fits with direct
+    near zero."""
+    freq, impedance = _sweep(freq, impedance, "freq", "impedance", 4)
+    if np.any(impedance == 0):
+        raise ModelError("the bank's impedance is zero at some frequency")
+    admittance = 1 / impedance
+    omega = 2 * np.pi * freq
+    total = admittance[0].imag / omega[0]
+    top = admittance[-1].imag / omega[-1]
+    conductance = admittance[-1].real
+    if not total > top > 0 or conductance <= 0:
+        raise ModelError(f"not a split bank: {total:.4g} F at the bottom, {top:.4g} F and "
+                         f"{conductance:.4g} S at the top")
+
+    # the direct part as a share of the whole, so that it may reach zero
+    def bank(p):
+        return SplitBank(p[0] * total, SeriesRC(math.exp(p[1]), (1 - p[0]) * total * math.exp(p[2])))
+
+    def residual(p):
+        error = bank(p).admittance(freq) / admittance - 1
+        return np.concatenate([error.real, error.imag])
+
+    start = [top / total, -math.log(conductance), 0.0]
+    result = least_squares(residual, start, bounds=([0.0, -np.inf, -1.0], [0.99, np.inf, 1.0]))
+    worst = float(np.abs(residual(result.x)).max())
+    if not result.success or worst > BANK_TOLERANCE:
+        raise ModelError(f"split bank fit misses the admittance by {100 * worst:.1f}%")
+    fitted = bank(result.x)
+    return SplitBank(float(fitted.direct), SeriesRC(float(fitted.lead.resistance),
+                                                    float(fitted.lead.capacitance)))
 
 
 # filter
@@ -279,7 +338,7 @@ class Filter:
     triode: Triode
     amplifier: Amplifier
     c1: SeriesRC
-    c2: SeriesRC
+    c2: SplitBank
     bypass: SeriesRC
     loads: Loads
     temp: float = 27.0
@@ -377,8 +436,7 @@ class Filter:
         four_kt = 4 * BOLTZMANN * (self.temp + CELSIUS)
         amplifier = self.amplifier
         conductance = self.conductance(vc)
-        bypass = self.bypass
-        bypass_current = four_kt * bypass.resistance * np.abs(bypass.admittance(freq)) ** 2
+        bypass_current = self.bypass.noise_current(freq, four_kt)
         matrix, _ = self.matrix(freq, vc)
 
         def through(into, out_of=None):
@@ -390,8 +448,8 @@ class Filter:
             "rf": 2 * four_kt * conductance * rf,
             "ra": 2 * four_kt * conductance * ra,
             "bypass": 2 * bypass_current * (rf + ra),
-            "c1_lead": 2 * four_kt * self.c1.resistance * np.abs(self.c1.admittance(freq)) ** 2 * through(A),
-            "c2_lead": 2 * four_kt * self.c2.resistance * np.abs(self.c2.admittance(freq)) ** 2 * through(OUT),
+            "c1_lead": 2 * self.c1.noise_current(freq, four_kt) * through(A),
+            "c2_lead": 2 * self.c2.noise_current(freq, four_kt) * through(OUT),
         }
         core = amplifier.input_noise(freq) ** 2
         pair = amplifier.pair_noise(freq) ** 2
