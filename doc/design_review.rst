@@ -228,8 +228,8 @@ After the corners were closed on the drawn DDOFA the plan gained a bias that hol
 lag-setting transconductances over temperature and the measurement of every loop by double
 injection, and its third reading found V1 to V5. The servo and the long bank leads that
 answer them were then reviewed as a written proposal, before they were built into the
-filter, by a reviewer who had no part in them, whose findings are P1 to P3. The reviewer stood an ideal current in for
-the servo on copies of the landed circuits and ran operating points and the loop bench
+filter, by a reviewer who had no part in them, whose findings are P1 to P3. The reviewer
+stood an ideal current in for the servo on copies of the landed circuits and ran operating points and the loop bench
 there (schematic). A first cut of the servo was built on a separate branch while the review
 ran, and the findings were applied before it was merged.
 
@@ -308,3 +308,66 @@ ran, and the findings were applied before it was merged.
        and the servo's mirror widened to W 32. The replica's tail sigma fell from 19% to
        9% (bias bench, 10 samples at tt).
      - q_5mhz_mismatch, the bias bench's mismatch run
+
+Once the servo had landed, double injection showed the second loop at 27.4 deg with the
+triodes open, and the landed netlists traced it to the lead in series with the whole C2
+bank. The plan gained its requirement on the output node inside the second loop and a
+corrected requirement on the open-triode margin, and its fourth reading found W1 to W6. The
+C2 split and the compensation change that answer them are described in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 30 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The 202 ohm lead in series with the whole C2 bank leaves the output resistive above
+       11.6 MHz, and X2, Y2 and Z2 all drive it, so the second loop sees the bypass plus
+       about three times the lead up to its crossover: 37.7 deg at tt and 27.4 deg at
+       ss_cold with the triodes open.
+     - blocks pm_ddofa2
+     - C2 is split into one unit straight on the output and three behind their own lead of
+       about 360 ohm, so the output stays capacitive above f0.
+     - stab, second loop, every point and corner by double injection
+   * - W2
+     - A floor on the triodes' gate voltage doesn't bound R once a DC input is held, and no
+       stab point had VC = 0 V with the input held.
+     - risks every loop margin at a legal input
+     - No floor is used. The stab bench opens every loop at VC = 0 V with 200 mV held
+       (point vc0_held).
+     - stab at every corner
+   * - W3
+     - The loop bench's row on the amplifier alone runs up to an open triode, and the first
+       loop is the same amplifier with the same load, 10 to 13 deg short of 60 at the fast
+       corners.
+     - blocks pm_block, pm_ddofa1
+     - The amplifier's compensation is changed (zero resistor, bypass resistor, the output
+       mirror's diodes and the X hold's sense pairs, design notes), and its lag at 5 MHz is
+       carried back into the capacitor ratio.
+     - loop (pm_block), stab first loop and X holds, every corner
+   * - W4
+     - The second loop's points other than VC = 0 V were read by voltage injection alone,
+       8 to 10 deg high, so its tuning settings at the cold corners sat near 48 to 58 deg.
+     - blocks pm_ddofa2 at the tuning settings
+     - Every stab point of every loop is taken by double injection, each on its own
+       operating point, and each point's margin by both methods is printed in the bench's
+       log.
+     - stab at every corner; ``make crossings`` at the fast-cold passives-high crossing
+   * - W5
+     - The C2 lead both damps the filter and lowers R at 5 MHz. Moving the damping onto
+       C1 or into a larger bypass loses the second job (noise near 209 uVrms, HD3 near
+       -39.5 dBc) or spreads Q (0.58 to 0.89).
+     - other ways fail noise_in, hd3, q_5mhz, tune_high
+     - The split keeps both jobs, and the noise, HD3 at ss_cold and the attenuation at
+       20 MHz are held in the acceptance.
+     - noise at tt, hd3 and ac at every corner
+   * - W6
+     - A replica-set floor on the gate would track the wrong threshold and fight the
+       radio's tuning source.
+     - risks idd_active and the disabled state
+     - Withdrawn with W2.
+     - none needed
