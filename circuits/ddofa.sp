@@ -30,9 +30,10 @@ xfmir2 fe2 fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32
 
 * compensation
 * 4 pF to ground keeps the crossover near 40 mhz with 1.2 kohm on x
-* 2.0 kohm of poly puts the zero near 20 mhz, below the crossover of an open triode;
+* 1.4 kohm of poly puts the zero near 30 mhz, below the crossover of an open triode; that
+* crossover scales with this resistor, and 2.0 kohm pushed it among the folding and mirror poles
 * an nfet in triode here rose 40% at ss_cold and 1.62 v and pushed that crossover past 300 mhz
-xrz g gc vss sky130_fd_pr__res_high_po w=1 l=5
+xrz g gc vss sky130_fd_pr__res_high_po w=1 l=3.14
 xcc gc vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * output transconductor
@@ -47,6 +48,11 @@ xdcasp dp ncas dpl vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=1 ad=4.35 as=4.35 p
 xdcasn dn ncas dnl vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xdp dpl dp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xdn dnl dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* about 0.2 pF on each diode's cascode source: above 100 mhz the diode's current lags, so the
+* mirror's gain rises and leads the phase at the open-triode crossover; more, or a larger
+* bypass resistor, lifts the loop's gain near 300 mhz to 1 at ss_cold
+xcdp dpl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=20
+xcdn dnl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=20
 
 * output pairs
 * 150 uA a branch, sinks at gm 1.4 mS
@@ -99,13 +105,15 @@ xpdiode pcml pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.5 nf=1 ad=3.77 as=
 * each pair compares one x node with the far end of its own resistor, so a differential
 * signal leaves the summed drain currents unchanged
 * 25 uA tails, five pbias units
-* w 40 l 1 in weak inversion: gm near 0.25 mS, and a low vsg leaves the tails room with x at 0.7 v
+* w 30 l 1 in weak inversion: gm near 0.25 mS, and a low vsg leaves the tails room with x at 0.7 v
+* w 40 loaded x and the output enough to cost the hold 3 deg at ff_hot, and w 20 lost the
+* operating point at ss_cold with vc at vdd
 xmta ma pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xmtb mb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xmxp ex xsp ma ma sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmfp vi fsp ma ma sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmxn ex xsn mb mb sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xmfn vi fsn mb mb sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmxp ex xsp ma ma sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xmfp vi fsp ma ma sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xmxn ex xsn mb mb sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xmfn vi fsn mb mb sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 * lvt mirror: ex sits near 0.5 v, so the x-side pair stays saturated at ff_hot
 xmex ex ex vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmem vi ex vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

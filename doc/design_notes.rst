@@ -889,6 +889,193 @@ for the first loop at VC = vdd (stab bench, tt, extracted; 44.6, 48.2, 54.9, 52.
 deg before). The schematic's pm_block at tt moved from 67.9 to 68.2 deg with the quad's
 new drain areas. The whole sign-off run's figures are in the README.
 
+Compensation for the open triode at the fast corners
+----------------------------------------------------
+
+With the triodes open, each amplifier's loop crosses over near 80 MHz at ff_hot and 160
+MHz at ff_cold, and its gain above the zero of Rz and Cc is nearly flat, about
+gm_in Rz gm_out times the X node's impedance. The margin therefore depends on where the
+two zeros (Rz with Cc, the bypass resistor with its 1 pF) sit against that crossover, and
+on the folding, mirror and diode poles behind it. Three changes were taken:
+
+- Rz from 2.0 to 1.39 kohm (l 3.14), and each triode's bypass resistor from 0.70 to 1.35
+  kohm (l 3.0), so the bypass zero moves from about 230 to 120 MHz.
+- About 0.2 pF of MIM (w 5, l 20) from each output diode's cascode source (dpl, dnl) to
+  vss. Above about 100 MHz the diode's current lags, so the 1:2 mirror's gain rises and
+  its phase leads at the crossover.
+- The X hold's sense pairs from W 40 to W 30, which lightens the gate load on X and on
+  the output.
+
+The cell grew from 82.7 by 356.9 um to 87.6 by 354.4 um (31,048 um2 by the signoff run's
+area figure), since the two new capacitors stand beside the hold's capacitor.
+
+All figures below come from the extracted DDOFA. The loop bench's figures are pm_block
+(signoff run on signoff/ddofa.toml). The stab figures were taken on a copy of the tree
+with C2 split as the plan's requirement 7 asks (17 pF direct, 51 pF behind 359 ohm of
+res_high_po), by double injection, with a reduced copy of the stab bench that opens only
+the VC = 0 V points where the table says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant on commit 3b4f057 (loop bench, pm_block, deg)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Commit 3b4f057 as built
+     - 54.6
+     - 61.6
+     - 59.7
+     - 48.6
+     - 50.5
+   * - Rz 1.39 kohm, bypass 1.09 kohm
+     - 63.4
+     - 72.6
+     - 67.5
+     - 58.4
+     - 53.7
+   * - as above, folding cascodes and mirror at 60 uA instead of 40 uA
+     -
+     -
+     -
+     -
+     - 54.6
+   * - Rz 1.39 kohm, bypass 1.65 kohm
+     - 67.2
+     -
+     -
+     - 60.8
+     - 60.3
+   * - Rz 1.39 kohm, bypass 1.94 kohm
+     - 63.4
+     -
+     -
+     - 56.8
+     - 62.9
+   * - Rz 1.55 kohm, bypass 1.65 kohm
+     - 62.9
+     -
+     -
+     - 56.2
+     - 61.6
+   * - Rz 1.2 kohm, bypass 1.5 kohm
+     - 66.7
+     -
+     -
+     - 61.9
+     - 54.5
+   * - Rz 1.39 kohm, bypass 1.65 kohm, 0.2 pF on dpl and dnl
+     - 72.7
+     - 46.1
+     - 78.9
+     - 65.3
+     - 64.4
+   * - Rz 1.39 kohm, bypass 1.09 kohm, 0.2 pF
+     - 69.9
+     - 80.7
+     - 74.4
+     - 64.6
+     - 57.4
+   * - Rz 2.0 kohm, bypass 1.09 kohm, 0.2 pF
+     - 58.5
+     - 10.4
+     - 65.7
+     - 50.4
+     - 60.8
+   * - Built: Rz 1.39 kohm, bypass 1.35 kohm, 0.2 pF, sense pairs W 30
+     - 73.5
+     - 74.9
+     - 78.8
+     - 67.1
+     - 61.4
+
+Copies of the extracted loop deck at ff_hot with 30 fF taken off one net at a time gave
+the mirror gate fd 2.4 deg, f1 and f2 1.2 deg, g 1.1 deg and dp and dn 1.0 deg, while 30
+fF taken off dpl and dnl lost 0.5 deg. Adding 100, 200 and 400 fF there gave 1.8, 3.6
+and 7.3 deg at ff_hot, but 400 fF gained only 0.2 deg at ff_cold where 200 fF gained 4.3. The
+mirror at L 0.35 instead of 0.5 gained about 1 deg, and the output pair at L 0.35 lowered
+gm_out so far that the excess phase at 5 MHz rose from 8.2 to 11.7 deg at ff_hot. Neither
+was taken.
+
+The capacitor on dpl makes the gain above 100 MHz rise, so at ss_cold, where both poly
+resistors are high, the loop's gain at 200 to 300 MHz comes close to 1. With the bypass
+at 1.35 kohm it comes to 0.84 near 300 MHz at -150 deg (loop bench, ss_cold, sense pairs at W 40). A larger
+bypass resistor or Rz lifts it through 1, and the crossover then jumps past 250 MHz: 46.1
+deg with 1.65 kohm, 10.4 deg with Rz at 2.0 kohm.
+
+The X holds cross near 50 MHz through the X node. On the reduced stab bench at VC = 0 V
+(Rz 1.39 kohm, bypass 1.35 kohm, 0.2 pF) they kept 57.0 and 59.1 deg at ff_hot and
+ff_cold with the sense pairs at W 40. Halving the sense pairs gave 62.0 and 64.2 deg, a
+0.75 pF xci 60.6 and 61.6, xri at 30 um instead of 20 um 50.8 and 51.3. The W 20 pairs
+lost the operating point at ss_cold with VC at vdd, where the bench found no crossover at
+all, so W 30 was built (59.7 deg at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Built, stab bench, C2 split on a copy (deg)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - first loop, lowest point
+     - 73.0
+     - 75.9
+     - 75.6
+     - 66.7
+     - 60.9
+   * - second loop, lowest point
+     - 70.6
+     - 64.8
+     - 76.7
+     - 63.8
+     - 62.6
+   * - first CMFB, second CMFB
+     - 93.6, 103.6
+     - 93.4, 102.0
+     - 94.0, 103.7
+     - 93.1, 102.8
+     - 92.5, 102.8
+   * - first X hold, second X hold
+     - 65.2, 64.8
+     - 67.7, 67.7
+     - 66.5, 66.3
+     - 62.2, 61.8
+     - 60.3, 59.7
+   * - servo
+     - 67.2
+     - 67.4
+     - 69.2
+     - 65.3
+     - 75.4
+   * - first loop at VC = vdd (stretch)
+     - 34.2
+     - 40.9
+     - 57.7
+     - 20.4
+     - 22.3
+
+The lowest point of every differential loop and X hold is VC = 0 V at every corner, except
+the first loop at ss_hot (6 MHz setting). At ff_hot with VC = 0 V and 200 mV held the
+loops read 61.1, 62.7, 61.5 and 60.4 deg (reduced stab bench). The tuning settings are
+read by voltage injection alone, at 88 deg or more.
+
+The first loop at VC = vdd fell from 46.4 to 34.2 deg at tt (reduced stab bench), because
+its crossover there lies near the zero of Rz and Cc, which moved from 20 to 29 MHz. The
+row is a stretch row and was missed before.
+
+The lower Rz costs some of the zero's lead at 5 MHz. The converter's excess phase at 5
+MHz (loop bench) reads 8.42, 9.69, 13.00, 4.70 and 8.21 deg at tt, ss_cold, ss_hot,
+ff_cold and ff_hot, against 7.94, 8.95, 11.93, 4.52 and 7.89 before. With the C2 split on
+a copy, the ac bench reads Q at 5 MHz as 0.691, 0.669, 0.844, 0.653 and 0.773 at those
+corners (0.792 at ss_hot and 0.767 at ff_hot before), so ss_hot leaves the window until
+the capacitor ratio is re-centred. 1/Q spans 0.347 against the window's 0.447. Q at the 6
+MHz setting reads 1.131 at ss_hot and 0.871 at ff_hot (stab bench). The input noise at tt
+moved from 189.7 to 190.8 uVrms (noise bench, split copy).
+
 Output offset
 -------------
 

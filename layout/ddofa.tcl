@@ -67,10 +67,10 @@ set devices {
     xpdiode  pfet_01v8_lvt 13   0.5  1  pcml pcm   vdd  vdd  1
     xmta     pfet_01v8_lvt 20   1    5  ma   pbias vdd  vdd  1
     xmtb     pfet_01v8_lvt 20   1    5  mb   pbias vdd  vdd  1
-    xmxp     pfet_01v8_lvt 40   1    4  ex   xsp   ma   ma   2
-    xmfp     pfet_01v8_lvt 40   1    4  vi   fsp   ma   ma   2
-    xmxn     pfet_01v8_lvt 40   1    4  ex   xsn   mb   mb   2
-    xmfn     pfet_01v8_lvt 40   1    4  vi   fsn   mb   mb   2
+    xmxp     pfet_01v8_lvt 30   1    4  ex   xsp   ma   ma   2
+    xmfp     pfet_01v8_lvt 30   1    4  vi   fsp   ma   ma   2
+    xmxn     pfet_01v8_lvt 30   1    4  ex   xsn   mb   mb   2
+    xmfn     pfet_01v8_lvt 30   1    4  vi   fsn   mb   mb   2
     xmex     nfet_01v8_lvt 4    1    1  ex   ex    vss  vss  1
     xmem     nfet_01v8_lvt 4    1    1  vi   ex    vss  vss  1
     xst      pfet_01v8_lvt 128  1    32 st   pgm   vdd  vdd  1
@@ -83,7 +83,7 @@ set devices {
 
 # poly resistors, drawn upright with the first end at the top, body on the guard ring
 set resistors {
-    xrz      res_high_po   1    5    g    gc   vss
+    xrz      res_high_po   1    3.14 g    gc   vss
     xri      res_high_po   0.35 20   vi   vri  vss
 }
 
@@ -91,6 +91,8 @@ set resistors {
 set capacitors {
     xcc      gc   vss  44.7 44.7 2 2
     xci      vri  vss  16 16 1 1
+    xcdp     dpl  vss  5 20 1 1
+    xcdn     dnl  vss  5 20 1 1
 }
 
 # placement rows, top to bottom, one entry per drawn piece
