@@ -1075,6 +1075,8 @@ corners (0.792 at ss_hot and 0.767 at ff_hot before), so ss_hot leaves the windo
 the capacitor ratio is re-centred. 1/Q spans 0.347 against the window's 0.447. Q at the 6
 MHz setting reads 1.131 at ss_hot and 0.871 at ff_hot (stab bench). The input noise at tt
 moved from 189.7 to 190.8 uVrms (noise bench, split copy).
+HD3 at ss_cold moved from -42.4 to -41.6 dBc (hd3 bench, split copy), inside the limit of
+-40 dBc but with less of the 3 dB the plan asks to keep.
 
 Output offset
 -------------
