@@ -200,3 +200,10 @@ def test_refine_refuses_a_bad_bracket_or_sweep(monkeypatch):
         bench.refine(None, 5e6, [(0.9, float("nan"))] + GRID[1:], None, "search")
     with pytest.raises(bench.BenchError, match="no lowpass"):
         bench.refine(None, 5e6, GRID, None, "search")
+
+
+def test_bracket_keeps_to_the_working_branch():
+    # below threshold the fit gave 2.28 GHz at 0.99 V on an ff_cold sample
+    points = [(0.99, 2.28e9), (1.09, 0.90e6), (1.19, 3.06e6), (1.29, 7.38e6), (1.39, 9.81e6)]
+    assert bench.bracket(5e6, points) == ((1.19, 3.06e6), (1.29, 7.38e6))
+    assert bench.bracket(5e6, list(reversed(points))) == ((1.19, 3.06e6), (1.29, 7.38e6))

@@ -427,14 +427,19 @@ def find_vc(corner, targets_hz, circuit_for=None, name="search", clamp=False):
 
 def bracket(target, points):
     """The two neighbouring settings, in order of vc, whose f0 lie on either side of the
-    target: the first such pair from the low end of vc."""
+    target: the first such pair from the high end of vc.
+
+    Below the triodes' threshold the response is no lowpass within the ac sweep, and a fit
+    there can return any f0 (2 GHz with Q 0.0003 at ff_cold), so the pair is taken on the
+    working branch at the top of vc.
+    """
     points = sorted(points)
     if len(points) < 2:
         raise BenchError(f"f0 = {target / 1e6:g} MHz needs at least two swept settings, got {len(points)}")
     bad = [vc for vc, f0 in points if not (np.isfinite(vc) and np.isfinite(f0) and f0 > 0)]
     if bad:
         raise BenchError(f"the setting at vc = {bad[0]} has no usable f0")
-    for low, high in zip(points, points[1:]):
+    for low, high in reversed(list(zip(points, points[1:]))):
         if min(low[1], high[1]) <= target <= max(low[1], high[1]):
             return low, high
     span = f"{min(f0 for _, f0 in points) / 1e6:.3f} to {max(f0 for _, f0 in points) / 1e6:.3f} MHz"
