@@ -23,8 +23,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wasp import bench, measure  # noqa: E402
 
 # 6 MHz with both banks 11.5% high: R = sqrt(3) / (2 pi f sqrt(C1 C2))
-BANK_C1 = 23.3e-12
-BANK_C2 = 72.6e-12
+BANK_C1 = 24.0e-12
+BANK_C2 = 70.5e-12
 CAP_HIGH = 1.115
 F_TOP = 6e6
 R_MIN = math.sqrt(3) / (2 * math.pi * F_TOP * math.sqrt(BANK_C1 * BANK_C2) * CAP_HIGH)

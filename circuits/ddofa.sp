@@ -29,12 +29,13 @@ xfmir1 fe1 fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32
 xfmir2 fe2 fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * compensation
-* 4 pF to ground keeps the crossover near 40 mhz with 1.2 kohm on x
-* 1.4 kohm of poly puts the zero near 30 mhz, below the crossover of an open triode; that
+* 3.6 pf to ground: the converter's lag at f0 follows cc, and at ss_hot 4 pf let q pass
+* 1.0 below 6 mhz; 3.3 pf cost the open-triode loop 2 deg more at ff_hot
+* 1.4 kohm of poly puts the zero near 32 mhz, below the crossover of an open triode; that
 * crossover scales with this resistor, and 2.0 kohm pushed it among the folding and mirror poles
 * an nfet in triode here rose 40% at ss_cold and 1.62 v and pushed that crossover past 300 mhz
 xrz g gc vss sky130_fd_pr__res_high_po w=1 l=3.14
-xcc gc vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xcc gc vss sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4
 
 * output transconductor
 * 150 uA tail at tt, thirty pgm units, for a 1:2 mirror into the output sinks

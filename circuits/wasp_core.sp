@@ -17,7 +17,7 @@ xct1p x1p xt1p sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xrt1p xt1p voutp vss sky130_fd_pr__res_high_po w=1 l=3.0
 xct1n x1n xt1n sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xrt1n xt1n voutn vss sky130_fd_pr__res_high_po w=1 l=3.0
-* c1 with its lead, 30.8 pf per side
+* c1 behind its lead, one bank a side
 xbank1p nap vss c1_bank
 xbank1n nan vss c1_bank
 
@@ -32,7 +32,8 @@ xct2p x2p xt2p sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xrt2p xt2p voutp vss sky130_fd_pr__res_high_po w=1 l=3.0
 xct2n x2n xt2n sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xrt2n xt2n voutn vss sky130_fd_pr__res_high_po w=1 l=3.0
-* c2 with its lead, 37.6 pf per side, and the 1 pf load beside it
+* c2, one unit on the output and three behind their lead, one bank a side; the 1 pf
+* load sits beside it
 xbank2p voutp vss c2_bank
 xbank2n voutn vss c2_bank
 

@@ -89,7 +89,7 @@ set resistors {
 
 # capacitors, top plate first, each an nx by ny array of the same total area
 set capacitors {
-    xcc      gc   vss  44.7 44.7 2 2
+    xcc      gc   vss  42.4 42.4 2 2
     xci      vri  vss  16 16 1 1
     xcdp     dpl  vss  5 20 1 1
     xcdn     dnl  vss  5 20 1 1
