@@ -2094,3 +2094,141 @@ With the direct unit left out, the ac bench on a patched copy of the committed t
 given the committed bank's simulated admittance less its direct part, returns 54.4 pF
 behind 367.7 ohm with no direct part, so the fault moves the model's C2. The model bench
 itself was not run on the patched copy.
+
+Compensation capacitor and the capacitor ratio
+----------------------------------------------
+
+With the compensation change above and the split C2 bank together, the converters' lag at
+5 MHz rose by about 1.1 deg at ss_hot, and Q at 5 MHz read 0.855 there (23.3 and 72.6 pF
+banks). Lowering C2/C1 brings ss_hot back, but Q at the 6 MHz setting still passes 1.0
+below 6 MHz at ss_hot, where the lag is largest, and the low samples at tt fall toward 0.6.
+The lag at f0 follows Cc, and the open-triode loop margin only weakly, so Cc was lowered
+from 4 to 3.6 pF, which narrows the spread of 1/Q over the corners from about 0.33 to 0.25.
+Every run below is ``signoff sim signoff/wasp.toml BENCH --corner CORNER`` on a scratch
+copy of commit 046d870 with the VC search's bracket on the working branch (extracted
+DDOFA). Banks are C1 and C2 a side, with the 202 ohm lead on C1 and one unit of C2 on the
+output and three behind about 360 ohm, unless the row says otherwise. The samples are the
+10 mismatch samples at tt, and the attenuation is the lowest over the corners run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cc, C1 and C2 a side
+     - Q, tt
+     - Q, lowest corner
+     - Q, highest corner
+     - Q, samples
+     - Tuning top, ss_hot
+     - Attenuation at 20 MHz
+   * - 4 pF, 23.3 and 72.6 pF
+     - 0.703
+     - 0.667 (ff_cold)
+     - 0.855 (ss_hot)
+     - 0.639 to 0.777
+     -
+     - 22.23 dB (ff_hot)
+   * - 4 pF, 24.5 and 69.1 pF
+     - 0.683
+     - 0.649 (ff_cold)
+     - 0.831 (ss_hot)
+     - 0.622 to 0.756
+     -
+     - 22.40 dB (ff_hot)
+   * - 4 pF, 25.4 and 66.6 pF
+     - 0.668
+     - 0.634 (ff_cold, of ff_cold and ss_hot)
+     - 0.811 (ss_hot)
+     - 0.608 to 0.739
+     - 5.67 MHz
+     - 22.59 dB (ff_cold, of tt, ff_cold and ss_hot)
+   * - 3.6 pF, 25.4 and 66.6 pF
+     -
+     - 0.613 (ff_cold, of ff_cold and ss_hot)
+     - 0.727 (ss_hot)
+     -
+     - 6.20 MHz
+     - 22.49 dB (ff_cold, of ff_cold and ss_hot)
+   * - 3.3 pF, 25.4 and 66.6 pF
+     -
+     - 0.599 (ff_cold, of ff_cold and ss_hot)
+     - 0.670 (ss_hot)
+     -
+     - 6.70 MHz
+     - 22.43 dB (ff_cold, of ff_cold and ss_hot)
+   * - 3.6 pF, 22.6 and 74.8 pF
+     - 0.671
+     - 0.640 (ss_cold)
+     - 0.779 (ss_hot)
+     - 0.616 to 0.762
+     - 6.02 MHz
+     - 21.83 dB (ff_hot)
+   * - 3.6 pF, 23.05 and 76.3 pF
+     - 0.669
+     - 0.639 (ss_cold)
+     - 0.781 (ss_hot)
+     - 0.614 to 0.763
+     - 5.96 MHz
+     - 21.82 dB (ff_hot)
+   * - 3.6 pF, 22.6 and 74.8 pF, two units of C2 on the output and two behind 808 ohm
+     - 0.746
+     - 0.696 (ff_cold, of ff_cold, ff_hot and ss_hot)
+     - 0.910 (ss_hot)
+     - 0.691 to 0.836
+     - 5.29 MHz
+     - 22.13 dB (ff_cold)
+   * - 3.6 pF, 24.7 and 68.5 pF, C1's lead 150 ohm
+     -
+     - 0.656 (ff_cold, of ff_cold, ff_hot and ss_hot)
+     - 0.824 (ss_hot)
+     -
+     - 5.77 MHz
+     - 22.10 dB (ff_hot)
+   * - 3.6 pF, 24.0 and 70.5 pF, C1's lead 170 ohm
+     -
+     - 0.654 (ff_cold, of ff_cold, ff_hot and ss_hot)
+     - 0.804 (ss_hot)
+     -
+     - 5.86 MHz
+     - 22.01 dB (ff_hot)
+   * - 3.6 pF, 23.65 and 71.5 pF
+     -
+     - 0.639 (ff_cold, of ff_cold, ff_hot and ss_hot)
+     - 0.760 (ss_hot)
+     -
+     - 5.99 MHz
+     - 21.98 dB (ff_hot)
+   * - 3.7 pF, 24.0 and 70.5 pF
+     -
+     - 0.639 (ff_cold, of ff_cold, ff_hot and ss_hot)
+     - 0.775 (ss_hot)
+     -
+     - 5.91 MHz
+     - 22.10 dB (ff_hot)
+   * - 3.6 pF, 24.0 and 70.5 pF (built)
+     - 0.650
+     - 0.634 (ff_cold, of ff_cold, ff_hot and ss_hot)
+     - 0.753 (ss_hot)
+     - 0.597 to 0.737
+     - 6.12 MHz
+     - 22.03 dB (ff_hot)
+
+The loop bench read pm_block 59.4, 65.7 and 74.1 deg at ff_hot, ff_cold and ss_cold with Cc
+at 3.6 pF (61.4, 67.1 and 74.9 at 4 pF), and 57.7, 64.4 and 73.4 deg at 3.3 pF, with the
+converter's excess phase at 5 MHz at ff_hot falling from 8.2 to 7.3 and 6.6 deg (banks of
+25.4 and 66.6 pF).
+
+Three rows bound the choice, and they pull apart. The tuning top at ss_hot needs Q at 5 MHz
+there under about 0.77 with Cc at 3.6 pF (less with more Cc, since Q then rises faster with
+f0); the tuning bench reads the top on its 20 mV grid of VC, so the figure moves in steps
+of about 0.1 MHz. The lowest of the 10 samples at tt sits about 0.053 under Q at tt, so Q
+at tt must stay at 0.653 or more. The attenuation at 20 MHz at ff_hot falls as Q rises and as
+the lag falls, and at Cc 3.6 pF it reaches 22 dB only with C2/C1 at 2.94 or less, where Q
+at tt is 0.650. No ratio and Cc in the runs above meet all three, and the design
+keeps the tuning top and the stopband and leaves one sample at 0.597 under the 0.6 of
+q_5mhz_mismatch. Lower leads on C1 raise Q at ss_hot faster than at tt, a second direct unit
+of C2 takes too much damping away, and larger banks lower the noise but widen the spread.
+The samples' spread comes from the servo's own mismatch, which moves the lag of both
+amplifiers together, and the corners' spread from the lag's growth with (R_poly C_mim)^2;
+a servo against a replica triode, which the plan names as its later step, would remove the
+second.
+

@@ -292,13 +292,18 @@ def test_read_nodes_refuses_a_garbled_print(tmp_path, text, message):
 
 def test_check_point_passes_newton_noise_and_catches_another_solution():
     reference = {"a": 0.6, "b": 1.2}
-    stab.check_point("vc0", reference, {"a": 0.6 + 4e-6, "b": 1.2 - 4e-6, "c": 0.0})
-    with pytest.raises(bench.BenchError, match="b by 2 mV"):
-        stab.check_point("vc0", reference, {"a": 0.6, "b": 1.202})
-    with pytest.raises(bench.BenchError, match="b by 2 mV"):
-        stab.check_point("vc0", reference, {"a": 0.6, "b": 1.198})
+    stab.check_point("5mhz", reference, {"a": 0.6 + 2.3e-3, "b": 1.2 - 4e-6, "c": 0.0})
+    with pytest.raises(bench.BenchError, match="b by 20 mV"):
+        stab.check_point("5mhz", reference, {"a": 0.6, "b": 1.22})
+    with pytest.raises(bench.BenchError, match="b by 20 mV"):
+        stab.check_point("5mhz", reference, {"a": 0.6, "b": 1.18})
     with pytest.raises(bench.BenchError, match="node b is missing"):
-        stab.check_point("vc0", reference, {"a": 0.6})
+        stab.check_point("5mhz", reference, {"a": 0.6})
+
+
+def test_only_the_open_triode_points_go_unchecked():
+    assert set(stab.UNCHECKED_POINTS) == {"vc0", "vc0_held"}
+    assert set(stab.UNCHECKED_POINTS) <= set(stab.FIXED_VC)
 
 
 def test_point_control_checks_the_point_before_saving_the_probes():

@@ -13,8 +13,8 @@ off between bursts and use its output as soon as ready rises. The corner is tune
                  └────────┘ Z ──► node A ──[Rz]──[C1 to vss]   │
                                     │                           │
            node A ──► A ┌────────┐ X ──► x2 ──[Ra pair]─────────┤
-                        │ DDOFA2 │◄── B (senses x2)             │
-                        └────────┘ Y, Z ─────────────────────────┴──[Rz]──[C2 to vss]
+                        │ DDOFA2 │◄── B (senses x2)             ├──[C2a to vss]
+                        └────────┘ Y, Z ─────────────────────────┴──[Rb]──[C2b to vss]
  ib, en ──► bias (servo, mirrors, vcm, power-down) vc ──► gate switch ──► triode gates
  clk, en ──► sequencer ──► hold (C1 shorted, output clamped), ready
 ```
@@ -27,11 +27,13 @@ of the output node, so that the input never reaches the output through Rf. The s
 converts node A into (vA - vout)/Ra, and its X, Y and Z pairs all drive C2, so
 H(s) = 1/(1 + s Rf C1 + s^2 Rf Ra C1 C2 / 3). Rf and Ra are nfet_01v8_lvt triode pairs on
 the tuning voltage, each device in deep n-well with its p-well on the common mode, and the
-capacitors are cap_mim_m3_1 banks (21.5 pF a side for C1, 54.0 pF for C2), each behind a
-res_high_po lead of about 200 ohm. A lead adds its R C to the filter's damping term, so
-it lowers Q as the amplifiers' lag raises it, and it grows with the poly at the slow
-corners, where that lag is largest. A 1 pF
-capacitor with about 700 ohm in series bypasses each triode, so that each amplifier's
+capacitors are cap_mim_m3_1 banks of four equal units a side. C1 (24.0 pF) sits behind a
+res_high_po lead of about 200 ohm. C2 (70.5 pF) is split: one unit sits straight on the
+output and three behind their own lead of about 360 ohm, so that the output node stays
+capacitive above f0, where the second amplifier's X, Y and Z pairs all drive it. A lead
+adds its R C to the filter's damping term, so it lowers Q as the amplifiers' lag raises
+it, and it grows with the poly at the slow corners, where that lag is largest. A 1 pF
+capacitor with about 1.35 kohm in series bypasses each triode, so that each amplifier's
 loop keeps a load when the triodes are open.
 
 Each DDOFA holds the common mode of its X pair at that of the far ends of its two
