@@ -49,6 +49,9 @@ xpcpu pcas en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xncsrc ncas pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xncas ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.8 nf=8 ad=1.16 as=1.45 pd=8.58 ps=10.73
 xncpd ncas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.5 pf on the line: the diode cascodes' gates see a negative resistance from the capacitors
+* on their sources, and without it the line rang at 330 mhz, 200 mv peak to peak, at ss
+xcdec ncas vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * common mode reference
 * lvt diode at about 12 uA a square, near its zero-temperature-coefficient point,

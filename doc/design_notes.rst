@@ -2103,6 +2103,19 @@ given the committed bank's simulated admittance less its direct part, returns 54
 behind 367.7 ohm with no direct part, so the fault moves the model's C2. The model bench
 itself was not run on the patched copy.
 
+Ringing of the cascode line
+---------------------------
+
+The bias bench failed at ss_cold and ss_hot after the compensation change, with ncas still
+outside its band at 1500 ns (whole sign-off run on commit 0403bf2). The line rang at about
+330 MHz with 200 mV peak to peak at both slow corners. Each output diode's cascode is a
+source follower from ncas into the new 0.2 pF on dpl or dnl, so its gate shows a negative
+resistance at high frequency, and ncas comes from a long diode of about 10 uA, which leaves
+the line at a high impedance. 0.5 pF of MIM from ncas to vss in the bias block stops it
+(bias bench, ss_cold and ss_hot, scratch copy): every line is flat to 0.1 mV over the last
+200 ns, and the start-up reads 174.5 and 175.9 ns. 1 pF gave the same. A series RC of 1 pF
+and about 2.7 kohm instead left the line ringing.
+
 Compensation capacitor and the capacitor ratio
 ----------------------------------------------
 
