@@ -20,9 +20,11 @@ holds its X node at the input and drives (vin - vout)/Rf into C1. The second dri
    H(s) = \frac{1}{1 + s R_f C_1 + s^2 R_f R_a C_1 C_2 / 3}
 
 Rf and Ra are nfet_01v8_lvt triode pairs whose gates follow VC. Both capacitors are
-cap_mim_m3_1 banks, C1 (25.3 pF a side) and C2 (66 pF a side), each behind a res_high_po
-lead Rz of about 200 ohm. The leads add Rz (C1 + C2) to the damping term and Rz C1 C2 Rf
-to the second-order term, so Q is set by the ratio of C2 to C1 together with the leads,
+cap_mim_m3_1 banks of four equal units. C1 (24.0 pF a side) sits behind a res_high_po lead
+of about 200 ohm. C2 (70.5 pF a side) has one unit straight on the output and three behind
+their own lead of about 360 ohm, so that the output stays capacitive above f0. The leads add
+to the damping term and to the second-order term, so Q is set by the ratio of C2 to C1
+together with the leads,
 and VC moves f0 alone. The lines that set the amplifiers' bandwidth follow a constant-gm
 servo in the bias block, which holds the gm of a replica of the amplifiers' input pair at
 the inverse of a res_high_po resistor over temperature.
@@ -205,51 +207,51 @@ takes K, VG0 and theta from a sweep of one triode block at each corner:
      - 4.35
      - 1.102
      - 0.19
-     - 24.4, 68.5
-     - 1.237
-     - 1.330
+     - 24.0, 70.5
+     - 1.230
+     - 1.305
    * - ss_cold
      - 6.14
      - 1.167
      - 0.08
-     - 27.3, 76.5
-     - 1.261
-     - 1.332
+     - 26.9, 78.8
+     - 1.254
+     - 1.314
    * - ss_hot
      - 3.21
      - 1.085
      - 0.19
-     - 27.3, 76.5
-     - 1.301
-     - 1.553
+     - 26.9, 78.8
+     - 1.283
+     - 1.460
    * - ff_cold
      - 7.16
      - 1.140
      - 0.31
-     - 21.7, 60.8
-     - 1.194
-     - 1.238
+     - 21.3, 62.6
+     - 1.191
+     - 1.230
    * - ff_hot
      - 3.47
      - 1.049
      - 0.25
-     - 21.7, 60.8
-     - 1.230
-     - 1.345
+     - 21.3, 62.6
+     - 1.224
+     - 1.318
 
 K, VG0, theta and the capacitors come from the model bench's block simulations, and the
 VC settings are those at which the model bench ran the filter (extracted DDOFA), whose
-f0 there lies within 3% of the target (whole sign-off run on commit 6016ff9). The
-continuous range with Q at most 1.0 reaches 6.01 MHz at ss_hot, where it ends at VC =
-1.56 V, and 6.65 MHz or more at the other corners (tune bench). Q at the 4, 5 and 6 MHz
-settings is 0.654, 0.678 and 0.728 at tt, and Q at the 6 MHz setting rises to 0.996 at
+f0 there lies within 3% of the target (whole sign-off run on commit 62b75db). The
+continuous range with Q at most 1.0 reaches 6.12 MHz at ss_hot, where it ends at VC =
+1.48 V, and 7.21 MHz or more at the other corners (tune bench). Q at the 4, 5 and 6 MHz
+settings is 0.632, 0.650 and 0.695 at tt, and Q at the 6 MHz setting rises to 0.955 at
 ss_hot (stab and ac benches).
 
 Performance
 -----------
 
 Every figure below comes from one whole sign-off run (``signoff run
-signoff/wasp.toml`` in ``.ci/run`` on a clean clone, commit 6016ff9). The analog rows
+signoff/wasp.toml`` in ``.ci/run`` on a clean clone, commit 62b75db). The analog rows
 simulate the filter with the drawn DDOFA extracted in both integrators and the other
 blocks as schematics. The worst figure is the worst over tt, ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with resistors
@@ -267,26 +269,26 @@ pending list with their analysis.
      - Source (bench)
    * - DC gain, VC for 5 MHz
      - -0.5 to 0.5 dB
-     - 0.117 dB
+     - 0.126 dB
      - tt only
      - met
      - extracted DDOFA (ac)
    * - Q, VC for 5 MHz
      - 0.6 to 0.82
-     - 0.678
-     - 0.797 (ss_hot)
+     - 0.650
+     - 0.619 (ss_cold) to 0.753 (ss_hot)
      - met
      - extracted DDOFA (ac)
    * - Q, 10 mismatch samples
      - 0.6 to 0.82
-     - 0.610 to 0.769
+     - 0.597 to 0.737
      - tt only
-     - met
+     - open
      - extracted DDOFA (ac)
    * - Attenuation at 20 MHz
      - at least 22 dB
-     - 23.9 dB
-     - 23.5 dB (ss_hot)
+     - 22.24 dB
+     - 22.03 dB (ff_hot)
      - met
      - extracted DDOFA (ac)
    * - Lowest f0 of the tuning range
@@ -297,33 +299,33 @@ pending list with their analysis.
      - extracted DDOFA (tune)
    * - Highest f0 of the tuning range
      - at least 6 MHz
-     - 7.68 MHz
-     - 6.01 MHz (ss_hot)
+     - 8.02 MHz
+     - 6.12 MHz (ss_hot)
      - met
      - extracted DDOFA (tune)
    * - Phase margin, first DDOFA
      - at least 55 deg
-     - 53.9 deg
-     - 47.3 deg (ff_cold)
-     - open
+     - 71.5 deg
+     - 58.9 deg (ff_hot)
+     - met
      - extracted DDOFA (stab)
    * - Phase margin, second DDOFA
      - at least 55 deg
-     - 37.7 deg
-     - 27.4 deg (ss_cold)
-     - open
+     - 69.4 deg
+     - 60.6 deg (ff_hot)
+     - met
      - extracted DDOFA (stab)
    * - Phase margin, first common-mode loops
      - at least 55 deg
-     - 53.5 deg
-     - 50.5 deg (ff_hot)
-     - open
+     - 65.0 deg
+     - 60.1 deg (ff_hot)
+     - met
      - extracted DDOFA (stab)
    * - Phase margin, second common-mode loops
      - at least 55 deg
-     - 52.9 deg
-     - 49.5 deg (ff_hot)
-     - open
+     - 64.6 deg
+     - 59.5 deg (ff_hot)
+     - met
      - extracted DDOFA (stab)
    * - Phase margin, constant-gm servo (own row)
      - at least 55 deg
@@ -333,19 +335,19 @@ pending list with their analysis.
      - extracted DDOFA (stab)
    * - HD3, 400 mVppd, 1 MHz
      - at most -40 dBc
-     - -43.7 dBc
-     - -42.3 dBc (ss_cold)
+     - -42.9 dBc
+     - -41.9 dBc (ss_cold)
      - met
      - extracted DDOFA (hd3)
    * - HD3 at tt (stretch)
      - at most -50 dBc
-     - -43.7 dBc
+     - -42.9 dBc
      - tt only
      - missed
      - extracted DDOFA (hd3)
    * - Input noise, 10 kHz to 5 MHz (.noise estimate)
      - at most 200 uVrms
-     - 184.2 uVrms
+     - 196.1 uVrms
      - tt only
      - met
      - extracted DDOFA (noise)
@@ -357,20 +359,20 @@ pending list with their analysis.
      - extracted DDOFA (wake)
    * - Settle error from ready
      - at most 1 %
-     - 0.132 %
-     - 0.338 % (ss_cold)
+     - 0.221 %
+     - 0.482 % (ss_cold)
      - met
      - extracted DDOFA (wake)
    * - Settled output against 200 mV (own row)
      - -0.5 to 0.5 dB
      - 0.24 dB
-     - 0.43 dB (ff_hot)
+     - 0.42 dB (ff_hot)
      - met
      - extracted DDOFA (wake)
    * - Bias lines within 1% from en (own row)
      - at most 200 ns
      - 162 ns
-     - 177 ns (ss_hot)
+     - 176 ns (ss_hot)
      - met
      - extracted DDOFA (bias)
    * - Supply current, disabled
@@ -387,26 +389,26 @@ pending list with their analysis.
      - extracted DDOFA (power)
    * - Output offset sigma, 30 samples (stretch)
      - at most 5 mV
-     - 6.24 mV
+     - 5.93 mV
      - tt only
      - missed
      - extracted DDOFA (offset)
    * - Q, VC for 4 MHz (stretch)
      - 0.6 to 0.82
-     - 0.654
-     - 0.610 (ss_cold)
-     - met
+     - 0.632
+     - 0.594 (ss_cold)
+     - missed
      - extracted DDOFA (stab)
    * - Q, VC for 6 MHz or the end of the span (stretch)
      - 0.6 to 0.82
-     - 0.728
-     - 0.996 (ss_hot)
+     - 0.695
+     - 0.955 (ss_hot)
      - missed
      - extracted DDOFA (stab)
    * - Model's f0 against the filter, five VC settings
      - at most 5 %
-     - 0.38 %
-     - 2.73 % (ss_cold)
+     - 0.47 %
+     - 2.97 % (ss_cold)
      - met
      - model against the extracted DDOFA (model)
    * - Sequencer bench failures
@@ -440,28 +442,27 @@ pending list with their analysis.
      - met
      - routed layout (flow)
 
-The phase margins are taken by double injection where they can set the row, and are the
-lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV held at the input,
-and VC = 0 V, where the triodes are open. Every miss lies at VC = 0 V, and at the tuning
-settings the differential loops keep 55.9 deg or more. The rows that the specification
-sets at tt alone were also run at every corner as stretch rows: input noise 150 to
-223 uVrms, active current 2.64 to 4.80 mA, disabled current up to 0.85 uA. The model's Q
-and input noise at tt lie within 0.2% and 0.01% of the transistors', and its HD3 reads
-11.7 dB off theirs.
+Every phase margin is taken by double injection at every point that the stab bench opens,
+and is the lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV held at
+the input, and VC = 0 V, where the triodes are open, with and without the held input. Every
+lowest point lies at VC = 0 V. The rows that the specification sets at tt alone were also
+run at every corner as stretch rows: input noise 163 to 232 uVrms, active current 2.64 to
+4.80 mA, disabled current up to 0.85 uA. The model's Q and input noise at tt lie within
+0.2% and 0.02% of the transistors', and its HD3 reads 7.8 dB off theirs.
 
 The drawn DDOFA passes DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic
-and netgen) on 29,520 um2. Its own loop margin as a converter into the triode load by
+and netgen) on 30,037 um2. Its own loop margin as a converter into the triode load by
 double injection (``signoff run signoff/ddofa.toml`` in the same ``.ci/run``, extracted)
-is 54.6 deg at tt, 61.6 at ss_cold, 59.7 at ss_hot, 48.6 at ff_cold and 50.5 at ff_hot,
-open at tt and the two fast corners.
+is 72.1 deg at tt, 74.1 at ss_cold, 77.5 at ss_hot, 65.7 at ff_cold and 59.4 at ff_hot.
 
 Curves
 ------
 
-The response, the wake-up, f0 and Q against VC, and the layout were redrawn on commit
-ab40768 (``make main``, ``make model-corners`` and ``make layout-plot``). The model's HD3
-and noise curves at tt were drawn on commit aa0f408, before the constant-gm servo and the
-present banks, and were not redrawn.
+The layout was redrawn on commit 62b75db (``make layout-plot``), and the model's HD3 and
+noise curves at tt on commit 0403bf2 (``make model-tt``, extracted DDOFA), which differs
+from 62b75db only by the decoupling capacitor on the bias line ncas. The response, the
+wake-up and f0 and Q against VC are from commit ab40768 (``make main`` and ``make
+model-corners``), before the C2 split and the compensation change.
 
 .. figure:: plots/response_tt.png
 
@@ -476,7 +477,7 @@ present banks, and were not redrawn.
 .. figure:: plots/model_hd3_tt.png
 
    HD3 against output amplitude at tt with a 1 MHz tone, from the model, with the
-   transistors' figure at 400 mVppd (``make model-tt``). The model reads 17.4 dB better
+   transistors' figure at 400 mVppd (``make model-tt``). The model reads 7.8 dB better
    than the transistors there, so the curve gives the shape of the law and not its level.
 
 .. figure:: plots/model_noise_tt.png

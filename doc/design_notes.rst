@@ -314,51 +314,59 @@ and cold is the sign-off corner ss_cold, whose figures come from the whole run. 
 passive crossings are corners of records/crossings.toml, which includes signoff/wasp.toml
 and adds them, so that they never join the locked corners. The supply crossing is ff_hot
 with ``--at vdd=1.62``. The target writes build/crossings/summary.md. Its last run, with
-the extracted DDOFA in both integrators on commit d73b357, gave:
+the extracted DDOFA in both integrators on commit 0403bf2 (the C2 split, the compensation
+change and Cc at 3.6 pF, before the decoupling capacitor on ncas; the stab runs with the
+operating-point check of commit 7712911), gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing (make crossings, extracted)
      - Q
+     - Attenuation at 20 MHz
      - Lowest margins, first and second differential loops
-     - Lowest X hold margins, first and second
+     - Lowest common-mode margins, first and second
      - HD3
    * - ff_hot at 1.62 V
-     - 0.867 (missed)
-     - 52.2 and 58.4 deg, both at VC = 0 V
-     - 53.9 and 53.5 deg
-     - -46.4 dBc
+     - 0.754
+     - 22.07 dB
+     - 58.2 and 60.3 deg
+     - 58.2 and 58.3 deg
+     - -46.0 dBc
    * - ss_cold_rclow
-     - 0.629
-     - 55.8 and 63.0 deg
-     - 50.7 and 51.3 deg
-     - -52.4 dBc
+     - 0.620
+     - 22.27 dB
+     - 57.3 and 53.9 deg (missed)
+     - 56.9 and 57.4 deg
+     - -47.5 dBc
    * - ss_hot_rclow
-     - 0.748
-     - 51.9 and 58.8 deg
-     - 50.6 and 50.4 deg
-     - -47.4 dBc
+     - 0.657
+     - 21.97 dB (missed)
+     - 59.4 and 59.4 deg
+     - 55.3 and 55.6 deg
+     - -48.0 dBc
    * - ff_cold_rchigh
-     - 0.594 (missed)
-     - 49.3 and 20.2 deg at VC = 0 V, 46.8 deg for the second with the input held
-     - 59.1 and 58.6 deg
-     - -42.8 dBc
+     - 0.652
+     - 22.67 dB
+     - 79.6 and 73.1 deg
+     - 71.5 and 71.3 deg
+     - -39.5 dBc (missed)
    * - ff_hot_rchigh
-     - 0.968 (missed)
-     - 58.3 deg (6 MHz) and 69.1 deg
-     - 60.1 and 59.5 deg
-     - -51.3 dBc
+     - 0.939 (missed)
+     - 23.27 dB
+     - 59.8 deg (6 MHz) and 75.1 deg
+     - 70.3 and 70.0 deg
+     - -45.9 dBc
 
-Every row that a crossing misses is already open at a sign-off corner (q_5mhz, pm_ddofa1,
-pm_ddofa2, pm_cmfb1 and pm_cmfb2), and signoff/pending names the crossings' figures
-beside the corners'. Two crossings go further than any corner. With fast devices and
-passives high at -40 C the second amplifier's loop falls to 20.2 deg with the triodes
-open and to 46.8 to 51.5 deg at the 4 MHz settings. The bypass and zero resistors are
-largest there, as at ss_cold, where the return ratio crosses on the bypass resistor's
-plateau, but the cause at this crossing was not isolated. Q there is 0.594, below the window,
-while fast devices with passives high at 85 C give 0.968. The attenuation at 20 MHz is
-25.2 to 26.5 dB and HD3 -42.8 dBc or better at every crossing.
+Four rows miss at a crossing while they are met at every sign-off corner, and each stands
+on the pending list under a crossings key. Fast devices with passives high at 85 C give the
+most lag against the leads' damping, so Q at 5 MHz reaches 0.939. Slow devices with
+passives low give the second loop its lowest margin with the triodes open (53.9 deg at
+-40 C), as at ss_cold, and the least lag, so the attenuation at 20 MHz at 85 C is the
+lowest (21.97 dB). Fast devices with passives high at -40 C give HD3 -39.5 dBc, where the
+triodes' overdrive at 5 MHz is smallest. None was mended in this round. The crossings' Q
+spread, 0.620 to 0.939, is the corners' spread widened by the passives, which the
+replica-triode servo named in the plan would narrow.
 
 Common-mode hold of the X nodes
 -------------------------------
@@ -1373,6 +1381,9 @@ own loop. That loop crosses at 7.3 MHz with 103.0 deg at ff_hot and at 6.5 MHz w
 at ff_cold, and |T| stays under -5.7 dB everywhere above 20 MHz in both runs (schematic, commit
 3b4f057). With the filter's loop closed the crossing reads 32.4 and 28.4 deg, the figure that
 the stretch row prints and the Q above 1 of the filter at VC = vdd that the step above shows.
+On commit 62b75db (C2 split, new compensation, Cc 3.6 pF) the same record reads 98.3 deg at
+8.2 MHz at ff_hot and 97.2 deg at 7.3 MHz at ff_cold with node A held, and 26.3 and 20.7
+deg at 11.6 and 14.6 MHz with the filter's loop closed.
 
 Model of errors and noise
 -------------------------
@@ -1958,18 +1969,6 @@ models and not the sheet resistance of res_high_po. The record corners now read 
 parameters of their own passives, as signoff's runs do. Record figures in these notes made
 before commit 66f9bfc at ss and ff corners carry the nominal sheet resistance.
 
-Closing figures
----------------
-
-The whole sign-off run on commit 6016ff9 (``.ci/run`` on a clean clone, extracted DDOFA)
-reads Q at 5 MHz from 0.631 (ss_cold) to 0.797 (ss_hot), 0.610 to 0.769 over the 10
-mismatch samples at tt, the top of the tuning range at 6.01 MHz at ss_hot (VC 1.56 V, where
-Q passes 1.0) and 6.65 MHz or more elsewhere, input noise 184.2 uVrms at tt, HD3 -42.3
-dBc at worst (ss_cold), and the servo's margin 65.3 deg or more. The plan's aims of Q
-inside 0.64 to 0.78, a tuning top of 6.3 MHz, 6 MHz at ss_hot below VC = 1.50 V (1.558 V)
-and HD3 3 dB under its limit are not reached. The loops' margins are listed on the pending
-list.
-
 Split of the C2 bank
 --------------------
 
@@ -2253,3 +2252,31 @@ amplifiers together, and the corners' spread from the lag's growth with (R_poly 
 a servo against a replica triode, which the plan names as its later step, would remove the
 second.
 
+Planted faults on the banks
+---------------------------
+
+In ``.ci/run`` on commit 62b75db the fault that leaves out the C2 unit on the output was not
+caught. Its patched filter reads Q 0.45 and 0.51 at the two corners where the ac bench finds
+a 5 MHz setting, but at the other three the VC search ends its six steps without one, so
+q_5mhz gets no value there instead of a failing one, and signoff counts no item that went
+from pass to fail. The fault stays and is listed on the pending list. A second fault leaves
+out one of the four units of the C1 bank. On a patched copy of that commit the ac bench read
+the attenuation at 20 MHz as 21.56 dB at ff_hot, 21.77 dB at tt and 21.85 dB at ff_cold,
+against the 22 dB of the stopband row, while Q stayed inside its window (0.678 to 0.802), so
+it is aimed at the stopband row. It moves the model's C1.
+
+Closing figures
+---------------
+
+The whole sign-off run on commit 62b75db (``.ci/run`` on a clean clone, extracted DDOFA)
+meets every loop margin at every corner by double injection: the first loop 58.9 deg and
+the second 60.6 deg at worst (ff_hot, VC = 0 V), the X holds 59.5 deg, the servo 65.3 deg,
+and the DDOFA alone (pm_block) 59.4 deg at ff_hot. Q at 5 MHz reads 0.619 (ss_cold) to
+0.753 (ss_hot), the top of the tuning range 6.12 MHz at ss_hot, the attenuation at 20 MHz
+22.03 dB at worst (ff_hot), HD3 -41.9 dBc at worst (ss_cold) and the input noise 196.1
+uVrms at tt. One row stays open, the lowest of the 10 mismatch samples of Q at tt (0.597,
+section on the compensation capacitor and the capacitor ratio). The input noise is over the
+plan's budget of 180 uVrms and 11.9 uVrms higher than on commit 6016ff9, HD3 at ss_cold misses
+the plan's -43 dBc and is 0.4 dB worse than there, the attenuation at 20 MHz keeps only
+0.03 dB over its limit at ff_hot, and Q at ss_cold and ff_cold lies under the plan's 0.64. The converters' excess phase at 5 MHz still moves 3.1 deg from -40 to 85
+C at ss and 3.2 deg at ff (loop bench), against the 1.5 deg aimed at.

@@ -71,7 +71,7 @@ rail, and 0.73 V as pfet_01v8_lvt (`make quad-op`).
 
 The [datasheet](doc/datasheet.rst) gives the macro's pins, operating conditions, timing,
 tuning law and every row with its curves. Every figure below was made by one whole
-`signoff run signoff/wasp.toml` on commit 6016ff9, in `.ci/run` on a clean clone, with
+`signoff run signoff/wasp.toml` on commit 62b75db, in `.ci/run` on a clean clone, with
 the drawn DDOFA extracted in both integrators (layout/ddofa.tcl, built by `make layout`).
 The triodes, the bias block, the switches, the capacitor banks and the sequencer are
 simulated from their schematics and gate netlist. The last column names the bench. The
@@ -80,90 +80,101 @@ are on the pending list, signoff/pending, with their analysis and attempts.
 
 | Row | Limit | tt | Worst corner | Status | Bench |
 |---|---|---|---|---|---|
-| DC gain, VC for 5 MHz | -0.5 to 0.5 dB | 0.117 dB | tt only | met | ac |
-| Q, VC for 5 MHz | 0.6 to 0.82 | 0.678 | 0.797 (ss_hot) | met | ac |
-| Q, 10 mismatch samples | 0.6 to 0.82 | 0.610 to 0.769 | tt only | met | ac |
-| Attenuation at 20 MHz | at least 22 dB | 23.9 dB | 23.5 dB (ss_hot) | met | ac |
+| DC gain, VC for 5 MHz | -0.5 to 0.5 dB | 0.126 dB | tt only | met | ac |
+| Q, VC for 5 MHz | 0.6 to 0.82 | 0.650 | 0.619 (ss_cold) to 0.753 (ss_hot) | met | ac |
+| Q, 10 mismatch samples | 0.6 to 0.82 | 0.597 to 0.737 | tt only | open | ac |
+| Attenuation at 20 MHz | at least 22 dB | 22.24 dB | 22.03 dB (ff_hot) | met | ac |
 | Lowest f0 of the tuning range | at most 4 MHz | 0.08 MHz | 0.24 MHz (ff_hot) | met | tune |
-| Highest f0 of the tuning range | at least 6 MHz | 7.68 MHz | 6.01 MHz (ss_hot) | met | tune |
-| Phase margin, first DDOFA | at least 55 deg | 53.9 deg | 47.3 deg (ff_cold) | open | stab |
-| Phase margin, second DDOFA | at least 55 deg | 37.7 deg | 27.4 deg (ss_cold) | open | stab |
-| Phase margin, first common-mode loops | at least 55 deg | 53.5 deg | 50.5 deg (ff_hot) | open | stab |
-| Phase margin, second common-mode loops | at least 55 deg | 52.9 deg | 49.5 deg (ff_hot) | open | stab |
+| Highest f0 of the tuning range | at least 6 MHz | 8.02 MHz | 6.12 MHz (ss_hot) | met | tune |
+| Phase margin, first DDOFA | at least 55 deg | 71.5 deg | 58.9 deg (ff_hot) | met | stab |
+| Phase margin, second DDOFA | at least 55 deg | 69.4 deg | 60.6 deg (ff_hot) | met | stab |
+| Phase margin, first common-mode loops | at least 55 deg | 65.0 deg | 60.1 deg (ff_hot) | met | stab |
+| Phase margin, second common-mode loops | at least 55 deg | 64.6 deg | 59.5 deg (ff_hot) | met | stab |
 | Phase margin, constant-gm servo (own row) | at least 55 deg | 67.2 deg | 65.3 deg (ff_cold) | met | stab |
-| HD3, 400 mVppd, 1 MHz | at most -40 dBc | -43.7 dBc | -42.3 dBc (ss_cold) | met | hd3 |
-| HD3 at tt (stretch) | at most -50 dBc | -43.7 dBc | tt only | missed | hd3 |
-| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 184.2 uVrms | tt only | met | noise |
+| HD3, 400 mVppd, 1 MHz | at most -40 dBc | -42.9 dBc | -41.9 dBc (ss_cold) | met | hd3 |
+| HD3 at tt (stretch) | at most -50 dBc | -42.9 dBc | tt only | missed | hd3 |
+| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 196.1 uVrms | tt only | met | noise |
 | Enable to ready, 200 mV held | at most 1.5 us | 1.025 us | 1.026 us (ss_cold) | met | wake |
-| Settle error from ready | at most 1 % | 0.132 % | 0.338 % (ss_cold) | met | wake |
-| Settled output against 200 mV (own row) | -0.5 to 0.5 dB | 0.24 dB | 0.43 dB (ff_hot) | met | wake |
-| Bias lines within 1% from en (own row) | at most 200 ns | 162 ns | 177 ns (ss_hot) | met | bias |
+| Settle error from ready | at most 1 % | 0.221 % | 0.482 % (ss_cold) | met | wake |
+| Settled output against 200 mV (own row) | -0.5 to 0.5 dB | 0.24 dB | 0.42 dB (ff_hot) | met | wake |
+| Bias lines within 1% from en (own row) | at most 200 ns | 162 ns | 176 ns (ss_hot) | met | bias |
 | Supply current, disabled | at most 2 uA |  | 0.85 uA (ff_hot only) | met | power |
 | Supply current, active | at most 5 mA | 3.51 mA | tt only | met | power |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 6.24 mV | tt only | missed | offset |
-| Q, VC for 4 MHz (stretch) | 0.6 to 0.82 | 0.654 | 0.610 (ss_cold) | met | stab |
-| Q, VC for 6 MHz or the end of the span (stretch) | 0.6 to 0.82 | 0.728 | 0.996 (ss_hot) | missed | stab |
-| Model's f0 against the filter, five VC settings | at most 5 % | 0.38 % | 2.73 % (ss_cold) | met | model |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 5.93 mV | tt only | missed | offset |
+| Q, VC for 4 MHz (stretch) | 0.6 to 0.82 | 0.632 | 0.594 (ss_cold) | missed | stab |
+| Q, VC for 6 MHz or the end of the span (stretch) | 0.6 to 0.82 | 0.695 | 0.955 (ss_hot) | missed | stab |
+| Model's f0 against the filter, five VC settings | at most 5 % | 0.47 % | 2.97 % (ss_cold) | met | model |
 | Sequencer bench failures | 0 | 0 | tt only | met | seq |
 | Unknown sequencer outputs after en low | 0 | 0 | tt only | met | seq |
 | Routing violations of the sequencer | 0 | 0 | tt only | met | flow |
 | Worst slack, slow view, 5% derate | at least 0 ns | 0.792 ns | tt only | met | flow |
 | Worst slack, fast view, 5% derate | at least 0 ns | 0.235 ns | tt only | met | flow |
 
-Every phase margin is taken by double injection where it can set the row (voltage
-injection alone elsewhere, and the design notes give both at every point). The margins
-are the lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV DC held at
-the input, and VC = 0 V, where the triodes are open. Every miss lies at VC = 0 V: at the
-tuning settings the differential loops keep 55.9 deg or more. A common-mode figure is
-the lower of the CMFB's margin (92 deg or more) and the X hold's. The second loop's misses
-come mostly from the 202 ohm lead on C2, which sits in that loop at high frequency (design
-notes). The sequencer counts are N_HOLD = 20 and N_SETTLE = 30.
+Every phase margin is taken by double injection at every point that the stab bench opens:
+the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV DC held at the input, and VC =
+0 V, where the triodes are open, with and without the held input. Each row is the lowest
+of its loop over these points, and the bench's log gives every point's margin by both
+injections. Every lowest point lies at VC = 0 V. A common-mode figure is the lower of the
+CMFB's margin (92 deg or more) and the X hold's. The sequencer counts are N_HOLD = 20 and
+N_SETTLE = 30.
+
+The one open row is the lowest mismatch sample of Q, 0.597 against 0.6. The samples sit
+about 0.053 under Q at tt, and with the compensation capacitor at 3.6 pF a higher C2/C1
+would lift them only by pushing the attenuation at 20 MHz at ff_hot under 22 dB and the top
+of the tuning range at ss_hot under 6 MHz (design notes).
 
 The rows that the specification sets at tt alone are also printed at every corner, as
-stretch rows of the project's own that gate nothing: input noise 150 to 223 uVrms, active current 2.64 to 4.80 mA, disabled current 0.007 to 0.85 uA, and offset sigma 4.3 to 5.4 mV over 10 samples. With VC at vdd,
-where f0 lies far above the tuning range, the first DDOFA's loop keeps 32.8 deg at ff_hot and 32.9 deg at ff_cold (missed,
-stretch rows), the second and the common-mode loops 92.4 deg or more. The model's Q and input
-noise at tt lie within 0.17% and 0.01% of the transistors', and its HD3 at 400 mVppd
-reads 11.7 dB off theirs (stretch rows of the model bench).
+stretch rows of the project's own that gate nothing: input noise 163 to 232 uVrms, active
+current 2.64 to 4.80 mA, disabled current 0.007 to 0.85 uA, and offset sigma 5.5 to 6.9 mV
+over 10 samples. With VC at vdd, where f0 lies far above the tuning range, the first
+DDOFA's return ratio crosses 0 dB at the filter's own resonance with 21.5 and 24.4 deg at
+ff_cold and ff_hot (missed, stretch rows); with node A held at ac ground, which leaves the
+amplifier's own loop, it keeps 97.2 deg or more at the fast corners (`make vc-top-loop`,
+schematic, commit 62b75db). The model's Q and
+input noise at tt lie close to the transistors', and its HD3 at 400 mVppd reads 7.8 dB off
+theirs (stretch rows of the model bench).
 
 The drawn amplifier alone has its own configuration, signoff/ddofa.toml. DRC (the kit's
-KLayout deck and Magic's full rules) and LVS (Magic and netgen) pass on its 29,520 um2
+KLayout deck and Magic's full rules) and LVS (Magic and netgen) pass on its 30,037 um2
 cell. Its loop margin as a voltage-to-current converter into the triode load, lowest from
-the 6 MHz resistance to an open triode by double injection (row pm_block of the loop
-bench, extracted, in the same run), is 54.6 deg at tt, 61.6 at ss_cold, 59.7 at ss_hot, 48.6 at ff_cold and 50.5 at ff_hot, so it is open at tt and the two fast corners.
+the 6 MHz resistance to an open triode by double injection (row pm_block of the loop bench,
+extracted, in the same run), is 72.1 deg at tt, 74.1 at ss_cold, 77.5 at ss_hot, 65.7 at ff_cold and 59.4 at ff_hot, so it is
+met at every corner.
 
-That `.ci/run` on a clean clone took 22 minutes on 8 cores. Its benches and faults of
-signoff/wasp.toml took 137 core-minutes in all, from the first to the last file of each
-run folder (`python3 scripts/core_minutes.py build/signoff/wasp`), under the 150 aimed at
-for a machine of 2 cores, and the DDOFA's configuration took 1.1 more. The
-stab bench, with double injection and the servo's loop, and the wake bench take the
-most:
+That `.ci/run` on a clean clone took 27 minutes on 8 cores, and other runs shared the
+machine for its first four minutes. Its benches and faults of signoff/wasp.toml took 165.8
+core-minutes in all, from the first to the last file of each run folder (`python3
+scripts/core_minutes.py build/signoff/wasp`), over the 150 aimed at for a machine of 2
+cores. Every stab point now takes double injection and the offset bench tries gmin stepping
+before ngspice's transient fallback, which the stab bench's reuse of each point's operating
+point only partly pays for:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| stab | 5 | 29.4 |
-| wake | 5 | 25.9 |
-| ac | 15 (5 corners, 10 samples) | 15.2 |
-| tune | 5 | 12.6 |
-| hd3 | 5 | 11.4 |
-| power | 5 | 11.2 |
-| bias | 5 | 8.6 |
-| noise | 5 | 5.7 |
-| offset | 70 (30 samples at tt, 10 a corner) | 5.4 |
-| model | 5 | 3.9 |
-| flow | 1 | 0.8 |
+| wake | 5 | 29.5 |
+| ac | 15 (5 corners, 10 samples) | 21.4 |
+| stab | 5 | 21.2 |
+| tune | 5 | 18.5 |
+| hd3 | 5 | 14.8 |
+| power | 5 | 13.9 |
+| bias | 5 | 11.8 |
+| offset | 70 (30 samples at tt, 10 a corner) | 11.5 |
+| noise | 5 | 8.3 |
+| model | 5 | 5.4 |
+| flow | 1 | 1.0 |
 | seq | 1 | 0.0 |
-| the three faults | | 6.9 |
-| total | | 137.0 |
+| the three faults | | 8.5 |
+| total | | 165.8 |
 
-The plots below were redrawn on commit ab40768 (`make main` and `make layout-plot`, extracted
-DDOFA), with the figures of the run above.
+The layout plot below was redrawn on commit 62b75db (`make layout-plot`). The response and
+wake-up plots are from commit ab40768 (`make main`, extracted DDOFA), before the C2 split
+and the compensation change, and have not been redrawn.
 
 ![Response over VC at tt](doc/plots/response_tt.png)
 
 ![Wake-up at tt](doc/plots/wake_tt.png)
 
-![Layout of the DDOFA, 82.7 um wide](doc/plots/ddofa_layout.png)
+![Layout of the DDOFA, 30,037 um2](doc/plots/ddofa_layout.png)
 
 ## Use
 
