@@ -241,7 +241,7 @@ takes K, VG0 and theta from a sweep of one triode block at each corner:
 
 K, VG0, theta and the capacitors come from the model bench's block simulations, and the
 VC settings are those at which the model bench ran the filter (extracted DDOFA), whose
-f0 there lies within 3% of the target (whole sign-off run on commit 62b75db). The
+f0 there lies within 3% of the target (whole sign-off run on commit bcaa994). The
 continuous range with Q at most 1.0 reaches 6.12 MHz at ss_hot, where it ends at VC =
 1.48 V, and 7.21 MHz or more at the other corners (tune bench). Q at the 4, 5 and 6 MHz
 settings is 0.632, 0.650 and 0.695 at tt, and Q at the 6 MHz setting rises to 0.955 at
@@ -251,7 +251,7 @@ Performance
 -----------
 
 Every figure below comes from one whole sign-off run (``signoff run
-signoff/wasp.toml`` in ``.ci/run`` on a clean clone, commit 62b75db). The analog rows
+signoff/wasp.toml`` in ``.ci/run`` on a clean clone, commit bcaa994). The analog rows
 simulate the filter with the drawn DDOFA extracted in both integrators and the other
 blocks as schematics. The worst figure is the worst over tt, ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with resistors
@@ -281,7 +281,7 @@ pending list with their analysis.
      - extracted DDOFA (ac)
    * - Q, 10 mismatch samples
      - 0.6 to 0.82
-     - 0.597 to 0.737
+     - 0.597 to 0.721
      - tt only
      - open
      - extracted DDOFA (ac)

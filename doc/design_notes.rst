@@ -2233,7 +2233,8 @@ output and three behind about 360 ohm, unless the row says otherwise. The sample
      - 22.03 dB (ff_hot)
 
 The loop bench read pm_block 59.4, 65.7 and 74.1 deg at ff_hot, ff_cold and ss_cold with Cc
-at 3.6 pF (61.4, 67.1 and 74.9 at 4 pF), and 57.7, 64.4 and 73.4 deg at 3.3 pF, with the
+at 3.6 pF, and the cell shrank to 30,037 um2 (``signoff run signoff/ddofa.toml`` on commit
+0403bf2) (61.4, 67.1 and 74.9 at 4 pF), and 57.7, 64.4 and 73.4 deg at 3.3 pF, with the
 converter's excess phase at 5 MHz at ff_hot falling from 8.2 to 7.3 and 6.6 deg (banks of
 25.4 and 66.6 pF).
 
@@ -2263,12 +2264,13 @@ from pass to fail. The fault stays and is listed on the pending list. A second f
 out one of the four units of the C1 bank. On a patched copy of that commit the ac bench read
 the attenuation at 20 MHz as 21.56 dB at ff_hot, 21.77 dB at tt and 21.85 dB at ff_cold,
 against the 22 dB of the stopband row, while Q stayed inside its window (0.678 to 0.802), so
-it is aimed at the stopband row. It moves the model's C1.
+it is aimed at the stopband row. It moves the model's C1. In ``.ci/run`` on commit bcaa994
+it was caught, and the C2 unit fault again was not.
 
 Closing figures
 ---------------
 
-The whole sign-off run on commit 62b75db (``.ci/run`` on a clean clone, extracted DDOFA)
+The whole sign-off run on commit bcaa994 (``.ci/run`` on a clean clone, extracted DDOFA)
 meets every loop margin at every corner by double injection: the first loop 58.9 deg and
 the second 60.6 deg at worst (ff_hot, VC = 0 V), the X holds 59.5 deg, the servo 65.3 deg,
 and the DDOFA alone (pm_block) 59.4 deg at ff_hot. Q at 5 MHz reads 0.619 (ss_cold) to

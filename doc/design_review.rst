@@ -12,7 +12,7 @@ them was reviewed before it was built (U1 to U7, in the second table).
 
 A bench or row named in the last column is run by the whole sign-off run of
 signoff/wasp.toml (or signoff/ddofa.toml for the loop bench), whose latest figures, on
-commit 62b75db, are in the README and the datasheet. A make target is a record run outside
+commit bcaa994, are in the README and the datasheet. A make target is a record run outside
 sign-off, written up in the design notes.
 
 .. list-table::

@@ -71,7 +71,7 @@ rail, and 0.73 V as pfet_01v8_lvt (`make quad-op`).
 
 The [datasheet](doc/datasheet.rst) gives the macro's pins, operating conditions, timing,
 tuning law and every row with its curves. Every figure below was made by one whole
-`signoff run signoff/wasp.toml` on commit 62b75db, in `.ci/run` on a clean clone, with
+`signoff run signoff/wasp.toml` on commit bcaa994, in `.ci/run` on a clean clone, with
 the drawn DDOFA extracted in both integrators (layout/ddofa.tcl, built by `make layout`).
 The triodes, the bias block, the switches, the capacitor banks and the sequencer are
 simulated from their schematics and gate netlist. The last column names the bench. The
@@ -82,7 +82,7 @@ are on the pending list, signoff/pending, with their analysis and attempts.
 |---|---|---|---|---|---|
 | DC gain, VC for 5 MHz | -0.5 to 0.5 dB | 0.126 dB | tt only | met | ac |
 | Q, VC for 5 MHz | 0.6 to 0.82 | 0.650 | 0.619 (ss_cold) to 0.753 (ss_hot) | met | ac |
-| Q, 10 mismatch samples | 0.6 to 0.82 | 0.597 to 0.737 | tt only | open | ac |
+| Q, 10 mismatch samples | 0.6 to 0.82 | 0.597 to 0.721 | tt only | open | ac |
 | Attenuation at 20 MHz | at least 22 dB | 22.24 dB | 22.03 dB (ff_hot) | met | ac |
 | Lowest f0 of the tuning range | at most 4 MHz | 0.08 MHz | 0.24 MHz (ff_hot) | met | tune |
 | Highest f0 of the tuning range | at least 6 MHz | 8.02 MHz | 6.12 MHz (ss_hot) | met | tune |
@@ -141,30 +141,30 @@ the 6 MHz resistance to an open triode by double injection (row pm_block of the 
 extracted, in the same run), is 72.1 deg at tt, 74.1 at ss_cold, 77.5 at ss_hot, 65.7 at ff_cold and 59.4 at ff_hot, so it is
 met at every corner.
 
-That `.ci/run` on a clean clone took 27 minutes on 8 cores, and other runs shared the
-machine for its first four minutes. Its benches and faults of signoff/wasp.toml took 165.8
-core-minutes in all, from the first to the last file of each run folder (`python3
-scripts/core_minutes.py build/signoff/wasp`), over the 150 aimed at for a machine of 2
-cores. Every stab point now takes double injection and the offset bench tries gmin stepping
-before ngspice's transient fallback, which the stab bench's reuse of each point's operating
-point only partly pays for:
+That `.ci/run` on a clean clone took 32 minutes on 8 cores. Its benches and faults of
+signoff/wasp.toml took 181.0 core-minutes in all, from the first to the last file of each
+run folder (`python3 scripts/core_minutes.py build/signoff/wasp`), over the 150 aimed at
+for a machine of 2 cores. Every stab point now takes double injection and the offset bench
+tries gmin stepping before ngspice's transient fallback, which the stab bench's reuse of
+each point's operating point only partly pays for, and the uncaught C2 unit fault spends
+its VC searches in full at three corners:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| wake | 5 | 29.5 |
-| ac | 15 (5 corners, 10 samples) | 21.4 |
-| stab | 5 | 21.2 |
-| tune | 5 | 18.5 |
-| hd3 | 5 | 14.8 |
-| power | 5 | 13.9 |
-| bias | 5 | 11.8 |
-| offset | 70 (30 samples at tt, 10 a corner) | 11.5 |
+| wake | 5 | 30.0 |
+| stab | 5 | 21.7 |
+| ac | 15 (5 corners, 10 samples) | 20.4 |
+| tune | 5 | 18.1 |
+| hd3 | 5 | 16.2 |
+| power | 5 | 14.3 |
+| offset | 70 (30 samples at tt, 10 a corner) | 12.3 |
+| bias | 5 | 11.3 |
 | noise | 5 | 8.3 |
-| model | 5 | 5.4 |
-| flow | 1 | 1.0 |
+| model | 5 | 5.5 |
+| flow | 1 | 1.1 |
 | seq | 1 | 0.0 |
-| the three faults | | 8.5 |
-| total | | 165.8 |
+| the four faults | | 21.6 |
+| total | | 181.0 |
 
 The layout plot below was redrawn on commit 62b75db (`make layout-plot`). The response and
 wake-up plots are from commit ab40768 (`make main`, extracted DDOFA), before the C2 split
