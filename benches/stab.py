@@ -66,7 +66,7 @@ SAME_POINT_V = 10e-3
 # with the triodes open nothing sets the outputs' differential dc level, so the solutions
 # found from scratch and from the nodeset may lie 80 mV apart there, both valid; these
 # points take the nodeset's solution unchecked
-UNCHECKED_POINTS = ("vc0", "vc0_held")
+UNCHECKED_POINTS = tuple(point for point, vc in FIXED_VC.items() if vc == 0.0)
 F_START = 100e3
 F_STOP = 3e9
 ANALYSIS = f"ac dec {bench.POINTS_PER_DECADE} {F_START:g} {F_STOP:g}"
