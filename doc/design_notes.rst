@@ -1931,9 +1931,9 @@ steps (4 MHz at 3.99987 MHz), and at tt three each. The count stays at six. Beca
 search lands anywhere within 0.2% of its target, Q at the 4 and 6 MHz settings moved by up
 to 0.0016 (0.610425 to 0.610071 at ss_cold, 4 MHz).
 
-The first bracket from the low end of VC then failed on the merged circuit. On four of the
-10 ff_cold mismatch samples (ac bench, commit 046d870, extracted) the grid's lowest setting,
-0.99 V, lies below the triodes' threshold, where the fit returned 2.28 GHz with Q 0.0003,
+The first bracket from the low end of VC then failed on the merged circuit. Four of the 10
+ff_cold mismatch samples found no VC (ac bench, commit 046d870, extracted). In the third,
+the one read through, the grid's lowest setting, 0.99 V, lies below the triodes' threshold, where the fit returned 2.28 GHz with Q 0.0003,
 and the search bracketed 5 MHz between that point and 0.90 MHz at 1.09 V and ended its six
 steps there. The bracket is now the first pair from the high end of VC, on the working
 branch, with a test on those points.
