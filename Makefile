@@ -18,20 +18,23 @@ $(SEQ): rtl/wasp_seq.sv scripts/synth_seq.tcl scripts/seq_spice.py
 	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl > build/seq/synth.log
 	$(PYTHON) scripts/seq_spice.py build/seq/wasp_seq.json $(SEQ)
 
-# the drawn DDOFA, from the kit's device generators
+# the drawn leaves, each from its own script on the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/ddofa.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/ddofa.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ddofa.tcl > build/layout/magic.log 2>&1 < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@
 
-layout-plot: $(LAYOUT) layout/plot.py
-	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/plots/ddofa_layout.png -r layout/plot.py
+layout-plot: $(LAYOUTS) layout/plot.py
+	for gds in $(LAYOUTS); do \
+	  cell=$$(basename $$gds .gds); \
+	  klayout -zz -rd gds=$$gds -rd png=doc/plots/$${cell}_layout.png -r layout/plot.py; \
+	done
 
 main: build layout
 	$(PYTHON) scripts/main_job.py

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """ac bench: f0, Q, passband gain and stopband with VC set for 5 MHz."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -13,7 +14,10 @@ STOPBAND = 20e6
 
 
 def main():
-    corner = bench.Corner()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematics", action="store_true",
+                        help="bring in every leaf that the configuration does not list as its schematic")
+    corner = bench.Corner(schematics=parser.parse_args().schematics)
     vc, result, path = bench.find_vc(corner, [F0])[F0]
     freq, response = bench.read_response(corner, path)
     bench.report({

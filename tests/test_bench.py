@@ -207,3 +207,17 @@ def test_bracket_keeps_to_the_working_branch():
     points = [(0.99, 2.28e9), (1.09, 0.90e6), (1.19, 3.06e6), (1.29, 7.38e6), (1.39, 9.81e6)]
     assert bench.bracket(5e6, points) == ((1.19, 3.06e6), (1.29, 7.38e6))
     assert bench.bracket(5e6, list(reversed(points))) == ((1.19, 3.06e6), (1.29, 7.38e6))
+
+
+def test_leaf_schematics_bring_in_the_undrawn_leaves():
+    drawn = (bench.ROOT / "circuits" / "ddofa.sp").read_text()
+    names = [path.name for path in bench.leaf_schematics(drawn)]
+    assert "ddofa.sp" not in names
+    assert "bias.sp" in names
+    assert not any(name in bench.LEVELS for name in names)
+
+
+def test_leaf_schematics_refuse_a_file_drawn_in_part(tmp_path):
+    (tmp_path / "banks.sp").write_text(".subckt c1_bank top vss\n.ends\n.subckt c2_bank top vss\n.ends\n")
+    with pytest.raises(bench.BenchError):
+        bench.leaf_schematics(".subckt c1_bank top vss\n.ends\n", tmp_path)

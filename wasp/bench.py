@@ -38,7 +38,7 @@ class BenchError(RuntimeError):
 class Corner:
     """The corner that signoff runs a command bench at, read from its environment."""
 
-    def __init__(self, env=None):
+    def __init__(self, env=None, schematics=False):
         env = os.environ if env is None else env
         needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
         missing = [key for key in needed if not env.get(key)]
@@ -55,6 +55,36 @@ class Corner:
             if not path.is_file():
                 raise BenchError(f"missing {path}")
         self.dir.mkdir(parents=True, exist_ok=True)
+
+        # a drawn leaf's own configuration lists that leaf alone, and the rest come in as schematics
+        if schematics:
+            drawn = self.netlist
+            self.netlist = self.dir / "leaves.spice"
+            text = drawn.read_text()
+            self.netlist.write_text("\n".join([text, *(path.read_text() for path in leaf_schematics(text))]))
+
+
+# the levels above the leaves, which the benches include themselves
+LEVELS = ("wasp_core.sp", "wasp_top.sp")
+
+
+def leaf_schematics(text, folder=ROOT / "circuits"):
+    """The leaf schematics in folder whose cells the netlist text does not define."""
+    defined = {line.lower().split()[1] for line in netlist_lines(text)
+               if line.lower().split()[:1] == [".subckt"]}
+    files = []
+    for path in sorted(folder.glob("*.sp")):
+        if path.name in LEVELS:
+            continue
+        cells = [line.lower().split()[1] for line in netlist_lines(path.read_text())
+                 if line.lower().split()[:1] == [".subckt"]]
+        missing = [cell for cell in cells if cell not in defined]
+        if len(missing) == len(cells):
+            files.append(path)
+        elif missing:
+            raise BenchError(f"{path.name} defines {', '.join(sorted(set(cells) - set(missing)))} "
+                             f"beside the netlist's own")
+    return files
 
 
 CORE_INCLUDES = ("circuits/wasp_core.sp", "benches/radio.sp")
