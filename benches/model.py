@@ -381,7 +381,8 @@ def main():
     def circuit_for(vc):
         return bench.testbench(corner, vc)
 
-    results = bench.sweep(corner, "filter", circuit_for, vcs)
+    start = bench.starting_point(corner, "filter", circuit_for(vcs[len(vcs) // 2]))
+    results = bench.sweep(corner, "filter", circuit_for, vcs, start)
     figures, errors, points = {}, {}, []
     for index, (vc, result, _) in enumerate(results):
         if result is None:

@@ -98,37 +98,6 @@ def op_file(point, check=False):
     return f"op_{point}{'_check' if check else ''}.txt"
 
 
-def read_nodes(path):
-    """Node voltages of an operating point printed by ngspice's print all, without the
-    devices' internal nodes and the branch currents, whose names carry a #."""
-    nodes = {}
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise measure.MeasureError(f"{path}: file not found") from None
-    for number, line in enumerate(text.splitlines(), start=1):
-        tokens = line.split()
-        if not tokens:
-            continue
-        if len(tokens) != 3 or tokens[1] != "=":
-            raise measure.MeasureError(f"{path}, line {number}: not a name = value line")
-        try:
-            value = float(tokens[2])
-        except ValueError:
-            raise measure.MeasureError(f"{path}, line {number}: '{tokens[2]}' is not a number") from None
-        if not np.isfinite(value):
-            raise measure.MeasureError(f"{path}, line {number}: '{tokens[2]}' is not a finite number")
-        if "#" not in tokens[0]:
-            nodes[tokens[0].lower()] = value
-    if not nodes:
-        raise measure.MeasureError(f"{path}: no node voltages")
-    return nodes
-
-
-def nodeset(nodes):
-    return "\n".join(f".nodeset v({name})={value:.10g}" for name, value in sorted(nodes.items()))
-
-
 def check_point(point, reference, nodes):
     """Fails unless the deck's operating point is the one found from scratch."""
     missing = sorted(set(reference) - set(nodes))
@@ -223,18 +192,18 @@ def main():
     # operating points from scratch
     bench.run(corner, "stab_op", bench.deck(corner, "* stab operating points", circuit,
                                             operating_control(points), netlist=opened))
-    solutions = {point: read_nodes(corner.dir / op_file(point)) for point in points}
+    solutions = {point: bench.read_nodes(corner.dir / op_file(point)) for point in points}
 
     # both injections at every point, each deck starting on its point's solution
     voltage, double = {}, {}
     for point, (vc, vid) in points.items():
         loops = [loop for loop in LOOPS if point in LOOP_POINTS.get(loop, points)]
-        text = circuit + "\n" + nodeset(solutions[point])
+        text = circuit + "\n" + bench.nodeset(solutions[point])
         bench.run(corner, f"stab_{point}", bench.deck(corner, f"* stab at {point}", text,
                                                       point_control(point, vc, vid, loops, probes),
                                                       netlist=opened))
         if point not in UNCHECKED_POINTS:
-            check_point(point, solutions[point], read_nodes(corner.dir / op_file(point, check=True)))
+            check_point(point, solutions[point], bench.read_nodes(corner.dir / op_file(point, check=True)))
         for loop in loops:
             freq, tv, gain = bench.read_injection(corner, data_file(loop, point, True),
                                                   data_file(loop, point, False))

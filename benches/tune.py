@@ -110,10 +110,11 @@ def main():
     def circuit_for(vc):
         return bench.testbench(corner, vc)
 
-    results = bench.sweep(corner, "tune", circuit_for, coarse(fine))
+    start = bench.starting_point(corner, "tune", circuit_for(fine[len(fine) // 2]))
+    results = bench.sweep(corner, "tune", circuit_for, coarse(fine), start)
     extra = refinement(fine, [vc for vc, _, _ in results], continuous_span(results, TARGET), TOP)
     if extra:
-        results = sorted(results + bench.sweep(corner, "tune_fine", circuit_for, extra),
+        results = sorted(results + bench.sweep(corner, "tune_fine", circuit_for, extra, start),
                          key=lambda entry: entry[0])
     span = continuous_span(results, TARGET)
     vc_top, reached = vc_for(span, TOP)

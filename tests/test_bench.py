@@ -151,7 +151,7 @@ def curved_f0(vc):
 
 
 def fake_sweep(calls, f0_of=curved_f0):
-    def sweep(corner, name, circuit_for, vcs):
+    def sweep(corner, name, circuit_for, vcs, start=""):
         calls.extend(vcs)
         return [(vc, None if f0_of(vc) is None else fit(f0_of(vc)), f"{name}.txt") for vc in vcs]
     return sweep

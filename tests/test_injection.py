@@ -270,9 +270,9 @@ vdd#branch = -3.51e-03
 
 def test_read_nodes_keeps_the_nodes_alone(tmp_path):
     (tmp_path / "op.txt").write_text(PRINTED)
-    nodes = stab.read_nodes(tmp_path / "op.txt")
+    nodes = bench.read_nodes(tmp_path / "op.txt")
     assert nodes == {"en": 1.8, "xdut.x1p": 0.60968283146}
-    assert stab.nodeset(nodes).splitlines() == [".nodeset v(en)=1.8", ".nodeset v(xdut.x1p)=0.6096828315"]
+    assert bench.nodeset(nodes).splitlines() == [".nodeset v(en)=1.8", ".nodeset v(xdut.x1p)=0.6096828315"]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -285,9 +285,9 @@ def test_read_nodes_keeps_the_nodes_alone(tmp_path):
 def test_read_nodes_refuses_a_garbled_print(tmp_path, text, message):
     (tmp_path / "op.txt").write_text(text)
     with pytest.raises(MeasureError, match=message):
-        stab.read_nodes(tmp_path / "op.txt")
+        bench.read_nodes(tmp_path / "op.txt")
     with pytest.raises(MeasureError, match="file not found"):
-        stab.read_nodes(tmp_path / "absent.txt")
+        bench.read_nodes(tmp_path / "absent.txt")
 
 
 def test_check_point_passes_newton_noise_and_catches_another_solution():

@@ -418,10 +418,54 @@ def fit(freq, response):
     return measure.fit_lowpass(freq[keep], response[keep])
 
 
-def sweep(corner, name, circuit_for, vcs):
-    """Fits the response at each vc: (vc, fit or None where no lowpass fits, data file)."""
+def read_nodes(path):
+    """Node voltages of an operating point printed by ngspice's print all, without the
+    devices' internal nodes and the branch currents, whose names carry a #."""
+    nodes = {}
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise measure.MeasureError(f"{path}: file not found") from None
+    for number, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if len(tokens) != 3 or tokens[1] != "=":
+            raise measure.MeasureError(f"{path}, line {number}: not a name = value line")
+        try:
+            value = float(tokens[2])
+        except ValueError:
+            raise measure.MeasureError(f"{path}, line {number}: '{tokens[2]}' is not a number") from None
+        if not np.isfinite(value):
+            raise measure.MeasureError(f"{path}, line {number}: '{tokens[2]}' is not a finite number")
+        if "#" not in tokens[0]:
+            nodes[tokens[0].lower()] = value
+    if not nodes:
+        raise measure.MeasureError(f"{path}: no node voltages")
+    return nodes
+
+
+def nodeset(nodes):
+    return "\n".join(f".nodeset v({name})={value:.10g}" for name, value in sorted(nodes.items()))
+
+
+def starting_point(corner, name, circuit):
+    """.nodeset lines from the circuit's operating point found from scratch.
+
+    Source stepping from zero takes about 4.5 s a point in the filter; from the solution of
+    another vc, newton converges in well under 1 s, to within 0.3 mV of the point found from
+    scratch at 0.9 and 1.8 V at tt.
+    """
+    run(corner, f"{name}_op", deck(corner, f"* {name} operating point", circuit,
+                                   f"op\nprint all > {name}_op.txt"))
+    return nodeset(read_nodes(corner.dir / f"{name}_op.txt"))
+
+
+def sweep(corner, name, circuit_for, vcs, start=""):
+    """Fits the response at each vc: (vc, fit or None where no lowpass fits, data file).
+    start is a nodeset for every operating point of the run."""
     files = {f"{name}_{index}.txt": vc for index, vc in enumerate(vcs)}
-    run(corner, name, deck(corner, f"* {name}", circuit_for(vcs[0]), ac_control(files)))
+    run(corner, name, deck(corner, f"* {name}", circuit_for(vcs[0]) + "\n" + start, ac_control(files)))
     results = []
     for path, vc in files.items():
         freq, response = read_response(corner, path)
@@ -440,7 +484,8 @@ def find_vc(corner, targets_hz, circuit_for=None, name="search", clamp=False):
     """
     circuit_for = circuit_for or (lambda vc: testbench(corner, vc))
     grid = list(np.round(np.arange(0.5 * corner.vdd, corner.vdd + 1e-9, GRID_STEP), 4))
-    swept = [entry for entry in sweep(corner, name, circuit_for, grid) if entry[1] is not None]
+    start = starting_point(corner, name, circuit_for(grid[len(grid) // 2]))
+    swept = [entry for entry in sweep(corner, name, circuit_for, grid, start) if entry[1] is not None]
     points = [(vc, result["f0_hz"]) for vc, result, _ in swept]
     if len(points) < 2:
         raise BenchError("no vc gives a lowpass response")
@@ -451,7 +496,7 @@ def find_vc(corner, targets_hz, circuit_for=None, name="search", clamp=False):
             end = max if target > max(reach) else min
             found[target] = end(swept, key=lambda entry: entry[1]["f0_hz"])
             continue
-        found[target] = refine(corner, target, points, circuit_for, f"{name}_{target / 1e6:g}mhz")
+        found[target] = refine(corner, target, points, circuit_for, f"{name}_{target / 1e6:g}mhz", start)
     return found
 
 
@@ -476,7 +521,7 @@ def bracket(target, points):
     raise BenchError(f"f0 = {target / 1e6:g} MHz lies outside the reach of vc ({span})")
 
 
-def refine(corner, target, points, circuit_for, name):
+def refine(corner, target, points, circuit_for, name, start=""):
     """The vc for the target f0: (vc, fit, data file).
 
     Regula falsi in log f0 inside the bracket, with the Anderson-Bjorck weight on the end
@@ -489,7 +534,7 @@ def refine(corner, target, points, circuit_for, name):
     for step in range(SEARCH_STEPS):
         (vc_a, error_a), (vc_b, error_b) = ends
         vc = vc_a if error_a == error_b else vc_a - error_a * (vc_b - vc_a) / (error_b - error_a)
-        [(vc, result, path)] = sweep(corner, f"{name}_{step}", circuit_for, [float(vc)])
+        [(vc, result, path)] = sweep(corner, f"{name}_{step}", circuit_for, [float(vc)], start)
         if result is None:
             raise BenchError(f"no lowpass response at vc = {vc:.4f} V")
         f0 = result["f0_hz"]
