@@ -20,6 +20,9 @@ STEP = 0.02
 COARSE = 5
 TARGET = 5e6
 TOP = 6e6
+BOTTOM = 4e6
+# the step of f0 that the tuning source must resolve
+F0_STEP = 0.01
 GAIN_WINDOW_DB = 1.0
 Q_WINDOW = (0.5, 1.0)
 
@@ -66,6 +69,18 @@ def vc_for(span, target):
         return float(np.interp(np.log(target), logs, vcs)), True
     slope = (vcs[-1] - vcs[-2]) / (logs[-1] - logs[-2])
     return float(vcs[-1] + slope * (np.log(target) - logs[-1])), False
+
+
+def resolution(span, low, high):
+    """The VC step that moves f0 by F0_STEP where the law is steepest in log f0 between the
+    low and high targets, from the span's segments that overlap them."""
+    steepest = 0.0
+    for (vc_a, f0_a), (vc_b, f0_b) in zip(span, span[1:]):
+        if f0_b >= low and f0_a <= high:
+            steepest = max(steepest, np.log(f0_b / f0_a) / (vc_b - vc_a))
+    if steepest <= 0:
+        raise bench.BenchError(f"no segment of the usable span lies between {low / 1e6:g} and {high / 1e6:g} MHz")
+    return F0_STEP / steepest
 
 
 def grid(vdd):
@@ -122,6 +137,7 @@ def main():
         print(f"tune: {TOP / 1e6:g} MHz lies above the usable span, which ends at "
               f"{span[-1][1] / 1e6:.3f} MHz, vc = {span[-1][0]:.3f} V; vc_6mhz_v is extrapolated",
               file=sys.stderr)
+    vc_bottom, _ = vc_for(span, BOTTOM)
     bench.report({
         "f0_low_mhz": span[0][1] / 1e6,
         "f0_high_mhz": span[-1][1] / 1e6,
@@ -129,6 +145,9 @@ def main():
         "vc_high_v": span[-1][0],
         "vc_6mhz_v": vc_top,
         "reach_6mhz": float(reached),
+        "vc_4mhz_v": vc_bottom,
+        "slope_mhz_per_v": (TOP - BOTTOM) / 1e6 / (vc_top - vc_bottom),
+        "vc_step_1pct_mv": 1e3 * resolution(span, BOTTOM, TOP),
     })
 
 

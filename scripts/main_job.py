@@ -3,7 +3,8 @@
 
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import matplotlib
@@ -73,14 +74,19 @@ def plot_wake():
 
 def main():
     PLOTS.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(simulate, BENCHES))
+    print(f"{len(BENCHES)} benches at tt, {WORKERS} at a time: {', '.join(BENCHES)}", flush=True)
+    begin = time.monotonic()
     # a missed row is signoff's verdict, not a failure of the job; a bench that gave no
     # figures is
     failed = False
-    for name, code, output in results:
-        print(output.strip())
-        failed |= f"{name} tt: " not in output or "exited with" in output
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = [pool.submit(simulate, name) for name in BENCHES]
+        for done, run in enumerate(as_completed(runs), start=1):
+            name, code, output = run.result()
+            minutes = (time.monotonic() - begin) / 60
+            print(f"\n{name} done after {minutes:.1f} min, {len(BENCHES) - done} left", flush=True)
+            print(output.strip(), flush=True)
+            failed |= f"{name} tt: " not in output or "exited with" in output
     plot_response()
     plot_wake()
     print(f"plots in {PLOTS.relative_to(ROOT)}")

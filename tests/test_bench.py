@@ -221,3 +221,14 @@ def test_leaf_schematics_refuse_a_file_drawn_in_part(tmp_path):
     (tmp_path / "banks.sp").write_text(".subckt c1_bank top vss\n.ends\n.subckt c2_bank top vss\n.ends\n")
     with pytest.raises(bench.BenchError):
         bench.leaf_schematics(".subckt c1_bank top vss\n.ends\n", tmp_path)
+
+
+def test_resolution_takes_the_steepest_segment_in_range():
+    span = [(1.0, 3e6), (1.1, 4.2e6), (1.2, 5e6), (1.3, 5.6e6), (1.4, 6.1e6), (1.5, 6.5e6)]
+    step = tune.resolution(span, 4e6, 6e6)
+    assert step == pytest.approx(0.01 / (math.log(4.2 / 3) / 0.1))
+
+
+def test_resolution_refuses_a_span_outside_the_range():
+    with pytest.raises(bench.BenchError):
+        tune.resolution([(1.0, 1e6), (1.1, 2e6)], 4e6, 6e6)
