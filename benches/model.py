@@ -188,7 +188,9 @@ def amplifier_circuit(corner):
              # z less y: what the two pairs do not share, their own noise
              "ezy zy 0 poly(2) zmp zmn ymp ymn 0 1 -1",
              # common-mode current into z, for the common-mode loop's dc resistance
-             "izp 0 zp dc 0", "izn 0 zn dc 0"]
+             "izp 0 zp dc 0", "izn 0 zn dc 0",
+             # common-mode current into x, for the x hold's admittance
+             "ixp 0 xp dc 0 ac 0", "ixn 0 xn dc 0 ac 0"]
     return "\n".join(lines)
 
 
@@ -232,6 +234,13 @@ wrdata amplifier_noise.txt onoise_spectrum
 noise v(zy) vap dec {bench.POINTS_PER_DECADE} {AMPLIFIER_START:g} {NOISE_STOP:g}
 setplot previous
 wrdata pair_noise.txt onoise_spectrum
+alter vap ac = 0
+alter van ac = 0
+alter ixp ac = 1
+alter ixn ac = 1
+ac {sweep}
+let hold = 1/((v(xp)+v(xn))/2) - {1 / AMPLIFIER_LOAD:.6g}
+wrdata hold.txt hold
 """
 
 
@@ -265,8 +274,12 @@ def build_amplifier(corner):
     core_power = ((onoise[:, 1] / TRANSRESISTANCE) ** 2 - (1 + share) * pair_power) / (gain / TRANSRESISTANCE) ** 2
     if np.any(core_power <= 0):
         raise bench.BenchError("the output pairs' noise exceeds the amplifier's whole noise")
+    # the hold's run sees the x load resistor too, which the control takes off
+    hold_freq, (hold,) = complex_columns(corner.dir / "hold.txt", 1)
+    if not np.allclose(hold_freq, freq):
+        raise bench.BenchError("the amplifier's hold run differs from its ac runs in its frequencies")
     amplifier = model.Amplifier(*transconductance, conductance, capacitance, input_capacitance,
-                                noise_freq, np.sqrt(core_power), np.sqrt(pair_power))
+                                noise_freq, np.sqrt(core_power), np.sqrt(pair_power), freq, hold)
     # the output's common-mode loop holds it at z_level above vcm, less what the first
     # amplifier's X and Y pairs push into it through its dc resistance; X sits at x_hold
     # from the output

@@ -109,6 +109,37 @@ def test_pair_third_harmonic_is_the_theta_curvature():
     assert abs(ideal_filter(linear_triode()).pair_third_harmonic(1.5, mean, across)) < 1e-15
 
 
+def held_filter(triode, hold):
+    amplifier = model.Amplifier(1e6, 1e15, 1e15, 1e15, 1e16, 0.0, 0.0, 0.0,
+                                np.array([1.0, 1e12]), np.full(2, 1e-30), np.full(2, 1e-30),
+                                np.array([1.0, 1e12]), np.full(2, hold, dtype=complex))
+    return model.Filter(triode, amplifier, model.SeriesRC(0.0, C1),
+                        model.SplitBank(0.25 * C2, model.SeriesRC(0.0, 0.75 * C2)),
+                        model.SeriesRC(0.0, 0.0), model.Loads(0.0, 0.0, 0.0))
+
+
+def test_common_mode_third_harmonic_is_the_held_second():
+    # with a linear law g = K (VG - VG0 - level), g' = -K: the pair's second harmonic
+    # g' M D / 2 leaves A2 = -I2 / (Gh + g) across it and A2 / 2 on its mean
+    k, hold = 3e-3, 2e-3
+    filter_model = held_filter(model.Triode(k, 1.0, 0.0, 1e-6), hold)
+    vg, mean, across = 1.3, 0.1, 0.02j
+    conductance = k * 0.3
+    across_second = -(-k) * mean * across / 2 / (hold + conductance)
+    expected = -k / 2 * (mean * across_second + across_second / 2 * across)
+    current = filter_model.common_mode_third_harmonic(vg, 1e6, mean, across)
+    assert current == pytest.approx(expected, rel=1e-6)
+    # a hold that pins the x common mode leaves none
+    pinned = held_filter(model.Triode(k, 1.0, 0.0, 1e-6), 1e6)
+    assert abs(pinned.common_mode_third_harmonic(vg, 1e6, mean, across)) < 1e-6 * abs(current)
+
+
+def test_hold_outside_its_band_fails():
+    filter_model = held_filter(model.Triode(3e-3, 1.0, 0.0, 1e-6), 2e-3)
+    with pytest.raises(model.ModelError):
+        filter_model.amplifier.hold([1e13])
+
+
 def test_hd3_rises_12_db_per_doubling():
     filter_model = ideal_filter(model.Triode(3e-3, 1.0, 0.3, 1e-6))
     small = filter_model.hd3_dbc(1.3, 1e6, 0.02)

@@ -143,6 +143,9 @@ class Amplifier:
     Its noise is split in two: the core's (input pairs, folding stage, output
     transconductor) as a differential input voltage, and each output pair's own as a
     differential current at its node, since the X, Y and Z pairs' noise is not shared.
+
+    The X hold's admittance is the common-mode current that the X node takes per volt of
+    its common mode, with the far ends held, tabulated against frequency.
     """
 
     gm0: float
@@ -156,6 +159,8 @@ class Amplifier:
     noise_freq: np.ndarray = field(default_factory=lambda: np.array([1.0, 1e12]), repr=False)
     noise_density: np.ndarray = field(default_factory=lambda: np.zeros(2), repr=False)
     pair_noise_density: np.ndarray = field(default_factory=lambda: np.zeros(2), repr=False)
+    hold_freq: np.ndarray = field(default_factory=lambda: np.array([1.0, 1e12]), repr=False)
+    hold_admittance: np.ndarray = field(default_factory=lambda: np.zeros(2, dtype=complex), repr=False)
 
     def transconductance(self, freq):
         s = 2j * np.pi * np.asarray(freq)
@@ -165,6 +170,16 @@ class Amplifier:
 
     def output_admittance(self, freq):
         return self.output_conductance + 2j * np.pi * np.asarray(freq) * self.output_capacitance
+
+    def hold(self, freq):
+        """The X node's common-mode admittance (S), between the simulated points in log f."""
+        freq = np.asarray(freq, dtype=float)
+        low, high = self.hold_freq[0], self.hold_freq[-1]
+        if np.any(freq < low * (1 - 1e-9)) or np.any(freq > high * (1 + 1e-9)):
+            raise ModelError(f"the X hold's admittance is known from {low:g} to {high:g} Hz only")
+        grid = np.log(self.hold_freq)
+        return (np.interp(np.log(freq), grid, np.real(self.hold_admittance))
+                + 1j * np.interp(np.log(freq), grid, np.imag(self.hold_admittance)))
 
     def input_noise(self, freq):
         """The core's differential input-referred density (V/rtHz)."""
@@ -492,14 +507,42 @@ class Filter:
         current = (self.conductance(vc, level) + self.conductance(vc, -level)) / 2 * voltage
         return 2 * np.sum(current * np.exp(-3j * angle)) / points
 
+    def level_slope(self, vc, step=1e-3):
+        """dg / dlevel of one triode at the DC level, the conductance law's own slope."""
+        return float((self.conductance(vc, step) - self.conductance(vc, -step)) / (2 * step))
+
+    def common_mode_third_harmonic(self, vc, tone, mean, across):
+        """Third-harmonic phasor of one pair's differential current through the common mode
+        at twice the tone.
+
+        Each device's level moves its conductance by g' m, in opposite signs on the p and n
+        sides, as does the voltage across, so both carry the same current g' M D / 2 at
+        twice the tone out of x into the output. The X node takes it through the X hold,
+        the pair and its own loads, Yc = Yh + Yr + s Cx, which leaves A2 = -I2 / Yc across
+        the pair and half of it on the pair's mean, as the output's common mode is held
+        by the second amplifier. Mixed with the tone again, they give g' (M A2 + M2 D) / 2.
+        """
+        slope = self.level_slope(vc)
+        second = 2 * tone
+        s = 2j * np.pi * second
+        loads = self.loads.x + self.triode.end_capacitance
+        common = (self.amplifier.hold([second])[0] + self.conductance(vc)
+                  + self.bypass.admittance(np.array([second]))[0] + s * loads)
+        across_second = -slope * mean * across / 2 / common
+        mean_second = across_second / 2
+        return slope / 2 * (mean * across_second + mean_second * across)
+
     def hd3_dbc(self, vc, tone, output_ppd):
         """Third harmonic of the output with output_ppd peak to peak (differential) at tone,
-        from Rf and Ra, each pair's third-harmonic current carried to the output at three
-        times the tone."""
+        from Rf and Ra: each pair's own third-harmonic current from its conductance law,
+        and the one through the common mode at twice the tone, carried to the output at
+        three times the tone."""
         nodes = self.solve([tone], vc)[0]
         nodes = nodes * (output_ppd / 4) / abs(nodes[OUT])
         third = 0j
         for x in (X1, X2):
-            current = self.pair_third_harmonic(vc, (nodes[x] + nodes[OUT]) / 2, nodes[x] - nodes[OUT])
+            mean, across = (nodes[x] + nodes[OUT]) / 2, nodes[x] - nodes[OUT]
+            current = (self.pair_third_harmonic(vc, mean, across)
+                       + self.common_mode_third_harmonic(vc, tone, mean, across))
             third += current * self.transimpedance([3 * tone], vc, OUT, x)[0]
         return float(20 * math.log10(abs(third) / abs(nodes[OUT])))
