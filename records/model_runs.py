@@ -15,15 +15,16 @@ import model as model_bench  # noqa: E402
 CONFIG = "signoff/wasp.toml"
 
 
-def simulate(corner, out):
-    """Runs the model bench at one corner into out, and returns its folder and printed log."""
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "-j", "1",
+def simulate(corner, out, name="model"):
+    """Runs a bench (the model bench unless named) at one corner into out, and returns its
+    folder and printed log."""
+    command = ["signoff", "sim", CONFIG, name, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
-    folder = Path(out) / "spec" / "model" / corner
-    if result.returncode != 0 or f"model {corner}: " not in output or "exited with" in output:
-        raise bench.BenchError(f"the model bench failed at {corner}:\n{output}")
+    folder = Path(out) / "spec" / name / corner
+    if result.returncode != 0 or f"{name} {corner}: " not in output or "exited with" in output:
+        raise bench.BenchError(f"the {name} bench failed at {corner}:\n{output}")
     return folder, (folder / "command.log").read_text()
 
 
