@@ -1529,7 +1529,8 @@ rest comes from the triodes in the circuit. In the filter the third harmonic app
 node a (0.37 mV a side) while x1 follows the input to -70.5 dBc, and the Z pair copies
 Rf's current at 3 MHz within 4%. The X nodes carry 1.36 mV of common mode at 2 MHz and the
 p-wells' vcm line 0.26 mV, and mixing those in the triodes accounts for about 14 nA more.
-The remaining factor of about four was not isolated.
+The remaining factor of about four was not isolated then. It is found and mended, as the
+section "Third harmonic through the common mode" tells.
 
 The planted fault tests/faults/c2_unit_missing.patch leaves one unit out of c2_bank. On
 a patched copy at tt the ac bench reads Q 0.566 (VC 1.267 V for 5 MHz) against 0.693,
@@ -2273,6 +2274,43 @@ the attenuation at 20 MHz as 21.56 dB at ff_hot, 21.77 dB at tt and 21.85 dB at 
 against the 22 dB of the stopband row, while Q stayed inside its window (0.678 to 0.802), so
 it is aimed at the stopband row. It moves the model's C1. In ``.ci/run`` on commit bcaa994
 it was caught, and the C2 unit fault again was not.
+
+Third harmonic through the common mode
+--------------------------------------
+
+The model read HD3 7.8 dB better than the transistors at tt (-50.7 against -42.9 dBc at
+400 mVppd, 1 MHz, VC for 5 MHz; model bench on commit bcaa994, extracted DDOFA). The
+model bench's own transient deck at tt was rerun on a scratch copy (commit f4177f8) with
+the X nodes, node a and the output saved, and the phasors of each at 1, 2 and 3 MHz were
+taken over the last four periods. The output carries 1.444 mV at 3 MHz against 200.9 mV
+(-42.9 dBc). x1 is clean (-71.3 dBc), while node a and x2 carry it at -45.9 dBc, so it
+rises in the first integrator's Rf and is copied into C1 by the Z pair, as before.
+
+At 2 MHz the common modes of x1, x2 and the output are 1.45, 1.29 and 0.76 mV, and x1
+and x2 sit about 2.0 mV from the output's common mode: the X hold refers each X node to
+the far end of its triodes, but it has little gain left at 2 MHz. A triode's conductance
+moves with its channel's level as g' m, in opposite signs on the p and n sides, and the
+voltage across it does too, so the pair's second harmonic g' M D / 2 is a common-mode
+current out of x into the output. It leaves A2 across the pair, and g' M A2 / 2 comes back
+as a differential current at 3 MHz. This product of the signal's own level with the held
+common mode across the pair was the term left out before. The earlier check mixed only
+the common mode of the pair's mean level (M2 D), which is about a tenth of it.
+
+With the measured phasors put into the model's equations, its own law gives 0.294 mV a side
+at 3 MHz and the new term takes it to 0.743 mV (-42.6 dBc) against the transistors'
+0.722 mV. The X node's common-mode admittance then needs no filter run. The model bench's
+amplifier block now also drives a common-mode current into X with the far ends held, which
+gives the hold's admittance, 3.02 - j 1.53 mS at 1 MHz and 1.89 - j 1.74 mS at 2 MHz (tt,
+commit 78bab61). The model divides the pair's current at twice the tone by that admittance,
+the triode's conductance, its bypass and the node's capacitance, 2.55 - j 1.72 mS at 2 MHz,
+against 2.43 - j 1.46 mS read from the transistors' transient. The output's common mode is taken as held, which
+puts half of A2 on the pair's mean.
+
+The model bench at tt on commit 78bab61 (extracted DDOFA) now reads -42.60 dBc against the
+transistors' -42.86 dBc, 0.27 dB apart, with model_f0, model_q and model_noise unchanged
+(0.43%, 0.17% and 0.02%). ``make model-corners`` records the model's HD3 against amplitude
+and tone at the 4, 5 and 6 MHz settings at the five corners, beside the hd3 bench's figure
+at each.
 
 Closing figures
 ---------------
