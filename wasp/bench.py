@@ -456,9 +456,9 @@ def starting_point(corner, name, circuit):
     another vc, newton converges in well under 1 s, to within 0.3 mV of the point found from
     scratch at 0.9 and 1.8 V at tt.
     """
-    run(corner, f"{name}_op", deck(corner, f"* {name} operating point", circuit,
-                                   f"op\nprint all > {name}_op.txt"))
-    return nodeset(read_nodes(corner.dir / f"{name}_op.txt"))
+    run(corner, f"op_{name}", deck(corner, f"* {name} operating point", circuit,
+                                   f"op\nprint all > op_{name}.txt"))
+    return nodeset(read_nodes(corner.dir / f"op_{name}.txt"))
 
 
 def sweep(corner, name, circuit_for, vcs, start=""):
