@@ -24,7 +24,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
@@ -43,6 +43,7 @@ test: build layout
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
 	signoff run signoff/ddofa.toml
+	signoff run signoff/bias.toml
 
 # the sequencer's gate netlist through the kit's OpenROAD flow, with its figures and
 # doc/plots/seq_layout.png from the routed GDS

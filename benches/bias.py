@@ -26,7 +26,10 @@ BAND = 0.01
 # each line's voltage is taken from the rail that it is referred to
 LINES = {"vcm": "vss", "nbias": "vss", "ncas": "vss", "pbias": "vdd", "pcas": "vdd", "pgm": "vdd"}
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
-REPLICA = ("xrpa", "xrpb")
+# the replica pair and the source of the reference current, by their nets (drain, gate, source),
+# which hold in the schematic and in the drawn block's extraction alike
+REPLICA = (("rd", "rbot", "rs"), ("ctl", "rtop", "rs"))
+RREF_SOURCE = ("rtop", "pref", "vdd")
 QUAD = ("xqap", "xqbp", "xqan", "xqbn")
 QUAD_TAIL = "xtaila"
 
@@ -64,14 +67,22 @@ def line_voltage(line, rail):
     return f"v({line})" if rail == "vss" else f"v(vddb) - v({line})"
 
 
+def device_sum(devices, parameter):
+    """The sum of one parameter over the devices; ngspice gives each finger's current in the
+    sense of its conduction, whichever way round the extraction drew it."""
+    return " + ".join(f"@m.xbias.{name}.m{PFET}[{parameter}]" for name in devices)
+
+
 def operating_point(corner, quad):
     """Final values of the lines and the servo's figures, enabled."""
-    replica = [f"@m.xbias.{name}.m{PFET}" for name in REPLICA]
+    text = corner.netlist.read_text()
+    replica = [device for nets in REPLICA for device in bench.mos_between(text, "bias", PFET, *nets)]
+    source = bench.mos_between(text, "bias", PFET, *RREF_SOURCE)
     lines = [f"alter vhigh dc = {corner.vdd}", "op"]
     lines += [f"let final_{line} = {line_voltage(line, rail)}" for line, rail in LINES.items()]
-    lines += [f"let gm_replica_us = 0.5e6 * ({replica[0]}[gm] + {replica[1]}[gm])",
-              f"let itail_replica_ua = 1e6 * ({replica[0]}[id] + {replica[1]}[id])",
-              f"let rref_ohm = (v(xbias.rtop) - v(xbias.rbot)) / @m.xbias.xrsrc.m{PFET}[id]"]
+    lines += [f"let gm_replica_us = 0.5e6 * ({device_sum(replica, 'gm')})",
+              f"let itail_replica_ua = 1e6 * ({device_sum(replica, 'id')})",
+              f"let rref_ohm = (v(xbias.rtop) - v(xbias.rbot)) / ({device_sum(source, 'id')})"]
     names = [f"final_{line}" for line in LINES] + ["gm_replica_us", "itail_replica_ua", "rref_ohm"]
     lines.append("let gm_rref_replica = 1e-6 * gm_replica_us * rref_ohm")
     names.append("gm_rref_replica")

@@ -12,7 +12,8 @@ which starves one side's triodes, and at VC = 0 V, where the triodes are open, w
 without the held input. The lowest margin of each loop over these points is its figure,
 and each point's own margin is printed too. At VC = vdd f0 lies far above the tuning
 range, and the margins there are printed apart. The bias block's constant-gm servo is
-opened at the gate of xsvdrv, at the 5 MHz setting alone.
+opened at the gates on its control node ctl (xsvdrv's, or each of its fingers where the bias
+block is drawn), at the 5 MHz setting alone.
 
 Every loop is taken by double injection at every point, so each figure is the lowest
 double-injection margin of its loop by construction. Reading the points by voltage
@@ -45,7 +46,7 @@ FIXED_VC = {"vc0": 0.0, "vc0_held": 0.0}
 TOP_POINT = "vcvdd"
 DIFFERENTIAL = (0.5, -0.5)
 COMMON = (0.5, 0.5)
-# loop: subcircuit, instance, opened terminals and the weight each is injected with
+# loop: subcircuit, instance (or net), opened terminals and the weight each is injected with
 LOOPS = {
     "diff1": ("wasp_core", "xamp1", ("bp", "bn"), DIFFERENTIAL),
     "diff2": ("wasp_core", "xamp2", ("bp", "bn"), DIFFERENTIAL),
@@ -53,8 +54,10 @@ LOOPS = {
     "cmfb2": ("wasp_core", "xamp2", ("sp", "sn"), COMMON),
     "xcm1": ("wasp_core", "xamp1", ("xsp", "xsn"), COMMON),
     "xcm2": ("wasp_core", "xamp2", ("xsp", "xsn"), COMMON),
-    "servo": ("bias", "xsvdrv", ("g",), (1.0,)),
+    "servo": ("bias", "ctl", ("g",), (1.0,)),
 }
+# loops opened at every gate on a net rather than at one instance
+NET_BREAKS = ("servo",)
 # the servo sees neither vc nor the input, so it is opened at one point
 LOOP_POINTS = {"servo": ("5mhz",)}
 # each amplifier's common-mode figure is the lowest of its own common-mode loops
@@ -79,8 +82,9 @@ def opened_netlist(corner, circuit):
     breaks = {}
     for loop, (subckt, instance, terminals, _) in LOOPS.items():
         breaks[loop] = []
+        opener = bench.open_net if loop in NET_BREAKS else bench.open_terminal
         for terminal in terminals:
-            text, brk = bench.open_terminal(text, subckt, instance, terminal, f"{loop}_{terminal}")
+            text, brk = opener(text, subckt, instance, terminal, f"{loop}_{terminal}")
             breaks[loop].append(brk)
     seen = text + "\n" + circuit
     probes = {loop: [bench.probe(seen, bench.instance_chain(seen, LOOPS[loop][0]), brk) for brk in group]

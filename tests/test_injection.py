@@ -105,6 +105,47 @@ def test_open_refuses_a_tag_used_twice_and_an_unknown_cell():
         bench.open_terminal("xa a b mystery\n", bench.TOP, "xa", "a", "t")
 
 
+EXTRACTED = """* a drawn bias, each finger its own device, one drawn the other way round
+.subckt bias ib en vref vdd vss
+X0 ib sv vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1
+X1 vss sv ib vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1
+X2 sv sv vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1
+X3 sv vss sky130_fd_pr__cap_mim_m3_1 l=36 w=36
+X4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1
+C0 sv vss 1f
+.ends bias
+"""
+
+
+def test_open_net_opens_every_gate_on_the_net():
+    text, brk = bench.open_net(EXTRACTED, "bias", "sv", "g", "servo")
+    assert brk == bench.Break("sv", "brk_servo", "vbrk_servo", "ibrk_servo")
+    bias = block(text, "bias")
+    assert "X0 ib brk_servo vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1" in bias
+    assert "X1 vss brk_servo ib vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1" in bias
+    assert "X2 sv brk_servo vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=1" in bias
+    assert "X3 sv vss sky130_fd_pr__cap_mim_m3_1 l=36 w=36" in bias
+    assert "C0 sv vss 1f" in bias
+    assert bias[-3:] == ["vbrk_servo sv brk_servo dc 0 ac 0", "ibrk_servo 0 sv dc 0 ac 0", ".ends bias"]
+
+
+def test_open_net_on_a_schematic_matches_open_terminal():
+    assert bench.open_net(NETLIST, "bias", "sv", "g", "servo") == opened()
+
+
+def test_open_net_refuses_a_net_without_the_terminal():
+    with pytest.raises(bench.BenchError, match="no terminal g on ctl in subcircuit bias"):
+        bench.open_net(EXTRACTED, "bias", "ctl", "g", "servo")
+
+
+def test_mos_between_finds_fingers_either_way_round():
+    found = bench.mos_between(EXTRACTED, "bias", "sky130_fd_pr__nfet_01v8_lvt", "ib", "sv", "vss")
+    assert found == ["x0", "x1"]
+    assert bench.mos_between(NETLIST, "bias", "sky130_fd_pr__nfet_01v8", "ib", "sv", "vss") == ["xsvdrv"]
+    with pytest.raises(bench.BenchError, match="no sky130_fd_pr__pfet_01v8_lvt from ib to vss"):
+        bench.mos_between(EXTRACTED, "bias", "sky130_fd_pr__pfet_01v8_lvt", "ib", "sv", "vss")
+
+
 def test_probe_names_from_the_top_level():
     text, brk = opened()
     seen = text + TESTBENCH

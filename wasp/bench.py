@@ -207,13 +207,9 @@ def _instance(tokens, text):
     return nodes, ports
 
 
-def open_terminal(text, subckt, instance, terminal, tag, library=""):
-    """Opens one terminal of an instance inside a subcircuit (TOP for the top level) of a
-    netlist text for double injection: the terminal moves onto a new node, a zero-volt
-    source runs from the net to it and a current source feeds the net, both inside the
-    same subcircuit. library holds definitions of the instanced cells that the text lacks.
-    Returns the new text and the Break, in the subcircuit's own names."""
-    lines = netlist_lines(text)
+def _subckt_block(lines, subckt):
+    """The lines of one subcircuit (TOP for the top level), where its sources go, and its name
+    for messages."""
     owners, ends = _owners(lines)
     where = "the top level" if subckt is TOP else f"subcircuit {subckt}"
     key = TOP if subckt is TOP else subckt.lower()
@@ -222,32 +218,89 @@ def open_terminal(text, subckt, instance, terminal, tag, library=""):
     block = [index for index, owner in enumerate(owners) if owner == key]
     if key is TOP:
         block = [index for index in block if not lines[index].lower().startswith((".subckt", ".ends"))]
-    matches = [index for index in block if lines[index].split()[:1]
-               and lines[index].split()[0].lower() == instance.lower()]
-    if len(matches) != 1:
-        raise BenchError(f"{instance} is found {len(matches)} times in {where}")
+        end = [index for index in block if lines[index].lower().split()[:1] == [".end"]]
+        at = end[0] if end else len(lines)
+    else:
+        at = ends[key][0]
+    return block, at, where
+
+
+def _open(lines, block, at, where, openings, tag):
+    """Moves each (line, position) of openings onto one new node and adds the break's sources."""
     brk = Break("", f"brk_{tag}", f"vbrk_{tag}", f"ibrk_{tag}")
     taken = {token.lower() for index in block for token in lines[index].split()}
     clash = [name for name in brk[1:] if name.lower() in taken]
     if clash:
         raise BenchError(f"{clash[0]} is already used in {where}")
-
-    tokens = lines[matches[0]].split()
-    nodes, ports = _instance(tokens, text + "\n" + library)
-    if terminal.lower() not in ports:
-        raise BenchError(f"{instance} has no terminal {terminal} (it has {' '.join(ports)})")
-    position = 1 + ports.index(terminal.lower())
-    brk = brk._replace(drive=tokens[position])
-    tokens[position] = brk.load
-    lines[matches[0]] = " ".join(tokens)
+    for index, position in openings:
+        tokens = lines[index].split()
+        brk = brk._replace(drive=tokens[position])
+        tokens[position] = brk.load
+        lines[index] = " ".join(tokens)
     sources = [f"{brk.vsource} {brk.drive} {brk.load} dc 0 ac 0", f"{brk.isource} 0 {brk.drive} dc 0 ac 0"]
-    if key is TOP:
-        end = [index for index in block if lines[index].lower().split()[:1] == [".end"]]
-        at = end[0] if end else len(lines)
-    else:
-        at = ends[key][0]
     lines[at:at] = sources
     return "\n".join(lines) + "\n", brk
+
+
+def open_terminal(text, subckt, instance, terminal, tag, library=""):
+    """Opens one terminal of an instance inside a subcircuit (TOP for the top level) of a
+    netlist text for double injection: the terminal moves onto a new node, a zero-volt
+    source runs from the net to it and a current source feeds the net, both inside the
+    same subcircuit. library holds definitions of the instanced cells that the text lacks.
+    Returns the new text and the Break, in the subcircuit's own names."""
+    lines = netlist_lines(text)
+    block, at, where = _subckt_block(lines, subckt)
+    matches = [index for index in block if lines[index].split()[:1]
+               and lines[index].split()[0].lower() == instance.lower()]
+    if len(matches) != 1:
+        raise BenchError(f"{instance} is found {len(matches)} times in {where}")
+    nodes, ports = _instance(lines[matches[0]].split(), text + "\n" + library)
+    if terminal.lower() not in ports:
+        raise BenchError(f"{instance} has no terminal {terminal} (it has {' '.join(ports)})")
+    return _open(lines, block, at, where, [(matches[0], 1 + ports.index(terminal.lower()))], tag)
+
+
+def open_net(text, subckt, net, terminal, tag, library=""):
+    """Opens as open_terminal does, at once, the named terminal of every instance inside a
+    subcircuit whose terminal sits on net: one device in a schematic, each of its fingers in
+    an extraction. Instances without that terminal, or whose terminals are unknown (the kit's
+    resistors and capacitors), are left alone."""
+    lines = netlist_lines(text)
+    block, at, where = _subckt_block(lines, subckt)
+    definitions = text + "\n" + library
+    openings = []
+    for index in block:
+        tokens = lines[index].split()
+        if not tokens or tokens[0][0].lower() not in "mx":
+            continue
+        try:
+            nodes, ports = _instance(tokens, definitions)
+        except BenchError:
+            continue
+        if terminal.lower() in ports and nodes[ports.index(terminal.lower())].lower() == net.lower():
+            openings.append((index, 1 + ports.index(terminal.lower())))
+    if not openings:
+        raise BenchError(f"no terminal {terminal} on {net} in {where}")
+    return _open(lines, block, at, where, openings, tag)
+
+
+def mos_between(text, cell, model, drain, gate, source):
+    """The names of the mos instances of one model inside cell with their gate on gate and
+    their channel between drain and source, either way round, as an extraction draws some
+    fingers reversed."""
+    lines = netlist_lines(text)
+    block, _, where = _subckt_block(lines, cell)
+    channel = {drain.lower(), source.lower()}
+    found = []
+    for index in block:
+        names = [token.lower() for token in lines[index].split() if "=" not in token]
+        if len(names) != 6 or names[0][0] != "x" or names[-1] != model.lower():
+            continue
+        if names[2] == gate.lower() and {names[1], names[3]} == channel and names[1] != names[3]:
+            found.append(names[0])
+    if not found:
+        raise BenchError(f"no {model} from {drain} to {source} with its gate on {gate} in {where}")
+    return found
 
 
 def instance_chain(text, subckt, library=""):
