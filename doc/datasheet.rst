@@ -455,6 +455,15 @@ and netgen) on 30,037 um2. Its own loop margin as a converter into the triode lo
 double injection (``signoff run signoff/ddofa.toml`` in the same ``.ci/run``, extracted)
 is 72.1 deg at tt, 74.1 at ss_cold, 77.5 at ss_hot, 65.7 at ff_cold and 59.4 at ff_hot.
 
+The bias block is drawn too, with the servo's replica pair and its reference resistor in one
+common-centroid line between dummies. It passes DRC and LVS on 14,348 um2 (``signoff run
+signoff/bias.toml`` on commit 8d0f78e, which ends SIGNOFF PASS). On that run its extraction,
+loaded by both amplifiers from their schematics, brings every line within 1% of its value
+157.7 to 184.0 ns after en over the five corners, against the 200 ns of the bias_start row.
+With the extracted DDOFA as well (``signoff sim signoff/wasp.toml bias``, same commit) it reads
+161.0 to 191.1 ns, the longest at ss_cold. The whole sign-off run above still simulates the
+bias block from its schematic.
+
 Curves
 ------
 
@@ -492,6 +501,11 @@ model-corners``), before the C2 split and the compensation change.
 .. figure:: plots/ddofa_layout.png
 
    Layout of the DDOFA with its compensation capacitor (``make layout-plot``).
+
+.. figure:: plots/bias_layout.png
+
+   Layout of the bias block, the replica row in the middle and the servo's capacitor at the
+   bottom left (``make layout-plot``, commit 8d0f78e).
 
 .. figure:: plots/seq_layout.png
 

@@ -2274,6 +2274,108 @@ against the 22 dB of the stopband row, while Q stayed inside its window (0.678 t
 it is aimed at the stopband row. It moves the model's C1. In ``.ci/run`` on commit bcaa994
 it was caught, and the C2 unit fault again was not.
 
+Layout of the bias block
+------------------------
+
+The bias block is drawn by layout/bias.tcl on the same row engine as the DDOFA. The engine
+now lives in layout/lib/rows.tcl, and each leaf script gives its device, resistor and
+capacitor tables, its rows and its plan before sourcing it. The DDOFA's GDS from the shared
+engine equals the one from before byte for byte apart from its dates, and ``signoff run
+signoff/ddofa.toml`` still ends SIGNOFF PASS with its planted fault caught (commit 8d0f78e).
+The fault's patch now applies to the shared engine.
+
+The devices stand in seven rows of one orientation. The pmos mirror on pref comes first,
+then the mirror on pgm with the replica's tail and its switch, the pbias and pcas diodes with
+the pull-ups, the replica row, the servo's nmos mirror with xsvdrv and rdiode, the nmos
+mirror on nref with the ib switch and the pull-downs, and the nbias, ncas and vref diodes
+with the vcm divider. Each mirror's diode stands among its outputs. The replica row is one
+common-centroid line, a dummy, xrpa, xrpb, a dummy resistor, xrref, a dummy resistor, xrpb,
+xrpa and a dummy. Each device of the pair is two pieces of two 15 um fingers, one on either
+side of xrref, so the pair and the reference resistor share one centroid. The pfet dummies
+have every terminal on vdd and the resistor dummies both ends on vss, and LVS drops both as
+shorted. The three capacitors stand below the rows, the servo's xscap under the servo rows,
+and xvcap and xcdec under the row of the vcm divider and the ncas diode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check (``signoff run signoff/bias.toml``, commit 8d0f78e)
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - 0 errors
+   * - LVS, Magic extraction and netgen
+     - match
+   * - Cell size
+     - 88.8 by 161.6 um, 14,348 um2
+   * - Extracted wiring capacitance
+     - 1,035 fF
+
+The first draw failed DRC and LVS at the two lvt switches of minimum length, xibsw and
+xnbsw. For two fingers at L 0.15 the generator puts the gate contacts of the fingers at
+opposite ends, and the script's gate strip then joined the middle drain to the gate.
+KLayout found 6 m1.2 errors and Magic 46 met1.2, and LVS found ib and nbsw joined to en.
+Each switch is now drawn as two pieces of one finger.
+
+The bias bench of signoff/bias.toml simulates the extracted bias block with both
+amplifiers and the triodes from their schematics. Its start-up figures, against the same
+bench with the bias block from its schematic (``signoff sim signoff/bias.toml bias
+--schematic``), on commit 8d0f78e:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drawn bias (ns)
+     - Schematic bias (ns)
+     - gm x Rref, drawn
+   * - tt
+     - 163.8
+     - 156.9
+     - 1.025
+   * - ss_cold
+     - 184.0
+     - 166.6
+     - 1.028
+   * - ss_hot
+     - 184.0
+     - 169.7
+     - 1.023
+   * - ff_cold
+     - 157.7
+     -
+     - 1.028
+   * - ff_hot
+     - 164.8
+     -
+     - 1.027
+
+The drawn block starts 7 to 17 ns later. The wiring capacitance is the cause. With the
+extraction's capacitors inside the block removed from a scratch copy of the ss_hot deck,
+nref reached 90% of its value 9.1 ns after en, against 13.4 ns with them and 9.2 ns on the
+schematic, and pgm 119.5 ns, against 130.3 and 118.1 ns. nref is charged by ib alone while
+its mirror's gates are still off, so its 32 fF of wiring is a large part of its load. ctl
+carries 186 fF beside the servo's 2.6 pF, and Iref charges it until xsvdrv turns on. Most
+of that, 140 fF to vss, comes with the capacitor itself, near 0.1 fF per um2 of plate as on
+the DDOFA's gc. The row keeps 16 ns of its 200 ns on the block alone.
+
+In the filter's configuration, with the extracted DDOFA in both amplifiers and the bias
+block drawn (``signoff sim signoff/wasp.toml bias``, commit 8d0f78e), every line settles in
+173.6 ns at tt, 191.1 ns at ss_cold, 189.9 ns at ss_hot, 161.0 ns at ff_cold and 169.0 ns
+at ff_hot, so the project's bias_start row keeps 8.9 ns at ss_cold. The servo's gm x Rref
+stays at 1.023 to 1.028 as on the schematic. The ac bench at tt on the same tree reads f0
+5.009 MHz and Q 0.650 at VC 1.266 V, the attenuation at 20 MHz 22.25 dB and the DC gain
+0.126 dB, where the whole run on commit bcaa994 with the schematic bias block read Q 0.650.
+Its mismatch samples differ from the schematic's, since the extraction draws each finger
+apart. The first three of its ten samples read Q 0.595, 0.646 and 0.585, so q_5mhz_mismatch
+stays open with the drawn block. The run was stopped there.
+
+The bias bench and the stab bench named devices inside the schematic, which the extraction
+splits into fingers with numbered names. The bias bench now finds the replica pair and the
+source of the reference current by their drain, gate and source nets, either way round, and
+sums each figure over the fingers. The stab bench opens the servo at every gate on ctl at
+once, xsvdrv's in the schematic and each of its 16 fingers in the extraction. The stab
+bench itself was not run on the drawn block, so the servo's margin there is still to be read.
+
 Closing figures
 ---------------
 
