@@ -21,7 +21,10 @@ from wasp import bench, measure  # noqa: E402
 
 T_ENABLE = 200e-9
 T_STOP = 1.5e-6
-T_STEP = 0.1e-9
+# largest time step: 0.25 ns still puts twelve points on a period of the 330 MHz ringing
+# that the ncas line once had, and reads t_bias_ns within 0.25 ns of a 0.1 ns step in half
+# the time (ss_cold, bias drawn, commit f235995)
+T_STEP = 0.25e-9
 BAND = 0.01
 # each line's voltage is taken from the rail that it is referred to
 LINES = {"vcm": "vss", "nbias": "vss", "ncas": "vss", "pbias": "vdd", "pcas": "vdd", "pgm": "vdd"}
