@@ -53,9 +53,9 @@ def circuit(corner):
         lines.append(f"xamp{amp} in in {x}p {x}n {x}p {x}n {y}p {y}n {z}p {z}n {z}p {z}n {x}p {x}n out out "
                      "vcm nbias ncas pbias pcas pgm vdd 0 ddofa")
         lines += [f"r{node}{side} {node}{side} out 1.6k" for node in (x, y, z) for side in "pn"]
-    # the four triodes, whose p-wells sit on vcm
+    # the two triode pairs, whose p-wells sit on vcm
     lines.append("vvg vg 0 0")
-    lines += [f"xt{index} in out vg vcm vdd 0 triode" for index in range(4)]
+    lines += [f"xt{index} in out in out vg vcm vdd 0 triode_pair" for index in range(2)]
     lines.append("cwvcm vcm 0 50f")
     return "\n".join(lines)
 

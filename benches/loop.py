@@ -49,26 +49,11 @@ DUT_NETS = {
 }
 SUPPLY_NETS = {"vdd": "vdd", "vss": "vss", "vcm": "vcm", "ib": "ib", "en": "en"}
 TRIODE_WELL = ("pw", "pwell", "well", "vw")
-BYPASS_PREFIXES = ("xct1", "xrt1")
 
 
-def bypass_lines():
-    """The first integrator's triode bypass (capacitor and resistor across each Rf), taken
-    from wasp_core so that the block sees the filter's own arrangement."""
-    nets = {"x1p": "xp", "x1n": "xn", "voutp": "outp", "voutn": "outn", "vss": "vss"}
-    lines = []
-    for line in (bench.ROOT / "circuits" / "wasp_core.sp").read_text().splitlines():
-        tokens = line.split()
-        if tokens[:1] and tokens[0].startswith(BYPASS_PREFIXES):
-            lines.append(" ".join([tokens[0], *(nets.get(token, f"bypass_{token}")
-                                                for token in tokens[1:3]), *tokens[3:]]))
-    if len(lines) != len(BYPASS_PREFIXES) * 2:
-        raise bench.BenchError("triode bypass of the first integrator not found in wasp_core")
-    return lines
-
-
-# the bias block, the triode and the banks are not drawn, so their schematics are included here
-TRIODE_CELL = "circuits/triode.sp"
+# the bias block, the triode pair with its bypass and the banks come in as schematics, since
+# this configuration lists the amplifier alone
+TRIODE_CELL = "circuits/triode_pair.sp"
 BIAS_CELL = "circuits/bias.sp"
 LOAD_CELLS = (TRIODE_CELL, BIAS_CELL, "circuits/banks.sp")
 
@@ -105,7 +90,7 @@ def circuit(corner):
     """The amplifier and its load, with the b gates opened, and the breaks' names."""
     bias_ports = subckt_ports(bench.ROOT / BIAS_CELL, "bias")
     dut_ports = subckt_ports(corner.netlist, "ddofa")
-    triode_ports = subckt_ports(bench.ROOT / TRIODE_CELL, "triode")
+    triode_ports = subckt_ports(bench.ROOT / TRIODE_CELL, "triode_pair")
     lines = bias_lines(corner)
 
     # amplifier, its b pair on its own x pair
@@ -117,17 +102,13 @@ def circuit(corner):
                  and port in bias_ports})
     lines.append(instance("xdut", "ddofa", dut_ports, nets))
 
-    # triode pair into the output, the filter's bank and adc load as an ac ground
-    triode_nets = {"g": "vg", "vss": "vss", "vdd": "vdd"}
+    # triode pair with its bypass into the output, the filter's bank and adc load as an ac ground
+    triode_nets = {"ap": "xp", "bp": "outp", "an": "xn", "bn": "outn", "g": "vg", "vss": "vss", "vdd": "vdd"}
     triode_nets.update({port: "vcm" for port in TRIODE_WELL})
-    for side in ("p", "n"):
-        triode_nets["a"] = f"x{side}"
-        triode_nets["b"] = f"out{side}"
-        lines.append(instance(f"xr{side}", "triode", triode_ports, triode_nets))
+    lines.append(instance("xr", "triode_pair", triode_ports, triode_nets))
     lines += ["vvg vg 0 0",
               "voutp outp 0 {:.4f}".format(bench.VCM), "voutn outn 0 {:.4f}".format(bench.VCM),
               "cwxp xp vss 50f", "cwxn xn vss 50f"]
-    lines += bypass_lines()
 
     # the first integrator's bank with its lead, and a 10 kohm stand-in for the hold; z's
     # current is read in its 0 V sources
@@ -143,15 +124,15 @@ def circuit(corner):
 
 
 def calibration_circuit(corner):
-    """A lone triode beside the bias block: small-signal resistance against its gate, both
-    ends near vcm."""
-    triode_ports = subckt_ports(bench.ROOT / TRIODE_CELL, "triode")
-    calibration = {"a": "ta", "b": "tb", "g": "tg", "vss": "vss", "vdd": "vdd"}
+    """One half of a triode pair beside the bias block: small-signal resistance against its
+    gate, both ends near vcm. The other half has both ends on one source and carries nothing."""
+    triode_ports = subckt_ports(bench.ROOT / TRIODE_CELL, "triode_pair")
+    calibration = {"ap": "ta", "bp": "tb", "an": "tc", "bn": "tc", "g": "tg", "vss": "vss", "vdd": "vdd"}
     calibration.update({port: "vcm" for port in TRIODE_WELL})
     lines = bias_lines(corner)
-    lines.append(instance("xrcal", "triode", triode_ports, calibration))
+    lines.append(instance("xrcal", "triode_pair", triode_ports, calibration))
     lines += ["vta ta 0 {:.4f}".format(bench.VCM + CALIBRATION_VOLTS),
-              "vtb tb 0 {:.4f}".format(bench.VCM), "vtg tg 0 0"]
+              "vtb tb 0 {:.4f}".format(bench.VCM), "vtc tc 0 {:.4f}".format(bench.VCM), "vtg tg 0 0"]
     return "\n".join(lines)
 
 

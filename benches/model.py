@@ -2,8 +2,8 @@
 """model bench: the model of errors and noise, built from block simulations at the corner,
 against the transistor-level filter.
 
-The blocks are one triode, the DDOFA biased by the bias cell, the two capacitor banks with
-the triodes' bypass, and the switches. The filter is then run at five VC settings spread
+The blocks are one half of a triode pair, the bypass of another pair's half with its triodes
+off, the DDOFA biased by the bias cell, the two capacitor banks and the switches. The filter is then run at five VC settings spread
 over 4 to 6 MHz by the model (or up to the top of its usable range, where Q passes 1.0),
 and f0_err_pct is the largest f0 error of the model there. At tt the model's Q, HD3 and
 input noise are also held to the transistors' at the VC for 5 MHz, found as the ac bench
@@ -53,7 +53,6 @@ GRID_STEP = 0.02
 # estimated loads of wasp_core and the receiver's adc driver, read from their netlists
 WIRE_LOADS = {"x": "cwx1p", "a": "cwnap", "out": "cwop"}
 ADC_LOAD = "clp"
-BYPASS_PREFIXES = ("xct1p", "xrt1p")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
@@ -65,19 +64,6 @@ def capacitor(path, name):
             if match:
                 return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
     raise bench.BenchError(f"capacitor {name} not found in {path}")
-
-
-def bypass_lines():
-    """One triode bypass of wasp_core, capacitor and resistor, from node by to ground."""
-    nets = {"x1p": "by", "xt1p": "bymid", "voutp": "0"}
-    lines = []
-    for line in (ROOT / "circuits" / "wasp_core.sp").read_text().splitlines():
-        tokens = line.split()
-        if tokens[:1] and tokens[0] in BYPASS_PREFIXES:
-            lines.append(" ".join([tokens[0], *(nets.get(t, t) for t in tokens[1:3]), *tokens[3:]]))
-    if len(lines) != len(BYPASS_PREFIXES):
-        raise bench.BenchError("the triode bypass was not found in wasp_core")
-    return lines
 
 
 def values(log, names):
@@ -101,7 +87,7 @@ def complex_columns(path, count):
     return data[:, 0], [data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i in range(count)]
 
 
-# one triode, the banks with the bypass, and the switches
+# one half of a triode pair, the bypass, the banks and the switches
 
 def blocks_circuit(corner):
     vdd = corner.vdd
@@ -109,10 +95,14 @@ def blocks_circuit(corner):
     lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0",
              f"vwell well 0 {bench.VCM}", f"vmid mid 0 dc {bench.VCM} ac 1",
              f"vta ta mid {half}", f"vtb tb mid {-half}", f"vtg tg 0 {0.75 * vdd:.4f}",
-             "xtriode ta tb tg well vdd vss triode",
+             # the other half's ends share one source, so it carries nothing
+             f"vtc tc 0 {bench.VCM}", "xtriode ta tb tc tc tg well vdd vss triode_pair",
              "vb1 b1 0 dc 0 ac 1", "xbank1 b1 vss c1_bank",
              "vb2 b2 0 dc 0 ac 1", "xbank2 b2 vss c2_bank",
-             "vby by 0 dc 0 ac 1", *bypass_lines(),
+             # the bypass is read as the current through a half whose gate is on vss, which
+             # leaves the ends' own loads out; its ends sit at vcm like the p-well
+             f"vby by 0 dc {bench.VCM} ac 1", f"vbyb byb 0 {bench.VCM}", f"vbyc byc 0 {bench.VCM}",
+             "xbypass by byb byc byc vss well vdd vss triode_pair",
              f"vsap sap 0 dc {bench.VCM} ac 0.5", f"vsan san 0 dc {bench.VCM} ac -0.5",
              f"vsop sop 0 dc {bench.VCM} ac 0.5", f"vson son 0 dc {bench.VCM} ac -0.5",
              "vsvc svc 0 0", f"vsen sen 0 {vdd}", "vshold shold 0 0",
@@ -124,7 +114,7 @@ def blocks_control(corner):
     vdd = corner.vdd
     lines = [f"ac dec {bench.POINTS_PER_DECADE} {BLOCK_START:g} {BLOCK_STOP:g}",
              "let ends = -i(vmid)", "let bank1 = -1/i(vb1)", "let bank2 = -1/i(vb2)",
-             "let bypass = -1/i(vby)", "let switch_a = -i(vsap)/v(sap)",
+             "let bypass = 1/i(vbyb)", "let switch_a = -i(vsap)/v(sap)",
              "let switch_out = -i(vsop)/v(sop)",
              "wrdata passives.txt ends bank1 bank2 bypass switch_a switch_out",
              f"dc vsvc 0 {vdd:.4f} 0.05", "wrdata gate.txt v(svg)"]

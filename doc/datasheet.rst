@@ -455,6 +455,14 @@ and netgen) on 30,037 um2. Its own loop margin as a converter into the triode lo
 double injection (``signoff run signoff/ddofa.toml`` in the same ``.ci/run``, extracted)
 is 72.1 deg at tt, 74.1 at ss_cold, 77.5 at ss_hot, 65.7 at ff_cold and 59.4 at ff_hot.
 
+Each integrator's resistor is a drawn triode pair, both triodes as single fingers in the
+order p n n p in one deep n-well, with each side's bypass capacitor and resistor beside it.
+It passes DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen) on
+2,298 um2 (``signoff run signoff/triode_pair.toml``, COMMIT_PENDING). Its own row, Q at 5
+MHz with both pairs drawn and the other blocks as schematics, reads 0.579 to 0.712 over the
+corners and stays open at ss_cold (0.579), where the schematic DDOFA alone already reads
+0.584.
+
 Curves
 ------
 
@@ -492,6 +500,10 @@ model-corners``), before the C2 split and the compensation change.
 .. figure:: plots/ddofa_layout.png
 
    Layout of the DDOFA with its compensation capacitor (``make layout-plot``).
+
+.. figure:: plots/triode_pair_layout.png
+
+   Layout of one triode pair with its two bypasses (``make layout-plot``).
 
 .. figure:: plots/seq_layout.png
 

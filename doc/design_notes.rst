@@ -2274,6 +2274,131 @@ against the 22 dB of the stopband row, while Q stayed inside its window (0.678 t
 it is aimed at the stopband row. It moves the model's C1. In ``.ci/run`` on commit bcaa994
 it was caught, and the C2 unit fault again was not.
 
+Layout of the triode pair
+-------------------------
+
+Each integrator's resistor is now one leaf cell, triode_pair (circuits/triode_pair.sp), with
+both triodes, one gate, one p-well, and each side's bypass (1 pF cap_mim_m3_1 behind 1.35 kohm
+of res_high_po) inside it. wasp_core instances it twice, as xrf from x1p and x1n to the
+outputs and as xra from x2p and x2n, and has lost its separate bypass lines. A short Magic
+script (layout/triode_pair.tcl) draws it from the kit's generators, and ``make layout``
+writes build/layout/triode_pair.gds.
+
+Both triodes keep W 14, L 1 in two fingers of 7 um, but each finger is drawn alone, in the
+order p n n p in one row, so both halves have their centroid on the row's centre and each
+has one finger of either orientation. The middle fingers could share a diffusion only if
+the outer ones did not, so every end of both halves now has two outer diffusions (4.06 um2
+on each end, where the a end had 2.03 um2), and the schematic gives these areas. Each finger has its own p-tap ring on the p-well, and one deep n-well lies under
+the four with an n-tap ring on vdd, whose n-well runs 0.4 um outside the deep n-well and
+1.03 um inside it. The p-well, gate and end straps run on m2 above and below the row. Each
+side's resistor stands outside the ring beside the row with its b strap landing on its top
+end, and the two capacitors lie below, each bottom plate joined on m3 to its resistor's
+other end and each top plate reached from its a strap by an m3 track and an m4 stub. The
+resistors' p-tap rings share one bar on vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check (``signoff run signoff/triode_pair.toml``, branch triode)
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - 0 errors
+   * - LVS, Magic extraction and netgen
+     - match, four fingers merged into two triodes, two capacitors, two resistors
+   * - Cell size
+     - 50.6 by 45.4 um, 2,298 um2
+   * - Extracted wiring capacitance
+     - 220 fF, of which 74 fF are the wells' and 89 fF lie across the two capacitors
+
+The first drawing failed DRC on m3 (the via2 routine painted no m3 around the cut, and the
+0.23 um m3 wires were under the 0.3 um width) and on the capacitors' spacing to unrelated
+m3 (capm.11 and capm.2b_a), since the via3 pads of the a tracks stood 1.15 um above the
+bottom plates. The m3 wires are now 0.42 um wide with a pad at every via2, and the via3
+pads stand 1.45 um clear. LVS then found no metal under the vdd label, because the kit's
+ring routine, called outside a device generator, draws the n-tap ring's li but no
+mcon or m1. The script paints the ring's m1 and mcon itself.
+
+Magic extracts no diode for either well junction. The p-well to deep n-well junction comes
+out as a fixed 30.5 fF from pwell to vdd (the tech file's 0.12 fF/um2 over the deep
+n-well's 294 um2) and the deep n-well to substrate as 43.3 fF from vdd to vss. These
+capacitances stand in for the junctions, as the estimated cpw and cdnw did before, since
+the kit's pw2dn card still carries its false current in ngspice (section on the well
+diodes of the kit). Both sit between nodes that the filter holds (vcm, vdd and vss), so
+they only load the vcm line, now by 61 fF for the two pairs against 104 fF estimated for
+the four triodes. Magic also extracts 44.6 fF from each top plate to its bottom plate beside
+the capacitor itself, the m4 over m3 of the plate counted as wiring, so the extracted
+bypass is 4.5% larger than drawn. The DDOFA's extraction shows the same on its
+compensation capacitor (176 fF from gc to vss beside four units of 449 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q at 5 MHz, ac bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Both pairs drawn, DDOFA, bias, switches and banks schematic (``signoff run
+       signoff/triode_pair.toml``)
+     - 0.625
+     - 0.579
+     - 0.694
+     - 0.624
+     - 0.712
+
+With every block a schematic the ac bench's search reads Q 0.584 at ss_cold on commit
+f4177f8 and 0.584 with the pair's schematic (record runs at ss_cold), and with the drawn
+DDOFA beside the drawn pairs it reads 0.614 (``signoff sim`` at ss_cold, against 0.619 on
+commit bcaa994 with the triodes' schematic). The pair's own row misses 0.6 at ss_cold for
+the schematic DDOFA's sake, and drawing the pair lowers Q there by 0.005. The row stands on
+the pending list.
+
+The loop and model benches now instance the pair. The loop bench takes its schematic, since
+its configuration lists the DDOFA alone, with the bypass inside it in place of the lines it
+read from wasp_core, and calibrates the gate on one half with the other half's ends on one
+source. The model bench reads the triode from one half of a pair and the bypass as the
+current through a half of a second pair whose gate is on vss, so that the ends' loads stay
+out of the series RC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt (``signoff sim``, extracted DDOFA)
+     - Commit f4177f8, triodes' schematic
+     - Both pairs drawn
+   * - Loop margin of the DDOFA alone, loop bench (pair's schematic)
+     - 72.12 deg
+     - 72.05 deg
+   * - Model's largest f0 error, model bench
+     - 0.47%
+     - 0.51%
+   * - Model's Q error, model bench
+     - 0.17%
+     - 0.23%
+   * - Model's HD3 against the transistors', model bench
+     - 7.83 dB
+     - 7.58 dB
+   * - Q at 5 MHz, ac bench on signoff/wasp.toml
+     - 0.650 (commit bcaa994)
+     - 0.644
+   * - Lowest of the 10 mismatch samples of Q, ac bench
+     - 0.597 (commit bcaa994)
+     - 0.609
+
+The drawn pair lowers Q at 5 MHz by 0.006 at tt. The extracted pair has four fingers where
+the schematic had two triodes, which changes the devices that the mismatch samples draw
+for, so the higher lowest sample need not mean a better match, and one of these samples
+reads 21.96 dB of attenuation at 20 MHz.
+
+The attenuation at 20 MHz at ff_hot falls under its 22 dB with the pairs drawn, from 22.03
+to 21.95 dB (``signoff sim signoff/wasp.toml ac --corner ff_hot --samples 0``, extracted
+DDOFA, Q 0.733 against 0.727). With the two 44.6 fF across the bypass capacitors taken out
+of the extracted netlist it reads 21.98 dB. With every block a schematic (record runs of the
+ac bench's search at ff_hot) the pair's schematic reads 22.16 dB against 22.19 dB on commit
+f4177f8, which is the cost of the doubled end diffusions. The row stands on the pending
+list, not mended in this round.
+
 Closing figures
 ---------------
 

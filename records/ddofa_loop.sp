@@ -1,7 +1,11 @@
 * ddofa loop gain in the voltage-to-current connection
 .include circuits/ddofa.sp
 .include circuits/bias.sp
-.include circuits/triode.sp
+
+* one triode of the pair's size, without its bypass
+.subckt triode a b g pwell vdd vss
+xm a g b pwell sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+.ends triode
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

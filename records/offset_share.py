@@ -44,7 +44,7 @@ DDOFA_GROUPS = {
     "cmfb": "xctaila xctailb xcsp xcvp xcsn xcvn xcdiode xcmir xcdummy xpdcas xpdiode",
     "x hold": "xmta xmtb xmxp xmfp xmxn xmfn xmex xmem xst xsxp xsxn xsyp xsyn",
 }
-CELL_GROUPS = {"bias": "bias block", "triode": "triodes", "switches": "switches", "radio": "bench mirror"}
+CELL_GROUPS = {"bias": "bias block", "triode_pair": "triodes", "switches": "switches", "radio": "bench mirror"}
 GROUP_ORDER = list(DDOFA_GROUPS) + list(CELL_GROUPS.values())
 
 # the loops each node of the amplifier lies in
@@ -110,7 +110,7 @@ def subckt_devices(path):
 
 def core_instances():
     """Instances of the core's own cells: name and cell."""
-    cells = ("ddofa", "bias", "triode", "switches")
+    cells = ("ddofa", "bias", "triode_pair", "switches")
     instances = []
     for line in (ROOT / "circuits/wasp_core.sp").read_text().splitlines():
         tokens = [t for t in line.split() if "=" not in t]
@@ -120,7 +120,7 @@ def core_instances():
 
 
 def all_devices(coefficients):
-    by_cell = {cell: subckt_devices(f"circuits/{cell}.sp") for cell in ("ddofa", "bias", "triode", "switches")}
+    by_cell = {cell: subckt_devices(f"circuits/{cell}.sp") for cell in ("ddofa", "bias", "triode_pair", "switches")}
     ddofa_group = {name: group for group, names in DDOFA_GROUPS.items() for name in names.split()}
     missing = [d["name"] for d in by_cell["ddofa"] if d["name"] not in ddofa_group]
     if missing:

@@ -23,3 +23,8 @@ xc2n voutn s2n sky130_fd_pr__cap_mim_m3_1 w=126 l=126
 
 xsw nap nan voutp voutn hold en vc vg vdd vss switches
 .ends wasp_core
+
+* one triode of the pair's size, without its bypass
+.subckt triode a b g pwell vdd vss
+xm a g b pwell sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+.ends triode

@@ -12,7 +12,7 @@ F0 = 5e6
 
 
 def main():
-    cells = ["circuits/ddofa.sp", "circuits/triode.sp", "circuits/bias.sp", "circuits/switches.sp"]
+    cells = ["circuits/ddofa.sp", "circuits/bias.sp", "circuits/switches.sp"]
     corner = bench.typical_corner(bench.ROOT / "build" / "plan_stopband", cells)
     corner.includes = ("records/plan_core.sp", "benches/radio.sp")
     vc, result, path = bench.find_vc(corner, [F0])[F0]

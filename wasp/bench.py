@@ -526,7 +526,7 @@ def tone_testbench(corner, f0, tone, output_peak):
 
 # the filter's leaf cells as schematics, for record runs outside signoff
 RECORD_CELLS = (
-    "circuits/ddofa.sp", "circuits/triode.sp", "circuits/bias.sp", "circuits/switches.sp", "circuits/banks.sp",
+    "circuits/ddofa.sp", "circuits/triode_pair.sp", "circuits/bias.sp", "circuits/switches.sp", "circuits/banks.sp",
 )
 
 # record corners outside signoff: process, temperature, vdd, passives, as signoff's own
