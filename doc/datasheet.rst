@@ -458,10 +458,11 @@ is 72.1 deg at tt, 74.1 at ss_cold, 77.5 at ss_hot, 65.7 at ff_cold and 59.4 at 
 Each integrator's resistor is a drawn triode pair, both triodes as single fingers in the
 order p n n p in one deep n-well, with each side's bypass capacitor and resistor beside it.
 It passes DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen) on
-2,298 um2 (``signoff run signoff/triode_pair.toml``, COMMIT_PENDING). Its own row, Q at 5
+2,298 um2 (``signoff run signoff/triode_pair.toml`` on commit ad74018). Its own row, Q at 5
 MHz with both pairs drawn and the other blocks as schematics, reads 0.579 to 0.712 over the
 corners and stays open at ss_cold (0.579), where the schematic DDOFA alone already reads
-0.584.
+0.584. With both pairs drawn beside the drawn DDOFA the ac bench reads Q 0.644 at tt and the
+attenuation at 20 MHz 21.95 dB at ff_hot, under its 22 dB and open on the pending list.
 
 Curves
 ------

@@ -2299,7 +2299,7 @@ resistors' p-tap rings share one bar on vss.
 .. list-table::
    :header-rows: 1
 
-   * - Check (``signoff run signoff/triode_pair.toml``, branch triode)
+   * - Check (``signoff run signoff/triode_pair.toml`` on commit ad74018)
      - Result
    * - DRC, the kit's KLayout deck and Magic's full rules
      - 0 errors
@@ -2340,7 +2340,7 @@ compensation capacitor (176 fF from gc to vss beside four units of 449 um2).
      - ff_cold
      - ff_hot
    * - Both pairs drawn, DDOFA, bias, switches and banks schematic (``signoff run
-       signoff/triode_pair.toml``)
+       signoff/triode_pair.toml`` on commit ad74018)
      - 0.625
      - 0.579
      - 0.694
@@ -2366,7 +2366,7 @@ out of the series RC.
 
    * - Figure at tt (``signoff sim``, extracted DDOFA)
      - Commit f4177f8, triodes' schematic
-     - Both pairs drawn
+     - Both pairs drawn, commit ad74018
    * - Loop margin of the DDOFA alone, loop bench (pair's schematic)
      - 72.12 deg
      - 72.05 deg
