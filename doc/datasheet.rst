@@ -464,6 +464,15 @@ With the extracted DDOFA as well (``signoff sim signoff/wasp.toml bias``, same c
 161.0 to 191.1 ns, the longest at ss_cold. The whole sign-off run above still simulates the
 bias block from its schematic.
 
+Each integrator's resistor is a drawn triode pair, both triodes as single fingers in the
+order p n n p in one deep n-well, with each side's bypass capacitor and resistor beside it.
+It passes DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen) on
+2,298 um2 (``signoff run signoff/triode_pair.toml`` on commit ad74018). Its own row, Q at 5
+MHz with both pairs drawn and the other blocks as schematics, reads 0.579 to 0.712 over the
+corners and stays open at ss_cold (0.579), where the schematic DDOFA alone already reads
+0.584. With both pairs drawn beside the drawn DDOFA the ac bench reads Q 0.644 at tt and the
+attenuation at 20 MHz 21.95 dB at ff_hot, under its 22 dB and open on the pending list.
+
 Curves
 ------
 
@@ -506,6 +515,10 @@ model-corners``), before the C2 split and the compensation change.
 
    Layout of the bias block, the replica row in the middle and the servo's capacitor at the
    bottom left (``make layout-plot``, commit 8d0f78e).
+
+.. figure:: plots/triode_pair_layout.png
+
+   Layout of one triode pair with its two bypasses (``make layout-plot``).
 
 .. figure:: plots/seq_layout.png
 
