@@ -11,9 +11,12 @@ from wasp import bench, measure  # noqa: E402
 F0 = 5e6
 TONE = 1e6
 OUTPUT_PEAK = 0.2
-PERIODS = 8
-MEASURED_PERIODS = 5
-STEP = 1e-9
+# two periods settle the tone's onset, and a 2 ns step still puts 167 points on the third
+# harmonic: against eight periods at 1 ns both read the same HD3 to 0.001 dB at tt and
+# ss_cold (commit f235995) in half the time
+PERIODS = 5
+MEASURED_PERIODS = 3
+STEP = 2e-9
 
 
 def main():
