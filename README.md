@@ -179,17 +179,19 @@ and the compensation change, and have not been redrawn.
 ## Use
 
 Two commands on a fresh machine, from the repository's root. The first sets everything
-up, builds the sequencer's gate netlist from its RTL and the DDOFA's GDS from its layout
-script, and runs the main job: every bench of the filter at tt, printing its figures and
-writing the plots into doc/plots. It then runs the model against the extracted filter at
-the five corners and the model's records at tt (`make model-corners model-tt`), which draw
-the datasheet's other curves.
+up, builds the sequencer's gate netlist from its RTL and each drawn leaf's GDS from its
+layout script, and runs the main job: every bench of the filter at tt, printing each
+bench's figures as it finishes with the time taken and the count left, and writing the
+plots into doc/plots. It then runs the model and the hd3 bench at the five corners and the
+model's records at tt (`make model-corners model-tt`), which draw the datasheet's other
+curves and print each corner as it finishes.
 
     make all
 
-The second passes the tests: the measurement code's pytest tests, then
-`signoff run signoff/wasp.toml` and `signoff run signoff/ddofa.toml`, each whole, over
-every corner. CI runs it through `.ci/run`.
+The second passes the tests: the measurement code's pytest tests, then `signoff run` on
+signoff/wasp.toml (every row of the specification) and on each drawn leaf's own
+configuration (signoff/ddofa.toml, bias.toml, triode_pair.toml and banks.toml), each whole,
+over every corner. CI runs it through `.ci/run`.
 
     make test
 
@@ -214,12 +216,12 @@ written up in doc/design_notes.rst:
 | `make op-check` | each corner's operating point against the end of a power-up transient |
 | `make cm-harmonic` | the X and output common modes' second harmonic before and after the X hold |
 | `make offset-share` | each transistor group's share of the output offset |
-| `make layout-plot` | doc/plots/ddofa_layout.png from the GDS |
+| `make layout-plot` | doc/plots/NAME_layout.png from each drawn leaf's GDS |
 | `make seq` | the sequencer's self-checking bench and gate-level reset test (also the seq bench of sign-off) |
 | `make flow` | the sequencer through the kit's OpenROAD flow (also the flow bench of sign-off), and doc/plots/seq_layout.png |
 | `make vc-top-step` | a 20 mV input step with VC at vdd at every corner |
 | `make vc-top-loop` | the first loop at VC = vdd by double injection, with node A free and held at ac ground, at ff_hot and ff_cold |
-| `make model-corners` | f0 and Q against VC at the five corners, model against the extracted filter, into doc/plots/model_tuning.png and .txt |
+| `make model-corners` | f0 and Q against VC, and HD3 against amplitude and tone at the 4, 5 and 6 MHz settings, at the five corners, the model against the extracted filter and the hd3 bench, into doc/plots/model_tuning and model_hd3 (.png and .txt) |
 | `make model-tt` | HD3 against output amplitude and the noise densities from 10 kHz to 50 MHz at tt from the model, each checked at one point against the transistors, into doc/plots/model_hd3_tt and model_noise_tt |
 | `make loop-injection` | every loop of the stab and loop benches by voltage and by double injection at every point, with their difference, at tt and ss_cold (records/loops.toml and records/loop_block.toml) |
 
@@ -227,8 +229,8 @@ written up in doc/design_notes.rst:
 
 | Folder | Content |
 |---|---|
-| circuits | one block a file: ddofa, triode, bias, switches, the capacitor banks, wasp_core, wasp_top |
-| layout | the DDOFA's Magic layout script and the plot script |
+| circuits | one block a file: ddofa, triode_pair, bias, switches, the capacitor banks, wasp_core, wasp_top |
+| layout | one Magic layout script a drawn leaf, the row engine they share (layout/lib) and the plot script |
 | rtl | the wake-up sequencer in SystemVerilog |
 | flow | the sequencer's OpenROAD flow settings, constraints and script |
 | scripts | sequencer synthesis, its SPICE writer, the main job, the core-minutes of a run |
@@ -236,5 +238,5 @@ written up in doc/design_notes.rst:
 | records | record decks and scripts outside sign-off, with the kit's start-up settings |
 | wasp | measurement and testbench code, and the model of errors and noise, in Python |
 | tests | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
-| signoff | the two sign-off configurations, the locked limits' copies and the pending list |
+| signoff | the sign-off configurations (the filter's and each drawn leaf's), their limits and the pending list |
 | doc | datasheet, design review, design notes, plots |
