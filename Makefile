@@ -43,6 +43,7 @@ test: build layout
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
 	signoff run signoff/ddofa.toml
+	signoff run signoff/banks.toml
 
 # the sequencer's gate netlist through the kit's OpenROAD flow, with its figures and
 # doc/plots/seq_layout.png from the routed GDS

@@ -22,7 +22,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from wasp import bench, measure  # noqa: E402
 
-# 6 MHz with both banks 11.5% high: R = sqrt(3) / (2 pi f sqrt(C1 C2))
+# 6 MHz with both banks 11.5% high: R = sqrt(3) / (2 pi f sqrt(C1 C2)), with C1 and C2 as the
+# drawn array gives them with its wiring (23.99 and 70.54 pF a side, signoff extract of banks)
 BANK_C1 = 24.0e-12
 BANK_C2 = 70.5e-12
 CAP_HIGH = 1.115
@@ -130,8 +131,8 @@ def circuit(corner):
     lines += bypass_lines()
 
     # the first integrator's bank with its lead, and a 10 kohm stand-in for the hold; z's
-    # current is read in its 0 V sources
-    lines += ["vmzp zp zlp 0", "vmzn zn zln 0", "xbzp zlp vss c1_bank", "xbzn zln vss c1_bank",
+    # current is read in its 0 V sources, and the array's c2 sits on the grounded output
+    lines += ["vmzp zp zlp 0", "vmzn zn zln 0", "xbanks zlp zln outp outn vss banks",
               "rzd zlp zln 10k", "cwzp zp vss 100f", "cwzn zn vss 100f"]
 
     text, breaks = "\n".join(lines), []

@@ -2,7 +2,7 @@
 """model bench: the model of errors and noise, built from block simulations at the corner,
 against the transistor-level filter.
 
-The blocks are one triode, the DDOFA biased by the bias cell, the two capacitor banks with
+The blocks are one triode, the DDOFA biased by the bias cell, the capacitor banks with
 the triodes' bypass, and the switches. The filter is then run at five VC settings spread
 over 4 to 6 MHz by the model (or up to the top of its usable range, where Q passes 1.0),
 and f0_err_pct is the largest f0 error of the model there. At tt the model's Q, HD3 and
@@ -110,8 +110,11 @@ def blocks_circuit(corner):
              f"vwell well 0 {bench.VCM}", f"vmid mid 0 dc {bench.VCM} ac 1",
              f"vta ta mid {half}", f"vtb tb mid {-half}", f"vtg tg 0 {0.75 * vdd:.4f}",
              "xtriode ta tb tg well vdd vss triode",
-             "vb1 b1 0 dc 0 ac 1", "xbank1 b1 vss c1_bank",
-             "vb2 b2 0 dc 0 ac 1", "xbank2 b2 vss c2_bank",
+             # each bank's p side, with its n side in antiphase as in the filter, so that the
+             # array's couplings between the sides count as they do there
+             "vb1 b1 0 dc 0 ac 1", "vb1n b1n 0 dc 0 ac -1",
+             "vb2 b2 0 dc 0 ac 1", "vb2n b2n 0 dc 0 ac -1",
+             "xbanks b1 b1n b2 b2n vss banks",
              "vby by 0 dc 0 ac 1", *bypass_lines(),
              f"vsap sap 0 dc {bench.VCM} ac 0.5", f"vsan san 0 dc {bench.VCM} ac -0.5",
              f"vsop sop 0 dc {bench.VCM} ac 0.5", f"vson son 0 dc {bench.VCM} ac -0.5",

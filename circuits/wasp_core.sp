@@ -17,9 +17,6 @@ xct1p x1p xt1p sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xrt1p xt1p voutp vss sky130_fd_pr__res_high_po w=1 l=3.0
 xct1n x1n xt1n sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xrt1n xt1n voutn vss sky130_fd_pr__res_high_po w=1 l=3.0
-* c1 behind its lead, one bank a side
-xbank1p nap vss c1_bank
-xbank1n nan vss c1_bank
 
 * second integrator, node a to output
 * x, y and z all reach the output, so c2 integrates three times ra's current
@@ -32,10 +29,9 @@ xct2p x2p xt2p sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xrt2p xt2p voutp vss sky130_fd_pr__res_high_po w=1 l=3.0
 xct2n x2n xt2n sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xrt2n xt2n voutn vss sky130_fd_pr__res_high_po w=1 l=3.0
-* c2, one unit on the output and three behind their lead, one bank a side; the 1 pf
-* load sits beside it
-xbank2p voutp vss c2_bank
-xbank2n voutn vss c2_bank
+* c1 at node a behind its lead, and c2 at the output, a quarter direct and the rest behind its
+* lead, both sides in one array; the 1 pf load sits beside c2
+xbanks nap nan voutp voutn vss banks
 
 xsw nap nan voutp voutn hold en vc vg vdd vss switches
 
