@@ -455,6 +455,13 @@ and netgen) on 30,037 um2. Its own loop margin as a converter into the triode lo
 double injection (``signoff run signoff/ddofa.toml`` in the same ``.ci/run``, extracted)
 is 72.1 deg at tt, 74.1 at ss_cold, 77.5 at ss_hot, 65.7 at ff_cold and 59.4 at ff_hot.
 
+Both integrators' capacitor banks are drawn as one array of 118 MIM units of 1.56 pF, C1,
+C2's direct part and C2's part behind its lead of both sides, each group with its centroid
+on the array's centre, inside a ring of 51 dummies, with the lead resistors beside it. The
+array passes DRC and LVS on 172,050 um2 (``signoff run signoff/banks.toml`` on commit
+67b706f). With the extraction's wiring C1 is 23.99 pF and C2 70.54 pF a side, and Q at 5 MHz
+with the banks and the DDOFA drawn reads 0.620 (ss_cold) to 0.754 (ss_hot), 0.650 at tt.
+
 Curves
 ------
 
@@ -492,6 +499,11 @@ model-corners``), before the C2 split and the compensation change.
 .. figure:: plots/ddofa_layout.png
 
    Layout of the DDOFA with its compensation capacitor (``make layout-plot``).
+
+.. figure:: plots/banks_layout.png
+
+   Layout of the capacitor banks, the unit array with its m5 tracks and the trunks and lead
+   resistors on either side (``make layout-plot`` on commit 67b706f).
 
 .. figure:: plots/seq_layout.png
 

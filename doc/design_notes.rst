@@ -2289,3 +2289,122 @@ plan's budget of 180 uVrms and 11.9 uVrms higher than on commit 6016ff9, HD3 at 
 the plan's -43 dBc and is 0.4 dB worse than there, the attenuation at 20 MHz keeps only
 0.03 dB over its limit at ff_hot, and Q at ss_cold and ff_cold lies under the plan's 0.64. The converters' excess phase at 5 MHz still moves 3.1 deg from -40 to 85
 C at ss and 3.2 deg at ff (loop bench), against the 1.5 deg aimed at.
+
+Layout of the capacitor banks
+-----------------------------
+
+Both integrators' banks, C1 and C2 of both sides with their leads, are one leaf cell,
+banks (ports c1p c1n c2p c2n vss), drawn by layout/banks.tcl from the kit's generators.
+wasp_core instances it once, in place of the four bank instances it had.
+
+Every capacitor is a cap_mim_m3_1 unit of one size, so the unit counts carry the ratios.
+Each side has 15 units in C1, 11 straight on the output and 33 behind Rb, which gives C2/C1
+= 44/15 = 2.933 and a direct part of exactly a quarter, against 2.9375 and a quarter in the
+schematic banks before. Counts of 16 and 47 give the ratio exactly, but 12 of 47 on the
+output is 2% more direct part than the split asks, and the smallest counts that hold both
+within 0.5% are 15, 11 and 33.
+
+The 118 units stand in an 11 by 11 array inside a ring of dummies, 13 by 13 units in all.
+The n side's units are the p side's turned by 180 degrees about the centre, and the
+centre and one pair of places on the array's edge are dummies. The assignment was searched
+by annealing with a fixed seed, outside the repository, for the centroid of each of the six
+groups exactly on the centre unit, equal second moments and few neighbours of the same
+group. The exact centroids cancel a linear gradient of the capacitance per area in C1, C2
+and the split of C2 on either side, and, because every group's centroid is the same point,
+between the sides as well. A group of odd count can do this on an odd grid without a unit
+on the centre, as long as its positions sum to zero. What is left is the random mismatch
+of the units (0.02% sigma for one unit in the kit's model) and the quadratic part of any
+gradient. The mean squared distance from the centre, in unit pitches, is 10.13 by 10.53 for
+C1, 9.82 by 10.18 for the direct part and 9.70 by 10.12 for the part behind Rb, so a bowl
+of 1% at the array's corners moves C2/C1 by about 0.02%.
+
+All bottom plates lie on one m3 sheet on vss. Over each row runs one m5 track for each net
+that the row holds, at a fixed offset from the row's centre (the n side's offsets mirror
+the p side's), with a via4 onto each unit's top plate contact. The tracks end on m4 trunks
+beside the array, the p nets on the left and the n nets on the right. Each lead is the
+schematic's two res_high_po strips, drawn upright beside its trunks with its guard ring on
+vss, joined on m2 straps to the trunks. A dummy's top plate is joined to the bottom plate's
+m4 strip beside it, and LVS drops it as shorted.
+
+The first cut used the generator's full top plate contact, m4 over the whole unit, on units
+of w = l = 28.14 um (1.60 pF). Magic does not take the capm between that m4 and the bottom
+plate as a shield, so the extraction counted about 65 fF from every unit's m4 to vss
+through the plate, and each m5 track coupled to the full m4 plate of every foreign unit
+it crossed. Counted in differential mode (a coupling to the other side twice), C1 gained
+1.97 pF (8.2%), the direct part 1.67 pF (9.5%) and the part behind Rb 4.45 pF (8.4%)
+(``signoff extract signoff/banks.toml banks``). The generator's contact coverage of 10%
+(ccov) leaves a 2.8 um strip of m4 down the middle of each unit, and the same extraction
+then gave 0.59, 0.58 and 1.31 pF (2.5%, 3.3% and 2.5%). The units were shrunk to
+w = l = 27.78 um (1.56 pF) so that the wiring brings the nets back. The extraction gives
+C1 23.99 pF, C2 70.54 pF, 17.74 pF of it direct (0.7% high) and 52.80 pF behind Rb (0.1%
+low), so C2/C1 is 2.940 against 2.9375. Between the nets of one side the couplings less
+those to the other side leave 67 fF from C1's plate to the output and 123 fF across Rb.
+A schematic run of the banks (records, the loop bench, ``--schematic``) has no wiring and
+sees 2.5% less of C1 and C2, at the same ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check (``signoff run signoff/banks.toml``)
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - 0 errors
+   * - LVS, Magic extraction and netgen
+     - match, 118 capacitors and 8 resistors, 51 dummies dropped
+   * - Cell size
+     - 459.0 by 374.9 um, 172,050 um2
+   * - Extracted wiring capacitance
+     - 3,760 fF in all, and counted in differential mode 590 fF on each side's C1 plate,
+       580 fF on its direct part and 1,310 fF behind its Rb
+   * - Commands
+     - ``signoff run signoff/banks.toml`` and ``signoff extract signoff/banks.toml banks``
+
+DRC was clean from the first run. The first LVS run found the groups' counts wrong on
+every net but C1's p side, because the map in the script had been copied by hand from the
+search's output. It is now pasted from that output as it stands. Of the 172,050 um2, the
+units take 169 places of 29.64 by 28.64 um, 51 of them dummies, and the trunks and leads
+a strip of about 37 um on either side.
+
+Every run below is on the tree of commit 67b706f. With both the banks and the DDOFA drawn and the other leaves
+from their schematics (``signoff run signoff/banks.toml``) it is 0.650 at tt, 0.620 at
+ss_cold, 0.754 at ss_hot, 0.635 at ff_cold and 0.733 at ff_hot, against 0.650 and 0.619
+to 0.753 with the schematic banks (.ci/run on commit bcaa994). The attenuation at 20 MHz
+is 22.031 dB at ff_hot, and the whole configuration of the filter at tt gives the same Q
+of 0.650, the attenuation 22.24 dB and the 10 mismatch samples 0.598 to 0.718
+(``signoff sim signoff/wasp.toml ac`` at tt and ff_hot). The model bench at tt fits C1 at
+23.91 pF behind 201.4 ohm and C2 at 70.22 pF, 17.74 pF of it direct and the rest behind
+370.5 ohm, and its f0 error is 0.62% (``signoff sim signoff/wasp.toml model`` at tt),
+against 0.47% on commit bcaa994. The bench drives both banks' p sides together and their
+n sides in antiphase, so the couplings between C1's plate and the C2 nets of the same side
+carry no current there, which leaves the fitted banks about 0.3% under the extraction's
+differential total and the model's f0 about as much high. The loop bench keeps pm_block at
+59.4 deg at ff_hot (``signoff sim signoff/ddofa.toml loop`` at ff_hot).
+
+The configuration of the banks was first given the banks alone as drawn, with every other
+leaf from its schematic. The DDOFA's schematic has none of its extraction's wiring, so its
+lag is smaller, and with it Q at ss_cold reads 0.585 with the banks drawn and 0.587 with
+them as schematics too (``signoff sim signoff/banks.toml ac`` at ss_cold, with and without
+``--schematic``). The row then failed on the DDOFA rather than on the banks, and a fault
+aimed at it could catch nothing. The configuration now takes the drawn DDOFA as well, and
+its own checks run there a second time.
+
+The planted fault of the configuration (tests/faults/bank_direct_behind_lead.patch) gives
+the code of the p side's direct units the net behind the lead, so all 44 C2 units of that
+side sit behind Rb. LVS reports it. Since signoff writes the extraction that the rows
+simulate even where LVS fails, the fault reaches the ac bench, which read Q 0.508 at tt
+with the schematic DDOFA on a patched copy. In the configuration's own run, with the drawn
+DDOFA, Q under the fault reads 0.466 at ss_cold, 0.524 at tt, 0.542 at ff_cold, 0.575 at
+ss_hot and 0.627 at ff_hot, so four corners catch it, and the run ends SIGNOFF PASS
+(``signoff run signoff/banks.toml``, 11 minutes with one job on a shared machine).
+
+The two bank faults of the filter's configuration patched circuits/banks.sp, which no
+longer reaches a bench once the banks are drawn. Each is now a patch of layout/banks.tcl
+with build = "make layout". tests/faults/c1_unit_missing.patch draws the C1 units of the
+array's top and bottom inner rows as dummies, four of the fifteen on each side, and on a
+patched copy the ac bench read the attenuation at 20 MHz as 21.73 dB at tt and 21.53 dB at
+ff_hot, with Q 0.712 and 0.794, so the stopband row catches it.
+tests/faults/c2_unit_missing.patch draws the C2 units on the output as dummies. It reads Q
+0.514 at ff_hot, but at tt the VC search ends its six steps without a 5 MHz setting, so
+the row gets no value there, as with the schematic fault, and the fault stays on the
+pending list (``signoff sim signoff/wasp.toml ac --samples 0`` at tt and ff_hot on patched
+copies, extracted banks and DDOFA).
