@@ -45,6 +45,7 @@ test: build layout
 	signoff run signoff/ddofa.toml
 	signoff run signoff/bias.toml
 	signoff run signoff/triode_pair.toml
+	signoff run signoff/banks.toml
 
 # the sequencer's gate netlist through the kit's OpenROAD flow, with its figures and
 # doc/plots/seq_layout.png from the routed GDS

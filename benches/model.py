@@ -2,9 +2,9 @@
 """model bench: the model of errors and noise, built from block simulations at the corner,
 against the transistor-level filter.
 
-The blocks are one half of a triode pair, the bypass of another pair's half with its triodes
-off, the DDOFA biased by the bias cell, the two capacitor banks and the switches. The filter is then run at five VC settings spread
-over 4 to 6 MHz by the model (or up to the top of its usable range, where Q passes 1.0),
+The blocks are one half of a triode pair, the bypass of another pair's half with its
+triodes off, the DDOFA biased by the bias cell, the capacitor banks and the switches. The
+filter is then run at five VC settings spread over 4 to 6 MHz by the model (or up to the top of its usable range, where Q passes 1.0),
 and f0_err_pct is the largest f0 error of the model there. At tt the model's Q, HD3 and
 input noise are also held to the transistors' at the VC for 5 MHz, found as the ac bench
 finds it, with the hd3 and noise benches' own settings.
@@ -97,8 +97,11 @@ def blocks_circuit(corner):
              f"vta ta mid {half}", f"vtb tb mid {-half}", f"vtg tg 0 {0.75 * vdd:.4f}",
              # the other half's ends share one source, so it carries nothing
              f"vtc tc 0 {bench.VCM}", "xtriode ta tb tc tc tg well vdd vss triode_pair",
-             "vb1 b1 0 dc 0 ac 1", "xbank1 b1 vss c1_bank",
-             "vb2 b2 0 dc 0 ac 1", "xbank2 b2 vss c2_bank",
+             # each bank's p side, with its n side in antiphase as in the filter, so that the
+             # array's couplings between the sides count as they do there
+             "vb1 b1 0 dc 0 ac 1", "vb1n b1n 0 dc 0 ac -1",
+             "vb2 b2 0 dc 0 ac 1", "vb2n b2n 0 dc 0 ac -1",
+             "xbanks b1 b1n b2 b2n vss banks",
              # the bypass is read as the current through a half whose gate is on vss, which
              # leaves the ends' own loads out; its ends sit at vcm like the p-well
              f"vby by 0 dc {bench.VCM} ac 1", f"vbyb byb 0 {bench.VCM}", f"vbyc byc 0 {bench.VCM}",

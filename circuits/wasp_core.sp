@@ -9,9 +9,6 @@ xbias ib en vcm nbias ncas pbias pcas pgm vdd vss bias
 xamp1 vinp vinn x1p x1n x1p x1n voutn voutp nap nan nap nan x1p x1n voutp voutn vcm nbias ncas pbias pcas pgm vdd vss ddofa
 * rf, each triode with its bypass
 xrf x1p voutp x1n voutn vg vcm vdd vss triode_pair
-* c1 behind its lead, one bank a side
-xbank1p nap vss c1_bank
-xbank1n nan vss c1_bank
 
 * second integrator, node a to output
 * x, y and z all reach the output, so c2 integrates three times ra's current
@@ -19,10 +16,9 @@ xbank1n nan vss c1_bank
 xamp2 nap nan x2p x2n x2p x2n voutp voutn voutp voutn voutp voutn x2p x2n voutp voutn vcm nbias ncas pbias pcas pgm vdd vss ddofa
 * ra, as rf
 xra x2p voutp x2n voutn vg vcm vdd vss triode_pair
-* c2, one unit on the output and three behind their lead, one bank a side; the 1 pf
-* load sits beside it
-xbank2p voutp vss c2_bank
-xbank2n voutn vss c2_bank
+* c1 at node a behind its lead, and c2 at the output, a quarter direct and the rest behind its
+* lead, both sides in one array; the 1 pf load sits beside c2
+xbanks nap nan voutp voutn vss banks
 
 xsw nap nan voutp voutn hold en vc vg vdd vss switches
 

@@ -473,6 +473,13 @@ corners and stays open at ss_cold (0.579), where the schematic DDOFA alone alrea
 0.584. With both pairs drawn beside the drawn DDOFA the ac bench reads Q 0.644 at tt and the
 attenuation at 20 MHz 21.95 dB at ff_hot, under its 22 dB and open on the pending list.
 
+Both integrators' capacitor banks are drawn as one array of 118 MIM units of 1.56 pF, C1,
+C2's direct part and C2's part behind its lead of both sides, each group with its centroid
+on the array's centre, inside a ring of 51 dummies, with the lead resistors beside it. The
+array passes DRC and LVS on 172,050 um2 (``signoff run signoff/banks.toml`` on commit
+67b706f). With the extraction's wiring C1 is 23.99 pF and C2 70.54 pF a side, and Q at 5 MHz
+with the banks and the DDOFA drawn reads 0.620 (ss_cold) to 0.754 (ss_hot), 0.650 at tt.
+
 Curves
 ------
 
@@ -519,6 +526,11 @@ model-corners``), before the C2 split and the compensation change.
 .. figure:: plots/triode_pair_layout.png
 
    Layout of one triode pair with its two bypasses (``make layout-plot``).
+
+.. figure:: plots/banks_layout.png
+
+   Layout of the capacitor banks, the unit array with its m5 tracks and the trunks and lead
+   resistors on either side (``make layout-plot`` on commit 67b706f).
 
 .. figure:: plots/seq_layout.png
 

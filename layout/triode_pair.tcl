@@ -87,7 +87,7 @@ set finger_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
 set resistor_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 \
     w $resistor_w l $resistor_l nx 1 guard 1 viagl 100 viagr 0 viagt 0 viagb 0]
 set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w $cap_w l $cap_w nx 1 ny 1]
+    w $cap_w l $cap_w nx 1 ny 1 ccov 10]
 units microns
 snap internal
 load triode_pair
@@ -171,6 +171,7 @@ foreach side {p n} sign {-1 1} {
     set x [expr {$sign * $cap_x}]
     box values ${x}um ${cap_y}um ${x}um ${cap_y}um
     getcell $cap_cell child 0 0
+    set plate_x [expr {$x + ($cx0 + $cx1) / 2.0}]
 
     # bottom plate up to the resistor
     vwire m3 [expr {$sign * $resistor_x}] $resistor_bottom [expr {$cap_top - 0.5}] 0.42
@@ -181,7 +182,12 @@ foreach side {p n} sign {-1 1} {
     lappend reach(a$side) $x
     vwire m3 $x $a_via_y $strap_y(a$side) 0.42
     via3 $x $a_via_y
-    box_paint m4 [expr {$x - 0.25}] [expr {$cap_top - 1.0}] [expr {$x + 0.25}] $a_via_y
+
+    # the top plate's contact is a strip down the unit's middle, 10% of its width, which
+    # keeps m4 off the bottom plate
+    box_paint m4 [expr {min($x, $plate_x) - 0.25}] [expr {$a_via_y - 0.25}] \
+        [expr {max($x, $plate_x) + 0.25}] [expr {$a_via_y + 0.25}]
+    box_paint m4 [expr {$plate_x - 0.25}] [expr {$cap_top - 1.0}] [expr {$plate_x + 0.25}] $a_via_y
 }
 
 # straps on m2, each from its first stub to its last
