@@ -232,3 +232,23 @@ def test_resolution_takes_the_steepest_segment_in_range():
 def test_resolution_refuses_a_span_outside_the_range():
     with pytest.raises(bench.BenchError):
         tune.resolution([(1.0, 1e6), (1.1, 2e6)], 4e6, 6e6)
+
+
+def jumping_f0(vc):
+    # a fitted f0 that steps from 4.83 to 5.04 MHz at 1.2184 V, as a low-Q response's did
+    return (4.83e6 if vc < 1.2184 else 5.04e6) * math.exp(8 * (vc - 1.2184))
+
+
+def test_refine_takes_the_nearer_side_of_a_jump(monkeypatch, capsys):
+    monkeypatch.setattr(bench, "sweep", fake_sweep([], jumping_f0))
+    points = [(1.2, jumping_f0(1.2)), (1.3, jumping_f0(1.3))]
+    vc, result, _ = bench.refine(None, 5e6, points, None, "search")
+    assert abs(vc - 1.2184) < bench.JUMP_VC
+    assert result["f0_hz"] == pytest.approx(5.04e6, rel=0.01)
+    assert "jumps" in capsys.readouterr().err
+
+
+def test_refine_refuses_a_jump_far_from_the_target(monkeypatch):
+    monkeypatch.setattr(bench, "sweep", fake_sweep([], lambda vc: (4e6 if vc < 1.2184 else 6e6)))
+    with pytest.raises(bench.BenchError, match="not found"):
+        bench.refine(None, 5e6, [(1.2, 4e6), (1.3, 6e6)], None, "search")

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 from typing import NamedTuple
 
@@ -16,8 +17,12 @@ VCM = 0.6
 F_START = 10e3
 F_STOP = 200e6
 POINTS_PER_DECADE = 20
-SEARCH_STEPS = 6
+SEARCH_STEPS = 10
 SEARCH_TOLERANCE = 0.002
+# a fitted f0 that jumps across the target within this much vc is taken at the nearer
+# setting, as long as it lies this close to the target
+JUMP_VC = 1e-3
+JUMP_TOLERANCE = 0.02
 # coarse grid of the vc search; f0 is smooth in vc, so the secant steps close in from 0.1 V
 GRID_STEP = 0.1
 
@@ -581,9 +586,15 @@ def refine(corner, target, points, circuit_for, name, start=""):
     that stays. log f0 is concave in vc, steeply so near the triodes' threshold, and a plain
     false position there moves one end alone and takes more than SEARCH_STEPS steps. The
     weight pulls the next step towards the kept end, so both ends close in.
+
+    Far from a second-order response, as with Q near 0.4, the fit's window moves by a grid
+    point as the phase estimate does, and the fitted f0 can jump across the target within
+    a fraction of a millivolt. When the steps end on such a jump, the nearer setting is
+    taken, if it lies within JUMP_TOLERANCE, and said on stderr.
     """
     ends = [(vc, np.log(f0 / target)) for vc, f0 in bracket(target, points)]
     kept = None
+    simulated = {}
     for step in range(SEARCH_STEPS):
         (vc_a, error_a), (vc_b, error_b) = ends
         vc = vc_a if error_a == error_b else vc_a - error_a * (vc_b - vc_a) / (error_b - error_a)
@@ -594,6 +605,7 @@ def refine(corner, target, points, circuit_for, name, start=""):
         if abs(f0 / target - 1) < SEARCH_TOLERANCE:
             return float(vc), result, path
         error = float(np.log(f0 / target))
+        simulated[float(vc)] = (error, result, path)
 
         # the end whose error has the same sign is replaced, and the other one stays
         moved = 0 if np.sign(error) == np.sign(error_a) else 1
@@ -603,6 +615,21 @@ def refine(corner, target, points, circuit_for, name, start=""):
             ends[stays] = (ends[stays][0], ends[stays][1] * (weight if weight > 0 else 0.5))
         ends[moved] = (vc, error)
         kept = stays
+    return jump(target, [vc for vc, _ in ends], simulated)
+
+
+def jump(target, ends, simulated):
+    """The nearer of the two simulated settings that close the bracket across a jump of
+    the fitted f0, or an error where the search did not close in."""
+    if len(ends) == 2 and all(vc in simulated for vc in ends) and abs(ends[1] - ends[0]) < JUMP_VC:
+        vc = min(ends, key=lambda vc: abs(simulated[vc][0]))
+        error, result, path = simulated[vc]
+        if abs(error) < np.log1p(JUMP_TOLERANCE):
+            others = [result["f0_hz"] for other, (_, result, _) in simulated.items() if other in ends]
+            print(f"search: f0 jumps from {min(others) / 1e6:.3f} to {max(others) / 1e6:.3f} MHz within "
+                  f"{1e3 * abs(ends[1] - ends[0]):.2f} mV of vc; vc = {vc:.5f} V gives "
+                  f"{result['f0_hz'] / 1e6:.3f} MHz for {target / 1e6:g} MHz", file=sys.stderr)
+            return float(vc), result, path
     raise BenchError(f"vc for f0 = {target / 1e6:g} MHz not found in {SEARCH_STEPS} steps")
 
 
