@@ -17,7 +17,7 @@ set finger_w 7
 set finger_l 1
 
 # bypass of each half: capacitor from a to the resistor, resistor on to b
-set cap_w 22.36
+set cap_w 21.2
 set resistor_w 1
 set resistor_l 3.0
 

@@ -26,13 +26,14 @@ Z pair copies that current into C1, and its Y pair, crossed, takes Rf's current 
 of the output node, so that the input never reaches the output through Rf. The second
 converts node A into (vA - vout)/Ra, and its X, Y and Z pairs all drive C2, so
 H(s) = 1/(1 + s Rf C1 + s^2 Rf Ra C1 C2 / 3). Rf and Ra are nfet_01v8_lvt triode pairs on
-the tuning voltage, each device in deep n-well with its p-well on the common mode, and the
-capacitors are cap_mim_m3_1 banks of four equal units a side. C1 (24.0 pF) sits behind a
-res_high_po lead of about 200 ohm. C2 (70.5 pF) is split: one unit sits straight on the
-output and three behind their own lead of about 360 ohm, so that the output node stays
+the tuning voltage, both devices of a pair in one deep n-well with their p-well on the
+common mode, and the capacitors are one common-centroid array of equal cap_mim_m3_1 units,
+15 in C1 and 44 in C2 a side. C1 (24.0 pF with its wiring) sits behind a res_high_po lead
+of about 200 ohm. C2 (70.5 pF) is split: a quarter of its units sit straight on the output
+and the rest behind their own lead of about 360 ohm, so that the output node stays
 capacitive above f0, where the second amplifier's X, Y and Z pairs all drive it. A lead
 adds its R C to the filter's damping term, so it lowers Q as the amplifiers' lag raises
-it, and it grows with the poly at the slow corners, where that lag is largest. A 1 pF
+it, and it grows with the poly at the slow corners, where that lag is largest. A 0.9 pF
 capacitor with about 1.35 kohm in series bypasses each triode, so that each amplifier's
 loop keeps a load when the triodes are open.
 
