@@ -2275,6 +2275,21 @@ against the 22 dB of the stopband row, while Q stayed inside its window (0.678 t
 it is aimed at the stopband row. It moves the model's C1. In ``.ci/run`` on commit bcaa994
 it was caught, and the C2 unit fault again was not.
 
+The C2 fault is now a layout patch that draws C2's direct units as dummies. On a copy
+with the banks, pairs and bias drawn (commit 80f81bb plus the patch, ac bench) the VC
+search again found no 5 MHz setting at tt and ss_hot. Its steps at tt read 5.426, 5.132,
+4.828, 5.088, 5.068 and 5.043 MHz between 1.2181 and 1.2305 V, and the fitted f0 jumps from
+4.828 to 5.043 MHz within 0.49 mV of VC. With Q near 0.41 the filter is far from a
+second-order response, and the jump is most likely the fit's window (DC to twice the phase
+estimate) gaining or losing a grid point as the estimate moves. No setting then lies within the search's 0.2%. The search
+now takes the nearer of the two settings that close such a jump, when they lie within
+1 mV of each other and the nearer within 2% of the target, and says so on stderr, and it
+has ten steps instead of six. On the same copy the ac bench then reads Q 0.412 at tt
+(5.043 MHz), 0.400 at ss_hot (5.048 MHz, the jump closed within 0.18 mV), 0.382 at
+ss_cold, 0.456 at ff_cold and 0.513 at ff_hot, so q_5mhz catches the fault at every
+corner. The filter's own searches end within the 0.2% in three or four steps and never
+reach the rule.
+
 Third harmonic through the common mode
 --------------------------------------
 
