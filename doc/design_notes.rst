@@ -2554,6 +2554,53 @@ ac bench's search at ff_hot) the pair's schematic reads 22.16 dB against 22.19 d
 f4177f8, which is the cost of the doubled end diffusions. The row stands on the pending
 list, not mended in this round.
 
+Stopband and samples with the leaves drawn
+------------------------------------------
+
+Drawing the triode pairs took the attenuation at 20 MHz at ff_hot from 22.03 to 21.95 dB
+(commit ad74018, see the pair's section). Part of it was the 44.6 fF that Magic extracts
+from each bypass capacitor's top plate to its bottom plate, m4 over m3 where the MIM layer
+lies between them and a full top-plate contact covers the unit. The banks' 10% contact
+strip (ccov 10), used on the bypass capacitors too, leaves 7.6 fF (``signoff extract
+signoff/triode_pair.toml``), and with the banks drawn the ac bench at ff_hot read 21.99 dB
+with Q 0.734 (commit 80f81bb, everything drawn but the switches).
+
+The bypass capacitor sets how much of the input reaches the output around each triode at
+20 MHz, where 1 pF is about 8 kohm against Rf's 1.5 kohm. At 0.9 pF (scratch copy of commit
+80f81bb) the runs read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench, corner)
+     - Bypass 1 pF
+     - Bypass 0.9 pF
+   * - Attenuation at 20 MHz (ac, ff_hot)
+     - 21.99 dB
+     - 22.07 dB
+   * - Q at 5 MHz (ac, tt)
+     - 0.644 (commit a128802)
+     - 0.660
+   * - Lowest of 10 samples (ac, tt)
+     - 0.581 (commit a128802)
+     - 0.602
+   * - Tuning top (tune, ss_hot)
+     - 6.17 MHz
+     - 6.15 MHz
+   * - First and second loops, open triode (stab, ff_hot)
+     - 58.6 and 60.4 deg
+     - 56.8 and 58.4 deg
+   * - Common-mode loops (stab, ff_hot)
+     - 59.8 and 59.1 deg
+     - 57.8 and 57.1 deg
+   * - First and second loops (stab, ss_cold)
+     - 72.8 and 63.6 deg
+     - 69.9 and 61.6 deg
+
+The smaller bypass also raises Q a little, which lifts the lowest sample over 0.6, and costs
+about 2 deg of every margin at ff_hot, where the first loop keeps 1.8 deg over its 55. It is
+built. The samples' spread itself is the servo's, as the next section says.
+
 Closing figures
 ---------------
 
