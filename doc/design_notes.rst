@@ -2579,10 +2579,10 @@ The bypass capacitor sets how much of the input reaches the output around each t
      - 21.99 dB
      - 22.07 dB
    * - Q at 5 MHz (ac, tt)
-     - 0.644 (commit a128802)
+     - 0.644 (commit 9d4c97d, banks from their schematic)
      - 0.660
    * - Lowest of 10 samples (ac, tt)
-     - 0.581 (commit a128802)
+     - 0.581 (commit 9d4c97d, banks from their schematic)
      - 0.602
    * - Tuning top (tune, ss_hot)
      - 6.17 MHz
