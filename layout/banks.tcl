@@ -66,15 +66,7 @@ set resistor_gap 1.5
 set resistor_margin 3.0
 set bar_height 3.0
 
-proc box_paint {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    box_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source layout/lib/paint.tcl
 
 proc via1 {x y} {
     square m1 $x $y 0.5

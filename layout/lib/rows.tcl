@@ -27,15 +27,7 @@ proc strap_channel {row side nets y} {
     return $y
 }
 
-proc box_paint {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    box_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source layout/lib/paint.tcl
 
 proc via1 {x y} {
     box_paint m1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
