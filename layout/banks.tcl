@@ -252,20 +252,10 @@ foreach net [array names span] {
 set label_at(c2p) [list $trunk_x(c2p) [expr {[lindex $span(c2p) 1] + 1.8}] metal4]
 set label_at(c2n) [list $trunk_x(c2n) [expr {[lindex $span(c2n) 1] + 1.8}] metal4]
 set label_at(vss) [list [expr {($left + $right) / 2.0}] [expr {$array_bottom - $bar_height / 2.0}] metal3]
-set index 1
 foreach net $ports {
     if {![info exists label_at($net)]} {
         set label_at($net) [list $port_x($net) $port_y($net) metal2]
     }
-    lassign $label_at($net) x y layer
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $net c $layer
-    port make $index
-    incr index
 }
-
-select top cell
-puts "banks: [box values] um"
-file mkdir [file dirname $output]
-gds write $output
+finish banks $output
 quit -noprompt

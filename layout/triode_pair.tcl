@@ -196,18 +196,5 @@ set label_at(bp) [list [expr {-$resistor_x + 2.0}] $strap_y(bp) metal2]
 set label_at(bn) [list [expr {$resistor_x - 2.0}] $strap_y(bn) metal2]
 set label_at(vdd) [list 0 $ring_top metal1]
 
-# ports in the netlist's order
-set index 1
-foreach net $ports {
-    lassign $label_at($net) x y layer
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $net c $layer
-    port make $index
-    incr index
-}
-
-select top cell
-puts "triode_pair: [box values] um"
-file mkdir [file dirname $output]
-gds write $output
+finish triode_pair $output
 quit -noprompt

@@ -309,19 +309,9 @@ foreach {name cap_top cap_bottom w l cap_nx ny} $capacitors {
     via3 $track_x($cap_top) $via_y
 }
 
-# ports on their tracks, in the netlist's order, clear of the via below
-set index 1
+# ports on their tracks, clear of the via below
 foreach net $ports {
-    set x $track_x($net)
-    set y [expr {[lindex $span($net) 1] + 0.17}]
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $net c metal3
-    port make $index
-    incr index
+    set label_at($net) [list $track_x($net) [expr {[lindex $span($net) 1] + 0.17}] metal3]
 }
-
-select top cell
-puts "$leaf: [box values] um"
-file mkdir [file dirname $output]
-gds write $output
+finish $leaf $output
 quit -noprompt
