@@ -491,7 +491,7 @@ model-corners``), before the C2 split and the compensation change.
 
 .. figure:: plots/response_tt.png
 
-   Response over VC at tt (the tune bench's settings from 3.5 to 7 MHz, extracted DDOFA,
+   Response over VC at tt (the tune bench's settings from 3 to 8 MHz, extracted DDOFA,
    ``make all``).
 
 .. figure:: plots/model_tuning.png

@@ -46,12 +46,12 @@ def plot_response():
             f0 = bench.fit(freq, response)["f0_hz"]
         except measure.MeasureError:
             continue
-        if 3.5e6 <= f0 <= 7e6:
+        if 3e6 <= f0 <= 8e6:
             curves.append((f0, freq, response))
     for f0, freq, response in sorted(curves, key=lambda curve: curve[0]):
         axes.semilogx(freq, 20 * np.log10(np.abs(response)), lw=1, label=f"{f0 / 1e6:.1f} MHz")
     axes.set(xlim=(1e5, 1e8), ylim=(-50, 5), xlabel="frequency (Hz)", ylabel="gain (dB)",
-             title="Response over VC, extracted DDOFA, tt")
+             title="Response over VC, drawn leaves extracted, tt")
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
@@ -65,7 +65,7 @@ def plot_wake():
     axes.plot(time * 1e6, vout * 1e3, label="vout (mV, differential)")
     axes.plot(time * 1e6, ready / ready.max() * 250, label="ready (scaled)")
     axes.plot(time * 1e6, enable / enable.max() * 250, "--", label="en (scaled)")
-    axes.set(xlabel="time (us)", ylabel="mV", title="Wake-up with 200 mV held, VC for 4 MHz, extracted DDOFA, tt")
+    axes.set(xlabel="time (us)", ylabel="mV", title="Wake-up with 200 mV held, VC for 4 MHz, drawn leaves extracted, tt")
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
