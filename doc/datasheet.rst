@@ -450,35 +450,54 @@ run at every corner as stretch rows: input noise 163 to 232 uVrms, active curren
 4.80 mA, disabled current up to 0.85 uA. The model's Q and input noise at tt lie within
 0.2% and 0.02% of the transistors', and its HD3 reads 7.8 dB off theirs.
 
-The drawn DDOFA passes DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic
-and netgen) on 30,037 um2. Its own loop margin as a converter into the triode load by
-double injection (``signoff run signoff/ddofa.toml`` in the same ``.ci/run``, extracted)
-is 72.1 deg at tt, 74.1 at ss_cold, 77.5 at ss_hot, 65.7 at ff_cold and 59.4 at ff_hot.
+Layout
+------
 
-The bias block is drawn too, with the servo's replica pair and its reference resistor in one
-common-centroid line between dummies. It passes DRC and LVS on 14,348 um2 (``signoff run
-signoff/bias.toml`` on commit 8d0f78e, which ends SIGNOFF PASS). On that run its extraction,
-loaded by both amplifiers from their schematics, brings every line within 1% of its value
-157.7 to 184.0 ns after en over the five corners, against the 200 ns of the bias_start row.
-With the extracted DDOFA as well (``signoff sim signoff/wasp.toml bias``, same commit) it reads
-161.0 to 191.1 ns, the longest at ss_cold. The whole sign-off run above still simulates the
-bias block from its schematic.
+Four leaves are drawn, each by its own Magic script from the kit's device generators
+(``make layout``), and each passes DRC (the kit's KLayout deck and Magic's full rules) and
+LVS (Magic and netgen) in its own configuration, which also holds one row on that leaf with
+its extraction. The switches are still schematics, and the level that joins the leaves,
+wasp_core, is not drawn. LAYOUT_RUN
 
-Each integrator's resistor is a drawn triode pair, both triodes as single fingers in the
-order p n n p in one deep n-well, with each side's bypass capacitor and resistor beside it.
-It passes DRC (the kit's KLayout deck and Magic's full rules) and LVS (Magic and netgen) on
-2,298 um2 (``signoff run signoff/triode_pair.toml`` on commit ad74018). Its own row, Q at 5
-MHz with both pairs drawn and the other blocks as schematics, reads 0.579 to 0.712 over the
-corners and stays open at ss_cold (0.579), where the schematic DDOFA alone already reads
-0.584. With both pairs drawn beside the drawn DDOFA the ac bench reads Q 0.644 at tt and the
-attenuation at 20 MHz 21.95 dB at ff_hot, under its 22 dB and open on the pending list.
+.. list-table::
+   :header-rows: 1
 
-Both integrators' capacitor banks are drawn as one array of 118 MIM units of 1.56 pF, C1,
-C2's direct part and C2's part behind its lead of both sides, each group with its centroid
-on the array's centre, inside a ring of 51 dummies, with the lead resistors beside it. The
-array passes DRC and LVS on 172,050 um2 (``signoff run signoff/banks.toml`` on commit
-67b706f). With the extraction's wiring C1 is 23.99 pF and C2 70.54 pF a side, and Q at 5 MHz
-with the banks and the DDOFA drawn reads 0.620 (ss_cold) to 0.754 (ss_hot), 0.650 at tt.
+   * - Leaf
+     - Drawn as
+     - Area (um2)
+     - Own row, worst over the corners (extracted)
+   * - DDOFA, two in the macro
+     - quad as a common-centroid array with dummies, X, Y and Z output pairs
+       interdigitated, mirrors in one orientation, compensation capacitor beside it
+     - 30,037
+     - pm_block DDOFA_ROW
+   * - bias
+     - the servo's replica pair and reference resistor in one common-centroid line between
+       dummies, mirrors in one orientation, the MIM capacitors below
+     - 14,348
+     - bias_start BIAS_ROW
+   * - triode_pair, two in the macro
+     - both triodes as single fingers p n n p in one deep n-well, each side's bypass
+       capacitor and resistor beside it
+     - 2,188
+     - q_5mhz TRIODE_ROW
+   * - banks, one in the macro
+     - 118 MIM units of 1.56 pF, C1 (15 a side), C2 on the output (11) and behind its lead
+       (33), every group's centroid on the array's centre, in a ring of 51 dummies, lead
+       resistors beside their trunks
+     - 172,050
+     - q_5mhz BANKS_ROW
+
+The leaves add up to 0.253 mm2 in the macro (two DDOFAs, two triode pairs, the bias, the
+banks, and the sequencer's 43.9 um square from the flow), of which the banks take two
+thirds. With the switches and the wiring between the leaves, for which a fifth more is
+allowed, the macro comes to about 0.30 mm2, for example 550 by 550 um. That is an estimate
+from the leaves' areas and not a drawn floorplan.
+
+The triode pair's and the banks' configurations take the drawn DDOFA as well: with its
+schematic, which has none of its extraction's wiring, Q at ss_cold reads 0.584 whatever the
+leaf (ac bench, every block from its schematic, commit f4177f8), under the 0.6 of the row,
+while the filter with the DDOFA drawn reads 0.614 there.
 
 Curves
 ------
