@@ -73,19 +73,22 @@ xvcap vcm vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * constant-gm servo
 * the servo sets the replica's tail so that i1 - i2 = iref with 20 uA through rref between its
 * gates, so each device's gm is near 1 / rref
-* 20 uA puts about 50 mV across rref, so the replica's offset moves gm by 5% (1 sigma), not 10%
-xrsrc rtop pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 20 uA puts about 50 mV across rref, the signal against which the replica's offset is read
+* l 4, since gm follows the ratio of xisrc to this source one for one
+xrsrc rtop pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * l 6.25 gives the quad's tails 70 uA at tt; drawn long, so the body and its
 * temperature coefficient set the value
 xrref rtop rbot vss sky130_fd_pr__res_high_po w=1 l=6.25
 * lvt diode holds the replica's gates near the quad's 0.6 v
 xrdiode rbot rbot vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* iref
-xisrc ctl pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* iref, matched to xrsrc
+xisrc ctl pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* replica of one quad pair and its tail, the quad's own devices
-xrpa rd rbot rs rs sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
-xrpb ctl rtop rs rs sky130_fd_pr__pfet_01v8_lvt w=60 l=0.75 nf=4 ad=8.7 as=17.4 pd=61.16 ps=122.32
+* replica of one quad pair and its tail
+* the quad's ratio w / l at three times its length, which takes the replica's offset from 4% of gm
+* to about 1.5% (1 sigma) and keeps the tail within 1% of its value with the quad's own devices
+xrpa rd rbot rs rs sky130_fd_pr__pfet_01v8_lvt w=180 l=2.25 nf=12 ad=26.1 as=34.8 pd=183.48 ps=244.64
+xrpb ctl rtop rs rs sky130_fd_pr__pfet_01v8_lvt w=180 l=2.25 nf=12 ad=26.1 as=34.8 pd=183.48 ps=244.64
 xrtail rtsw pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
 * opens the tail's leakage path into ctl while disabled
 * lvt at the shortest length, under 20 mv at ss_cold, where the tail has 0.26 v
@@ -93,16 +96,19 @@ xrtsw rtsw enb rs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.
 
 * the low-gate device's current, folded onto ctl against the other's and iref
 * lvt keeps rd near 0.57 v at ff_hot, so the replica stays saturated
-* w 32, since this mirror's error reaches gm multiplied by i1 / iref, about 2.5
-xrmd rd rd vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrmo ctl rd vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-* dominant pole: 2.6 pf keeps the crossover below pgm's pole on every tail
-xscap ctl vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* this mirror's error reaches gm multiplied by i1 / iref, about 2.3
+* w / l 8 at l 2 halves its error against w 32 l 1 on the same area
+* a longer mirror lowers its pole on rd and took the servo's margin under 55 deg
+xrmd rd rd vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xrmo ctl rd vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* dominant pole: 1.35 pf keeps the crossover below pgm's pole and the mirror's on every tail
+* a larger one costs start time, since iref alone charges ctl until xsvdrv turns on
+xscap ctl vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xsvpd ctl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pgm master, 80 uA at tt
-* twice the mirror diode at the same density, so ctl sits at rd and both replica drains match
-xsvdrv pgm ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* w 18 puts ctl within 10 mv of rd at tt, so both replica drains match
+xsvdrv pgm ctl vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 nf=4 ad=2.61 as=3.915 pd=20.16 ps=30.24
 * the tails' unit, 8:7 against each quad tail
 xpgm pgm pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xpgpu pgm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -33,20 +33,20 @@ set devices {
     xncpd    nfet_01v8     1    0.15 1  ncas  enb   vss   vss  1
     xvsrc    pfet_01v8_lvt 22.8 2    5  vref  pref  vdd   vdd  1
     xvdiode  nfet_01v8_lvt 8    2    2  vref  vref  vss   vss  1
-    xrsrc    pfet_01v8_lvt 8    2    2  rtop  pref  vdd   vdd  1
+    xrsrc    pfet_01v8_lvt 16   4    4  rtop  pref  vdd   vdd  1
     xrdiode  nfet_01v8_lvt 8    1    2  rbot  rbot  vss   vss  1
-    xisrc    pfet_01v8_lvt 8    2    2  ctl   pref  vdd   vdd  1
-    xrpa     pfet_01v8_lvt 60   0.75 4  rd    rbot  rs    rs   2
-    xrpb     pfet_01v8_lvt 60   0.75 4  ctl   rtop  rs    rs   2
+    xisrc    pfet_01v8_lvt 16   4    4  ctl   pref  vdd   vdd  1
+    xrpa     pfet_01v8_lvt 180  2.25 12 rd    rbot  rs    rs   2
+    xrpb     pfet_01v8_lvt 180  2.25 12 ctl   rtop  rs    rs   2
     xrtail   pfet_01v8_lvt 56   1    14 rtsw  pgm   vdd   vdd  1
     xrtsw    pfet_01v8_lvt 16   0.35 4  rtsw  enb   rs    vdd  1
-    xrmd     nfet_01v8_lvt 32   1    8  rd    rd    vss   vss  1
-    xrmo     nfet_01v8_lvt 32   1    8  ctl   rd    vss   vss  1
+    xrmd     nfet_01v8_lvt 16   2    4  rd    rd    vss   vss  1
+    xrmo     nfet_01v8_lvt 16   2    4  ctl   rd    vss   vss  1
     xsvpd    nfet_01v8     1    0.15 1  ctl   enb   vss   vss  1
-    xsvdrv   nfet_01v8_lvt 64   1    16 pgm   ctl   vss   vss  1
+    xsvdrv   nfet_01v8_lvt 18   1    4  pgm   ctl   vss   vss  1
     xpgm     pfet_01v8_lvt 64   1    16 pgm   pgm   vdd   vdd  1
     xpgpu    pfet_01v8     1    0.15 1  pgm   en    vdd   vdd  1
-    dreplica pfet_01v8_lvt 30   0.75 2  vdd   vdd   vdd   vdd  2
+    dreplica pfet_01v8_lvt 30   2.25 2  vdd   vdd   vdd   vdd  2
 }
 
 # poly resistors, drawn upright with the first end at the top, body on the guard ring
@@ -63,7 +63,7 @@ set resistors {
 
 # capacitors, top plate first, each an nx by ny array of the same total area
 set capacitors {
-    xscap    ctl  vss  36   36   1 1
+    xscap    ctl  vss  26   26   1 1
     xvcap    vcm  vss  27   27   1 1
     xcdec    ncas vss  15.8 15.8 1 1
 }
