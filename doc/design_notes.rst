@@ -2539,6 +2539,177 @@ ac bench's search at ff_hot) the pair's schematic reads 22.16 dB against 22.19 d
 f4177f8, which is the cost of the doubled end diffusions. The row stands on the pending
 list, not mended in this round.
 
+Mismatch of the constant-gm servo
+---------------------------------
+
+On commit 42d6819 the lowest of the 10 mismatch samples of Q at 5 MHz fell under 0.6 with
+the bias block and the triode pairs drawn (ac bench at tt, extracted, 0.581 to 0.689 against
+0.6435 nominal). A scratch copy of signoff/wasp.toml with a sampled row on the bias bench's
+gm_rref_replica (10 samples at tt, sigma) read gm x Rref 0.982 to 1.132, sigma 0.0581, on
+the same tree, and sample by sample Q fell by about 0.71 for each unit of gm x Rref. The
+spread of the samples is the servo's.
+
+The shares were taken on a scratch deck that holds the bias block alone from its schematic
+at its operating point, with the kit's mismatch and seeds 1 to 200 at tt, and prints gm x
+Rref as the bias bench does, with the ratios xisrc to xrsrc and xrmo to xrmd. On the old
+sizes it read gm x Rref with a sigma of 6.5%. The mirror's ratio varied by 2.15%, which
+reaches gm multiplied by i1 / iref (about 2.3), so about 4.9%. The two 20 uA sources gave
+1.2%, and the replica pair the remaining 4% or so. A replica of sixteen times the area alone
+left 5.1%, and a mirror of sixteen times the area alone 4.5%, which agrees.
+
+Three figures bound each try. The servo's margin was read by double injection at xsvdrv's
+gate in the bias bench's circuit (schematic bias block, extracted DDOFA and triode pairs),
+which gave 65.9 deg at tt on the old sizes where the stab bench reads 67.3 deg on the
+drawn block. The start was read by ``signoff sim signoff/bias.toml bias --schematic`` at
+ss_cold, 166.8 ns on the old sizes. Sizes are W / L in um, and the sources are xisrc and
+xrsrc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try (mirror xrmd and xrmo, xsvdrv, replica, sources, xscap)
+     - Sigma of gm x Rref, 200 seeds
+     - Margin at tt (deg)
+     - Start at ss_cold (ns)
+   * - Old sizes: 32/1, 64/1, 60/0.75, 8/2, 36 x 36
+     - 6.5%
+     - 65.9
+     - 166.8
+   * - Mirror 96/6 with xsvdrv 192/6, replica 180/2.25, sources 16/4
+     - 1.9%
+     - 48.3
+     -
+   * - Mirror 96/6, 48/6 or 32/4 with xsvdrv twice as wide at its length, replica 180/2.25,
+       sources 16/4
+     -
+     - -114, -6 and 47.5
+     -
+   * - Mirror 16/4 with xsvdrv 32/4, replica 180/2.25, sources 16/4
+     - 2.3%
+     - 78.6
+     -
+   * - Mirror 24/6 with xsvdrv 48/6, replica 240/3, sources 16/4
+     - 1.7%
+     - 74.7
+     -
+   * - Mirror 32/4, xsvdrv 34/2, replica 240/3, sources 16/4, Rref L 6.35
+     - 1.9% (300 seeds)
+     - 71.3 (xsvdrv 28/2, Rref L 6.25)
+     - 266.6
+   * - The same with the old sources, or with the old replica and Rref
+     -
+     -
+     - 247.4, 220.6
+   * - The same with xscap 26 x 26 or 20 x 20
+     -
+     - 48.9, 28.7
+     - 188.6, 218.8
+   * - Mirror 32/4, xsvdrv 34/2, other devices old
+     - 4.5%
+     - 54.9
+     - 205.2
+   * - Mirror 16/2, xsvdrv 17/1, other devices old
+     - 5.1%
+     - 73.2
+     - 192.4
+   * - Mirror 16/2, xsvdrv 17/1, replica 120/1.5, xscap 28 x 28 (32 x 32)
+     - 3.7%
+     - 62.2 (68.1)
+     - 146.7 (174.3)
+   * - Mirror 24/3, xsvdrv 17/1, replica 180/2.25, xscap 28 x 28
+     - 2.7%
+     - 57.2
+     - 163.7
+   * - Mirror 24/3, xsvdrv 18/1, replica 180/2.25, xscap 30 x 30
+     - 2.6% (300 seeds, xsvdrv 20/1)
+     - 58.8, and 51.0 at ff_cold
+     - 172.5, and 183.5 at ss_hot
+   * - Mirror 16/2, xsvdrv 17/1, replica 180/2.25, sources 16/4, xscap 26 x 26
+     - 3.3% (300 seeds)
+     - 67.3, and 58.3 at ff_cold
+     - 159.4
+   * - Sources at 40 uA (16/2 and the old mirror)
+     - 3.5%
+     - 48.4
+     -
+   * - Sources at 40 uA (32/4), mirror 16/2, xsvdrv 12/1, replica 180/2.25, Rref L 6.7,
+       xscap 40 x 40
+     - 1.8% (xsvdrv 18/1, Rref L 6.6, xscap 36 x 36)
+     - 60.7, and 53.4 at ff_cold
+     - 296.2
+
+The scratch deck reaches the other corners by swapping the kit's corner files alone. For
+the sizes taken it read 66.8 deg at ss_cold where the stab bench reads 59.5 deg, so its
+corner figures rank the tries but do not stand for the bench.
+
+The mirrors at W / L 4 put rd near 0.75 V at tt, and in the scratch deck the replica's tail
+at ff_hot rose by 8% as its low-gate device neared the edge of saturation. A longer mirror
+lowers its pole on rd, and the servo then loses its margin. Above about
+this pole the current of the low-gate device no longer reaches ctl through the mirror while
+the other device's still does, so the loop's sign turns. Every try that brought the sigma
+near 2% either left the margin under 55 deg at some corner or the start over 200 ns, and a
+smaller xscap, which quickens the start, costs the same margin. Raising both references to
+40 uA halves the replica's share and takes the mirror's from 2.3 to 1.4 times its error, but
+it doubles the loop gain, so xscap must grow with it, and at ss_cold ncas and pcas were
+still moving by 0.5% at 1.5 us. That was not followed further.
+
+The block now takes the try with the mirror at 16/2, the replica at 180/2.25 and the sources
+at 16/4, with xsvdrv at W 18, where ctl sits within 10 mV of rd at tt.
+The replica keeps the quad's W / L at three times its length, so its tail stays within 0.5%
+of the old one at tt, but the replica is no longer the quad's own device. gm x Rref of the
+replica reads 1.009 where it read 1.025, since the longer pair's current difference follows
+the 50 mV across Rref a little differently. The drawn replica row keeps its order, with six
+15 um fingers in each piece and dummies of L 2.25, and the cell is 92.7 by 153.1 um
+(14,199 um2), against 88.8 by 161.6 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted bias block, DDOFA and triode pairs
+     - Commit 42d6819
+     - Commit 6dada61
+   * - gm x Rref over 10 samples at tt, sampled row on a scratch copy of signoff/wasp.toml
+     - 0.982 to 1.132, sigma 0.0581
+     - 0.949 to 1.057, sigma 0.0324
+   * - gm x Rref at tt, nominal (same run)
+     - 1.025
+     - 1.009
+   * - Q at 5 MHz over 10 samples at tt, ``signoff sim signoff/wasp.toml ac --corner tt``
+     - 0.581 to 0.689
+     - 0.601 to 0.705, sigma 0.027
+   * - Q at 5 MHz at tt, nominal (same run)
+     - 0.6435
+     - 0.6434
+   * - Every line within 1%, ``signoff sim signoff/wasp.toml bias`` at ss_cold and ss_hot
+     - 191.4 and 190.1 ns
+     - 181.6 and 194.8 ns
+   * - pm_servo, ``signoff sim signoff/wasp.toml stab`` at tt and ss_cold
+     - 67.3 deg at tt
+     - 64.4 and 59.5 deg
+   * - pm_servo, the same bench at ff_cold, ff_hot and ss_hot
+     -
+     - 62.4, 83.0 and 65.3 deg
+
+On commit 42d6819 the stab bench at ss_cold did not finish. One operating point ran for nine
+minutes, where the whole bench takes about three on commit 6dada61, and the run was stopped,
+so the old margin at ss_cold is not known from this round. The stretch row q_4mhz reads
+0.5816 at ss_cold on commit 6dada61 (stab bench), under 0.6, and 0.6273 at tt against 0.6274
+on commit 42d6819.
+
+``signoff run signoff/bias.toml`` on commit 6dada61 passes DRC and LVS (45 devices) and
+reads the start at 163.0 to 187.1 ns (ss_hot) on the block alone, with 1,189 fF of wiring
+against 1,035 fF. The replica's tail follows the corners a little differently from the old
+replica's (49.1 uA at ss_cold against 50.6, 65.0 uA at ss_hot against 66.3, 76.6 and
+104.5 uA at ff_cold and ff_hot against 75.1 and 102.6, same run against the one on commit
+8d0f78e).
+
+The sigma is 3.2% and not the 2% aimed at, and the lowest sample of Q keeps only 0.001
+over 0.6. The sample with the highest gm x Rref (1.057, sample 6) is the one with the lowest
+Q. The mirror still gives most of what is left, about 2.8% of gm at 1.2% in its ratio.
+The start at ss_hot now keeps 5.2 ns of its 200 ns, so a further step must first win back
+start time, for instance by charging ctl faster before xsvdrv turns on, before it can take a
+larger capacitor and with it a longer mirror, or the 40 uA references.
+
 Closing figures
 ---------------
 
