@@ -56,9 +56,9 @@ set resistors {
     xvr2     res_high_po   0.35 10   vr1   vr2   vss
     xvr3     res_high_po   0.35 10   vr2   vr3   vss
     xvr4     res_high_po   0.35 10   vr3   vss   vss
-    xrref    res_high_po   1    6.25 rtop  rbot  vss
-    drefa    res_high_po   1    6.25 vss   vss   vss
-    drefb    res_high_po   1    6.25 vss   vss   vss
+    xrref    res_high_po   1    6.2  rtop  rbot  vss
+    drefa    res_high_po   1    6.2  vss   vss   vss
+    drefb    res_high_po   1    6.2  vss   vss   vss
 }
 
 # capacitors, top plate first, each an nx by ny array of the same total area
