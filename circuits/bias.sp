@@ -76,7 +76,7 @@ xvcap vcm vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * 20 uA puts about 50 mV across rref, the signal against which the replica's offset is read
 * l 4, since gm follows the ratio of xisrc to this source one for one
 xrsrc rtop pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* l 6.2 gives the quad's tails 72 uA at tt and 66 uA at ss_hot, where less current lets Q
+* l 6.2 gives the quad's tails 72 uA at tt and 65.5 uA at ss_hot, where less current lets Q
 * pass 1.0 under 6 mhz; shorter, the open-triode margin at ss_cold falls fast (56 deg at
 * l 6.15); drawn long, so the body and its temperature coefficient set the value
 xrref rtop rbot vss sky130_fd_pr__res_high_po w=1 l=6.2
