@@ -2772,6 +2772,51 @@ The start at ss_hot now keeps 5.2 ns of its 200 ns, so a further step must first
 start time, for instance by charging ctl faster before xsvdrv turns on, before it can take a
 larger capacitor and with it a longer mirror, or the 40 uA references.
 
+With the banks drawn and the 0.9 pF bypass, the merged servo (commit 73ee38e) gave Q's
+samples 0.618 to 0.713 at tt and 22.06 dB at 20 MHz at ff_hot, but the tuning top at ss_hot
+fell from 6.15 to 5.96 MHz (tune bench), under its 6 MHz. There the replica's tail now
+reads 64.96 uA against 66.21 uA with the old replica (bias bench, ss_hot), so the quad has
+a little less gm and its lag lets Q pass 1.0 sooner. Rref was shortened to bring the
+current back (scratch copies, one bench at one corner each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench, corner)
+     - Rref L 6.25
+     - L 6.2 (built)
+     - L 6.15
+   * - Tuning top (tune, ss_hot)
+     - 5.96 MHz
+     - 6.13 MHz
+     - 6.17 MHz
+   * - Q's 10 samples (ac, tt)
+     - 0.618 to 0.713
+     - 0.637 to 0.697
+     - 0.622 to 0.691
+   * - Second loop, open triode (stab, ss_cold)
+     - 60.1 deg
+     - 58.2 deg
+     - 56.3 deg
+   * - First loop, open triode (stab, ss_cold)
+     - 68.9 deg
+     - 67.6 deg
+     - 65.8 deg
+   * - Input noise (noise, tt)
+     -
+     - 196.9 uVrms
+     - 198.0 uVrms
+   * - Replica's tail (bias, ss_hot)
+     - 64.96 uA
+     - 65.53 uA
+     - 66.11 uA
+
+At L 6.2 the ac bench reads 22.06 dB at ff_hot (Q 0.734), the stab bench at ff_hot 57.1 and
+58.6 deg for the two loops and 57.8 and 57.1 deg for the common-mode loops, the bias bench
+194.8 ns at ss_hot and the hd3 bench -42.4 dBc at ss_cold. The open-triode loops at ss_cold
+lose about 4 deg for each 1% more current, so L 6.2 splits the margins between the tuning
+top and those loops.
+
 Closing figures
 ---------------
 
