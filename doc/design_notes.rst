@@ -2814,7 +2814,7 @@ current back (scratch copies, one bench at one corner each):
 At L 6.2 the ac bench reads 22.06 dB at ff_hot (Q 0.734), the stab bench at ff_hot 57.1 and
 58.6 deg for the two loops and 57.8 and 57.1 deg for the common-mode loops, the bias bench
 194.8 ns at ss_hot and the hd3 bench -42.4 dBc at ss_cold. The open-triode loops at ss_cold
-lose about 4 deg for each 1% more current, so L 6.2 splits the margins between the tuning
+lose about 2 deg for each 1% more tail current, so L 6.2 splits the margins between the tuning
 top and those loops.
 
 Closing figures
