@@ -284,8 +284,14 @@ def build_amplifier(corner):
 def simulate_blocks(corner):
     bench.run(corner, "blocks", bench.deck(corner, "* model blocks", blocks_circuit(corner),
                                            blocks_control(corner)))
-    bench.run(corner, "amplifier", bench.deck(corner, "* model amplifier",
-                                              amplifier_circuit(corner), amplifier_control()))
+
+    # every analysis of the amplifier starts on its own operating point: at ss_cold source
+    # stepping failed for the third one, and the transient point that ngspice fell back on
+    # left the block with a gm of 2 mS in the wrong sign
+    circuit = amplifier_circuit(corner)
+    start = bench.starting_point(corner, "amplifier", circuit)
+    bench.run(corner, "amplifier", bench.deck(corner, "* model amplifier", circuit + "\n" + start,
+                                              amplifier_control()))
 
 
 def read_model(corner):
