@@ -2817,6 +2817,23 @@ At L 6.2 the ac bench reads 22.06 dB at ff_hot (Q 0.734), the stab bench at ff_h
 lose about 2 deg for each 1% more tail current, so L 6.2 splits the margins between the tuning
 top and those loops.
 
+Operating points that fall back on a transient
+----------------------------------------------
+
+The first ``.ci/run`` with every leaf drawn (commit 5f8a8de) missed model_f0 at ss_cold with
+no value: the model bench's amplifier block read a Gm of 2.1 mS at -180 deg where it reads
+about 240 mS, and the fit failed. Source stepping had failed on the block's third operating
+point (the ac run after the common-mode injection), and ngspice fell back on a transient
+operating point, which left the block in another state. The block's analyses now start on
+a nodeset from its own first operating point, as the VC search's do, and the model bench at
+ss_cold reads f0 within 3.18% (commit 3a1d728, the amplifier's log free of fallbacks).
+
+The same run's logs show the fallback in a few other first operating points: the VC
+search's at ss_cold in the ac, hd3, noise and stab benches, the tune bench's at ss_cold, the
+stab bench's at ff_hot and the noise bench's own run at ss_cold. Their figures are in line
+with the neighbouring corners and with earlier runs, so the transient point there is most
+likely the filter's own. No check compares each such point with one found by stepping.
+
 Closing figures
 ---------------
 
