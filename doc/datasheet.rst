@@ -191,7 +191,8 @@ common mode, so
 
 K, VG0 and theta fall with temperature and move with the process, so VC for a given f0
 depends on the corner. The radio sets VC by a tuning loop or a per-part table. The model
-takes K, VG0 and theta from a sweep of one triode block at each corner:
+takes K, VG0 and theta from a sweep of one triode block at each corner, and the tune bench
+finds the VC for 4 and 6 MHz on the filter itself:
 
 .. list-table::
    :header-rows: 1
@@ -203,60 +204,76 @@ takes K, VG0 and theta from a sweep of one triode block at each corner:
      - C1, C2 a side (pF)
      - VC for 4 MHz (V)
      - VC for 6 MHz (V)
+     - Slope, 4 to 6 MHz (MHz/V)
+     - VC step for 1% of f0 (mV)
    * - tt
      - 4.35
      - 1.102
      - 0.19
-     - 24.0, 70.5
-     - 1.230
-     - 1.305
+     - 23.9, 70.2
+     - 1.240
+     - 1.306
+     - 30.4
+     - 1.55
    * - ss_cold
-     - 6.14
+     - 6.13
      - 1.167
      - 0.08
-     - 26.9, 78.8
-     - 1.254
+     - 26.8, 78.6
+     - 1.268
      - 1.314
+     - 43.4
+     - 0.95
    * - ss_hot
      - 3.21
      - 1.085
      - 0.19
-     - 26.9, 78.8
-     - 1.283
+     - 26.8, 78.6
+     - 1.289
      - 1.460
+     - 11.6
+     - 1.71
    * - ff_cold
      - 7.16
      - 1.140
      - 0.31
-     - 21.3, 62.6
-     - 1.191
-     - 1.230
+     - 21.2, 62.3
+     - 1.194
+     - 1.232
+     - 52.1
+     - 0.63
    * - ff_hot
      - 3.47
-     - 1.049
+     - 1.048
      - 0.25
-     - 21.3, 62.6
-     - 1.224
-     - 1.318
+     - 21.2, 62.3
+     - 1.231
+     - 1.317
+     - 23.1
+     - 1.99
 
-K, VG0, theta and the capacitors come from the model bench's block simulations, and the
-VC settings are those at which the model bench ran the filter (extracted DDOFA), whose
-f0 there lies within 3% of the target (whole sign-off run on commit bcaa994). The
-continuous range with Q at most 1.0 reaches 6.12 MHz at ss_hot, where it ends at VC =
-1.48 V, and 7.21 MHz or more at the other corners (tune bench). Q at the 4, 5 and 6 MHz
-settings is 0.632, 0.650 and 0.695 at tt, and Q at the 6 MHz setting rises to 0.955 at
-ss_hot (stab and ac benches).
+K, VG0, theta and the capacitors with their wiring come from the model bench's block
+simulations, and the VC settings, the slope and the step from the tune bench on the
+filter, all in the whole sign-off run on commit 3a1d728 (every drawn leaf extracted). The
+slope is (6 - 4) MHz over the VC between the two settings. It is 4.5 times steeper at
+ff_cold than at ss_hot, where the triodes' overdrive at 6 MHz is largest. The step is the VC
+that moves f0 by 1% where the law is steepest in log f0 between 4 and 6 MHz (on the tune
+bench's grid), so a tuning source that sets VC for 1% steps of f0 at every corner needs
+about 0.6 mV of resolution, 1 part in 3,000 of the supply. The continuous range with Q at
+most 1.0 reaches 6.13 MHz at ss_hot, where it ends at VC = 1.48 V, and 7.23 MHz or more at
+the other corners. Q at the 4, 5 and 6 MHz settings is 0.640, 0.655 and 0.699 at tt, and Q
+at the 6 MHz setting rises to 0.957 at ss_hot (stab and ac benches).
 
 Performance
 -----------
 
 Every figure below comes from one whole sign-off run (``signoff run
-signoff/wasp.toml`` in ``.ci/run`` on a clean clone, commit bcaa994). The analog rows
-simulate the filter with the drawn DDOFA extracted in both integrators and the other
-blocks as schematics. The worst figure is the worst over tt, ss_cold (1.62 V, -40 C),
-ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with resistors
-and capacitors high at ss and low at ff. Rows marked open are not met and stay on the
-pending list with their analysis.
+signoff/wasp.toml`` in ``.ci/run`` on a clean clone, commit 3a1d728). The analog rows
+simulate the filter with every drawn leaf extracted (both DDOFAs, both triode pairs, the
+bias block and the capacitor banks) and the switches from their schematic. The worst figure
+is the worst over tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
+-40 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at ss and low at ff.
+Every row of the specification is met.
 
 .. list-table::
    :header-rows: 1
@@ -272,145 +289,151 @@ pending list with their analysis.
      - 0.126 dB
      - tt only
      - met
-     - extracted DDOFA (ac)
+     - extracted leaves (ac)
    * - Q, VC for 5 MHz
      - 0.6 to 0.82
-     - 0.650
-     - 0.619 (ss_cold) to 0.753 (ss_hot)
+     - 0.655
+     - 0.611 (ss_cold) to 0.760 (ss_hot)
      - met
-     - extracted DDOFA (ac)
+     - extracted leaves (ac)
    * - Q, 10 mismatch samples
      - 0.6 to 0.82
-     - 0.597 to 0.721
+     - 0.637 to 0.697
      - tt only
-     - open
-     - extracted DDOFA (ac)
+     - met
+     - extracted leaves (ac)
    * - Attenuation at 20 MHz
      - at least 22 dB
-     - 22.24 dB
-     - 22.03 dB (ff_hot)
+     - 22.29 dB
+     - 22.06 dB (ff_hot)
      - met
-     - extracted DDOFA (ac)
+     - extracted leaves (ac)
    * - Lowest f0 of the tuning range
      - at most 4 MHz
      - 0.08 MHz
-     - 0.24 MHz (ff_hot)
+     - 0.23 MHz (ff_hot)
      - met
-     - extracted DDOFA (tune)
+     - extracted leaves (tune)
    * - Highest f0 of the tuning range
      - at least 6 MHz
-     - 8.02 MHz
-     - 6.12 MHz (ss_hot)
+     - 8.05 MHz
+     - 6.13 MHz (ss_hot)
      - met
-     - extracted DDOFA (tune)
+     - extracted leaves (tune)
    * - Phase margin, first DDOFA
      - at least 55 deg
-     - 71.5 deg
-     - 58.9 deg (ff_hot)
+     - 68.0 deg
+     - 57.1 deg (ff_hot)
      - met
-     - extracted DDOFA (stab)
+     - extracted leaves (stab)
    * - Phase margin, second DDOFA
      - at least 55 deg
-     - 69.4 deg
-     - 60.6 deg (ff_hot)
+     - 66.0 deg
+     - 58.2 deg (ss_cold)
      - met
-     - extracted DDOFA (stab)
+     - extracted leaves (stab)
    * - Phase margin, first common-mode loops
      - at least 55 deg
-     - 65.0 deg
-     - 60.1 deg (ff_hot)
+     - 62.1 deg
+     - 57.8 deg (ff_hot)
      - met
-     - extracted DDOFA (stab)
+     - extracted leaves (stab)
    * - Phase margin, second common-mode loops
      - at least 55 deg
-     - 64.6 deg
-     - 59.5 deg (ff_hot)
+     - 61.7 deg
+     - 57.1 deg (ff_hot)
      - met
-     - extracted DDOFA (stab)
+     - extracted leaves (stab)
    * - Phase margin, constant-gm servo (own row)
      - at least 55 deg
-     - 67.2 deg
-     - 65.3 deg (ff_cold)
+     - 64.8 deg
+     - 59.9 deg (ss_cold)
      - met
-     - extracted DDOFA (stab)
+     - extracted leaves (stab)
    * - HD3, 400 mVppd, 1 MHz
      - at most -40 dBc
-     - -42.9 dBc
-     - -41.9 dBc (ss_cold)
+     - -43.0 dBc
+     - -42.4 dBc (ss_cold)
      - met
-     - extracted DDOFA (hd3)
+     - extracted leaves (hd3)
    * - HD3 at tt (stretch)
      - at most -50 dBc
-     - -42.9 dBc
+     - -43.0 dBc
      - tt only
      - missed
-     - extracted DDOFA (hd3)
+     - extracted leaves (hd3)
    * - Input noise, 10 kHz to 5 MHz (.noise estimate)
      - at most 200 uVrms
-     - 196.1 uVrms
+     - 196.9 uVrms
      - tt only
      - met
-     - extracted DDOFA (noise)
+     - extracted leaves (noise)
    * - Enable to ready, 200 mV held
      - at most 1.5 us
      - 1.025 us
      - 1.026 us (ss_cold)
      - met
-     - extracted DDOFA (wake)
+     - extracted leaves, gate-level sequencer (wake)
    * - Settle error from ready
      - at most 1 %
-     - 0.221 %
-     - 0.482 % (ss_cold)
+     - 0.228 %
+     - 0.451 % (ss_cold)
      - met
-     - extracted DDOFA (wake)
+     - extracted leaves, gate-level sequencer (wake)
    * - Settled output against 200 mV (own row)
      - -0.5 to 0.5 dB
      - 0.24 dB
      - 0.42 dB (ff_hot)
      - met
-     - extracted DDOFA (wake)
+     - extracted leaves, gate-level sequencer (wake)
    * - Bias lines within 1% from en (own row)
      - at most 200 ns
-     - 162 ns
-     - 176 ns (ss_hot)
+     - 172 ns
+     - 195 ns (ss_hot)
      - met
-     - extracted DDOFA (bias)
+     - extracted leaves (bias)
    * - Supply current, disabled
      - at most 2 uA
-     - 
+     -
      - 0.85 uA (ff_hot only)
      - met
-     - extracted DDOFA (power)
+     - extracted leaves, gate-level sequencer (power)
    * - Supply current, active
      - at most 5 mA
-     - 3.51 mA
+     - 3.53 mA
      - tt only
      - met
-     - extracted DDOFA (power)
+     - extracted leaves, gate-level sequencer (power)
    * - Output offset sigma, 30 samples (stretch)
      - at most 5 mV
-     - 5.93 mV
+     - 7.24 mV
      - tt only
      - missed
-     - extracted DDOFA (offset)
+     - extracted leaves (offset)
    * - Q, VC for 4 MHz (stretch)
      - 0.6 to 0.82
-     - 0.632
-     - 0.594 (ss_cold)
+     - 0.640
+     - 0.593 (ss_cold)
      - missed
-     - extracted DDOFA (stab)
+     - extracted leaves (stab)
    * - Q, VC for 6 MHz or the end of the span (stretch)
      - 0.6 to 0.82
-     - 0.695
-     - 0.955 (ss_hot)
+     - 0.699
+     - 0.957 (ss_hot)
      - missed
-     - extracted DDOFA (stab)
+     - extracted leaves (stab)
    * - Model's f0 against the filter, five VC settings
      - at most 5 %
-     - 0.47 %
-     - 2.97 % (ss_cold)
+     - 0.64 %
+     - 3.18 % (ss_cold)
      - met
-     - model against the extracted DDOFA (model)
+     - model against the extracted leaves (model)
+   * - Model's HD3 against the filter at tt (stretch)
+     - at most 3 dB
+     - 0.23 dB
+     - tt only
+     - met
+     - model against the extracted leaves (model)
    * - Sequencer bench failures
      - 0
      - 0
@@ -446,9 +469,25 @@ Every phase margin is taken by double injection at every point that the stab ben
 and is the lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV held at
 the input, and VC = 0 V, where the triodes are open, with and without the held input. Every
 lowest point lies at VC = 0 V. The rows that the specification sets at tt alone were also
-run at every corner as stretch rows: input noise 163 to 232 uVrms, active current 2.64 to
-4.80 mA, disabled current up to 0.85 uA. The model's Q and input noise at tt lie within
-0.2% and 0.02% of the transistors', and its HD3 reads 7.8 dB off theirs.
+run at every corner as stretch rows: input noise 163 to 234 uVrms, active current 2.69 to
+4.90 mA, disabled current up to 0.85 uA, offset sigma 7.5 to 9.2 mV. The model's Q, HD3 and
+input noise at tt lie within 0.16%, 0.23 dB and 0.03% of the transistors'.
+
+HD3 over the tuning range
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The HD3 row is set with VC for 5 MHz. Over the tuning range HD3 is worst at the low end,
+where the triodes' overdrive is smallest and their conductance moves most with the signal's
+level. The model puts it 2 to 6 dB worse at the 4 MHz setting than at 5 MHz and 3 to 7 dB
+better at 6 MHz at every corner (``make model-corners``, curves below), and the transistors
+agree at 4 MHz. The hd3 bench with VC set for 4 MHz instead (1 MHz tone, 400 mVppd,
+scratch copy of commit 3a1d728, every drawn leaf extracted) reads -42.1 dBc at tt, -40.3 dBc
+at ss_cold and -35.9 dBc at ff_cold, against -43.0, -42.4 and -43.0 dBc at the 5 MHz
+setting. At the fast, cold corner a radio that tunes the filter down to 4 MHz should
+therefore keep its output under about 310 mVppd for -40 dBc, as HD3 rises about 12 dB for
+each doubling of the amplitude. The model reads the cold corners 3 to 5 dB worse than the
+transistors (checks in doc/plots/model_hd3.txt), so its curves there give the shape and
+not the level.
 
 Layout
 ------
@@ -457,7 +496,8 @@ Four leaves are drawn, each by its own Magic script from the kit's device genera
 (``make layout``), and each passes DRC (the kit's KLayout deck and Magic's full rules) and
 LVS (Magic and netgen) in its own configuration, which also holds one row on that leaf with
 its extraction. The switches are still schematics, and the level that joins the leaves,
-wasp_core, is not drawn. LAYOUT_RUN
+wasp_core, is not drawn. The figures are from the leaves' configurations in ``.ci/run`` on
+a clean clone, commit 3a1d728, each of which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -470,23 +510,24 @@ wasp_core, is not drawn. LAYOUT_RUN
      - quad as a common-centroid array with dummies, X, Y and Z output pairs
        interdigitated, mirrors in one orientation, compensation capacitor beside it
      - 30,037
-     - pm_block DDOFA_ROW
+     - pm_block 57.7 deg (ff_hot), lowest from the 6 MHz resistance to an open triode
    * - bias
      - the servo's replica pair and reference resistor in one common-centroid line between
        dummies, mirrors in one orientation, the MIM capacitors below
-     - 14,348
-     - bias_start BIAS_ROW
+     - 14,199
+     - bias_start 187.1 ns (ss_hot), loaded by both amplifiers from their schematics
    * - triode_pair, two in the macro
      - both triodes as single fingers p n n p in one deep n-well, each side's bypass
        capacitor and resistor beside it
      - 2,188
-     - q_5mhz TRIODE_ROW
+     - q_5mhz 0.622 (ss_cold) to 0.770, with the drawn DDOFA
    * - banks, one in the macro
      - 118 MIM units of 1.56 pF, C1 (15 a side), C2 on the output (11) and behind its lead
        (33), every group's centroid on the array's centre, in a ring of 51 dummies, lead
        resistors beside their trunks
-     - 172,050
-     - q_5mhz BANKS_ROW
+     - 172,046
+     - q_5mhz 0.620 (ss_cold) to 0.772, with the drawn DDOFA; the fault that wires C2's
+       direct units behind the lead is caught (Q 0.470)
 
 The leaves add up to 0.253 mm2 in the macro (two DDOFAs, two triode pairs, the bias, the
 banks, and the sequencer's 43.9 um square from the flow), of which the banks take two
@@ -497,32 +538,38 @@ from the leaves' areas and not a drawn floorplan.
 The triode pair's and the banks' configurations take the drawn DDOFA as well: with its
 schematic, which has none of its extraction's wiring, Q at ss_cold reads 0.584 whatever the
 leaf (ac bench, every block from its schematic, commit f4177f8), under the 0.6 of the row,
-while the filter with the DDOFA drawn reads 0.614 there.
+while both configurations read 0.62 there with it drawn.
 
 Curves
 ------
 
-The layout was redrawn on commit 62b75db (``make layout-plot``), and the model's HD3 and
-noise curves at tt on commit 0403bf2 (``make model-tt``, extracted DDOFA), which differs
-from 62b75db only by the decoupling capacitor on the bias line ncas. The response, the
-wake-up and f0 and Q against VC are from commit ab40768 (``make main`` and ``make
-model-corners``), before the C2 split and the compensation change.
+Every curve below was drawn on commit 689eea9, whose circuits and benches are those of the
+closing run on commit 3a1d728, with every drawn leaf extracted: the response and wake-up by
+``make main``, the model's curves by ``make model-corners`` and ``make model-tt``, and the
+layouts by ``make layout-plot``. The sequencer's layout is from ``make flow`` on an earlier
+commit; its netlist has not changed since.
 
 .. figure:: plots/response_tt.png
 
-   Response over VC at tt (the tune bench's settings from 3 to 8 MHz, extracted DDOFA,
-   ``make all``).
+   Response over VC at tt (the tune bench's settings from 3 to 8 MHz, ``make main``).
 
 .. figure:: plots/model_tuning.png
 
-   f0 and Q against VC at the five corners. Lines are the model, points the filter with
-   the extracted DDOFA (``make model-corners``, part of ``make all``).
+   f0 and Q against VC at the five corners. Lines are the model, points the filter
+   (``make model-corners``).
+
+.. figure:: plots/model_hd3.png
+
+   HD3 from the model at the 4, 5 and 6 MHz settings at the five corners, against the
+   output amplitude at 1 MHz and against the tone at 400 mVppd, with the hd3 bench's figure
+   at its own point at each corner (``make model-corners``). The model lies within 0.3 dB
+   of the transistors at tt and ff_hot, reads 1.3 dB better at ss_hot, and 3.4 and 5.2 dB
+   worse at ss_cold and ff_cold.
 
 .. figure:: plots/model_hd3_tt.png
 
-   HD3 against output amplitude at tt with a 1 MHz tone, from the model, with the
-   transistors' figure at 400 mVppd (``make model-tt``). The model reads 7.8 dB better
-   than the transistors there, so the curve gives the shape of the law and not its level.
+   HD3 against output amplitude at tt with a 1 MHz tone and VC for 5 MHz, from the model,
+   with the transistors' figure at 400 mVppd, 0.23 dB from the model's (``make model-tt``).
 
 .. figure:: plots/model_noise_tt.png
 
@@ -531,25 +578,25 @@ model-corners``), before the C2 split and the compensation change.
 
 .. figure:: plots/wake_tt.png
 
-   Wake-up at tt with 200 mV held at the input (extracted DDOFA, ``make all``).
+   Wake-up at tt with 200 mV held at the input (``make main``).
 
 .. figure:: plots/ddofa_layout.png
 
-   Layout of the DDOFA with its compensation capacitor (``make layout-plot``).
+   Layout of the DDOFA with its compensation capacitor.
 
 .. figure:: plots/bias_layout.png
 
    Layout of the bias block, the replica row in the middle and the servo's capacitor at the
-   bottom left (``make layout-plot``, commit 8d0f78e).
+   bottom left.
 
 .. figure:: plots/triode_pair_layout.png
 
-   Layout of one triode pair with its two bypasses (``make layout-plot``).
+   Layout of one triode pair with its two bypasses.
 
 .. figure:: plots/banks_layout.png
 
    Layout of the capacitor banks, the unit array with its m5 tracks and the trunks and lead
-   resistors on either side (``make layout-plot`` on commit 67b706f).
+   resistors on either side.
 
 .. figure:: plots/seq_layout.png
 

@@ -2834,22 +2834,6 @@ stab bench's at ff_hot and the noise bench's own run at ss_cold. Their figures a
 with the neighbouring corners and with earlier runs, so the transient point there is most
 likely the filter's own. No check compares each such point with one found by stepping.
 
-Closing figures
----------------
-
-The whole sign-off run on commit bcaa994 (``.ci/run`` on a clean clone, extracted DDOFA)
-meets every loop margin at every corner by double injection: the first loop 58.9 deg and
-the second 60.6 deg at worst (ff_hot, VC = 0 V), the X holds 59.5 deg, the servo 65.3 deg,
-and the DDOFA alone (pm_block) 59.4 deg at ff_hot. Q at 5 MHz reads 0.619 (ss_cold) to
-0.753 (ss_hot), the top of the tuning range 6.12 MHz at ss_hot, the attenuation at 20 MHz
-22.03 dB at worst (ff_hot), HD3 -41.9 dBc at worst (ss_cold) and the input noise 196.1
-uVrms at tt. One row stays open, the lowest of the 10 mismatch samples of Q at tt (0.597,
-section on the compensation capacitor and the capacitor ratio). The input noise is over the
-plan's budget of 180 uVrms and 11.9 uVrms higher than on commit 6016ff9, HD3 at ss_cold misses
-the plan's -43 dBc and is 0.4 dB worse than there, the attenuation at 20 MHz keeps only
-0.03 dB over its limit at ff_hot, and Q at ss_cold and ff_cold lies under the plan's 0.64. The converters' excess phase at 5 MHz still moves 3.1 deg from -40 to 85
-C at ss and 3.2 deg at ff (loop bench), against the 1.5 deg aimed at.
-
 Layout of the capacitor banks
 -----------------------------
 
@@ -2967,4 +2951,32 @@ tests/faults/c2_unit_missing.patch draws the C2 units on the output as dummies. 
 0.514 at ff_hot, but at tt the VC search ends its six steps without a 5 MHz setting, so
 the row gets no value there, as with the schematic fault, and the fault stays on the
 pending list (``signoff sim signoff/wasp.toml ac --samples 0`` at tt and ff_hot on patched
-copies, extracted banks and DDOFA).
+copies, extracted banks and DDOFA). The VC search's rule for a jump in the fitted f0 (section on the planted
+faults on the banks) has since made it measurable, and it is caught at every corner.
+
+Closing figures
+---------------
+
+The whole sign-off run on commit 3a1d728 (``.ci/run`` on a clean clone, every drawn leaf
+extracted: both DDOFAs, both triode pairs, the bias block and the banks) meets every row of
+the specification and ends SIGNOFF PASS, as do the four leaves' own configurations. The
+first loop keeps 57.1 deg at worst (ff_hot), the second 58.2 deg (ss_cold), the common-mode
+loops 57.8 and 57.1 deg (ff_hot), the servo 59.9 deg (ss_cold) and the DDOFA alone 57.7 deg
+(ff_hot, pm_block). Q at 5 MHz reads 0.611 (ss_cold) to 0.760 (ss_hot) and 0.637 to 0.697
+over the 10 samples at tt, the top of the tuning range 6.13 MHz at ss_hot, the attenuation
+at 20 MHz 22.06 dB at worst (ff_hot), HD3 -42.4 dBc at worst (ss_cold), the input noise
+196.9 uVrms at tt and the bias lines settle in 194.8 ns at worst (ss_hot). The four planted
+faults of the filter's configuration are caught, and so are the DDOFA's and the banks' own.
+Benches and faults took 80.3 core-minutes for the filter and 7.3 for the leaves, against
+181.0 on commit bcaa994.
+
+Several margins are thin: the stopband keeps 0.06 dB at ff_hot, the tuning top 2.2% at
+ss_hot, the bias start 5.2 ns at ss_hot, the input noise 3.1 uVrms at tt, and the loops 2
+to 3 deg. The stretch rows show what is not yet met: the output offset sigma is 7.24 mV at
+tt (5.93 mV with the blocks as schematics on commit bcaa994), HD3 at tt -43.0 dBc against
+-50, Q at the 4 MHz setting 0.593 at ss_cold and at the 6 MHz setting 0.957 at ss_hot, and
+the input noise over 200 uVrms at ff_cold and ff_hot. The corner crossings miss nine rows,
+all on the pending list, the worst the second loop with the triodes open at ss_cold with
+passives low (42.8 deg), which the 0.9 pF bypass and the servo's new sizes and reference
+made worse (53.9 deg on commit 0403bf2). The converters' excess phase moved 3.1 deg over
+temperature at ss on commit bcaa994 (loop bench) and was not measured again in this round.

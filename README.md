@@ -71,40 +71,43 @@ rail, and 0.73 V as pfet_01v8_lvt (`make quad-op`).
 ## Results
 
 The [datasheet](doc/datasheet.rst) gives the macro's pins, operating conditions, timing,
-tuning law and every row with its curves. Every figure below was made by one whole
-`signoff run signoff/wasp.toml` on commit bcaa994, in `.ci/run` on a clean clone, with
-the drawn DDOFA extracted in both integrators (layout/ddofa.tcl, built by `make layout`).
-The triodes, the bias block, the switches, the capacitor banks and the sequencer are
-simulated from their schematics and gate netlist. The last column names the bench. The
-worst corner is the worst of tt, ss_cold, ss_hot, ff_cold and ff_hot. Rows marked open
-are on the pending list, signoff/pending, with their analysis and attempts.
+tuning law, layout and every row with its curves. Every figure below was made by one whole
+`signoff run signoff/wasp.toml` on commit 3a1d728, in `.ci/run` on a clean clone. The
+drawn leaves are extracted there: both DDOFAs, both triode pairs, the bias block and the
+capacitor banks, each from its own script under layout/ and built by `make layout`. The
+switches and the sequencer are simulated from their schematic and gate netlist, and the
+level that joins the leaves, wasp_core, is a schematic with estimated loads on its nets.
+The last column names the bench. The worst corner is the worst of tt, ss_cold, ss_hot,
+ff_cold and ff_hot. Every row of the specification is met, and signoff/wasp.toml ends
+SIGNOFF PASS.
 
 | Row | Limit | tt | Worst corner | Status | Bench |
 |---|---|---|---|---|---|
 | DC gain, VC for 5 MHz | -0.5 to 0.5 dB | 0.126 dB | tt only | met | ac |
-| Q, VC for 5 MHz | 0.6 to 0.82 | 0.650 | 0.619 (ss_cold) to 0.753 (ss_hot) | met | ac |
-| Q, 10 mismatch samples | 0.6 to 0.82 | 0.597 to 0.721 | tt only | open | ac |
-| Attenuation at 20 MHz | at least 22 dB | 22.24 dB | 22.03 dB (ff_hot) | met | ac |
-| Lowest f0 of the tuning range | at most 4 MHz | 0.08 MHz | 0.24 MHz (ff_hot) | met | tune |
-| Highest f0 of the tuning range | at least 6 MHz | 8.02 MHz | 6.12 MHz (ss_hot) | met | tune |
-| Phase margin, first DDOFA | at least 55 deg | 71.5 deg | 58.9 deg (ff_hot) | met | stab |
-| Phase margin, second DDOFA | at least 55 deg | 69.4 deg | 60.6 deg (ff_hot) | met | stab |
-| Phase margin, first common-mode loops | at least 55 deg | 65.0 deg | 60.1 deg (ff_hot) | met | stab |
-| Phase margin, second common-mode loops | at least 55 deg | 64.6 deg | 59.5 deg (ff_hot) | met | stab |
-| Phase margin, constant-gm servo (own row) | at least 55 deg | 67.2 deg | 65.3 deg (ff_cold) | met | stab |
-| HD3, 400 mVppd, 1 MHz | at most -40 dBc | -42.9 dBc | -41.9 dBc (ss_cold) | met | hd3 |
-| HD3 at tt (stretch) | at most -50 dBc | -42.9 dBc | tt only | missed | hd3 |
-| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 196.1 uVrms | tt only | met | noise |
+| Q, VC for 5 MHz | 0.6 to 0.82 | 0.655 | 0.611 (ss_cold) to 0.760 (ss_hot) | met | ac |
+| Q, 10 mismatch samples | 0.6 to 0.82 | 0.637 to 0.697 | tt only | met | ac |
+| Attenuation at 20 MHz | at least 22 dB | 22.29 dB | 22.06 dB (ff_hot) | met | ac |
+| Lowest f0 of the tuning range | at most 4 MHz | 0.08 MHz | 0.23 MHz (ff_hot) | met | tune |
+| Highest f0 of the tuning range | at least 6 MHz | 8.05 MHz | 6.13 MHz (ss_hot) | met | tune |
+| Phase margin, first DDOFA | at least 55 deg | 68.0 deg | 57.1 deg (ff_hot) | met | stab |
+| Phase margin, second DDOFA | at least 55 deg | 66.0 deg | 58.2 deg (ss_cold) | met | stab |
+| Phase margin, first common-mode loops | at least 55 deg | 62.1 deg | 57.8 deg (ff_hot) | met | stab |
+| Phase margin, second common-mode loops | at least 55 deg | 61.7 deg | 57.1 deg (ff_hot) | met | stab |
+| Phase margin, constant-gm servo (own row) | at least 55 deg | 64.8 deg | 59.9 deg (ss_cold) | met | stab |
+| HD3, 400 mVppd, 1 MHz | at most -40 dBc | -43.0 dBc | -42.4 dBc (ss_cold) | met | hd3 |
+| HD3 at tt (stretch) | at most -50 dBc | -43.0 dBc | tt only | missed | hd3 |
+| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 196.9 uVrms | tt only | met | noise |
 | Enable to ready, 200 mV held | at most 1.5 us | 1.025 us | 1.026 us (ss_cold) | met | wake |
-| Settle error from ready | at most 1 % | 0.221 % | 0.482 % (ss_cold) | met | wake |
+| Settle error from ready | at most 1 % | 0.228 % | 0.451 % (ss_cold) | met | wake |
 | Settled output against 200 mV (own row) | -0.5 to 0.5 dB | 0.24 dB | 0.42 dB (ff_hot) | met | wake |
-| Bias lines within 1% from en (own row) | at most 200 ns | 162 ns | 176 ns (ss_hot) | met | bias |
+| Bias lines within 1% from en (own row) | at most 200 ns | 172 ns | 195 ns (ss_hot) | met | bias |
 | Supply current, disabled | at most 2 uA |  | 0.85 uA (ff_hot only) | met | power |
-| Supply current, active | at most 5 mA | 3.51 mA | tt only | met | power |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 5.93 mV | tt only | missed | offset |
-| Q, VC for 4 MHz (stretch) | 0.6 to 0.82 | 0.632 | 0.594 (ss_cold) | missed | stab |
-| Q, VC for 6 MHz or the end of the span (stretch) | 0.6 to 0.82 | 0.695 | 0.955 (ss_hot) | missed | stab |
-| Model's f0 against the filter, five VC settings | at most 5 % | 0.47 % | 2.97 % (ss_cold) | met | model |
+| Supply current, active | at most 5 mA | 3.53 mA | tt only | met | power |
+| Output offset sigma, 30 samples (stretch) | at most 5 mV | 7.24 mV | tt only | missed | offset |
+| Q, VC for 4 MHz (stretch) | 0.6 to 0.82 | 0.640 | 0.593 (ss_cold) | missed | stab |
+| Q, VC for 6 MHz or the end of the span (stretch) | 0.6 to 0.82 | 0.699 | 0.957 (ss_hot) | missed | stab |
+| Model's f0 against the filter, five VC settings | at most 5 % | 0.64 % | 3.18 % (ss_cold) | met | model |
+| Model's HD3 against the filter at tt (stretch) | at most 3 dB | 0.23 dB | tt only | met | model |
 | Sequencer bench failures | 0 | 0 | tt only | met | seq |
 | Unknown sequencer outputs after en low | 0 | 0 | tt only | met | seq |
 | Routing violations of the sequencer | 0 | 0 | tt only | met | flow |
@@ -116,60 +119,66 @@ the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV DC held at the input,
 0 V, where the triodes are open, with and without the held input. Each row is the lowest
 of its loop over these points, and the bench's log gives every point's margin by both
 injections. Every lowest point lies at VC = 0 V. A common-mode figure is the lower of the
-CMFB's margin (92 deg or more) and the X hold's. The sequencer counts are N_HOLD = 20 and
-N_SETTLE = 30.
+CMFB's margin and the X hold's. The sequencer counts are N_HOLD = 20 and N_SETTLE = 30.
 
-The one open row is the lowest mismatch sample of Q, 0.597 against 0.6. The samples sit
-about 0.053 under Q at tt, and with the compensation capacitor at 3.6 pF a higher C2/C1
-would lift them only by pushing the attenuation at 20 MHz at ff_hot under 22 dB and the top
-of the tuning range at ss_hot under 6 MHz (design notes).
+The four planted faults of signoff/wasp.toml are caught: the X hold referred to vcm by the
+DC gain, ready one cycle early by the sequencer bench, four of C1's 15 units a side drawn as dummies by
+the attenuation at 20 MHz (21.58 dB at ff_hot), and C2's direct units drawn as dummies by Q
+(0.389 to 0.518). The rows that the specification sets at tt alone are also printed at every
+corner, as stretch rows of the project's own that gate nothing: input noise 163 to 234
+uVrms, active current 2.69 to 4.90 mA, disabled current 0.003 to 0.85 uA, and offset sigma
+7.5 to 9.2 mV over 10 samples. With VC at vdd, where f0 lies far above the tuning range,
+the first DDOFA's return ratio crosses 0 dB at the filter's own resonance with 22.4 and
+25.5 deg at ff_cold and ff_hot (missed, stretch rows); with node A held at ac ground, which
+leaves the amplifier's own loop, it kept 97.2 deg or more at the fast corners (`make
+vc-top-loop`, schematic, commit 62b75db). The model's Q, HD3 and input noise at tt lie
+within 0.16%, 0.23 dB and 0.03% of the transistors'.
 
-The rows that the specification sets at tt alone are also printed at every corner, as
-stretch rows of the project's own that gate nothing: input noise 163 to 232 uVrms, active
-current 2.64 to 4.80 mA, disabled current 0.007 to 0.85 uA, and offset sigma 5.5 to 6.9 mV
-over 10 samples. With VC at vdd, where f0 lies far above the tuning range, the first
-DDOFA's return ratio crosses 0 dB at the filter's own resonance with 21.5 and 24.4 deg at
-ff_cold and ff_hot (missed, stretch rows); with node A held at ac ground, which leaves the
-amplifier's own loop, it keeps 97.2 deg or more at the fast corners (`make vc-top-loop`,
-schematic, commit 62b75db). The model's Q and
-input noise at tt lie close to the transistors', and its HD3 at 400 mVppd reads 7.8 dB off
-theirs (stretch rows of the model bench).
+Each drawn leaf has its own configuration, which runs DRC (the kit's KLayout deck and
+Magic's full rules), LVS (Magic and netgen) and one row on its extraction over the five
+corners; all four ended SIGNOFF PASS in the same `.ci/run`:
 
-The drawn amplifier alone has its own configuration, signoff/ddofa.toml. DRC (the kit's
-KLayout deck and Magic's full rules) and LVS (Magic and netgen) pass on its 30,037 um2
-cell. Its loop margin as a voltage-to-current converter into the triode load, lowest from
-the 6 MHz resistance to an open triode by double injection (row pm_block of the loop bench,
-extracted, in the same run), is 72.1 deg at tt, 74.1 at ss_cold, 77.5 at ss_hot, 65.7 at ff_cold and 59.4 at ff_hot, so it is
-met at every corner.
+| Configuration | Area | Row, worst corner (extracted) | Fault |
+|---|---|---|---|
+| signoff/ddofa.toml | 30,037 um2 | pm_block 57.7 deg (ff_hot) | compensation column open, caught by LVS |
+| signoff/bias.toml | 14,199 um2 | bias_start 187.1 ns (ss_hot) | |
+| signoff/triode_pair.toml | 2,188 um2 | q_5mhz 0.622 (ss_cold) | |
+| signoff/banks.toml | 172,046 um2 | q_5mhz 0.620 (ss_cold) | C2's direct units behind the lead, caught by Q (0.470) |
 
-That `.ci/run` on a clean clone took 32 minutes on 8 cores. Its benches and faults of
-signoff/wasp.toml took 181.0 core-minutes in all, from the first to the last file of each
-run folder (`python3 scripts/core_minutes.py build/signoff/wasp`), over the 150 aimed at
-for a machine of 2 cores. Every stab point now takes double injection and the offset bench
-tries gmin stepping before ngspice's transient fallback, which the stab bench's reuse of
-each point's operating point only partly pays for, and the uncaught C2 unit fault spends
-its VC searches in full at three corners:
+The triode pair's and the banks' configurations take the drawn DDOFA too, since its
+schematic alone reads Q 0.584 at ss_cold whatever the leaf is.
+
+That `.ci/run` on a clean clone took 15 minutes on 8 cores. Its benches and faults took
+80.3 core-minutes for signoff/wasp.toml and 7.3 for the four leaves' configurations, from
+the first to the last file of each run folder (`python3 scripts/core_minutes.py
+build/signoff/NAME`), inside the 150 aimed at for a machine of 2 cores. The VC search now
+starts every operating point from one found from scratch, and the hd3 and bias benches
+take coarser steps that read the same figures:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| wake | 5 | 30.0 |
-| stab | 5 | 21.7 |
-| ac | 15 (5 corners, 10 samples) | 20.4 |
-| tune | 5 | 18.1 |
-| hd3 | 5 | 16.2 |
-| power | 5 | 14.3 |
-| offset | 70 (30 samples at tt, 10 a corner) | 12.3 |
-| bias | 5 | 11.3 |
-| noise | 5 | 8.3 |
-| model | 5 | 5.5 |
-| flow | 1 | 1.1 |
+| wake | 5 | 21.1 |
+| power | 5 | 11.9 |
+| stab | 5 | 10.9 |
+| offset | 70 (30 samples at tt, 10 a corner) | 8.9 |
+| ac | 15 (5 corners, 10 samples) | 5.3 |
+| bias | 5 | 4.4 |
+| hd3 | 5 | 4.1 |
+| tune | 5 | 3.3 |
+| noise | 5 | 2.8 |
+| model | 5 | 2.6 |
+| flow | 1 | 1.0 |
 | seq | 1 | 0.0 |
-| the four faults | | 21.6 |
-| total | | 181.0 |
+| the four faults | | 4.1 |
+| total, signoff/wasp.toml | | 80.3 |
+| ddofa, bias, triode_pair and banks configurations | | 1.9, 1.2, 1.4 and 2.8 |
 
-The layout plot below was redrawn on commit 62b75db (`make layout-plot`). The response and
-wake-up plots are from commit ab40768 (`make main`, extracted DDOFA), before the C2 split
-and the compensation change, and have not been redrawn.
+The corner crossings (`make crossings` on commit 39c4705, outside CI) miss nine rows, each
+on the pending list with its figure: the open-triode and common-mode loops at ss_cold and
+ss_hot with passives low (42.8 deg at worst), the servo at ff_cold with passives high (50.4
+deg), HD3 there (-39.5 dBc) and Q at ff_hot with passives high (0.958).
+
+The plots below were drawn on commit PLOT_COMMIT (`make main` and `make layout-plot`).
 
 ![Response over VC at tt](doc/plots/response_tt.png)
 
