@@ -178,7 +178,7 @@ on the pending list with its figure: the open-triode and common-mode loops at ss
 ss_hot with passives low (42.8 deg at worst), the servo at ff_cold with passives high (50.4
 deg), HD3 there (-39.5 dBc) and Q at ff_hot with passives high (0.958).
 
-The plots below were drawn on commit PLOT_COMMIT (`make main` and `make layout-plot`).
+The plots below were drawn on commit 689eea9, whose circuits are those of the closing run (`make main` and `make layout-plot`).
 
 ![Response over VC at tt](doc/plots/response_tt.png)
 
