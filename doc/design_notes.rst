@@ -2961,9 +2961,9 @@ HD3 over the tuning range
 at 400 mVppd and 1 MHz 2.3 to 6.0 dB worse at the 4 MHz setting than at 5 MHz and 3.1 to
 7.2 dB better at 6 MHz, over the five corners. Its checks against the hd3 bench at 5 MHz read
 +0.24 dB at tt, -0.07 at ff_hot, -1.28 at ss_hot, +3.37 at ss_cold and +5.21 dB at ff_cold
-(model minus transistors), so at the cold corners the common-mode term is overestimated,
-most likely because the X hold's admittance there is taken from the amplifier alone with its
-far ends held. The hd3 bench with VC set for 4 MHz (scratch copy of commit 3a1d728, every
+(model minus transistors), so at the cold corners the model overestimates HD3. The cause
+was not isolated; one candidate is the X hold's admittance, which the model takes from the
+amplifier alone with its far ends held. The hd3 bench with VC set for 4 MHz (scratch copy of commit 3a1d728, every
 drawn leaf extracted) reads -42.1 dBc at tt, -40.3 dBc at ss_cold and -35.9 dBc at ff_cold.
 The row is set at 5 MHz, where the worst is -42.4 dBc, so nothing is missed, but at the
 low end of the range at ff_cold the filter needs about 310 mVppd or less for -40 dBc. The
