@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """ac bench: f0, Q, passband gain and stopband with VC set for 5 MHz."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -14,10 +13,7 @@ STOPBAND = 20e6
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--schematics", action="store_true",
-                        help="bring in every leaf that the configuration does not list as its schematic")
-    corner = bench.Corner(schematics=parser.parse_args().schematics)
+    corner = bench.command_corner()
     vc, result, path = bench.find_vc(corner, [F0])[F0]
     freq, response = bench.read_response(corner, path)
     bench.report({

@@ -8,7 +8,6 @@ gm are printed where the DDOFA is simulated from its schematic, whose device nam
 need. The servo's loop margin is taken in the filter by the stab bench.
 """
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -135,10 +134,7 @@ def settle_time(time, values, final, t_enable):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--schematics", action="store_true",
-                        help="bring in every leaf that the configuration does not list as its schematic")
-    corner = bench.Corner(schematics=parser.parse_args().schematics)
+    corner = bench.command_corner()
     corner.includes = ()
     devices = bench.subckt_devices(corner.netlist.read_text(), "ddofa")
     quad = set(QUAD + (QUAD_TAIL,)) <= devices

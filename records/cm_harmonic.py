@@ -47,7 +47,7 @@ def record(tree, label, name):
     process, temp, vdd, passives = CORNERS[name]
     folder = ROOT / "build" / "records" / "cm_harmonic" / label / name
     tree = Path(tree).resolve()
-    cells = [str(tree / cell) for cell in bench.RECORD_CELLS]
+    cells = [str(path) for path in bench.leaf_schematics("", tree / "circuits")]
     corner = bench.record_corner(folder, cells, process, temp, vdd, passives, name)
     corner.includes = (str(tree / "circuits" / "wasp_core.sp"), "benches/radio.sp")
     vc, circuit = bench.tone_testbench(corner, F0, TONE, OUTPUT_PEAK)

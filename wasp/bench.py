@@ -1,5 +1,6 @@
 """Shared testbench code: the corner, the filter testbench, ngspice runs, loop breaks and the VC search."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -69,20 +70,32 @@ class Corner:
             self.netlist.write_text("\n".join([text, *(path.read_text() for path in leaf_schematics(text))]))
 
 
+def command_corner():
+    """The corner of a command bench that a drawn leaf's own configuration also runs: with
+    --schematics, the leaves that the configuration does not list come in as schematics."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematics", action="store_true",
+                        help="bring in every leaf that the configuration does not list as its schematic")
+    return Corner(schematics=parser.parse_args().schematics)
+
+
 # the levels above the leaves, which the benches include themselves
 LEVELS = ("wasp_core.sp", "wasp_top.sp")
 
 
+def subckt_names(text):
+    """The names of the subcircuits that a netlist text defines, in lower case."""
+    return [line.lower().split()[1] for line in netlist_lines(text) if line.lower().split()[:1] == [".subckt"]]
+
+
 def leaf_schematics(text, folder=ROOT / "circuits"):
     """The leaf schematics in folder whose cells the netlist text does not define."""
-    defined = {line.lower().split()[1] for line in netlist_lines(text)
-               if line.lower().split()[:1] == [".subckt"]}
+    defined = set(subckt_names(text))
     files = []
     for path in sorted(folder.glob("*.sp")):
         if path.name in LEVELS:
             continue
-        cells = [line.lower().split()[1] for line in netlist_lines(path.read_text())
-                 if line.lower().split()[:1] == [".subckt"]]
+        cells = subckt_names(path.read_text())
         missing = [cell for cell in cells if cell not in defined]
         if len(missing) == len(cells):
             files.append(path)
@@ -625,7 +638,7 @@ def jump(target, ends, simulated):
         vc = min(ends, key=lambda vc: abs(simulated[vc][0]))
         error, result, path = simulated[vc]
         if abs(error) < np.log1p(JUMP_TOLERANCE):
-            others = [result["f0_hz"] for other, (_, result, _) in simulated.items() if other in ends]
+            others = [simulated[end][1]["f0_hz"] for end in ends]
             print(f"search: f0 jumps from {min(others) / 1e6:.3f} to {max(others) / 1e6:.3f} MHz within "
                   f"{1e3 * abs(ends[1] - ends[0]):.2f} mV of vc; vc = {vc:.5f} V gives "
                   f"{result['f0_hz'] / 1e6:.3f} MHz for {target / 1e6:g} MHz", file=sys.stderr)
@@ -650,9 +663,7 @@ def tone_testbench(corner, f0, tone, output_peak):
 
 
 # the filter's leaf cells as schematics, for record runs outside signoff
-RECORD_CELLS = (
-    "circuits/ddofa.sp", "circuits/triode_pair.sp", "circuits/bias.sp", "circuits/switches.sp", "circuits/banks.sp",
-)
+RECORD_CELLS = tuple(str(path.relative_to(ROOT)) for path in leaf_schematics(""))
 
 # record corners outside signoff: process, temperature, vdd, passives, as signoff's own
 RECORD_CORNERS = {
