@@ -4,8 +4,8 @@ against the transistor-level filter.
 
 The blocks are one half of a triode pair, the bypass of another pair's half with its
 triodes off, the DDOFA biased by the bias cell, the capacitor banks and the switches. The
-filter is then run at five VC settings spread over 4 to 6 MHz by the model (or up to the top of its usable range, where Q passes 1.0),
-and f0_err_pct is the largest f0 error of the model there. At tt the model's Q, HD3 and
+filter is then run at five VC settings spread over 4 to 6 MHz by the model (or up to the
+top of its usable range, where Q passes 1.0), and f0_err_pct is the largest f0 error of the model there. At tt the model's Q, HD3 and
 input noise are also held to the transistors' at the VC for 5 MHz, found as the ac bench
 finds it, with the hd3 and noise benches' own settings.
 """
@@ -344,9 +344,9 @@ def settings(filter_model, vdd):
     return vcs
 
 
-def full_comparison(corner, filter_model, points, circuit_for):
+def full_comparison(corner, filter_model, points, circuit_for, start):
     """Q at the VC for 5 MHz, HD3 and input noise there, transistors against the model."""
-    vc, result, path = bench.refine(corner, F_TARGET, points, circuit_for, "filter_5mhz")
+    vc, result, path = bench.refine(corner, F_TARGET, points, circuit_for, "filter_5mhz", start)
     circuit = bench.tone_circuit(corner, vc, path, hd3.TONE, hd3.OUTPUT_PEAK)
     stop = hd3.PERIODS / hd3.TONE
     band = noise.BAND
@@ -422,7 +422,7 @@ def main():
         "c2_lead_ohm": filter_model.c2.lead.resistance,
     })
     if corner.name in FULL_CORNERS:
-        figures.update(full_comparison(corner, filter_model, points, circuit_for))
+        figures.update(full_comparison(corner, filter_model, points, circuit_for, start))
     bench.report(figures)
 
 
