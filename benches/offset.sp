@@ -8,7 +8,9 @@ vbr vbr 0 {vdd}
 vsp sp 0 0.6
 vsn sn 0 0.6
 xradio sp sn vinp vinn voutp voutn ib vbr radio
-* vc near the 5 mhz setting at tt; the offset barely depends on it
+* vc held at 1.38 v, above the 6 mhz setting at tt (1.306 v). the output devices' current
+* errors reach the output through rf, which grows as vc falls, so the offset at the 5 mhz
+* setting is larger than this bench's
 vvc vc 0 1.38
 ven en 0 {vdd}
 vhold hold 0 0

@@ -148,21 +148,23 @@ Enable and ready
 en must be low while vdd ramps. The sequencer's flops are cleared by en low, and an
 unknown state after a ramp with en high is cleared only by the next en low.
 
-On the rising edge of en the clock reaches the sequencer through one AND gate. Two
-clock cycles synchronise en, then the sequencer holds C1 shorted and the output clamped
-for N_HOLD = 20 cycles, releases both, and asserts ready N_SETTLE = 30 cycles later. ready
-therefore rises on the 52nd clock edge after en, 1.02 to 1.04 us at 50 MHz with the
-clock's phase (1.025 us in the wake bench at every corner), and the output is then within
-1% of its final value. When en rises with clk high, the gate's edge falls in the
-flops' recovery window and ready can come one cycle later, never earlier.
+On the rising edge of en the clock reaches the sequencer through one AND gate. Two clock
+cycles synchronise en, then the sequencer holds C1 shorted and the output clamped for
+N_HOLD = 20 cycles, releases both, and asserts ready N_SETTLE = 30 cycles later. ready
+therefore rises on the 52nd clock edge after en, and the output is then within 1% of its
+final value. When en rises while clk is high, the gate passes that edge at once, so ready
+can come one cycle earlier, on the 51st edge, and the hold then ends after the 21st. At 50
+MHz ready rises 1.00 to 1.04 us after en with the clock's phase (1.025 us in the wake
+bench at every corner).
 
 The bias block's constant-gm servo starts from the bench current without a start-up
 circuit, and every bias line is within 1% of its final value 149 to 177 ns after en rises (bias
 bench, every corner), well inside the hold.
 
-en low clears every flop at once, whatever the clock does: ready falls with en, the
-core is disabled, and a glitch of en, however short, restarts the sequence. A stopped
-clock stops the count and the sequence resumes when the clock returns.
+en low clears every flop at once, whatever the clock does: ready falls with en and the core
+is disabled. en held low for at least one clock period restarts the sequence; a shorter
+glitch can leave ready high while it disturbs the core. A stopped clock stops the count
+and the sequence resumes when the clock returns.
 
 .. list-table::
    :header-rows: 1
@@ -170,9 +172,9 @@ clock stops the count and the sequence resumes when the clock returns.
    * - Parameter
      - Value
    * - en to ready, 50 MHz clock
-     - 52 clock edges
+     - 51 or 52 clock edges
    * - Hold (C1 shorted, output clamped)
-     - clock edges 1 to 22 after en
+     - clock edges 1 to 21, or 1 to 22, after en
    * - en low to ready low
      - one gate delay
    * - Supply current while en is low
@@ -256,13 +258,15 @@ K, VG0, theta and the capacitors with their wiring come from the model bench's b
 simulations, and the VC settings, the slope and the step from the tune bench on the
 filter, all in the whole sign-off run on commit 3a1d728 (every drawn leaf extracted). The
 slope is (6 - 4) MHz over the VC between the two settings. It is 4.5 times steeper at
-ff_cold than at ss_hot, where the triodes' overdrive at 6 MHz is largest. The step is the VC
-that moves f0 by 1% where the law is steepest in log f0 between 4 and 6 MHz (on the tune
-bench's grid), so a tuning source that sets VC for 1% steps of f0 at every corner needs
-about 0.6 mV of resolution, 1 part in 3,000 of the supply. The continuous range with Q at
-most 1.0 reaches 6.13 MHz at ss_hot, where it ends at VC = 1.48 V, and 7.23 MHz or more at
-the other corners. Q at the 4, 5 and 6 MHz settings is 0.640, 0.655 and 0.699 at tt, and Q
-at the 6 MHz setting rises to 0.957 at ss_hot (stab and ac benches).
+ff_cold than at ss_hot, where the triodes' overdrive at 6 MHz is largest. The step is the
+VC that moves f0 by 1% where the law is steepest in log f0 between 4 and 6 MHz (on the
+tune bench's grid), so a tuning source that sets VC for 1% steps of f0 at every corner
+needs about 0.6 mV of resolution, 1 part in 3,000 of the supply. The continuous range with
+Q at most 1.0 reaches 6.13 MHz at ss_hot, where it ends at VC = 1.48 V, and 7.23 MHz or
+more at the other corners. Q at the 4, 5 and 6 MHz settings is 0.640, 0.655 and 0.699 at
+tt, and Q at the 6 MHz setting rises to 0.957 at ss_hot (stab and ac benches). These f0
+and Q are the fitted second-order lowpass's described under Performance, not the pole
+pair's, which lies lower with a higher Q.
 
 Performance
 -----------
@@ -404,7 +408,7 @@ Every row of the specification is met.
      - tt only
      - met
      - extracted leaves, gate-level sequencer (power)
-   * - Output offset sigma, 30 samples (stretch)
+   * - Output offset sigma, 30 samples, VC = 1.38 V (stretch)
      - at most 5 mV
      - 7.24 mV
      - tt only
@@ -465,13 +469,22 @@ Every row of the specification is met.
      - met
      - routed layout (flow)
 
+f0 and Q are those of a second-order lowpass fitted to the differential response from
+10 kHz to twice the frequency where its phase passes -90 degrees, each point weighted by
+its relative error. C2's lead also puts a real zero and a third pole in the response, so
+its pole pair lies below f0 with a higher Q, and the passband peaks more than an all-pole
+response of the fitted Q would.
+
 Every phase margin is taken by double injection at every point that the stab bench opens,
 and is the lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV held at
-the input, and VC = 0 V, where the triodes are open, with and without the held input. Every
-lowest point lies at VC = 0 V. The rows that the specification sets at tt alone were also
-run at every corner as stretch rows: input noise 163 to 234 uVrms, active current 2.69 to
-4.90 mA, disabled current up to 0.85 uA, offset sigma 7.5 to 9.2 mV. The model's Q, HD3 and
-input noise at tt lie within 0.16%, 0.23 dB and 0.03% of the transistors'.
+the input, and VC = 0 V, where the triodes are open, with and without the held input.
+Every lowest point lies at VC = 0 V. The rows that the specification sets at tt alone were
+also run at every corner as stretch rows: input noise 163 to 234 uVrms, active current
+2.69 to 4.90 mA, disabled current up to 0.85 uA, offset sigma 7.5 to 9.2 mV. The offset
+figures are taken with VC at 1.38 V, above the 6 MHz setting; the output devices' current
+errors reach the output through Rf, which grows as VC falls, so the offset is larger at
+the 5 MHz setting. The model's Q, HD3 and input noise at tt lie within 0.16%, 0.23 dB and
+0.03% of the transistors'.
 
 HD3 over the tuning range
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -103,7 +103,7 @@ SIGNOFF PASS.
 | Bias lines within 1% from en (own row) | at most 200 ns | 172 ns | 195 ns (ss_hot) | met | bias |
 | Supply current, disabled | at most 2 uA |  | 0.85 uA (ff_hot only) | met | power |
 | Supply current, active | at most 5 mA | 3.53 mA | tt only | met | power |
-| Output offset sigma, 30 samples (stretch) | at most 5 mV | 7.24 mV | tt only | missed | offset |
+| Output offset sigma, 30 samples, VC = 1.38 V (stretch) | at most 5 mV | 7.24 mV | tt only | missed | offset |
 | Q, VC for 4 MHz (stretch) | 0.6 to 0.82 | 0.640 | 0.593 (ss_cold) | missed | stab |
 | Q, VC for 6 MHz or the end of the span (stretch) | 0.6 to 0.82 | 0.699 | 0.957 (ss_hot) | missed | stab |
 | Model's f0 against the filter, five VC settings | at most 5 % | 0.64 % | 3.18 % (ss_cold) | met | model |
@@ -114,6 +114,12 @@ SIGNOFF PASS.
 | Worst slack, slow view, 5% derate | at least 0 ns | 0.792 ns | tt only | met | flow |
 | Worst slack, fast view, 5% derate | at least 0 ns | 0.235 ns | tt only | met | flow |
 
+f0 and Q are those of a second-order lowpass fitted to the differential response from
+10 kHz to twice the frequency where its phase passes -90 degrees, each point weighted by
+its relative error. C2's lead also puts a real zero and a third pole in the response, so
+its pole pair lies below f0 with a higher Q, and the passband peaks more than an all-pole
+response of the fitted Q would.
+
 Every phase margin is taken by double injection at every point that the stab bench opens:
 the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV DC held at the input, and VC =
 0 V, where the triodes are open, with and without the held input. Each row is the lowest
@@ -122,17 +128,20 @@ injections. Every lowest point lies at VC = 0 V. A common-mode figure is the low
 CMFB's margin and the X hold's. The sequencer counts are N_HOLD = 20 and N_SETTLE = 30.
 
 The four planted faults of signoff/wasp.toml are caught: the X hold referred to vcm by the
-DC gain, ready one cycle early by the sequencer bench, four of C1's 15 units a side drawn as dummies by
-the attenuation at 20 MHz (21.58 dB at ff_hot), and C2's direct units drawn as dummies by Q
-(0.389 to 0.518). The rows that the specification sets at tt alone are also printed at every
-corner, as stretch rows of the project's own that gate nothing: input noise 163 to 234
-uVrms, active current 2.69 to 4.90 mA, disabled current 0.003 to 0.85 uA, and offset sigma
-7.5 to 9.2 mV over 10 samples. With VC at vdd, where f0 lies far above the tuning range,
-the first DDOFA's return ratio crosses 0 dB at the filter's own resonance with 22.4 and
-25.5 deg at ff_cold and ff_hot (missed, stretch rows); with node A held at ac ground, which
-leaves the amplifier's own loop, it kept 97.2 deg or more at the fast corners (`make
-vc-top-loop`, schematic, commit 62b75db). The model's Q, HD3 and input noise at tt lie
-within 0.16%, 0.23 dB and 0.03% of the transistors'.
+DC gain, ready one cycle early by the sequencer bench, four of C1's 15 units a side drawn
+as dummies by the attenuation at 20 MHz (21.58 dB at ff_hot), and C2's direct units drawn
+as dummies by Q (0.389 to 0.518). The rows that the specification sets at tt alone are
+also printed at every corner, as stretch rows of the project's own that gate nothing:
+input noise 163 to 234 uVrms, active current 2.69 to 4.90 mA, disabled current 0.003 to
+0.85 uA, and offset sigma 7.5 to 9.2 mV over 10 samples. The offset figures are taken with
+VC at 1.38 V, above the 6 MHz setting; the output devices' current errors reach the output
+through Rf, which grows as VC falls, so the offset is larger at the 5 MHz setting. With VC
+at vdd, where f0 lies far above the tuning range, the first DDOFA's return ratio crosses 0
+dB at the filter's own resonance with 22.4 and 25.5 deg at ff_cold and ff_hot (missed,
+stretch rows); with node A held at ac ground, which leaves the amplifier's own loop, it
+kept 97.2 deg or more at the fast corners (`make vc-top-loop`, schematic, commit 62b75db).
+The model's Q, HD3 and input noise at tt lie within 0.16%, 0.23 dB and 0.03% of the
+transistors'.
 
 Each drawn leaf has its own configuration, which runs DRC (the kit's KLayout deck and
 Magic's full rules), LVS (Magic and netgen) and one row on its extraction over the five
