@@ -9,9 +9,9 @@ common-mode hold, whose own margins are printed too. VC is set for the ends and 
 of the required tuning range (or the end of VC's reach, where the range is not reached).
 At 4 MHz the loops are also opened with the wake bench's 200 mV DC held at the input,
 which starves one side's triodes, and at VC = 0 V, where the triodes are open, with and
-without the held input. The lowest margin of each loop over these points is its figure,
-and each point's own margin is printed too. At VC = vdd f0 lies far above the tuning
-range, and the margins there are printed apart. The bias block's constant-gm servo is
+without the held input, and at VC = vdd, where f0 lies far above the tuning range. The
+lowest margin of each loop over these points is its figure, and each point's own margin is
+printed too. The bias block's constant-gm servo is
 opened at the gates on its control node ctl (xsvdrv's, or each of its fingers where the bias
 block is drawn), at the 5 MHz setting alone.
 
@@ -40,10 +40,9 @@ from wasp import bench, measure  # noqa: E402
 SETTINGS = (4e6, 5e6, 6e6)
 # name, f0 setting (or None for a fixed vc) and differential dc input of each point
 POINTS = (("4mhz", 4e6, 0.0), ("5mhz", 5e6, 0.0), ("6mhz", 6e6, 0.0), ("4mhz_held", 4e6, 0.2),
-          ("vc0", None, 0.0), ("vc0_held", None, 0.2))
-# the fixed vc points: open triodes, and the far end of vc
-FIXED_VC = {"vc0": 0.0, "vc0_held": 0.0}
-TOP_POINT = "vcvdd"
+          ("vc0", None, 0.0), ("vc0_held", None, 0.2), ("vcvdd", None, 0.0))
+# the fixed vc points: open triodes, and the far end of vc (None stands for vdd)
+FIXED_VC = {"vc0": 0.0, "vc0_held": 0.0, "vcvdd": None}
 DIFFERENTIAL = (0.5, -0.5)
 COMMON = (0.5, 0.5)
 # loop: subcircuit, instance (or net), opened terminals and the weight each is injected with
@@ -189,9 +188,9 @@ def main():
     netlist, probes = opened_netlist(corner, circuit)
     opened = corner.dir / "opened.spice"
     opened.write_text(netlist)
-    points = {name: (FIXED_VC[name] if target is None else found[target][0], vid)
+    fixed = {name: corner.vdd if vc is None else vc for name, vc in FIXED_VC.items()}
+    points = {name: (fixed[name] if target is None else found[target][0], vid)
               for name, target, vid in POINTS}
-    points[TOP_POINT] = (corner.vdd, 0.0)
 
     # operating points from scratch
     bench.run(corner, "stab_op", bench.deck(corner, "* stab operating points", circuit,
@@ -218,8 +217,7 @@ def main():
     figures = {}
     for loop in LOOPS:
         by_point = {point: double[loop, point] for point in points if (loop, point) in double}
-        tuning = {point: pm for point, pm in by_point.items() if point != TOP_POINT}
-        figures[f"pm_{loop}_deg"] = measure.worst(tuning, "min")[1]
+        figures[f"pm_{loop}_deg"] = measure.worst(by_point, "min")[1]
         figures.update(point_figures(loop, by_point, {point: voltage[loop, point] for point in by_point},
                                      args.record))
     for name, loops in COMMON_MODE.items():
