@@ -87,7 +87,7 @@ def complex_columns(path, count):
     return data[:, 0], [data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i in range(count)]
 
 
-# one half of a triode pair, the bypass, the banks and the switches
+# one half of a triode pair, the bypass, the banks and the switches with the bias cell
 
 def blocks_circuit(corner):
     vdd = corner.vdd
@@ -109,7 +109,10 @@ def blocks_circuit(corner):
              f"vsap sap 0 dc {bench.VCM} ac 0.5", f"vsan san 0 dc {bench.VCM} ac -0.5",
              f"vsop sop 0 dc {bench.VCM} ac 0.5", f"vson son 0 dc {bench.VCM} ac -0.5",
              "vsvc svc 0 0", f"vsen sen 0 {vdd}", "vshold shold 0 0",
-             "xswitches sap san sop son shold sen svc svg vdd vss switches"]
+             # the tuning limit in the switches works from the bias cell's lines
+             f"vbr vbr 0 {vdd}", "xradio vss vss vss vss vss vss ib vbr radio",
+             "xbias ib sen svcm snbias sncas spbias spcas spgm vdd vss bias",
+             "xswitches sap san sop son shold sen svc svg svcm snbias spgm vdd vss switches"]
     return "\n".join(lines)
 
 
@@ -120,7 +123,7 @@ def blocks_control(corner):
              "let bypass = 1/i(vbyb)", "let switch_a = -i(vsap)/v(sap)",
              "let switch_out = -i(vsop)/v(sop)",
              "wrdata passives.txt ends bank1 bank2 bypass switch_a switch_out",
-             f"dc vsvc 0 {vdd:.4f} 0.05", "wrdata gate.txt v(svg)"]
+             f"dc vsvc 0 {vdd:.4f} {GATE_STEP}", "wrdata gate.txt v(svg)"]
     for index, level in enumerate(LEVELS):
         lines += [f"alter vmid dc = {bench.VCM + level:.4f}",
                   f"dc vtg 0 {vdd:.4f} {GATE_STEP}",

@@ -9,11 +9,12 @@ common-mode hold, whose own margins are printed too. VC is set for the ends and 
 of the required tuning range (or the end of VC's reach, where the range is not reached).
 At 4 MHz the loops are also opened with the wake bench's 200 mV DC held at the input,
 which starves one side's triodes, and at VC = 0 V, where the triodes are open, with and
-without the held input, and at VC = vdd, where f0 lies far above the tuning range. The
-lowest margin of each loop over these points is its figure, and each point's own margin is
-printed too. The bias block's constant-gm servo is
-opened at the gates on its control node ctl (xsvdrv's, or each of its fingers where the bias
-block is drawn), at the 5 MHz setting alone.
+without the held input, and at VC = vdd, where the tuning limit holds the triodes' gates
+above the range. The lowest margin of each loop over these points is its figure, and each
+point's own margin is printed too. The bias block's constant-gm servo is opened at the
+gates on its control node ctl (xsvdrv's, or each of its fingers where the bias block is
+drawn), at the 5 MHz setting alone, and the tuning limit's loop at its shunt's gate with
+VC at vdd.
 
 Every loop is taken by double injection at every point, so each figure is the lowest
 double-injection margin of its loop by construction. Reading the points by voltage
@@ -54,11 +55,13 @@ LOOPS = {
     "xcm1": ("wasp_core", "xamp1", ("xsp", "xsn"), COMMON),
     "xcm2": ("wasp_core", "xamp2", ("xsp", "xsn"), COMMON),
     "servo": ("bias", "ctl", ("g",), (1.0,)),
+    "limit": ("switches", "xmsh", ("g",), (1.0,)),
 }
 # loops opened at every gate on a net rather than at one instance
 NET_BREAKS = ("servo",)
-# the servo sees neither vc nor the input, so it is opened at one point
-LOOP_POINTS = {"servo": ("5mhz",)}
+# the servo sees neither vc nor the input, so it is opened at one point, and the tuning
+# limit only acts with vc above it
+LOOP_POINTS = {"servo": ("5mhz",), "limit": ("vcvdd",)}
 # each amplifier's common-mode figure is the lowest of its own common-mode loops
 COMMON_MODE = {"cm1": ("cmfb1", "xcm1"), "cm2": ("cmfb2", "xcm2")}
 # a node of the nodeset's solution may move this far before the deck counts as another
@@ -69,6 +72,10 @@ SAME_POINT_V = 10e-3
 # found from scratch and from the nodeset may lie 80 mV apart there, both valid; these
 # points take the nodeset's solution unchecked
 UNCHECKED_POINTS = tuple(point for point, vc in FIXED_VC.items() if vc == 0.0)
+# with 200 mV held at the 4 mhz setting the starved triode leaves the first loop little dc
+# gain, and at the default reltol source stepping stopped 3.7 mV along it from the point
+# that the nodeset's deck and a tighter run agree on (ff_cold)
+SCRATCH_RELTOL = 1e-5
 F_START = 100e3
 F_STOP = 3e9
 ANALYSIS = f"ac dec {bench.POINTS_PER_DECADE} {F_START:g} {F_STOP:g}"
@@ -115,7 +122,7 @@ def check_point(point, reference, nodes):
 
 def operating_control(points):
     """Each point's operating point, from scratch, printed into its own file."""
-    lines = []
+    lines = [f"option reltol={SCRATCH_RELTOL:g}"]
     for point, (vc, vid) in points.items():
         lines += point_lines(vc, vid) + ["op", f"print all > {op_file(point)}"]
     return "\n".join(lines)

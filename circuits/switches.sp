@@ -1,5 +1,5 @@
-* hold switches, output clamp and tuning gate of the filter
-.subckt switches ap an op on hold en vc vg vdd vss
+* hold switches, output clamp, tuning gate and its limit
+.subckt switches ap an op on hold en vc vg vcm nbias pgm vdd vss
 
 * en and hold inverters
 xmeninp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,8 +21,45 @@ xmclamp op hold on vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xmclampp op holdb on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * vc transmission gate, pfet passes vc near the rail
-xmtgn vc en vg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtgp vc enb vg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtgn vc en vt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtgp vc enb vt vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tuning limit
+* near vdd f0 rose to 10 to 16 mhz, where the amplifiers' lag took q to 3 and the first loop
+* to 22 deg. the gate now stops where a follower of the triodes' own kind, on a current that
+* follows the servo, lifts its source to vcm: that level follows k and vg0 as the triodes do,
+* and 1 / rref as the amplifiers' bandwidth does, so the limit sits near q 1.1 at every corner,
+* above the q 1.0 end of the range at ss_hot
+* about 30 kohm: vc supplies at most 20 uA above the limit
+xrs vt vl vss sky130_fd_pr__res_high_po w=0.35 l=30
+* about 60 kohm keeps the gate's decoupling off the loop's node
+xrg vl vg vss sky130_fd_pr__res_high_po w=0.35 l=60
+* 10 pf holds the gates against the triodes' common mode at twice the tone, which behind the
+* resistors alone cost 1.0 db of hd3 at tt
+xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
+* the resistors and 10 pf settle in about 1 us, so the gates charge past them while held
+xmbyn vt hold vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmbyp vt holdb vg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* follower, 10 uA on nbias
+* w 0.6 l 1: vgs 0.87 v at tt, f0 8.3 mhz at the limit; its p-well sits on its source as the
+* triodes' does on their ends
+xmf vdd vl lw lw sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmfs lw nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* comparator against vcm, 5 uA on pgm
+xmct lt pgm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcw ld lw lt lt sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmcv lk vcm lt lt sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmld ld ld vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlk lk ld vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 pf puts the crossover near 20 mhz, above the lag of xrg and the decoupling; lk slews to
+* the shunt's gate in about 100 ns
+xck lk vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* shunt, off while disabled
+xmsh vl lk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmlpd lk enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * triode gates to vss while disabled
 xmpull vg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

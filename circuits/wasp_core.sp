@@ -20,7 +20,7 @@ xra x2p voutp x2n voutn vg vcm vdd vss triode_pair
 * lead, both sides in one array; the 1 pf load sits beside c2
 xbanks nap nan voutp voutn vss banks
 
-xsw nap nan voutp voutn hold en vc vg vdd vss switches
+xsw nap nan voutp voutn hold en vc vg vcm nbias pgm vdd vss switches
 
 * estimated wire loads
 cwx1p x1p vss 50f

@@ -21,7 +21,7 @@ xran nan s2n vg vcm vdd vss triode
 xc2p voutp s2p sky130_fd_pr__cap_mim_m3_1 w=126 l=126
 xc2n voutn s2n sky130_fd_pr__cap_mim_m3_1 w=126 l=126
 
-xsw nap nan voutp voutn hold en vc vg vdd vss switches
+xsw nap nan voutp voutn hold en vc vg vcm nbias pgm vdd vss switches
 .ends wasp_core
 
 * one triode of the pair's size, without its bypass

@@ -278,11 +278,14 @@ def test_double_injection_in_ngspice(tmp_path, weights, gain):
 
 # the stab bench's points
 
-def test_every_loop_but_the_servo_has_the_held_point_at_vc0():
+def test_every_amplifier_loop_has_the_held_point_at_vc0_and_vc_at_vdd():
     points = {name: (stab.FIXED_VC.get(name), vid) for name, _, vid in stab.POINTS}
     assert points["vc0_held"] == (0.0, 0.2)
     assert points["vc0"] == (0.0, 0.0)
-    assert stab.LOOP_POINTS == {"servo": ("5mhz",)}
+    # None stands for the corner's vdd
+    assert points["vcvdd"] == (None, 0.0)
+    assert stab.LOOP_POINTS == {"servo": ("5mhz",), "limit": ("vcvdd",)}
+    assert "vcvdd" not in stab.UNCHECKED_POINTS
 
 
 def test_point_figures_give_double_injection_and_on_record_the_difference():
