@@ -25,12 +25,11 @@ xmtgn vc en vt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xmtgp vc enb vt vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tuning limit
-* near vdd f0 rose to 10 to 16 mhz, where the amplifiers' lag took q to 3 and the first loop
-* to 22 deg. the gate now stops where a follower of the triodes' own kind, on a current that
-* follows the servo, lifts its source to vcm: that level follows k and vg0 as the triodes do,
-* and 1 / rref as the amplifiers' bandwidth does, so the limit sits near q 1.1 at every corner,
-* above the q 1.0 end of the range at ss_hot
-* about 30 kohm: vc supplies at most 20 uA above the limit
+* the gate stops where a follower of the triodes' own kind, on a current that follows the
+* servo, lifts its source to vcm. that level follows k and vg0 as the triodes do, and 1 / rref
+* as the amplifiers' bandwidth does, so f0 stops near q 1.1 at every corner, where the lag
+* still leaves the first loop its margin, and above the q 1.0 end of the range at ss_hot
+* about 30 kohm: above the limit vc supplies 21 uA at most (ff_cold, vc at 1.98 v)
 xrs vt vl vss sky130_fd_pr__res_high_po w=0.35 l=30
 * about 60 kohm keeps the gate's decoupling off the loop's node
 xrg vl vg vss sky130_fd_pr__res_high_po w=0.35 l=60

@@ -19,10 +19,11 @@ holds its X node at the input and drives (vin - vout)/Rf into C1. The second dri
 
    H(s) = \frac{1}{1 + s R_f C_1 + s^2 R_f R_a C_1 C_2 / 3}
 
-Rf and Ra are nfet_01v8_lvt triode pairs whose gates follow VC. Both capacitors are
-cap_mim_m3_1 banks of four equal units. C1 (24.0 pF a side) sits behind a res_high_po lead
-of about 200 ohm. C2 (70.5 pF a side) has one unit straight on the output and three behind
-their own lead of about 360 ohm, so that the output stays capacitive above f0. The leads add
+Rf and Ra are nfet_01v8_lvt triode pairs whose gates follow VC up to a limit above the
+tuning range. Both capacitors are one common-centroid array of equal cap_mim_m3_1 units.
+C1 (24.0 pF a side, 15 units) sits behind a res_high_po lead of about 200 ohm. C2 (70.5 pF
+a side) has 11 units straight on the output and 33 behind their own lead of about 360 ohm,
+so that the output stays capacitive above f0. The leads add
 to the damping term and to the second-order term, so Q is set by the ratio of C2 to C1
 together with the leads,
 and VC moves f0 alone. The lines that set the amplifiers' bandwidth follow a constant-gm
@@ -39,7 +40,7 @@ the inverse of a res_high_po resistor over temperature.
                      │ DDOFA2 │◄─ B (x2)                     │
                      └────────┘ Y, Z ────────────────────────┴──[C2]
     ib, en ─► bias (constant-gm servo, mirrors, common mode, power-down)
-    vc ─► gate switch ─► triode gates
+    vc ─► gate switch and limit ─► triode gates
     clk, en ─► sequencer ─► hold (C1 shorted, output clamped), ready
 
 While en is low no bias flows, the triode gates are pulled to vss, the outputs are shorted
@@ -62,7 +63,7 @@ Pins
      - differential output, rated for 1 pF per side
    * - vc
      - input
-     - tuning voltage, 0 V to vdd
+     - tuning voltage, 0 V to vdd; draws up to 21 uA above the tuning limit
    * - en
      - input
      - enable, active high, asynchronous
@@ -158,7 +159,7 @@ MHz ready rises 1.00 to 1.04 us after en with the clock's phase (1.025 us in the
 bench at every corner).
 
 The bias block's constant-gm servo starts from the bench current without a start-up
-circuit, and every bias line is within 1% of its final value 149 to 177 ns after en rises (bias
+circuit, and every bias line is within 1% of its final value 167 to 195 ns after en rises (bias
 bench, every corner), well inside the hold.
 
 en low clears every flop at once, whatever the clock does: ready falls with en and the core
@@ -178,7 +179,7 @@ and the sequence resumes when the clock returns.
    * - en low to ready low
      - one gate delay
    * - Supply current while en is low
-     - 0.85 uA at most (ff_hot, 85 C)
+     - 0.86 uA at most (ff_hot, 85 C)
 
 Tuning law
 ----------
@@ -216,7 +217,7 @@ finds the VC for 4 and 6 MHz on the filter itself:
      - 1.240
      - 1.306
      - 30.4
-     - 1.55
+     - 1.54
    * - ss_cold
      - 6.13
      - 1.167
@@ -249,30 +250,85 @@ finds the VC for 4 and 6 MHz on the filter itself:
      - 1.048
      - 0.25
      - 21.2, 62.3
-     - 1.231
-     - 1.317
-     - 23.1
-     - 1.99
+     - 1.230
+     - 1.318
+     - 22.9
+     - 2.00
 
 K, VG0, theta and the capacitors with their wiring come from the model bench's block
 simulations, and the VC settings, the slope and the step from the tune bench on the
-filter, all in the whole sign-off run on commit 3a1d728 (every drawn leaf extracted). The
+filter, all in the whole sign-off run on a clean clone of commit aa5424c (every drawn leaf
+extracted). The
 slope is (6 - 4) MHz over the VC between the two settings. It is 4.5 times steeper at
 ff_cold than at ss_hot, where the triodes' overdrive at 6 MHz is largest. The step is the
 VC that moves f0 by 1% where the law is steepest in log f0 between 4 and 6 MHz (on the
 tune bench's grid), so a tuning source that sets VC for 1% steps of f0 at every corner
 needs about 0.6 mV of resolution, 1 part in 3,000 of the supply. The continuous range with
 Q at most 1.0 reaches 6.13 MHz at ss_hot, where it ends at VC = 1.48 V, and 7.23 MHz or
-more at the other corners. Q at the 4, 5 and 6 MHz settings is 0.640, 0.655 and 0.699 at
+more at the other corners. Q at the 4, 5 and 6 MHz settings is 0.640, 0.656 and 0.699 at
 tt, and Q at the 6 MHz setting rises to 0.957 at ss_hot (stab and ac benches). These f0
 and Q are the fitted second-order lowpass's described under Performance, not the pole
 pair's, which lies lower with a higher Q.
+
+Above the range the triodes' gates stop at a limit. A follower of the triodes' own kind, on
+a current from the constant-gm servo, compares its source with the common mode, and a shunt
+holds the gate where they meet. The limit thus follows K and VG0 as the triodes do, and the
+servo's 1/R as the amplifiers' bandwidth does, so f0 stops where Q is 1.08 to 1.22 at
+every corner, above the end of the range with Q at most 1.0, and every loop keeps its
+margin with VC at vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Triode gate (V)
+     - f0 (MHz)
+     - Q
+     - First loop (deg)
+     - Limit's loop (deg)
+   * - tt
+     - 1.474
+     - 8.37
+     - 1.08
+     - 77.1
+     - 82.2
+   * - ss_cold
+     - 1.476
+     - 8.53
+     - 1.13
+     - 65.5
+     - 85.8
+   * - ss_hot
+     - 1.528
+     - 6.42
+     - 1.09
+     - 75.9
+     - 87.7
+   * - ff_cold
+     - 1.414
+     - 11.54
+     - 1.09
+     - 75.4
+     - 76.8
+   * - ff_hot
+     - 1.503
+     - 8.27
+     - 1.22
+     - 75.0
+     - 80.1
+
+The gate voltage is the stab bench's operating point, f0 and Q the tune bench's fit at VC
+= vdd, and the margins the stab bench's, all in the same run. Above the limit VC supplies
+the shunt's current through about 30 kohm, 21 uA at most (operating point at ff_cold with
+VC at 1.98 V, scratch copy of commit aa5424c). The gates follow VC through about 90 kohm and 10 pF, about 1 us; while
+hold is high a switch bypasses the resistors, so at enable the gates reach VC within the
+hold.
 
 Performance
 -----------
 
 Every figure below comes from one whole sign-off run (``signoff run
-signoff/wasp.toml`` in ``.ci/run`` on a clean clone, commit 3a1d728). The analog rows
+signoff/wasp.toml`` on a clean clone of commit aa5424c). The analog rows
 simulate the filter with every drawn leaf extracted (both DDOFAs, both triode pairs, the
 bias block and the capacitor banks) and the switches from their schematic. The worst figure
 is the worst over tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
@@ -296,19 +352,19 @@ Every row of the specification is met.
      - extracted leaves (ac)
    * - Q, VC for 5 MHz
      - 0.6 to 0.82
-     - 0.655
+     - 0.656
      - 0.611 (ss_cold) to 0.760 (ss_hot)
      - met
      - extracted leaves (ac)
    * - Q, 10 mismatch samples
      - 0.6 to 0.82
-     - 0.637 to 0.697
+     - 0.637 to 0.698
      - tt only
      - met
      - extracted leaves (ac)
    * - Attenuation at 20 MHz
      - at least 22 dB
-     - 22.29 dB
+     - 22.26 dB
      - 22.06 dB (ff_hot)
      - met
      - extracted leaves (ac)
@@ -354,21 +410,27 @@ Every row of the specification is met.
      - 59.9 deg (ss_cold)
      - met
      - extracted leaves (stab)
+   * - Phase margin, tuning limit, VC at vdd (own row)
+     - at least 55 deg
+     - 82.2 deg
+     - 76.8 deg (ff_cold)
+     - met
+     - extracted leaves (stab)
    * - HD3, 400 mVppd, 1 MHz
      - at most -40 dBc
-     - -43.0 dBc
-     - -42.4 dBc (ss_cold)
+     - -42.9 dBc
+     - -42.3 dBc (ss_cold)
      - met
      - extracted leaves (hd3)
    * - HD3 at tt (stretch)
      - at most -50 dBc
-     - -43.0 dBc
+     - -42.9 dBc
      - tt only
      - missed
      - extracted leaves (hd3)
    * - Input noise, 10 kHz to 5 MHz (.noise estimate)
      - at most 200 uVrms
-     - 196.9 uVrms
+     - 196.0 uVrms
      - tt only
      - met
      - extracted leaves (noise)
@@ -380,8 +442,8 @@ Every row of the specification is met.
      - extracted leaves, gate-level sequencer (wake)
    * - Settle error from ready
      - at most 1 %
-     - 0.228 %
-     - 0.451 % (ss_cold)
+     - 0.212 %
+     - 0.513 % (ss_cold)
      - met
      - extracted leaves, gate-level sequencer (wake)
    * - Settled output against 200 mV (own row)
@@ -399,12 +461,12 @@ Every row of the specification is met.
    * - Supply current, disabled
      - at most 2 uA
      -
-     - 0.85 uA (ff_hot only)
+     - 0.86 uA (ff_hot only)
      - met
      - extracted leaves, gate-level sequencer (power)
    * - Supply current, active
      - at most 5 mA
-     - 3.53 mA
+     - 3.55 mA
      - tt only
      - met
      - extracted leaves, gate-level sequencer (power)
@@ -429,12 +491,12 @@ Every row of the specification is met.
    * - Model's f0 against the filter, five VC settings
      - at most 5 %
      - 0.64 %
-     - 3.18 % (ss_cold)
+     - 3.19 % (ss_cold)
      - met
      - model against the extracted leaves (model)
    * - Model's HD3 against the filter at tt (stretch)
      - at most 3 dB
-     - 0.23 dB
+     - 0.18 dB
      - tt only
      - met
      - model against the extracted leaves (model)
@@ -477,14 +539,17 @@ response of the fitted Q would.
 
 Every phase margin is taken by double injection at every point that the stab bench opens,
 and is the lowest over the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV held at
-the input, and VC = 0 V, where the triodes are open, with and without the held input.
-Every lowest point lies at VC = 0 V. The rows that the specification sets at tt alone were
-also run at every corner as stretch rows: input noise 163 to 234 uVrms, active current
-2.69 to 4.90 mA, disabled current up to 0.85 uA, offset sigma 7.5 to 9.2 mV. The offset
-figures are taken with VC at 1.38 V, above the 6 MHz setting; the output devices' current
-errors reach the output through Rf, which grows as VC falls, so the offset is larger at
-the 5 MHz setting. The model's Q, HD3 and input noise at tt lie within 0.16%, 0.23 dB and
-0.03% of the transistors'.
+the input, VC = 0 V, where the triodes are open, with and without the held input, and VC =
+vdd, where the tuning limit holds the gates. Every lowest point lies at VC = 0 V but the
+first loop's at ss_cold, which lies at VC = vdd (65.5 deg). With VC at vdd the first loop
+keeps 65.5 to 77.1 deg, the second 87.0 to 96.3 deg and the common-mode loops 92.6 deg or
+more. The rows that the specification sets at tt alone were also run at every corner as
+stretch rows: input noise 163 to 234 uVrms, active current 2.70 to 4.92 mA, disabled
+current up to 0.86 uA, offset sigma 7.5 to 9.2 mV. The offset figures are taken with VC at
+1.38 V, above the 6 MHz setting; the output devices' current errors reach the output
+through Rf, which grows as VC falls, so the offset is larger at the 5 MHz setting. The
+model's Q, HD3 and input noise at tt lie within 0.16%, 0.18 dB and 0.03% of the
+transistors'.
 
 HD3 over the tuning range
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -496,7 +561,7 @@ better at 6 MHz at every corner (``make model-corners``, curves below), and the 
 agree at 4 MHz. The hd3 bench with VC set for 4 MHz instead (1 MHz tone, 400 mVppd,
 scratch copy of commit 3a1d728, every drawn leaf extracted) reads -42.1 dBc at tt, -40.3 dBc
 at ss_cold and -35.9 dBc at ff_cold, against -43.0, -42.4 and -43.0 dBc at the 5 MHz
-setting. At the fast, cold corner a radio that tunes the filter down to 4 MHz should
+setting in that commit's whole run. At the fast, cold corner a radio that tunes the filter down to 4 MHz should
 therefore keep its output under about 310 mVppd for -40 dBc, as HD3 rises about 12 dB for
 each doubling of the amplitude. The model reads the cold corners 3 to 5 dB worse than the
 transistors (checks in doc/plots/model_hd3.txt), so its curves there give the shape and
@@ -509,8 +574,8 @@ Four leaves are drawn, each by its own Magic script from the kit's device genera
 (``make layout``), and each passes DRC (the kit's KLayout deck and Magic's full rules) and
 LVS (Magic and netgen) in its own configuration, which also holds one row on that leaf with
 its extraction. The switches are still schematics, and the level that joins the leaves,
-wasp_core, is not drawn. The figures are from the leaves' configurations in ``.ci/run`` on
-a clean clone, commit 3a1d728, each of which ended SIGNOFF PASS.
+wasp_core, is not drawn. The figures are from the leaves' configurations on a clean clone
+of commit aa5424c, each of which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -544,9 +609,10 @@ a clean clone, commit 3a1d728, each of which ended SIGNOFF PASS.
 
 The leaves add up to 0.253 mm2 in the macro (two DDOFAs, two triode pairs, the bias, the
 banks, and the sequencer's 43.9 um square from the flow), of which the banks take two
-thirds. With the switches and the wiring between the leaves, for which a fifth more is
-allowed, the macro comes to about 0.30 mm2, for example 550 by 550 um. That is an estimate
-from the leaves' areas and not a drawn floorplan.
+thirds. With the switches (whose largest part is the tuning limit's 10 pF gate capacitor,
+about 5,000 um2) and the wiring between the leaves, for which a fifth more is allowed, the
+macro comes to about 0.30 mm2, for example 550 by 550 um. That is an estimate from the
+leaves' areas and not a drawn floorplan.
 
 The triode pair's and the banks' configurations take the drawn DDOFA as well: with its
 schematic, which has none of its extraction's wiring, Q at ss_cold reads 0.584 whatever the
@@ -556,10 +622,10 @@ while both configurations read 0.62 there with it drawn.
 Curves
 ------
 
-Every curve below was drawn on commit 689eea9, whose circuits and benches are those of the
-closing run on commit 3a1d728, with every drawn leaf extracted: the response and wake-up by
-``make main``, the model's curves by ``make model-corners`` and ``make model-tt``, and the
-layouts by ``make layout-plot``. The sequencer's layout is from ``make flow`` on an earlier
+The response and wake-up (``make main``) and the model's curves (``make model-corners``
+and ``make model-tt``) were drawn on commit aa5424c, the circuits of the run above, with
+every drawn leaf extracted. The layouts were drawn by ``make layout-plot`` on commit
+689eea9, and the drawn leaves have not changed since. The sequencer's layout is from ``make flow`` on an earlier
 commit; its netlist has not changed since.
 
 .. figure:: plots/response_tt.png
@@ -569,20 +635,20 @@ commit; its netlist has not changed since.
 .. figure:: plots/model_tuning.png
 
    f0 and Q against VC at the five corners. Lines are the model, points the filter
-   (``make model-corners``).
+   (``make model-corners``). At ss_hot f0 stops at the tuning limit, near 6.4 MHz.
 
 .. figure:: plots/model_hd3.png
 
    HD3 from the model at the 4, 5 and 6 MHz settings at the five corners, against the
    output amplitude at 1 MHz and against the tone at 400 mVppd, with the hd3 bench's figure
-   at its own point at each corner (``make model-corners``). The model lies within 0.3 dB
-   of the transistors at tt and ff_hot, reads 1.3 dB better at ss_hot, and 3.4 and 5.2 dB
+   at its own point at each corner (``make model-corners``). The model lies within 0.2 dB
+   of the transistors at tt and ff_hot, reads 1.4 dB better at ss_hot, and 3.2 and 5.4 dB
    worse at ss_cold and ff_cold.
 
 .. figure:: plots/model_hd3_tt.png
 
    HD3 against output amplitude at tt with a 1 MHz tone and VC for 5 MHz, from the model,
-   with the transistors' figure at 400 mVppd, 0.23 dB from the model's (``make model-tt``).
+   with the transistors' figure at 400 mVppd, 0.18 dB from the model's (``make model-tt``).
 
 .. figure:: plots/model_noise_tt.png
 

@@ -2969,29 +2969,181 @@ The row is set at 5 MHz, where the worst is -42.4 dBc, so nothing is missed, but
 low end of the range at ff_cold the filter needs about 310 mVppd or less for -40 dBc. The
 datasheet says so.
 
+First loop with VC at vdd
+-------------------------
+
+VC may legally sit at vdd, and the loop rows hold for every VC. With VC at vdd the first
+DDOFA's loop kept 22.4 deg at ff_cold (stab bench, ff_cold, every drawn leaf extracted,
+commit 9330c5d, which first counted VC = vdd in the loop rows). The triodes' resistance is
+then smallest and f0 lies far above the range, where the amplifiers' lag raises Q. A sweep
+of VC on the same copy (fit of the response, and the first loop by double injection) shows
+that the margin follows Q alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VC (V)
+     - f0 (MHz)
+     - Q
+     - First loop (deg)
+   * - tt
+     - 1.50
+     - 8.61
+     - 1.15
+     - 71.1
+   * - tt
+     - 1.60
+     - 9.28
+     - 1.40
+     - 53.9
+   * - tt
+     - 1.80
+     - 10.12
+     - 1.91
+     - 36.6
+   * - ss_cold
+     - 1.55
+     - 9.07
+     - 1.33
+     - 52.3
+   * - ss_hot
+     - 1.62
+     - 6.86
+     - 1.28
+     - 60.8
+   * - ff_cold
+     - 1.50
+     - 12.66
+     - 1.39
+     - 54.5
+   * - ff_cold
+     - 1.98
+     - 15.13
+     - 2.90
+     - 22.4
+   * - ff_hot
+     - 1.98
+     - 10.48
+     - 2.79
+     - 25.5
+
+The loop falls through 55 deg where Q passes about 1.3 to 1.5 at every corner. The
+amplifier's own loop is not short there (``make vc-top-loop``, section "Step at VC =
+vdd"): the return ratio crosses 0 dB at the filter's resonance. No compensation change
+can keep up with f0 at VC = vdd, which is 3 to 9 times the 5 MHz setting's depending on
+the corner, so the mend bounds the triodes' conductance instead.
+
+The switches pass VC to the gates through a resistor, and a shunt loop holds the gate
+where a follower of the triodes' own kind (nfet_01v8_lvt, W 0.6, L 1, p-well on its
+source), on 10 uA from nbias, lifts its source to vcm. The level thus follows K and VG0
+as the triodes do, and the follower's current follows 1/Rref, as the amplifiers' bandwidth
+does, so that the limit lands at nearly one Q at every corner. In the whole sign-off run on
+a clean clone of commit aa5424c (every drawn leaf extracted, switches from their schematic)
+it reads, with VC at vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate (V)
+     - f0 (MHz)
+     - Q
+     - First loop (deg)
+     - Limit's loop (deg)
+   * - tt
+     - 1.474
+     - 8.37
+     - 1.08
+     - 77.1
+     - 82.2
+   * - ss_cold
+     - 1.476
+     - 8.53
+     - 1.13
+     - 65.5
+     - 85.8
+   * - ss_hot
+     - 1.528
+     - 6.42
+     - 1.09
+     - 75.9
+     - 87.7
+   * - ff_cold
+     - 1.414
+     - 11.54
+     - 1.09
+     - 75.4
+     - 76.8
+   * - ff_hot
+     - 1.503
+     - 8.27
+     - 1.22
+     - 75.0
+     - 80.1
+
+At ss_hot the limit lies 48 mV above the gate voltage where Q reaches 1.0, so the
+tuning top stays 6.13 MHz there, and the range with Q at most 1.0 ends at 7.23 MHz or more
+at the other corners, as before.
+
+Attempts on the way, each on a scratch copy of commit 9330c5d with the switches from their
+schematic and the other leaves extracted:
+
+- The gate straight behind 50 kohm, with a comparator driving the shunt's gate: the
+  limit's loop read -6 and -24 deg at tt (VC at 1.55 and 1.8 V). The gates' 0.5 pF behind
+  50 kohm made a second pole near 6 MHz. With 0.2 pF on the comparator's output it read
+  17.5 and 3.0 deg at tt and 8.5 and -3.4 deg at ff_cold.
+- A single-stage comparator, its pair's current mirrored into the shunt, has one slow node
+  but no voltage gain: the knee spread over 200 mV of gate, f0 at ss_hot with VC at 1.62 V
+  fell to 5.56 MHz, and the tuning top was lost.
+- The resistor split into a part on the loop's node and a part to the gates, with 1 pF on
+  the comparator's output. With 50 and 20 kohm the knee is sharp (the gate moves 2 mV from
+  VC 1.55 V to vdd at tt), but the loop kept 53.0 to 57.4 deg at tt and ff_cold, since the
+  split's lag lay near the crossover. With 30 and 60 kohm it keeps 73 to 97 deg (tt,
+  ff_cold, ff_hot, VC at 1.5 V and vdd).
+- The gates behind 90 kohm follow the triodes' common mode at twice the tone, and HD3 at
+  tt fell from -42.95 to -41.93 dBc (hd3 bench, tt). A capacitor on the gates restores it:
+  3, 5, 10 and 20 pF gave -42.74, -42.85, -42.93 and -42.96 dBc. 10 pF is kept, and a
+  transmission gate on hold bypasses the resistors, so that the gates still reach VC within
+  the hold (wake bench at ss_cold: ready 1.026 us, settle error 0.513%).
+- The stab bench's operating points from scratch at ff_cold with 200 mV held at the
+  4 MHz setting then stopped 3.7 mV from the converged point on x1 and 13.7 mV on the
+  amplifier's folding node, where the first loop has little DC gain, and the deck's own
+  check failed. A run at reltol 1e-5 lands within 0.34 mV of the deck's point, so those
+  operating points now take reltol 1e-5.
+
+The limit's loop is opened by double injection at the shunt's gate with VC at vdd (row
+pm_limit). Above the limit VC supplies 21 uA at most (ff_cold, VC at 1.98 V, schematic).
+``make crossings`` on commit aa5424c finds every loop at 66.9 deg or more with VC at vdd
+at the five crossings, and the limit's loop at 78.9 deg or more; its nine misses are those
+of commit 39c4705 within 0.1 deg, and stay on the pending list. ``make events`` at tt
+(schematic) with VC at vdd raises ready 1.025 us after en, as with VC for 4 MHz, and the
+output is then within 0.18% of its final value: the gates charged to VC during the hold
+come down to the limit after it, but the held input's DC output does not depend on f0.
+
 Closing figures
 ---------------
 
-The whole sign-off run on commit 3a1d728 (``.ci/run`` on a clean clone, every drawn leaf
-extracted: both DDOFAs, both triode pairs, the bias block and the banks) meets every row of
-the specification and ends SIGNOFF PASS, as do the four leaves' own configurations. The
-first loop keeps 57.1 deg at worst (ff_hot), the second 58.2 deg (ss_cold), the common-mode
-loops 57.8 and 57.1 deg (ff_hot), the servo 59.9 deg (ss_cold) and the DDOFA alone 57.7 deg
-(ff_hot, pm_block). Q at 5 MHz reads 0.611 (ss_cold) to 0.760 (ss_hot) and 0.637 to 0.697
-over the 10 samples at tt, the top of the tuning range 6.13 MHz at ss_hot, the attenuation
-at 20 MHz 22.06 dB at worst (ff_hot), HD3 -42.4 dBc at worst (ss_cold), the input noise
-196.9 uVrms at tt and the bias lines settle in 194.8 ns at worst (ss_hot). The four planted
-faults of the filter's configuration are caught, and so are the DDOFA's and the banks' own.
-Benches and faults took 80.3 core-minutes for the filter and 7.3 for the leaves, against
-181.0 on commit bcaa994.
+The whole sign-off run on a clean clone of commit aa5424c (every drawn leaf extracted: both
+DDOFAs, both triode pairs, the bias block and the banks, and the switches with the tuning
+limit from their schematic) meets every row of the specification, as do the four leaves'
+own configurations. The first loop keeps 57.1 deg at worst (ff_hot, VC = 0 V), the second
+58.2 deg (ss_cold), the common-mode loops 57.8 and 57.1 deg (ff_hot), the servo 59.9 deg
+(ss_cold), the tuning limit's loop 76.8 deg (ff_cold) and the DDOFA alone 57.7 deg
+(ff_hot, pm_block). With VC at vdd the first loop keeps 65.5 deg at worst (ss_cold). Q at
+5 MHz reads 0.611 (ss_cold) to 0.760 (ss_hot) and 0.637 to 0.698 over the 10 samples at
+tt, the top of the tuning range 6.13 MHz at ss_hot, the attenuation at 20 MHz 22.06 dB at
+worst (ff_hot), HD3 -42.3 dBc at worst (ss_cold), the input noise 196.0 uVrms at tt and the
+bias lines settle in 194.8 ns at worst (ss_hot). The four planted faults of the filter's
+configuration are caught, and so are the DDOFA's and the banks' own.
 
 Several margins are thin: the stopband keeps 0.06 dB at ff_hot, the tuning top 2.2% at
-ss_hot, the bias start 5.2 ns at ss_hot, the input noise 3.1 uVrms at tt, and the loops 2
+ss_hot, the bias start 5.2 ns at ss_hot, the input noise 4.0 uVrms at tt, and the loops 2
 to 3 deg. The stretch rows show what is not yet met: the output offset sigma is 7.24 mV at
-tt (5.93 mV with the blocks as schematics on commit bcaa994), HD3 at tt -43.0 dBc against
+tt (5.93 mV with the blocks as schematics on commit bcaa994), HD3 at tt -42.9 dBc against
 -50, Q at the 4 MHz setting 0.593 at ss_cold and at the 6 MHz setting 0.957 at ss_hot, and
-the input noise over 200 uVrms at ff_cold and ff_hot. The corner crossings miss nine rows,
-all on the pending list, the worst the second loop with the triodes open at ss_cold with
+the input noise over 200 uVrms at ff_cold and ff_hot. The corner crossings (commit
+aa5424c) miss nine rows, all on the pending list, the worst the second loop with the triodes open at ss_cold with
 passives low (42.8 deg), which the 0.9 pF bypass and the servo's new sizes and reference
 made worse (53.9 deg on commit 0403bf2). The converters' excess phase moved 3.1 deg over
 temperature at ss on commit bcaa994 (loop bench) and was not measured again in this round.

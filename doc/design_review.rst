@@ -12,7 +12,7 @@ them was reviewed before it was built (U1 to U7, in the second table).
 
 A bench or row named in the last column is run by the whole sign-off run of
 signoff/wasp.toml (or signoff/ddofa.toml for the loop bench), whose latest figures, on
-commit bcaa994, are in the README and the datasheet. A make target is a record run outside
+commit aa5424c, are in the README and the datasheet. A make target is a record run outside
 sign-off, written up in the design notes.
 
 .. list-table::
@@ -136,9 +136,9 @@ sign-off, written up in the design notes.
      - VC may be 0 V, where the triodes are open and R is unbounded. The loops were
        unstable there (-171.6 and -167.4 degrees at tt, stab bench, schematic).
      - blocks pm_ddofa1, pm_ddofa2 for a legal VC
-     - As T1. The stab bench opens the loops at VC = 0 V among the points of its rows,
-       and prints VC = vdd as stretch rows of the project's own.
-     - stab at VC = 0 V at every corner, rows pm_ddofa1_vc_top to pm_cmfb2_vc_top
+     - As T1. The stab bench opens the loops at VC = 0 V and at VC = vdd among the points
+       of its rows.
+     - stab at VC = 0 V and VC = vdd at every corner
    * - T3
      - W 11 already met the 6 MHz ceiling at ss_hot, so moving the p-well gave the 4 MHz
        end no overdrive.
@@ -206,10 +206,9 @@ the proposal with the kit's start-up settings. Each finding and what answers it:
    * - U5
      - The first loop had 29.6 deg at ff_cold with VC = vdd, a legal input.
      - risks the stability rows at a legal VC
-     - Cc 4 pF and a bypass resistor of about 700 ohm. VC = vdd is printed as stretch
-       rows of the project's own.
-     - stab, rows pm_ddofa1_vc_top to pm_cmfb2_vc_top; ``make vc-top-step`` (an input step
-       with VC at vdd settles at every corner, schematic)
+     - Cc 4 pF and a bypass resistor of about 700 ohm, then the gate limit of X1.
+     - stab at VC = vdd; ``make vc-top-step`` (an input step with VC at vdd settles at
+       every corner, schematic)
    * - U6
      - The converter's excess phase rises from cold to hot (5.2 to 7.6 deg at 5 MHz), so
        requirement 4 is not met and Q rises at ss_hot.
@@ -371,3 +370,8 @@ C2 split and the compensation change that answer them are described in the desig
      - risks idd_active and the disabled state
      - Withdrawn with W2.
      - none needed
+   * - X1
+     - At VC = vdd, f0 15 MHz, Q 3, first loop 22.4 deg (ff_cold).
+     - blocks pm_ddofa1 at a legal VC
+     - A gate limit tracking the triodes and servo stops f0 near Q 1.1.
+     - stab at VC = vdd, pm_limit

@@ -15,7 +15,7 @@ off between bursts and use its output as soon as ready rises. The corner is tune
            node A ──► A ┌────────┐ X ──► x2 ──[Ra pair]─────────┤
                         │ DDOFA2 │◄── B (senses x2)             ├──[C2a to vss]
                         └────────┘ Y, Z ─────────────────────────┴──[Rb]──[C2b to vss]
- ib, en ──► bias (servo, mirrors, vcm, power-down) vc ──► gate switch ──► triode gates
+ ib, en ──► bias (servo, mirrors, vcm, power-down) vc ──► gate switch, limit ──► triodes
  clk, en ──► sequencer ──► hold (C1 shorted, output clamped), ready
 ```
 
@@ -36,6 +36,14 @@ adds its R C to the filter's damping term, so it lowers Q as the amplifiers' lag
 it, and it grows with the poly at the slow corners, where that lag is largest. A 0.9 pF
 capacitor with about 1.35 kohm in series bypasses each triode, so that each amplifier's
 loop keeps a load when the triodes are open.
+
+The triodes' gates follow VC up to a limit above the tuning range, so that f0 stays where
+the amplifiers' lag leaves Q near 1 and every loop its margin with VC at vdd. A follower of
+the triodes' own kind, on a current from the servo, compares its source with vcm, and a
+shunt holds the gate where they meet, so the limit follows the triodes' K and threshold as
+well as the amplifiers' bandwidth. f0 stops at Q 1.08 to 1.22 over the corners, 8.4 MHz at
+tt in the sign-off run below. The gates sit behind 90 kohm and 10 pF, which a switch
+bypasses during the hold.
 
 Each DDOFA holds the common mode of its X pair at that of the far ends of its two
 resistors. The correction is steered between the X and Y pairs with a fixed sum, so it
@@ -61,7 +69,7 @@ rail, and 0.73 V as pfet_01v8_lvt (`make quad-op`).
 |---|---|---|
 | vinp, vinn | in | differential input, 0.6 V common mode, from 1 kohm per side |
 | voutp, voutn | out | differential output, 1 pF load per side |
-| vc | in | tuning voltage, 0 V to vdd |
+| vc | in | tuning voltage, 0 V to vdd; draws up to 21 uA above the tuning limit |
 | en | in | enable; must be low while vdd ramps |
 | clk | in | 50 MHz sequencer clock, stopped at the pin while en is low |
 | ib | in | 10 uA bias current into the pin |
@@ -72,7 +80,7 @@ rail, and 0.73 V as pfet_01v8_lvt (`make quad-op`).
 
 The [datasheet](doc/datasheet.rst) gives the macro's pins, operating conditions, timing,
 tuning law, layout and every row with its curves. Every figure below was made by one whole
-`signoff run signoff/wasp.toml` on commit 3a1d728, in `.ci/run` on a clean clone. The
+`signoff run signoff/wasp.toml` on a clean clone of commit aa5424c. The
 drawn leaves are extracted there: both DDOFAs, both triode pairs, the bias block and the
 capacitor banks, each from its own script under layout/ and built by `make layout`. The
 switches and the sequencer are simulated from their schematic and gate netlist, and the
@@ -84,9 +92,9 @@ SIGNOFF PASS.
 | Row | Limit | tt | Worst corner | Status | Bench |
 |---|---|---|---|---|---|
 | DC gain, VC for 5 MHz | -0.5 to 0.5 dB | 0.126 dB | tt only | met | ac |
-| Q, VC for 5 MHz | 0.6 to 0.82 | 0.655 | 0.611 (ss_cold) to 0.760 (ss_hot) | met | ac |
-| Q, 10 mismatch samples | 0.6 to 0.82 | 0.637 to 0.697 | tt only | met | ac |
-| Attenuation at 20 MHz | at least 22 dB | 22.29 dB | 22.06 dB (ff_hot) | met | ac |
+| Q, VC for 5 MHz | 0.6 to 0.82 | 0.656 | 0.611 (ss_cold) to 0.760 (ss_hot) | met | ac |
+| Q, 10 mismatch samples | 0.6 to 0.82 | 0.637 to 0.698 | tt only | met | ac |
+| Attenuation at 20 MHz | at least 22 dB | 22.26 dB | 22.06 dB (ff_hot) | met | ac |
 | Lowest f0 of the tuning range | at most 4 MHz | 0.08 MHz | 0.23 MHz (ff_hot) | met | tune |
 | Highest f0 of the tuning range | at least 6 MHz | 8.05 MHz | 6.13 MHz (ss_hot) | met | tune |
 | Phase margin, first DDOFA | at least 55 deg | 68.0 deg | 57.1 deg (ff_hot) | met | stab |
@@ -94,20 +102,21 @@ SIGNOFF PASS.
 | Phase margin, first common-mode loops | at least 55 deg | 62.1 deg | 57.8 deg (ff_hot) | met | stab |
 | Phase margin, second common-mode loops | at least 55 deg | 61.7 deg | 57.1 deg (ff_hot) | met | stab |
 | Phase margin, constant-gm servo (own row) | at least 55 deg | 64.8 deg | 59.9 deg (ss_cold) | met | stab |
-| HD3, 400 mVppd, 1 MHz | at most -40 dBc | -43.0 dBc | -42.4 dBc (ss_cold) | met | hd3 |
-| HD3 at tt (stretch) | at most -50 dBc | -43.0 dBc | tt only | missed | hd3 |
-| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 196.9 uVrms | tt only | met | noise |
+| Phase margin, tuning limit, VC at vdd (own row) | at least 55 deg | 82.2 deg | 76.8 deg (ff_cold) | met | stab |
+| HD3, 400 mVppd, 1 MHz | at most -40 dBc | -42.9 dBc | -42.3 dBc (ss_cold) | met | hd3 |
+| HD3 at tt (stretch) | at most -50 dBc | -42.9 dBc | tt only | missed | hd3 |
+| Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 196.0 uVrms | tt only | met | noise |
 | Enable to ready, 200 mV held | at most 1.5 us | 1.025 us | 1.026 us (ss_cold) | met | wake |
-| Settle error from ready | at most 1 % | 0.228 % | 0.451 % (ss_cold) | met | wake |
+| Settle error from ready | at most 1 % | 0.212 % | 0.513 % (ss_cold) | met | wake |
 | Settled output against 200 mV (own row) | -0.5 to 0.5 dB | 0.24 dB | 0.42 dB (ff_hot) | met | wake |
 | Bias lines within 1% from en (own row) | at most 200 ns | 172 ns | 195 ns (ss_hot) | met | bias |
-| Supply current, disabled | at most 2 uA |  | 0.85 uA (ff_hot only) | met | power |
-| Supply current, active | at most 5 mA | 3.53 mA | tt only | met | power |
+| Supply current, disabled | at most 2 uA |  | 0.86 uA (ff_hot only) | met | power |
+| Supply current, active | at most 5 mA | 3.55 mA | tt only | met | power |
 | Output offset sigma, 30 samples, VC = 1.38 V (stretch) | at most 5 mV | 7.24 mV | tt only | missed | offset |
 | Q, VC for 4 MHz (stretch) | 0.6 to 0.82 | 0.640 | 0.593 (ss_cold) | missed | stab |
 | Q, VC for 6 MHz or the end of the span (stretch) | 0.6 to 0.82 | 0.699 | 0.957 (ss_hot) | missed | stab |
-| Model's f0 against the filter, five VC settings | at most 5 % | 0.64 % | 3.18 % (ss_cold) | met | model |
-| Model's HD3 against the filter at tt (stretch) | at most 3 dB | 0.23 dB | tt only | met | model |
+| Model's f0 against the filter, five VC settings | at most 5 % | 0.64 % | 3.19 % (ss_cold) | met | model |
+| Model's HD3 against the filter at tt (stretch) | at most 3 dB | 0.18 dB | tt only | met | model |
 | Sequencer bench failures | 0 | 0 | tt only | met | seq |
 | Unknown sequencer outputs after en low | 0 | 0 | tt only | met | seq |
 | Routing violations of the sequencer | 0 | 0 | tt only | met | flow |
@@ -121,31 +130,31 @@ its pole pair lies below f0 with a higher Q, and the passband peaks more than an
 response of the fitted Q would.
 
 Every phase margin is taken by double injection at every point that the stab bench opens:
-the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV DC held at the input, and VC =
-0 V, where the triodes are open, with and without the held input. Each row is the lowest
-of its loop over these points, and the bench's log gives every point's margin by both
-injections. Every lowest point lies at VC = 0 V. A common-mode figure is the lower of the
-CMFB's margin and the X hold's. The sequencer counts are N_HOLD = 20 and N_SETTLE = 30.
+the 4, 5 and 6 MHz settings, the 4 MHz setting with 200 mV DC held at the input, VC = 0 V,
+where the triodes are open, with and without the held input, and VC = vdd, where the
+tuning limit holds the gates. Each row is the lowest of its loop over these points, and
+the bench's log gives every point's margin by both injections. Every lowest point lies at
+VC = 0 V but the first loop's at ss_cold, which lies at VC = vdd (65.5 deg). With VC at
+vdd the first loop keeps 65.5 to 77.1 deg, the second 87.0 to 96.3 deg and the
+common-mode loops 92.6 deg or more. A common-mode figure is the lower of the CMFB's margin
+and the X hold's. The limit's own loop is opened at its shunt's gate with VC at vdd. The
+sequencer counts are N_HOLD = 20 and N_SETTLE = 30.
 
 The four planted faults of signoff/wasp.toml are caught: the X hold referred to vcm by the
 DC gain, ready one cycle early by the sequencer bench, four of C1's 15 units a side drawn
 as dummies by the attenuation at 20 MHz (21.58 dB at ff_hot), and C2's direct units drawn
 as dummies by Q (0.389 to 0.518). The rows that the specification sets at tt alone are
 also printed at every corner, as stretch rows of the project's own that gate nothing:
-input noise 163 to 234 uVrms, active current 2.69 to 4.90 mA, disabled current 0.003 to
-0.85 uA, and offset sigma 7.5 to 9.2 mV over 10 samples. The offset figures are taken with
+input noise 163 to 234 uVrms, active current 2.70 to 4.92 mA, disabled current 0.008 to
+0.86 uA, and offset sigma 7.5 to 9.2 mV over 10 samples. The offset figures are taken with
 VC at 1.38 V, above the 6 MHz setting; the output devices' current errors reach the output
-through Rf, which grows as VC falls, so the offset is larger at the 5 MHz setting. With VC
-at vdd, where f0 lies far above the tuning range, the first DDOFA's return ratio crosses 0
-dB at the filter's own resonance with 22.4 and 25.5 deg at ff_cold and ff_hot (missed,
-stretch rows); with node A held at ac ground, which leaves the amplifier's own loop, it
-kept 97.2 deg or more at the fast corners (`make vc-top-loop`, schematic, commit 62b75db).
-The model's Q, HD3 and input noise at tt lie within 0.16%, 0.23 dB and 0.03% of the
+through Rf, which grows as VC falls, so the offset is larger at the 5 MHz setting. The
+model's Q, HD3 and input noise at tt lie within 0.16%, 0.18 dB and 0.03% of the
 transistors'.
 
 Each drawn leaf has its own configuration, which runs DRC (the kit's KLayout deck and
 Magic's full rules), LVS (Magic and netgen) and one row on its extraction over the five
-corners; all four ended SIGNOFF PASS in the same `.ci/run`:
+corners; all four ended SIGNOFF PASS in `signoff run` on the same clean clone:
 
 | Configuration | Area | Row, worst corner (extracted) | Fault |
 |---|---|---|---|
@@ -157,12 +166,12 @@ corners; all four ended SIGNOFF PASS in the same `.ci/run`:
 The triode pair's and the banks' configurations take the drawn DDOFA too, since its
 schematic alone reads Q 0.584 at ss_cold whatever the leaf is.
 
-That `.ci/run` on a clean clone took 15 minutes on 8 cores. Its benches and faults took
-80.3 core-minutes for signoff/wasp.toml and 7.3 for the four leaves' configurations, from
-the first to the last file of each run folder (`python3 scripts/core_minutes.py
-build/signoff/NAME`), inside the 150 aimed at for a machine of 2 cores. The VC search now
-starts every operating point from one found from scratch, and the hd3 and bias benches
-take coarser steps that read the same figures:
+The `.ci/run` on a clean clone of commit 3a1d728 took 15 minutes on 8 cores. Its benches
+and faults took 80.3 core-minutes for signoff/wasp.toml and 7.3 for the four leaves'
+configurations, from the first to the last file of each run folder (`python3
+scripts/core_minutes.py build/signoff/NAME`), inside the 150 aimed at for a machine of 2
+cores. The VC search now starts every operating point from one found from scratch, and the
+hd3 and bias benches take coarser steps that read the same figures:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
@@ -182,12 +191,14 @@ take coarser steps that read the same figures:
 | total, signoff/wasp.toml | | 80.3 |
 | ddofa, bias, triode_pair and banks configurations | | 1.9, 1.2, 1.4 and 2.8 |
 
-The corner crossings (`make crossings` on commit 39c4705, outside CI) miss nine rows, each
+The corner crossings (`make crossings` on commit aa5424c, outside CI) miss nine rows, each
 on the pending list with its figure: the open-triode and common-mode loops at ss_cold and
-ss_hot with passives low (42.8 deg at worst), the servo at ff_cold with passives high (50.4
-deg), HD3 there (-39.5 dBc) and Q at ff_hot with passives high (0.958).
+ss_hot with passives low (42.8 deg at worst), the servo at ff_cold with passives high (50.3
+deg), HD3 there (-39.5 dBc) and Q at ff_hot with passives high (0.958). With VC at vdd
+every loop keeps 66.9 deg or more at the crossings, and the limit's loop 78.9 deg or more.
 
-The plots below were drawn on commit 689eea9, whose circuits are those of the closing run (`make main` and `make layout-plot`).
+The response and wake-up plots below were drawn on commit aa5424c (`make main`), and the
+layout on commit 689eea9 (`make layout-plot`), whose drawn leaves have not changed since.
 
 ![Response over VC at tt](doc/plots/response_tt.png)
 
