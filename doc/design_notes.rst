@@ -2976,8 +2976,8 @@ VC may legally sit at vdd, and the loop rows hold for every VC. With VC at vdd t
 DDOFA's loop kept 22.4 deg at ff_cold (stab bench, ff_cold, every drawn leaf extracted,
 commit 9330c5d, which first counted VC = vdd in the loop rows). The triodes' resistance is
 then smallest and f0 lies far above the range, where the amplifiers' lag raises Q. A sweep
-of VC on the same copy (fit of the response, and the first loop by double injection) shows
-that the margin follows Q alone:
+of VC on a scratch copy of the same commit (fit of the response, and the first loop by
+double injection) shows that the margin follows Q closely:
 
 .. list-table::
    :header-rows: 1
