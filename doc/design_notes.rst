@@ -1372,18 +1372,19 @@ At ff_hot the tail rings at 8.8 MHz, the filter's f0 at that setting, and decays
 factor of 8 to 20 every 200 ns. No ringing at the loop's crossover, near 100 MHz, is seen at any
 corner.
 
-The stretch row pm_ddofa1_vc_top is the filter's own resonance, not the amplifier's loop.
-With VC at vdd the first loop's return ratio falls through 0 dB at 10.3 MHz at ff_hot, just
-above f0 at that setting, with the phase of the two-integrator loop through the second
-amplifier. ``make vc-top-loop`` opens the same loop by double injection once more with node A
-held at ac ground (1 uF on each side, on a copy of the netlist), which leaves the amplifier's
-own loop. That loop crosses at 7.3 MHz with 103.0 deg at ff_hot and at 6.5 MHz with 101.1 deg
-at ff_cold, and |T| stays under -5.7 dB everywhere above 20 MHz in both runs (schematic, commit
-3b4f057). With the filter's loop closed the crossing reads 32.4 and 28.4 deg, the figure that
-the stretch row prints and the Q above 1 of the filter at VC = vdd that the step above shows.
-On commit 62b75db (C2 split, new compensation, Cc 3.6 pF) the same record reads 98.3 deg at
-8.2 MHz at ff_hot and 97.2 deg at 7.3 MHz at ff_cold with node A held, and 26.3 and 20.7
-deg at 11.6 and 14.6 MHz with the filter's loop closed.
+The stretch row pm_ddofa1_vc_top (since folded into pm_ddofa1, see "First loop with VC at
+vdd") is the filter's own resonance, not the amplifier's loop. With VC at vdd the first
+loop's return ratio falls through 0 dB at 10.3 MHz at ff_hot, just above f0 at that
+setting, with the phase of the two-integrator loop through the second amplifier. ``make
+vc-top-loop`` opens the same loop by double injection once more with node A held at ac
+ground (1 uF on each side, on a copy of the netlist), which leaves the amplifier's own
+loop. That loop crosses at 7.3 MHz with 103.0 deg at ff_hot and at 6.5 MHz with 101.1 deg
+at ff_cold, and |T| stays under -5.7 dB everywhere above 20 MHz in both runs (schematic,
+commit 3b4f057). With the filter's loop closed the crossing reads 32.4 and 28.4 deg, the
+figure that the stretch row prints and the Q above 1 of the filter at VC = vdd that the
+step above shows. On commit 62b75db (C2 split, new compensation, Cc 3.6 pF) the same
+record reads 98.3 deg at 8.2 MHz at ff_hot and 97.2 deg at 7.3 MHz at ff_cold with node A
+held, and 26.3 and 20.7 deg at 11.6 and 14.6 MHz with the filter's loop closed.
 
 Model of errors and noise
 -------------------------
@@ -3120,6 +3121,14 @@ of commit 39c4705 within 0.1 deg, and stay on the pending list. ``make events`` 
 (schematic) with VC at vdd raises ready 1.025 us after en, as with VC for 4 MHz, and the
 output is then within 0.18% of its final value: the gates charged to VC during the hold
 come down to the limit after it, but the held input's DC output does not depend on f0.
+
+The limit costs CI time. With VC above it, the operating point from the search's nodeset,
+found below the limit, no longer converges by Newton alone, and each such setting falls
+back on source stepping (about 6 s at tt). Every VC search's coarse grid holds three to
+five of them. Leaving the limit's nodes out of the nodeset, or more iterations (itl1 400),
+did not avoid it. The ac bench at tt on one core took 49 s against 37 s on commit 9330c5d,
+and the whole ``.ci/run`` on commit a804f05 read 134.5 core-minutes for signoff/wasp.toml
+(80.3 on commit 3a1d728), inside the 150 aimed at with little to spare. Not mended.
 
 Closing figures
 ---------------

@@ -3,8 +3,8 @@
 record run.
 
 The stab bench opens the first loop at the B gates, and with VC at vdd its return ratio
-crosses 0 dB near the filter's f0, far below the amplifier's own crossover. To tell the
-two apart, the loop is opened again on a copy of the netlist in which node A is held at
+can cross 0 dB near the filter's f0 rather than at the amplifier's own crossover. To tell
+the two apart, the loop is opened again on a copy of the netlist in which node A is held at
 ac ground by 1 uF on each side, which breaks the path through the second integrator and
 leaves the amplifier's own loop. Both runs use double injection. Schematic cells.
 """

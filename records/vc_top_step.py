@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """A 20 mV differential input step with VC at vdd, a record run.
 
-With VC at vdd f0 lies far above the tuning range and the first amplifier's loop has its
-least margin (the stab bench's pm_diff1_vcvdd_deg). The step shows whether that loop rings
-at its crossover or the output settles as the filter's own response. Schematic cells.
+With VC at vdd the tuning limit holds f0 above the tuning range, where Q is highest (the
+stab bench's pm_diff1_vcvdd_deg gives the first loop's margin there). The step shows
+whether that loop rings at its crossover or the output settles as the filter's own
+response. Schematic cells.
 """
 
 import argparse

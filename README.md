@@ -166,30 +166,34 @@ corners; all four ended SIGNOFF PASS in `signoff run` on the same clean clone:
 The triode pair's and the banks' configurations take the drawn DDOFA too, since its
 schematic alone reads Q 0.584 at ss_cold whatever the leaf is.
 
-The `.ci/run` on a clean clone of commit 3a1d728 took 15 minutes on 8 cores. Its benches
-and faults took 80.3 core-minutes for signoff/wasp.toml and 7.3 for the four leaves'
-configurations, from the first to the last file of each run folder (`python3
-scripts/core_minutes.py build/signoff/NAME`), inside the 150 aimed at for a machine of 2
-cores. The VC search now starts every operating point from one found from scratch, and the
-hd3 and bias benches take coarser steps that read the same figures:
+The `.ci/run` on a clean clone of commit a804f05 (the circuits of aa5424c) took about 24
+minutes on 8 cores and read every figure above. Its benches and faults took 134.5
+core-minutes for signoff/wasp.toml and 8.9 for the four leaves' configurations, from the
+first to the last file of each run folder (`python3 scripts/core_minutes.py
+build/signoff/NAME`), inside the 150 aimed at for a machine of 2 cores, but with little to
+spare. Every VC search's coarse grid now has three to five settings above the tuning
+limit, where the operating point falls back on source stepping (about 6 s each). On one
+core the ac bench at tt took 49 s against 37 s on commit 9330c5d, and the wake bench at tt
+5.2 against 4.8 minutes (run side by side). The rest of the rise over the 80.3
+core-minutes of the run on commit 3a1d728 was not traced:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| wake | 5 | 21.1 |
-| power | 5 | 11.9 |
-| stab | 5 | 10.9 |
-| offset | 70 (30 samples at tt, 10 a corner) | 8.9 |
-| ac | 15 (5 corners, 10 samples) | 5.3 |
-| bias | 5 | 4.4 |
-| hd3 | 5 | 4.1 |
-| tune | 5 | 3.3 |
-| noise | 5 | 2.8 |
-| model | 5 | 2.6 |
-| flow | 1 | 1.0 |
+| wake | 5 | 32.8 |
+| stab | 5 | 18.6 |
+| power | 5 | 17.3 |
+| offset | 70 (30 samples at tt, 10 a corner) | 13.1 |
+| ac | 15 (5 corners, 10 samples) | 11.5 |
+| hd3 | 5 | 8.1 |
+| tune | 5 | 7.4 |
+| model | 5 | 7.2 |
+| bias | 5 | 5.0 |
+| noise | 5 | 3.8 |
+| flow | 1 | 0.8 |
 | seq | 1 | 0.0 |
-| the four faults | | 4.1 |
-| total, signoff/wasp.toml | | 80.3 |
-| ddofa, bias, triode_pair and banks configurations | | 1.9, 1.2, 1.4 and 2.8 |
+| the four faults | | 8.8 |
+| total, signoff/wasp.toml | | 134.5 |
+| ddofa, bias, triode_pair and banks configurations | | 1.9, 1.4, 1.8 and 3.8 |
 
 The corner crossings (`make crossings` on commit aa5424c, outside CI) miss nine rows, each
 on the pending list with its figure: the open-triode and common-mode loops at ss_cold and
