@@ -87,6 +87,13 @@ def complex_columns(path, count):
     return data[:, 0], [data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i in range(count)]
 
 
+def bias_cell(vdd, enable):
+    """The bias cell on the receiver's ib mirror, whose signal pins are unused, with its
+    lines on vcm, nbias, ncas, pbias, pcas and pgm."""
+    return [f"vbr vbr 0 {vdd}", "xradio vss vss vss vss vss vss ib vbr radio",
+            f"xbias ib {enable} vcm nbias ncas pbias pcas pgm vdd vss bias"]
+
+
 # one half of a triode pair, the bypass, the banks and the switches with the bias cell
 
 def blocks_circuit(corner):
@@ -110,9 +117,8 @@ def blocks_circuit(corner):
              f"vsop sop 0 dc {bench.VCM} ac 0.5", f"vson son 0 dc {bench.VCM} ac -0.5",
              "vsvc svc 0 0", f"vsen sen 0 {vdd}", "vshold shold 0 0",
              # the tuning limit in the switches works from the bias cell's lines
-             f"vbr vbr 0 {vdd}", "xradio vss vss vss vss vss vss ib vbr radio",
-             "xbias ib sen svcm snbias sncas spbias spcas spgm vdd vss bias",
-             "xswitches sap san sop son shold sen svc svg svcm snbias spgm vdd vss switches"]
+             *bias_cell(vdd, "sen"),
+             "xswitches sap san sop son shold sen svc svg vcm nbias pgm vdd vss switches"]
     return "\n".join(lines)
 
 
@@ -166,10 +172,7 @@ def build_passives(corner):
 def amplifier_circuit(corner):
     vdd = corner.vdd
     vcm = bench.VCM
-    lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}", f"vbr vbr 0 {vdd}",
-             # the receiver's ib mirror, its signal pins unused
-             "xradio vss vss vss vss vss vss ib vbr radio",
-             "xbias ib en vcm nbias ncas pbias pcas pgm vdd vss bias",
+    lines = [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}", *bias_cell(vdd, "en"),
              f"vap ap 0 dc {vcm} ac 0.5", f"van an 0 dc {vcm} ac -0.5",
              "xamp ap an xp xn xp xn yp yn zp zn zp zn xp xn fp fn vcm nbias ncas pbias pcas pgm vdd vss ddofa",
              # noiseless loads, so that only the amplifier's own noise is read
