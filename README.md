@@ -69,7 +69,7 @@ rail, and 0.73 V as pfet_01v8_lvt (`make quad-op`).
 |---|---|---|
 | vinp, vinn | in | differential input, 0.6 V common mode, from 1 kohm per side |
 | voutp, voutn | out | differential output, 1 pF load per side |
-| vc | in | tuning voltage, 0 V to vdd; draws up to 21 uA above the tuning limit |
+| vc | in | tuning voltage, 0 V to vdd; above the tuning limit it draws up to 21 uA (ff_cold at 1.98 V, schematic operating point on a copy of commit aa5424c) |
 | en | in | enable; must be low while vdd ramps |
 | clk | in | 50 MHz sequencer clock, stopped at the pin while en is low |
 | ib | in | 10 uA bias current into the pin |
