@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""wake bench: enable to ready with 200 mV DC held at the input, VC set for 4 MHz.
+"""wake bench: enable to ready with 200 mV DC held at the input, with VC set for 4 MHz and
+with VC at vdd.
 
-wasp_top starts disabled with the clock running. The settle error is taken against the
-output of a separate operating point of the enabled core with hold released, so that an
-output stuck in its clamp can't pass.
+wasp_top starts disabled with the clock running. At the 4 MHz setting the filter is
+slowest inside the tuning range; at vdd the triodes' gates start furthest above the tuning
+limit. Each settle error is taken against the output of a separate operating point of the
+enabled core with hold released at the same VC, so that an output stuck in its clamp
+can't pass.
 """
 
 import sys
@@ -54,30 +57,38 @@ xdut vinp vinn voutp voutn vc en clk ib ready vdd vss wasp_top
 def main():
     corner = bench.Corner()
     vc, _, _ = bench.find_vc(corner, [F0])[F0]
+    figures = wake(corner, vc, "")
+    figures["vc_v"] = vc
+    figures.update(wake(corner, corner.vdd, "_vcvdd"))
+    bench.report(figures)
 
+
+def wake(corner, vc, suffix):
+    """Ready time, settle error and settled gain of one wake at vc; suffix names the case
+    in the figures and the run folders."""
     # final value: the enabled core with hold released
-    control = "op\nlet vout = v(voutp) - v(voutn)\nprint vout > final.txt"
-    bench.run(corner, "final", bench.deck(corner, "* final value",
-                                          bench.testbench(corner, vc, vid=VID), control))
-    final = read_print(corner.dir / "final.txt", "vout")
+    control = f"op\nlet vout = v(voutp) - v(voutn)\nprint vout > final{suffix}.txt"
+    bench.run(corner, f"final{suffix}", bench.deck(corner, "* final value",
+                                                  bench.testbench(corner, vc, vid=VID), control))
+    final = read_print(corner.dir / f"final{suffix}.txt", "vout")
 
     control = f"""
 save v(voutp) v(voutn) v(ready) v(en)
 tran {STEP:g} {STOP:g}
-wrdata wake.txt v(voutp)-v(voutn) v(ready) v(en)
+wrdata wake{suffix}.txt v(voutp)-v(voutn) v(ready) v(en)
 """
     includes = ("circuits/wasp_core.sp", "circuits/wasp_top.sp", "benches/radio.sp")
-    bench.run(corner, "wake", bench.deck(corner, "* wake", top_circuit(corner, vc), control, includes))
-    data = measure.read_table(corner.dir / "wake.txt", 4)
+    bench.run(corner, f"wake{suffix}",
+              bench.deck(corner, "* wake", top_circuit(corner, vc), control, includes))
+    data = measure.read_table(corner.dir / f"wake{suffix}.txt", 4)
     time, vout, ready, enable = data.T
     t_enable = measure.first_crossing(time, enable, corner.vdd / 2, "rise")
     t_ready = measure.first_crossing(time, ready, corner.vdd / 2, "rise")
-    bench.report({
-        "t_ready_us": (t_ready - t_enable) * 1e6,
-        "settle_err_pct": measure.settle_error_pct(time, vout, t_ready, final),
-        "final_gain_db": 20 * np.log10(abs(final) / VID),
-        "vc_v": vc,
-    })
+    return {
+        f"t_ready{suffix}_us": (t_ready - t_enable) * 1e6,
+        f"settle_err{suffix}_pct": measure.settle_error_pct(time, vout, t_ready, final),
+        f"final_gain{suffix}_db": 20 * np.log10(abs(final) / VID),
+    }
 
 
 def read_print(path, name):
