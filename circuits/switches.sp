@@ -21,8 +21,10 @@ xmclamp op hold on vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xmclampp op holdb on vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * vc transmission gate, pfet passes vc near the rail
-xmtgn vc en vt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtgp vc enb vt vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the gates charge through it while held: at ss_cold, vdd 1.62 v, vc for 4 mhz lies where
+* the nfet is off and the pfet has little overdrive, so the pfet is wide
+xmtgn vc en vt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmtgp vc enb vt vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * tuning limit
 * the gate stops where a follower of the triodes' own kind, on a current that follows the
@@ -36,9 +38,15 @@ xrg vl vg vss sky130_fd_pr__res_high_po w=0.35 l=60
 * 10 pf holds the gates against the triodes' common mode at twice the tone, which behind the
 * resistors alone cost 1.0 db of hd3 at tt
 xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=70.4 l=70.4
-* the resistors and 10 pf settle in about 1 us, so the gates charge past them while held
-xmbyn vt hold vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmbyp vt holdb vg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* while held the gates charge past the resistors on a short path, so that by the end of the
+* hold they sit at vc, or at the limit where vc lies above it: the shunt holds vl there and
+* the gates hang on vl. about 4 kohm from vt bounds what vc supplies while held above the
+* limit (165 uA at ff_cold, vc at 1.98 v); the pfets are low-vt for the overdrive at ss_cold
+xmhan vt hold vh vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmhap vt holdb vh vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xrh vh vl vss sky130_fd_pr__res_high_po w=0.35 l=3
+xmhgn vl hold vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmhgp vl holdb vg vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * follower, 10 uA on nbias
 * w 0.6 l 1: vgs 0.87 v at tt, f0 8.3 mhz at the limit; its p-well sits on its source as the
