@@ -22,6 +22,10 @@ F0 = 4e6
 VID = 0.2
 T_ENABLE = 100e-9
 STOP = 3e-6
+# with VC at vdd the gates sit at VC or the limit by the release, and what remains after
+# ready is their own drift through 60 kohm and 10 pF (0.6 us), so the run ends 1 us after
+# ready; a shorter run keeps the bench's time
+STOP_VCVDD = 2e-6
 EDGE = 0.2e-9
 PERIOD = 20e-9
 # largest time step: the clock's edges are breakpoints, so 1 ns gives the figures of a 0.1 ns
@@ -59,13 +63,13 @@ def main():
     vc, _, _ = bench.find_vc(corner, [F0])[F0]
     figures = wake(corner, vc, "")
     figures["vc_v"] = vc
-    figures.update(wake(corner, corner.vdd, "_vcvdd"))
+    figures.update(wake(corner, corner.vdd, "_vcvdd", STOP_VCVDD))
     bench.report(figures)
 
 
-def wake(corner, vc, suffix):
-    """Ready time, settle error and settled gain of one wake at vc; suffix names the case
-    in the figures and the run folders."""
+def wake(corner, vc, suffix, stop=STOP):
+    """Ready time, settle error and settled gain of one wake at vc, run to stop; suffix
+    names the case in the figures and the run folders."""
     # final value: the enabled core with hold released
     control = f"op\nlet vout = v(voutp) - v(voutn)\nprint vout > final{suffix}.txt"
     bench.run(corner, f"final{suffix}", bench.deck(corner, "* final value",
@@ -74,7 +78,7 @@ def wake(corner, vc, suffix):
 
     control = f"""
 save v(voutp) v(voutn) v(ready) v(en)
-tran {STEP:g} {STOP:g}
+tran {STEP:g} {stop:g}
 wrdata wake{suffix}.txt v(voutp)-v(voutn) v(ready) v(en)
 """
     includes = ("circuits/wasp_core.sp", "circuits/wasp_top.sp", "benches/radio.sp")
