@@ -23,7 +23,7 @@ VID = 0.2
 T_ENABLE = 100e-9
 STOP = 3e-6
 # with VC at vdd the gates sit at VC or the limit by the release, and what remains after
-# ready is their own drift through 60 kohm and 10 pF (0.6 us), so the run ends 1 us after
+# ready is their own drift through 60 kohm and 10 pF (0.6 us), so the run ends 0.9 us after
 # ready; a shorter run keeps the bench's time
 STOP_VCVDD = 2e-6
 EDGE = 0.2e-9

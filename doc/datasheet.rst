@@ -63,7 +63,8 @@ Pins
      - differential output, rated for 1 pF per side
    * - vc
      - input
-     - tuning voltage, 0 V to vdd; draws up to 21 uA above the tuning limit
+     - tuning voltage, 0 V to vdd; above the tuning limit it draws up to 21 uA, and up to
+       165 uA while held; while disabled it leaks up to 0.57 uA with VC at vdd (ff_hot)
    * - en
      - input
      - enable, active high, asynchronous
@@ -153,7 +154,10 @@ On the rising edge of en the clock reaches the sequencer through one AND gate. T
 cycles synchronise en, then the sequencer holds C1 shorted and the output clamped for
 N_HOLD = 20 cycles, releases both, and asserts ready N_SETTLE = 30 cycles later. ready
 therefore rises on the 52nd clock edge after en, and the output is then within 1% of its
-final value. When en rises while clk is high, the gate passes that edge at once, so ready
+final value for VC from the 4 MHz setting up to vdd. While held the triodes' gates reach
+VC, or the tuning limit where VC lies above it. Under the 4 MHz setting the filter itself
+settles later than ready: with VC at 1.15 V at tt the output is 1.8% off at ready
+(scratch deck of the core with hold driven directly, commit 4adbb48). When en rises while clk is high, the gate passes that edge at once, so ready
 can come one cycle earlier, on the 51st edge, and the hold then ends after the 21st. At 50
 MHz ready rises 1.00 to 1.04 us after en with the clock's phase (1.025 us in the wake
 bench at every corner).
@@ -179,7 +183,7 @@ and the sequence resumes when the clock returns.
    * - en low to ready low
      - one gate delay
    * - Supply current while en is low
-     - 0.86 uA at most (ff_hot, 85 C)
+     - 0.85 uA at most (ff_hot, 85 C)
 
 Tuning law
 ----------
@@ -257,7 +261,7 @@ finds the VC for 4 and 6 MHz on the filter itself:
 
 K, VG0, theta and the capacitors with their wiring come from the model bench's block
 simulations, and the VC settings, the slope and the step from the tune bench on the
-filter, all in the whole sign-off run on a clean clone of commit aa5424c (every drawn leaf
+filter, all in the whole sign-off run on a clean clone of commit af04fba (every drawn leaf
 extracted). The
 slope is (6 - 4) MHz over the VC between the two settings. It is 4.5 times steeper at
 ff_cold than at ss_hot, where the triodes' overdrive at 6 MHz is largest. The step is the
@@ -291,44 +295,46 @@ margin with VC at vdd:
      - 8.37
      - 1.08
      - 77.1
-     - 82.2
+     - 80.3
    * - ss_cold
      - 1.476
      - 8.53
      - 1.13
      - 65.5
-     - 85.8
+     - 84.6
    * - ss_hot
      - 1.528
      - 6.42
      - 1.09
      - 75.9
-     - 87.7
+     - 87.1
    * - ff_cold
      - 1.414
      - 11.54
      - 1.09
      - 75.4
-     - 76.8
+     - 73.8
    * - ff_hot
-     - 1.503
+     - 1.504
      - 8.27
      - 1.22
      - 75.0
-     - 80.1
+     - 77.8
 
 The gate voltage is the stab bench's operating point, f0 and Q the tune bench's fit at VC
 = vdd, and the margins the stab bench's, all in the same run. Above the limit VC supplies
 the shunt's current through about 30 kohm, 21 uA at most (operating point at ff_cold with
-VC at 1.98 V, scratch copy of commit aa5424c). The gates follow VC through about 90 kohm and 10 pF, about 1 us; while
-hold is high a switch bypasses the resistors, so at enable the gates reach VC within the
-hold.
+VC at 1.98 V, scratch copy of commit 4adbb48). The gates follow VC through about 90 kohm
+and 10 pF, about 1 us. While hold is high, switches take the gates past the resistors to
+the limit's node, which takes VC through about 4 kohm, so by the release the gates sit at
+VC, or at the limit where VC lies above it, and VC supplies up to 165 uA while held above
+the limit (same operating point, hold high).
 
 Performance
 -----------
 
 Every figure below comes from one whole sign-off run (``signoff run
-signoff/wasp.toml`` on a clean clone of commit aa5424c). The analog rows
+signoff/wasp.toml`` on a clean clone of commit af04fba). The analog rows
 simulate the filter with every drawn leaf extracted (both DDOFAs, both triode pairs, the
 bias block and the capacitor banks) and the switches from their schematic. The worst figure
 is the worst over tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
@@ -412,8 +418,8 @@ Every row of the specification is met.
      - extracted leaves (stab)
    * - Phase margin, tuning limit, VC at vdd (own row)
      - at least 55 deg
-     - 82.2 deg
-     - 76.8 deg (ff_cold)
+     - 80.3 deg
+     - 73.8 deg (ff_cold)
      - met
      - extracted leaves (stab)
    * - HD3, 400 mVppd, 1 MHz
@@ -442,8 +448,20 @@ Every row of the specification is met.
      - extracted leaves, gate-level sequencer (wake)
    * - Settle error from ready
      - at most 1 %
-     - 0.212 %
-     - 0.513 % (ss_cold)
+     - 0.185 %
+     - 0.448 % (ss_cold)
+     - met
+     - extracted leaves, gate-level sequencer (wake)
+   * - Enable to ready, VC at vdd (own row)
+     - at most 1.5 us
+     - 1.025 us
+     - 1.026 us (ss_cold)
+     - met
+     - extracted leaves, gate-level sequencer (wake)
+   * - Settle error from ready to 0.9 us after it, VC at vdd (own row)
+     - at most 1 %
+     - 0.001 %
+     - 0.154 % (ss_cold)
      - met
      - extracted leaves, gate-level sequencer (wake)
    * - Settled output against 200 mV (own row)
@@ -461,7 +479,7 @@ Every row of the specification is met.
    * - Supply current, disabled
      - at most 2 uA
      -
-     - 0.86 uA (ff_hot only)
+     - 0.85 uA (ff_hot only)
      - met
      - extracted leaves, gate-level sequencer (power)
    * - Supply current, active
@@ -543,13 +561,14 @@ the input, VC = 0 V, where the triodes are open, with and without the held input
 vdd, where the tuning limit holds the gates. Every lowest point lies at VC = 0 V but the
 first loop's at ss_cold, which lies at VC = vdd (65.5 deg). With VC at vdd the first loop
 keeps 65.5 to 77.1 deg, the second 87.0 to 96.3 deg and the common-mode loops 92.6 deg or
-more. The rows that the specification sets at tt alone were also run at every corner as
-stretch rows: input noise 163 to 234 uVrms, active current 2.70 to 4.92 mA, disabled
-current up to 0.86 uA, offset sigma 7.5 to 9.2 mV. The offset figures are taken with VC at
-1.38 V, above the 6 MHz setting; the output devices' current errors reach the output
-through Rf, which grows as VC falls, so the offset is larger at the 5 MHz setting. The
-model's Q, HD3 and input noise at tt lie within 0.16%, 0.18 dB and 0.03% of the
-transistors'.
+more. The input noise, which the specification sets at tt alone, was also run at every
+corner as a stretch row: 163 to 234 uVrms. The offset sigma over 10 samples at each corner
+read 7.5 to 9.2 mV in the same run, in a stretch row since dropped for CI time. The active
+current, set at tt, reads 4.92 mA at ff_hot, where it is largest (own stretch row); the
+power bench runs at tt and ff_hot alone. The offset figures are taken with VC at 1.38 V,
+above the 6 MHz setting; the output devices' current errors reach the output through Rf,
+which grows as VC falls, so the offset is larger at the 5 MHz setting. The model's Q, HD3
+and input noise at tt lie within 0.16%, 0.18 dB and 0.03% of the transistors'.
 
 HD3 over the tuning range
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -575,7 +594,7 @@ Four leaves are drawn, each by its own Magic script from the kit's device genera
 LVS (Magic and netgen) in its own configuration, which also holds one row on that leaf with
 its extraction. The switches are still schematics, and the level that joins the leaves,
 wasp_core, is not drawn. The figures are from the leaves' configurations on a clean clone
-of commit aa5424c, each of which ended SIGNOFF PASS.
+of commit af04fba, each of which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -622,10 +641,11 @@ while both configurations read 0.62 there with it drawn.
 Curves
 ------
 
-The response and wake-up (``make main``) and the model's curves (``make model-corners``
-and ``make model-tt``) were drawn on commit aa5424c, the circuits of the run above, with
-every drawn leaf extracted. The layouts were drawn by ``make layout-plot`` on commit
-689eea9, and the drawn leaves have not changed since. The sequencer's layout is from ``make flow`` on an earlier
+The response and wake-up (``make main``) were drawn on the circuits of commit af04fba, the
+run above, and the model's curves (``make model-corners`` and ``make model-tt``) on commit
+aa5424c, whose circuits differ only in the switches' hold path, with every drawn leaf
+extracted. The layouts were drawn by ``make layout-plot`` on commit 689eea9, and the drawn
+leaves have not changed since. The sequencer's layout is from ``make flow`` on an earlier
 commit; its netlist has not changed since.
 
 .. figure:: plots/response_tt.png
@@ -657,7 +677,8 @@ commit; its netlist has not changed since.
 
 .. figure:: plots/wake_tt.png
 
-   Wake-up at tt with 200 mV held at the input (``make main``).
+   Wake-up at tt with 200 mV held at the input, with VC for 4 MHz and with VC at vdd
+   (``make main``).
 
 .. figure:: plots/ddofa_layout.png
 

@@ -3105,8 +3105,10 @@ schematic and the other leaves extracted:
 - The gates behind 90 kohm follow the triodes' common mode at twice the tone, and HD3 at
   tt fell from -42.95 to -41.93 dBc (hd3 bench, tt). A capacitor on the gates restores it:
   3, 5, 10 and 20 pF gave -42.74, -42.85, -42.93 and -42.96 dBc. 10 pF is kept, and a
-  transmission gate on hold bypasses the resistors, so that the gates still reach VC within
-  the hold (wake bench at ss_cold: ready 1.026 us, settle error 0.513%).
+  transmission gate on hold then bypassed both resistors, so that the gates reached VC
+  within the hold (wake bench at ss_cold: ready 1.026 us, settle error 0.513%). That
+  bypass kept the limit from acting while held; section "Wake with VC at vdd" gives the
+  fault and the hold path that replaced it.
 - The stab bench's operating points from scratch at ff_cold with 200 mV held at the
   4 MHz setting then stopped 3.7 mV from the converged point on x1 and 13.7 mV on the
   amplifier's folding node, where the first loop has little DC gain, and the deck's own
@@ -3118,9 +3120,11 @@ pm_limit). Above the limit VC supplies 21 uA at most (ff_cold, VC at 1.98 V, sch
 ``make crossings`` on commit aa5424c finds every loop at 66.9 deg or more with VC at vdd
 at the five crossings, and the limit's loop at 78.9 deg or more; its nine misses are those
 of commit 39c4705 within 0.1 deg, and stay on the pending list. ``make events`` at tt
-(schematic) with VC at vdd raises ready 1.025 us after en, as with VC for 4 MHz, and the
-output is then within 0.18% of its final value: the gates charged to VC during the hold
-come down to the limit after it, but the held input's DC output does not depend on f0.
+(schematic) with VC at vdd read the output within 0.18% of its final value at ready on
+that commit, but tt hides the fault: at ff_cold the gates, charged to vdd during the hold,
+were far above the limit at the release, and the output was 32.4% off after ready
+(section "Wake with VC at vdd", where the wake bench now holds that case at every
+corner).
 
 The limit costs CI time. With VC above it, the operating point from the search's nodeset,
 found below the limit, no longer converges by Newton alone, and each such setting falls
@@ -3130,20 +3134,103 @@ did not avoid it. The ac bench at tt on one core took 49 s against 37 s on commi
 and the whole ``.ci/run`` on commit a804f05 read 134.5 core-minutes for signoff/wasp.toml
 (80.3 on commit 3a1d728), inside the 150 aimed at with little to spare. Not mended.
 
+Wake with VC at vdd
+-------------------
+
+The wake bench woke the macro at the 4 MHz setting only, and the stab bench saw the tuning
+limit's steady state. A wake case with VC at vdd at every corner (commit 06aa493, wake
+bench, every drawn leaf extracted, switches from their schematic, gate-level sequencer)
+read 32.4% at ff_cold against the 1% limit, with ready 1.025 us after en as before; at
+ss_cold it read 0.246%. The bypass on hold tied the gates straight to VC while held, so
+the limit did not act then. At the release the gates sat at vdd, 1.955 V at ff_cold (on
+the scratch deck below), and came down to the limit's 1.414 V only through 60 kohm and
+10 pF, about 0.5 us. The output rang at 7 to 9 MHz between -0.23 and +0.84 V around its
+final 0.204 V, in the state that the limit was added to remove, and ready rose in the
+middle of it. The gap between vdd and the limit is largest at ff_cold, where the limit
+sits lowest and vdd is highest.
+
+The gates must sit at VC, or at the limit where VC lies above it, by the end of the hold.
+While held, vl now takes VC through about 4 kohm and a transmission gate, and the gates
+hang on vl through another; the shunt then holds vl, and the gates with it, at the limit.
+The 4 kohm bounds what VC supplies while held above the limit, 165 uA at ff_cold with VC at
+1.98 V (operating point, scratch copy of commit 4adbb48, schematic switches). Between
+holds VC sees 30 kohm, as before.
+
+Attempts, each on a scratch deck of the core with en and hold driven directly (hold falls
+425 ns after en, as the sequencer's does), the switches from their schematic and the
+other leaves extracted from commit 7f03984, at the 4 and 6 MHz settings, 30 and 90 mV on
+either side of the limit and vdd at each corner. The figures at ss_cold are at the wake
+bench's own 4 MHz setting there, 1.2546 V, where the old bypass reads 0.52% on this deck
+and 0.513% on the wake bench:
+
+- Both resistors bypassed on hold, xrs by a transmission gate and about 4 kohm, xrg by a
+  gate and about 2.5 kohm, each gate of the VC gate's size then (nfet W 2, pfet_01v8
+  W 4 um): the gates reached only 0.95 V of 1.25 V at the release at ss_cold, and the
+  output was 95% off at ready. At 1.62 V the gates' nfets are off near 1.25 V and their
+  pfet_01v8 devices have little overdrive.
+- The same with low-vt pfets (W 16, L 0.35 um) in all three gates: every point met, but
+  the VC gate's low-vt pfet leaked 4.0 uA from VC while disabled (ff_hot, VC at vdd), and
+  the 4 MHz wake at ss_cold read 0.648% (wake bench).
+- A pfet_01v8 VC gate of W 4 or 16 um with the 2.5 kohm kept: 0.71 and 0.69% at ss_cold;
+  the wake bench read 0.681% with W 16.
+- Without the resistor before the gates the 10 pF charges through the 4 kohm and the
+  gates alone. The limit's loop then rings once while held (the gates undershoot by
+  75 mV at ff_cold) and is settled by the release. With a VC gate pfet of W 8 um it reads
+  0.54% at ss_cold, with W 16 um 0.46%, and W 16 um is the mend: the wake bench reads
+  0.448% at the 4 MHz setting at ss_cold, and every point of the scratch deck meets 1% at
+  ready.
+
+Under the 4 MHz setting the filter itself settles later than ready, whatever the gates
+do: at tt with VC at 1.15 V the scratch deck reads 1.8% at ready with the mend and 1.8%
+with the old bypass, the gates within 0.4 mV of VC at the release in both. ready therefore
+marks a settled output from the 4 MHz setting up to vdd. The case under the range stands
+on the pending list, not mended.
+
+The VC gate's wider pfet leaks 0.57 uA from VC while disabled at ff_hot with VC at vdd,
+against 0.15 uA before, and 0.1 nA with VC at 1.3 V (operating points, scratch copy of
+commit 4adbb48). The limit's loop lost 3 deg at ff_cold (73.8 against 76.8 deg, stab
+bench), most likely to the hold gates' capacitance on vl (not traced). HD3 at tt reads -42.93 dBc as before (hd3
+bench).
+
+The second wake transient doubled the wake bench's time: the whole sign-off run of
+signoff/wasp.toml on a clean clone of commit 4adbb48, beside other simulations, read 65.2
+core-minutes for the wake bench and 187.0 in all. A wake transient takes about 4.5 Newton
+iterations a time point (ngspice's own count over the first 0.6 us at tt) over about 1,460
+devices, 435 of them the sequencer's transistors, and half the time points are steps under
+0.1 ns at the clock's edges (3,616 of 7,376 at ff_cold), so a 2 ns largest step instead of
+1 ns took 5.2 minutes at ss_cold against 4.1, each beside other runs. Two cuts keep the
+time: the wake with VC at vdd ends 0.9 us after ready, and the power bench runs only at tt
+and ff_hot, where the specification sets its limits, with one stretch row of active
+current at ff_hot in place of the two at every corner (the other three corners read 2.70
+to 3.77 mA active and 0.008 to 0.028 uA disabled in that run).
+With both cuts, the whole run on a clean clone of commit af04fba, with nothing else
+running, still read 195.6 core-minutes (81.4 for the wake bench) from the run folders'
+times, and a second run of the same commit, beside ``make main`` and the leaves'
+configurations, took 206.3 minutes of user and 4.6 of system time. The offset bench took
+23.9 and the bias, model and noise benches 10.1, 12.4 and 7.2 core-minutes against 13.1,
+5.0, 7.2 and 3.8 on commit a804f05, so the long wake runs beside them most likely slow the
+other benches too on 8 cores (not traced). Two more cuts followed: the stretch row of the
+offset sigma at every corner (40 runs) is dropped, the tt row of 30 samples staying, and
+the VC search's coarse grid ends at 1.6 V, since f0 is flat above the tuning limit and
+each setting above it fell back on source stepping; the ac bench at tt then reads the same
+figures to the last digit with two fallbacks instead of four.
+
 Closing figures
 ---------------
 
-The whole sign-off run on a clean clone of commit aa5424c (every drawn leaf extracted: both
-DDOFAs, both triode pairs, the bias block and the banks, and the switches with the tuning
-limit from their schematic) meets every row of the specification, as do the four leaves'
-own configurations. The first loop keeps 57.1 deg at worst (ff_hot, VC = 0 V), the second
-58.2 deg (ss_cold), the common-mode loops 57.8 and 57.1 deg (ff_hot), the servo 59.9 deg
-(ss_cold), the tuning limit's loop 76.8 deg (ff_cold) and the DDOFA alone 57.7 deg
-(ff_hot, pm_block). With VC at vdd the first loop keeps 65.5 deg at worst (ss_cold). Q at
-5 MHz reads 0.611 (ss_cold) to 0.760 (ss_hot) and 0.637 to 0.698 over the 10 samples at
-tt, the top of the tuning range 6.13 MHz at ss_hot, the attenuation at 20 MHz 22.06 dB at
-worst (ff_hot), HD3 -42.3 dBc at worst (ss_cold), the input noise 196.0 uVrms at tt and the
-bias lines settle in 194.8 ns at worst (ss_hot). The four planted faults of the filter's
+The whole sign-off run on a clean clone of commit af04fba (every drawn leaf extracted:
+both DDOFAs, both triode pairs, the bias block and the banks, and the switches with the
+tuning limit and its hold path from their schematic) meets every row of the specification,
+as do the four leaves' own configurations on the same clone. The first loop keeps 57.1 deg
+at worst (ff_hot, VC = 0 V), the second 58.2 deg (ss_cold), the common-mode loops 57.8 and
+57.1 deg (ff_hot), the servo 59.9 deg (ss_cold), the tuning limit's loop 73.8 deg
+(ff_cold) and the DDOFA alone 57.7 deg (ff_hot, pm_block). With VC at vdd the first loop
+keeps 65.5 deg at worst (ss_cold). Q at 5 MHz reads 0.611 (ss_cold) to 0.760 (ss_hot) and
+0.637 to 0.698 over the 10 samples at tt, the top of the tuning range 6.13 MHz at ss_hot,
+the attenuation at 20 MHz 22.06 dB at worst (ff_hot), HD3 -42.3 dBc at worst (ss_cold),
+the input noise 196.0 uVrms at tt and the bias lines settle in 194.8 ns at worst (ss_hot).
+The wake is within 0.448% of its final value at ready at the 4 MHz setting and within
+0.154% with VC at vdd (both ss_cold). The four planted faults of the filter's
 configuration are caught, and so are the DDOFA's and the banks' own.
 
 Several margins are thin: the stopband keeps 0.06 dB at ff_hot, the tuning top 2.2% at
@@ -3152,7 +3239,8 @@ to 3 deg. The stretch rows show what is not yet met: the output offset sigma is 
 tt (5.93 mV with the blocks as schematics on commit bcaa994), HD3 at tt -42.9 dBc against
 -50, Q at the 4 MHz setting 0.593 at ss_cold and at the 6 MHz setting 0.957 at ss_hot, and
 the input noise over 200 uVrms at ff_cold and ff_hot. The corner crossings (commit
-aa5424c) miss nine rows, all on the pending list, the worst the second loop with the triodes open at ss_cold with
-passives low (42.8 deg), which the 0.9 pF bypass and the servo's new sizes and reference
-made worse (53.9 deg on commit 0403bf2). The converters' excess phase moved 3.1 deg over
-temperature at ss on commit bcaa994 (loop bench) and was not measured again in this round.
+aa5424c, not rerun with the hold path) miss nine rows, all on the pending list, the worst
+the second loop with the triodes open at ss_cold with passives low (42.8 deg), which the
+0.9 pF bypass and the servo's new sizes and reference made worse (53.9 deg on commit
+0403bf2). The converters' excess phase moved 3.1 deg over temperature at ss on commit
+bcaa994 (loop bench) and was not measured again in this round.

@@ -12,7 +12,7 @@ them was reviewed before it was built (U1 to U7, in the second table).
 
 A bench or row named in the last column is run by the whole sign-off run of
 signoff/wasp.toml (or signoff/ddofa.toml for the loop bench), whose latest figures, on
-commit aa5424c, are in the README and the datasheet. A make target is a record run outside
+commit af04fba, are in the README and the datasheet. A make target is a record run outside
 sign-off, written up in the design notes.
 
 .. list-table::
@@ -375,3 +375,9 @@ C2 split and the compensation change that answer them are described in the desig
      - blocks pm_ddofa1 at a legal VC
      - A gate limit tracking the triodes and servo stops f0 near Q 1.1.
      - stab at VC = vdd, pm_limit
+   * - X2
+     - Held gates sat at VC, not the limit: at VC = vdd, output 32.4% off after ready
+       (ff_cold).
+     - blocks wake_settled at a legal VC
+     - Held, the gates take the limit's node, fed through 4 kohm.
+     - wake at VC = vdd

@@ -59,13 +59,15 @@ def plot_response():
 
 
 def plot_wake():
-    data = measure.read_table(run_folder("wake") / "wake.txt", 4)
-    time, vout, ready, enable = data.T
+    folder = run_folder("wake")
+    time, vout, ready, enable = measure.read_table(folder / "wake.txt", 4).T
+    time_vdd, vout_vdd, _, _ = measure.read_table(folder / "wake_vcvdd.txt", 4).T
     figure, axes = plt.subplots(figsize=(6, 3.2))
-    axes.plot(time * 1e6, vout * 1e3, label="vout (mV, differential)")
+    axes.plot(time * 1e6, vout * 1e3, label="vout, VC for 4 MHz (mV, differential)")
+    axes.plot(time_vdd * 1e6, vout_vdd * 1e3, label="vout, VC at vdd")
     axes.plot(time * 1e6, ready / ready.max() * 250, label="ready (scaled)")
     axes.plot(time * 1e6, enable / enable.max() * 250, "--", label="en (scaled)")
-    axes.set(xlabel="time (us)", ylabel="mV", title="Wake-up with 200 mV held, VC for 4 MHz, drawn leaves extracted, tt")
+    axes.set(xlabel="time (us)", ylabel="mV", title="Wake-up with 200 mV held, drawn leaves extracted, tt")
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -26,6 +26,10 @@ JUMP_VC = 1e-3
 JUMP_TOLERANCE = 0.02
 # coarse grid of the vc search; f0 is smooth in vc, so the secant steps close in from 0.1 V
 GRID_STEP = 0.1
+# the grid ends here: the tuning limit holds the triodes' gates at 1.41 to 1.53 V over the
+# corners, so f0 is flat above it, and each setting above the limit falls back on source
+# stepping (about 6 s)
+GRID_TOP = 1.6
 
 ERROR_PATTERNS = (
     re.compile(r"^\s*error", re.IGNORECASE),
@@ -555,7 +559,9 @@ def find_vc(corner, targets_hz, circuit_for=None, name="search", clamp=False):
     """
     circuit_for = circuit_for or (lambda vc: testbench(corner, vc))
     grid = list(np.round(np.arange(0.5 * corner.vdd, corner.vdd + 1e-9, GRID_STEP), 4))
+    # the starting point stays at the middle of the grid up to vdd
     start = starting_point(corner, name, circuit_for(grid[len(grid) // 2]))
+    grid = [vc for vc in grid if vc <= GRID_TOP + 1e-9]
     swept = [entry for entry in sweep(corner, name, circuit_for, grid, start) if entry[1] is not None]
     points = [(vc, result["f0_hz"]) for vc, result, _ in swept]
     if len(points) < 2:

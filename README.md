@@ -42,8 +42,9 @@ the amplifiers' lag leaves Q near 1 and every loop its margin with VC at vdd. A 
 the triodes' own kind, on a current from the servo, compares its source with vcm, and a
 shunt holds the gate where they meet, so the limit follows the triodes' K and threshold as
 well as the amplifiers' bandwidth. f0 stops at Q 1.08 to 1.22 over the corners, 8.4 MHz at
-tt in the sign-off run below. The gates sit behind 90 kohm and 10 pF, which a switch
-bypasses during the hold.
+tt in the sign-off run below. The gates sit behind 90 kohm and 10 pF. While held, switches
+take them past the resistors to the limit's own node, which takes VC through about 4 kohm,
+so at the release they sit at VC, or at the limit where VC lies above it.
 
 Each DDOFA holds the common mode of its X pair at that of the far ends of its two
 resistors. The correction is steered between the X and Y pairs with a fixed sum, so it
@@ -69,7 +70,7 @@ rail, and 0.73 V as pfet_01v8_lvt (`make quad-op`).
 |---|---|---|
 | vinp, vinn | in | differential input, 0.6 V common mode, from 1 kohm per side |
 | voutp, voutn | out | differential output, 1 pF load per side |
-| vc | in | tuning voltage, 0 V to vdd; above the tuning limit it draws up to 21 uA (ff_cold at 1.98 V, schematic operating point on a copy of commit aa5424c) |
+| vc | in | tuning voltage, 0 V to vdd; above the tuning limit it draws up to 21 uA, and up to 165 uA while held; while disabled it leaks up to 0.57 uA at vdd (ff_hot) and 0.1 nA at 1.3 V (schematic operating points, ff_cold at 1.98 V for the currents, on a copy of commit 4adbb48) |
 | en | in | enable; must be low while vdd ramps |
 | clk | in | 50 MHz sequencer clock, stopped at the pin while en is low |
 | ib | in | 10 uA bias current into the pin |
@@ -80,7 +81,7 @@ rail, and 0.73 V as pfet_01v8_lvt (`make quad-op`).
 
 The [datasheet](doc/datasheet.rst) gives the macro's pins, operating conditions, timing,
 tuning law, layout and every row with its curves. Every figure below was made by one whole
-`signoff run signoff/wasp.toml` on a clean clone of commit aa5424c. The
+`signoff run signoff/wasp.toml` on a clean clone of commit af04fba. The
 drawn leaves are extracted there: both DDOFAs, both triode pairs, the bias block and the
 capacitor banks, each from its own script under layout/ and built by `make layout`. The
 switches and the sequencer are simulated from their schematic and gate netlist, and the
@@ -102,15 +103,17 @@ SIGNOFF PASS.
 | Phase margin, first common-mode loops | at least 55 deg | 62.1 deg | 57.8 deg (ff_hot) | met | stab |
 | Phase margin, second common-mode loops | at least 55 deg | 61.7 deg | 57.1 deg (ff_hot) | met | stab |
 | Phase margin, constant-gm servo (own row) | at least 55 deg | 64.8 deg | 59.9 deg (ss_cold) | met | stab |
-| Phase margin, tuning limit, VC at vdd (own row) | at least 55 deg | 82.2 deg | 76.8 deg (ff_cold) | met | stab |
+| Phase margin, tuning limit, VC at vdd (own row) | at least 55 deg | 80.3 deg | 73.8 deg (ff_cold) | met | stab |
 | HD3, 400 mVppd, 1 MHz | at most -40 dBc | -42.9 dBc | -42.3 dBc (ss_cold) | met | hd3 |
 | HD3 at tt (stretch) | at most -50 dBc | -42.9 dBc | tt only | missed | hd3 |
 | Input noise, 10 kHz to 5 MHz (.noise estimate) | at most 200 uVrms | 196.0 uVrms | tt only | met | noise |
 | Enable to ready, 200 mV held | at most 1.5 us | 1.025 us | 1.026 us (ss_cold) | met | wake |
-| Settle error from ready | at most 1 % | 0.212 % | 0.513 % (ss_cold) | met | wake |
+| Settle error from ready | at most 1 % | 0.185 % | 0.448 % (ss_cold) | met | wake |
+| Enable to ready, VC at vdd (own row) | at most 1.5 us | 1.025 us | 1.026 us (ss_cold) | met | wake |
+| Settle error from ready to 0.9 us after it, VC at vdd (own row) | at most 1 % | 0.001 % | 0.154 % (ss_cold) | met | wake |
 | Settled output against 200 mV (own row) | -0.5 to 0.5 dB | 0.24 dB | 0.42 dB (ff_hot) | met | wake |
 | Bias lines within 1% from en (own row) | at most 200 ns | 172 ns | 195 ns (ss_hot) | met | bias |
-| Supply current, disabled | at most 2 uA |  | 0.86 uA (ff_hot only) | met | power |
+| Supply current, disabled | at most 2 uA |  | 0.85 uA (ff_hot only) | met | power |
 | Supply current, active | at most 5 mA | 3.55 mA | tt only | met | power |
 | Output offset sigma, 30 samples, VC = 1.38 V (stretch) | at most 5 mV | 7.24 mV | tt only | missed | offset |
 | Q, VC for 4 MHz (stretch) | 0.6 to 0.82 | 0.640 | 0.593 (ss_cold) | missed | stab |
@@ -140,17 +143,26 @@ common-mode loops 92.6 deg or more. A common-mode figure is the lower of the CMF
 and the X hold's. The limit's own loop is opened at its shunt's gate with VC at vdd. The
 sequencer counts are N_HOLD = 20 and N_SETTLE = 30.
 
+The wake bench wakes the macro twice at every corner: with VC for 4 MHz, the slowest
+setting of the range, and with VC at vdd, where the triodes' gates start furthest above
+the tuning limit; the second run ends 0.9 us after ready. ready thus marks a settled output
+for VC from the 4 MHz setting up to vdd. Under that setting the filter itself settles
+later than ready: with VC at 1.15 V at tt the output is 1.8% off at ready, with the gates
+at VC by the release (scratch deck of the core with hold driven directly, commit 4adbb48,
+schematic switches). That case stands on the pending list.
+
 The four planted faults of signoff/wasp.toml are caught: the X hold referred to vcm by the
 DC gain, ready one cycle early by the sequencer bench, four of C1's 15 units a side drawn
 as dummies by the attenuation at 20 MHz (21.58 dB at ff_hot), and C2's direct units drawn
-as dummies by Q (0.389 to 0.518). The rows that the specification sets at tt alone are
-also printed at every corner, as stretch rows of the project's own that gate nothing:
-input noise 163 to 234 uVrms, active current 2.70 to 4.92 mA, disabled current 0.008 to
-0.86 uA, and offset sigma 7.5 to 9.2 mV over 10 samples. The offset figures are taken with
-VC at 1.38 V, above the 6 MHz setting; the output devices' current errors reach the output
-through Rf, which grows as VC falls, so the offset is larger at the 5 MHz setting. The
-model's Q, HD3 and input noise at tt lie within 0.16%, 0.18 dB and 0.03% of the
-transistors'.
+as dummies by Q (0.389 to 0.518). The input noise, which the specification sets at tt
+alone, is also printed at every corner, as a stretch row of the project's own that gates
+nothing: 163 to 234 uVrms. The offset sigma over 10 samples at each corner read 7.5 to 9.2
+mV in the same run, in a stretch row since dropped for CI time. The active current, set at
+tt, is printed at ff_hot too, where it is largest (4.92 mA, own stretch row); the power
+bench runs at tt and ff_hot alone. The offset figures are taken with VC at 1.38 V, above
+the 6 MHz setting; the output devices' current errors reach the output through Rf, which
+grows as VC falls, so the offset is larger at the 5 MHz setting. The model's Q, HD3 and
+input noise at tt lie within 0.16%, 0.18 dB and 0.03% of the transistors'.
 
 Each drawn leaf has its own configuration, which runs DRC (the kit's KLayout deck and
 Magic's full rules), LVS (Magic and netgen) and one row on its extraction over the five
@@ -166,43 +178,45 @@ corners; all four ended SIGNOFF PASS in `signoff run` on the same clean clone:
 The triode pair's and the banks' configurations take the drawn DDOFA too, since its
 schematic alone reads Q 0.584 at ss_cold whatever the leaf is.
 
-The `.ci/run` on a clean clone of commit a804f05 (the circuits of aa5424c) took about 24
-minutes on 8 cores and read every figure above. Its benches and faults took 134.5
-core-minutes for signoff/wasp.toml and 8.9 for the four leaves' configurations, from the
-first to the last file of each run folder (`python3 scripts/core_minutes.py
-build/signoff/NAME`), inside the 150 aimed at for a machine of 2 cores, but with little to
-spare. Every VC search's coarse grid now has three to five settings above the tuning
-limit, where the operating point falls back on source stepping (about 6 s each). On one
-core the ac bench at tt took 49 s against 37 s on commit 9330c5d, and the wake bench at tt
-5.2 against 4.8 minutes (run side by side). The rest of the rise over the 80.3
-core-minutes of the run on commit 3a1d728 was not traced:
+The whole `signoff run signoff/wasp.toml` on a clean clone of commit af04fba, with nothing
+else running, took about 34 minutes on 8 cores. Its benches and faults took 195.6 core-minutes
+from the first to the last file of each run folder (`python3 scripts/core_minutes.py
+build/signoff/NAME`), over the 150 aimed at for a machine of 2 cores. A second run of the
+same commit, beside `make main` and the leaves' configurations, took 206.3 minutes of user
+and 4.6 of system time. The wake bench now wakes the macro twice at every corner, and the
+benches that run beside its long runs take longer too (the offset bench 23.9 against 13.1
+core-minutes on commit a804f05, not traced). Since that run the stretch row of the offset
+sigma at every corner (40 runs) is dropped and the VC search's coarse grid ends at 1.6 V,
+above the tuning limit at every corner, where each setting fell back on source stepping;
+their saving is not yet measured in a whole run:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| wake | 5 | 32.8 |
-| stab | 5 | 18.6 |
-| power | 5 | 17.3 |
-| offset | 70 (30 samples at tt, 10 a corner) | 13.1 |
-| ac | 15 (5 corners, 10 samples) | 11.5 |
-| hd3 | 5 | 8.1 |
-| tune | 5 | 7.4 |
-| model | 5 | 7.2 |
-| bias | 5 | 5.0 |
-| noise | 5 | 3.8 |
-| flow | 1 | 0.8 |
+| wake | 5 | 81.4 |
+| offset | 70 (30 samples at tt, 10 a corner) | 23.9 |
+| stab | 5 | 15.3 |
+| model | 5 | 12.4 |
+| ac | 15 (5 corners, 10 samples) | 11.7 |
+| bias | 5 | 10.1 |
+| power | 2 | 9.7 |
+| noise | 5 | 7.2 |
+| hd3 | 5 | 7.0 |
+| tune | 5 | 6.4 |
+| flow | 1 | 1.4 |
 | seq | 1 | 0.0 |
-| the four faults | | 8.8 |
-| total, signoff/wasp.toml | | 134.5 |
-| ddofa, bias, triode_pair and banks configurations | | 1.9, 1.4, 1.8 and 3.8 |
+| the four faults | | 9.1 |
+| total, signoff/wasp.toml | | 195.6 |
 
-The corner crossings (`make crossings` on commit aa5424c, outside CI) miss nine rows, each
-on the pending list with its figure: the open-triode and common-mode loops at ss_cold and
-ss_hot with passives low (42.8 deg at worst), the servo at ff_cold with passives high (50.3
-deg), HD3 there (-39.5 dBc) and Q at ff_hot with passives high (0.958). With VC at vdd
-every loop keeps 66.9 deg or more at the crossings, and the limit's loop 78.9 deg or more.
+The corner crossings (`make crossings` on commit aa5424c, outside CI, not rerun with the
+hold path of commit 4adbb48) miss nine rows, each on the pending list with its figure: the
+open-triode and common-mode loops at ss_cold and ss_hot with passives low (42.8 deg at
+worst), the servo at ff_cold with passives high (50.3 deg), HD3 there (-39.5 dBc) and Q at
+ff_hot with passives high (0.958). With VC at vdd every loop keeps 66.9 deg or more at the
+crossings, and the limit's loop 78.9 deg or more.
 
-The response and wake-up plots below were drawn on commit aa5424c (`make main`), and the
-layout on commit 689eea9 (`make layout-plot`), whose drawn leaves have not changed since.
+The response and wake-up plots below were drawn by `make main` on the circuits of commit
+af04fba, and the layout on commit 689eea9 (`make layout-plot`), whose drawn leaves have
+not changed since.
 
 ![Response over VC at tt](doc/plots/response_tt.png)
 
