@@ -156,11 +156,11 @@ N_HOLD = 20 cycles, releases both, and asserts ready N_SETTLE = 30 cycles later.
 therefore rises on the 52nd clock edge after en, and the output is then within 1% of its
 final value for VC from the 4 MHz setting up to vdd. While held the triodes' gates reach
 VC, or the tuning limit where VC lies above it. Under the 4 MHz setting the filter itself
-settles later than ready: with VC at 1.15 V at tt the output is 1.8% off at ready
-(scratch deck of the core with hold driven directly, commit 4adbb48). When en rises while clk is high, the gate passes that edge at once, so ready
-can come one cycle earlier, on the 51st edge, and the hold then ends after the 21st. At 50
-MHz ready rises 1.00 to 1.04 us after en with the clock's phase (1.025 us in the wake
-bench at every corner).
+settles later than ready: with VC at 1.15 V at tt the output is 1.8% off at ready (scratch
+deck of the core with hold driven directly, commit 4adbb48). When en rises while clk is
+high, the gate passes that edge at once, so ready can come one cycle earlier, on the 51st
+edge, and the hold then ends after the 21st. At 50 MHz ready rises 1.00 to 1.04 us after
+en with the clock's phase (1.025 us in the wake bench at every corner).
 
 The bias block's constant-gm servo starts from the bench current without a start-up
 circuit, and every bias line is within 1% of its final value 167 to 195 ns after en rises (bias
@@ -262,17 +262,16 @@ finds the VC for 4 and 6 MHz on the filter itself:
 K, VG0, theta and the capacitors with their wiring come from the model bench's block
 simulations, and the VC settings, the slope and the step from the tune bench on the
 filter, all in the whole sign-off run on a clean clone of commit af04fba (every drawn leaf
-extracted). The
-slope is (6 - 4) MHz over the VC between the two settings. It is 4.5 times steeper at
-ff_cold than at ss_hot, where the triodes' overdrive at 6 MHz is largest. The step is the
-VC that moves f0 by 1% where the law is steepest in log f0 between 4 and 6 MHz (on the
-tune bench's grid), so a tuning source that sets VC for 1% steps of f0 at every corner
-needs about 0.6 mV of resolution, 1 part in 3,000 of the supply. The continuous range with
-Q at most 1.0 reaches 6.13 MHz at ss_hot, where it ends at VC = 1.48 V, and 7.23 MHz or
-more at the other corners. Q at the 4, 5 and 6 MHz settings is 0.640, 0.656 and 0.699 at
-tt, and Q at the 6 MHz setting rises to 0.957 at ss_hot (stab and ac benches). These f0
-and Q are the fitted second-order lowpass's described under Performance, not the pole
-pair's, which lies lower with a higher Q.
+extracted). The slope is (6 - 4) MHz over the VC between the two settings. It is 4.5 times
+steeper at ff_cold than at ss_hot, where the triodes' overdrive at 6 MHz is largest. The
+step is the VC that moves f0 by 1% where the law is steepest in log f0 between 4 and 6 MHz
+(on the tune bench's grid), so a tuning source that sets VC for 1% steps of f0 at every
+corner needs about 0.6 mV of resolution, 1 part in 3,000 of the supply. The continuous
+range with Q at most 1.0 reaches 6.13 MHz at ss_hot, where it ends at VC = 1.48 V, and
+7.23 MHz or more at the other corners. Q at the 4, 5 and 6 MHz settings is 0.640, 0.656
+and 0.699 at tt, and Q at the 6 MHz setting rises to 0.957 at ss_hot (stab and ac
+benches). These f0 and Q are the fitted second-order lowpass's described under
+Performance, not the pole pair's, which lies lower with a higher Q.
 
 Above the range the triodes' gates stop at a limit. A follower of the triodes' own kind, on
 a current from the constant-gm servo, compares its source with the common mode, and a shunt

@@ -3213,7 +3213,14 @@ other benches too on 8 cores (not traced). Two more cuts followed: the stretch r
 offset sigma at every corner (40 runs) is dropped, the tt row of 30 samples staying, and
 the VC search's coarse grid ends at 1.6 V, since f0 is flat above the tuning limit and
 each setting above it fell back on source stepping; the ac bench at tt then reads the same
-figures to the last digit with two fallbacks instead of four.
+figures to the last digit with two fallbacks instead of four. The ``.ci/run`` on a clean
+clone of commit 68aa1f6 then read 175.1 core-minutes for signoff/wasp.toml (73.8 for the
+wake bench) and 13.9 for the leaves' configurations from the run folders' times, and 187.2
+minutes of user and 4.6 of system time for the whole run, still over the 150 aimed at. At
+ff_cold the wake's transients take about 9.5 Newton iterations a time point against 4.5 at
+tt, with the old bypass as with the new hold path (ngspice's own counts over the first 0.6
+us at tt and 1.2 us at ff_cold, 33,097 iterations with the new hold path and 32,840 with
+the old bypass), so its two runs there took about 24 of the 73.8 minutes. Not mended.
 
 Closing figures
 ---------------

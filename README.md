@@ -178,34 +178,38 @@ corners; all four ended SIGNOFF PASS in `signoff run` on the same clean clone:
 The triode pair's and the banks' configurations take the drawn DDOFA too, since its
 schematic alone reads Q 0.584 at ss_cold whatever the leaf is.
 
-The whole `signoff run signoff/wasp.toml` on a clean clone of commit af04fba, with nothing
-else running, took about 34 minutes on 8 cores. Its benches and faults took 195.6 core-minutes
-from the first to the last file of each run folder (`python3 scripts/core_minutes.py
-build/signoff/NAME`), over the 150 aimed at for a machine of 2 cores. A second run of the
-same commit, beside `make main` and the leaves' configurations, took 206.3 minutes of user
-and 4.6 of system time. The wake bench now wakes the macro twice at every corner, and the
-benches that run beside its long runs take longer too (the offset bench 23.9 against 13.1
-core-minutes on commit a804f05, not traced). Since that run the stretch row of the offset
-sigma at every corner (40 runs) is dropped and the VC search's coarse grid ends at 1.6 V,
-above the tuning limit at every corner, where each setting fell back on source stepping;
-their saving is not yet measured in a whole run:
+The `.ci/run` on a clean clone of commit 68aa1f6, from /work with an empty HOME, exited 0
+after 38 minutes on 8 cores, with every figure above (each equal to that of the run on
+commit af04fba). Its benches and faults took 175.1 core-minutes for signoff/wasp.toml and
+13.9 for the four leaves' configurations, from the first to the last file of each run
+folder (`python3 scripts/core_minutes.py build/signoff/NAME`), and the whole `.ci/run`
+took 187.2 minutes of user and 4.6 of system time. That is over the 150 aimed at for a
+machine of 2 cores; it is not mended. The wake bench now wakes the macro twice at every
+corner. At ff_cold its transients take about 9.5 Newton iterations a time point against
+4.5 at tt, with the old bypass as with the new hold path (ngspice's own counts over the
+first 0.6 us at tt and 1.2 us at ff_cold), so its two runs there took about 24 of the wake
+bench's 73.8 minutes. The whole run on commit af04fba, with nothing else running, read
+195.6 core-minutes; since then the stretch row of the offset sigma at every corner (40
+runs) is dropped, and the VC search's coarse grid ends at 1.6 V, above the tuning limit at
+every corner, where each setting fell back on source stepping:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| wake | 5 | 81.4 |
-| offset | 70 (30 samples at tt, 10 a corner) | 23.9 |
-| stab | 5 | 15.3 |
-| model | 5 | 12.4 |
-| ac | 15 (5 corners, 10 samples) | 11.7 |
-| bias | 5 | 10.1 |
-| power | 2 | 9.7 |
-| noise | 5 | 7.2 |
-| hd3 | 5 | 7.0 |
-| tune | 5 | 6.4 |
-| flow | 1 | 1.4 |
+| wake | 5 | 73.8 |
+| stab | 5 | 23.0 |
+| model | 5 | 10.8 |
+| ac | 15 (5 corners, 10 samples) | 9.9 |
+| hd3 | 5 | 9.6 |
+| power | 2 (tt, ff_hot) | 8.9 |
+| bias | 5 | 8.7 |
+| offset | 30 samples at tt | 7.7 |
+| tune | 5 | 7.2 |
+| noise | 5 | 5.5 |
+| flow | 1 | 1.1 |
 | seq | 1 | 0.0 |
-| the four faults | | 9.1 |
-| total, signoff/wasp.toml | | 195.6 |
+| the four faults | | 8.8 |
+| total, signoff/wasp.toml | | 175.1 |
+| ddofa, bias, triode_pair and banks configurations | | 3.6, 2.6, 2.5 and 5.2 |
 
 The corner crossings (`make crossings` on commit aa5424c, outside CI, not rerun with the
 hold path of commit 4adbb48) miss nine rows, each on the pending list with its figure: the
