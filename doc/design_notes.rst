@@ -3216,11 +3216,15 @@ each setting above it fell back on source stepping; the ac bench at tt then read
 figures to the last digit with two fallbacks instead of four. The ``.ci/run`` on a clean
 clone of commit 68aa1f6 then read 175.1 core-minutes for signoff/wasp.toml (73.8 for the
 wake bench) and 13.9 for the leaves' configurations from the run folders' times, and 187.2
-minutes of user and 4.6 of system time for the whole run, still over the 150 aimed at. At
-ff_cold the wake's transients take about 9.5 Newton iterations a time point against 4.5 at
-tt, with the old bypass as with the new hold path (ngspice's own counts over the first 0.6
-us at tt and 1.2 us at ff_cold, 33,097 iterations with the new hold path and 32,840 with
-the old bypass), so its two runs there took about 24 of the 73.8 minutes. Not mended.
+minutes of user and 4.6 of system time for the whole run, still over the 150 aimed at, in
+38 minutes. The ``.ci/run`` on commit 698be7b, which changes only documents, read 111.0
+and 7.2 core-minutes (49.2 for the wake bench) and 116.6 minutes of user and 3.3 of system
+time, in 23 minutes, inside the 150: the same runs vary by a factor of about 1.6 in time
+on this machine (not traced). At ff_cold the wake's transients take about 9.5 Newton
+iterations a time point against 4.5 at tt, with the old bypass as with the new hold path
+(ngspice's own counts over the first 0.6 us at tt and 1.2 us at ff_cold, 33,097 iterations
+with the new hold path and 32,840 with the old bypass), so they are the wake bench's
+largest part; not mended.
 
 Closing figures
 ---------------

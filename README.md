@@ -178,38 +178,40 @@ corners; all four ended SIGNOFF PASS in `signoff run` on the same clean clone:
 The triode pair's and the banks' configurations take the drawn DDOFA too, since its
 schematic alone reads Q 0.584 at ss_cold whatever the leaf is.
 
-The `.ci/run` on a clean clone of commit 68aa1f6, from /work with an empty HOME, exited 0
-after 38 minutes on 8 cores, with every figure above (each equal to that of the run on
-commit af04fba). Its benches and faults took 175.1 core-minutes for signoff/wasp.toml and
-13.9 for the four leaves' configurations, from the first to the last file of each run
+The `.ci/run` on a clean clone of commit 698be7b, from /work with an empty HOME, exited 0
+after 23 minutes on 8 cores, with every figure above (each equal to that of the run on
+commit af04fba). Its benches and faults took 111.0 core-minutes for signoff/wasp.toml and
+7.2 for the four leaves' configurations, from the first to the last file of each run
 folder (`python3 scripts/core_minutes.py build/signoff/NAME`), and the whole `.ci/run`
-took 187.2 minutes of user and 4.6 of system time. That is over the 150 aimed at for a
-machine of 2 cores; it is not mended. The wake bench now wakes the macro twice at every
-corner. At ff_cold its transients take about 9.5 Newton iterations a time point against
-4.5 at tt, with the old bypass as with the new hold path (ngspice's own counts over the
-first 0.6 us at tt and 1.2 us at ff_cold), so its two runs there took about 24 of the wake
-bench's 73.8 minutes. The whole run on commit af04fba, with nothing else running, read
-195.6 core-minutes; since then the stretch row of the offset sigma at every corner (40
-runs) is dropped, and the VC search's coarse grid ends at 1.6 V, above the tuning limit at
-every corner, where each setting fell back on source stepping:
+took 116.6 minutes of user and 3.3 of system time, inside the 150 aimed at for a machine
+of 2 cores. The same circuits and benches vary widely in time between runs on this
+machine: the `.ci/run` on commit 68aa1f6, whose commit after it changes only documents,
+read 175.1 and 13.9 core-minutes and 187.2 minutes of user time, over the 150, and took 38
+minutes. The wake bench, which now wakes the macro twice at every corner, is the largest
+part. At ff_cold its transients take about 9.5 Newton iterations a time point against 4.5
+at tt, with the old bypass as with the new hold path (ngspice's own counts over the first
+0.6 us at tt and 1.2 us at ff_cold). Since the run on commit af04fba the stretch row of
+the offset sigma at every corner (40 runs) is dropped, and the VC search's coarse grid
+ends at 1.6 V, above the tuning limit at every corner, where each setting fell back on
+source stepping:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| wake | 5 | 73.8 |
-| stab | 5 | 23.0 |
-| model | 5 | 10.8 |
-| ac | 15 (5 corners, 10 samples) | 9.9 |
-| hd3 | 5 | 9.6 |
-| power | 2 (tt, ff_hot) | 8.9 |
-| bias | 5 | 8.7 |
-| offset | 30 samples at tt | 7.7 |
-| tune | 5 | 7.2 |
-| noise | 5 | 5.5 |
-| flow | 1 | 1.1 |
+| wake | 5 | 49.2 |
+| stab | 5 | 13.0 |
+| model | 5 | 7.5 |
+| bias | 5 | 6.1 |
+| hd3 | 5 | 6.0 |
+| power | 2 (tt, ff_hot) | 5.8 |
+| ac | 15 (5 corners, 10 samples) | 5.2 |
+| offset | 30 samples at tt | 4.6 |
+| noise | 5 | 4.0 |
+| tune | 5 | 3.3 |
+| flow | 1 | 0.9 |
 | seq | 1 | 0.0 |
-| the four faults | | 8.8 |
-| total, signoff/wasp.toml | | 175.1 |
-| ddofa, bias, triode_pair and banks configurations | | 3.6, 2.6, 2.5 and 5.2 |
+| the four faults | | 5.4 |
+| total, signoff/wasp.toml | | 111.0 |
+| ddofa, bias, triode_pair and banks configurations | | 1.7, 1.2, 1.5 and 2.8 |
 
 The corner crossings (`make crossings` on commit aa5424c, outside CI, not rerun with the
 hold path of commit 4adbb48) miss nine rows, each on the pending list with its figure: the
