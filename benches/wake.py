@@ -70,11 +70,7 @@ def main():
 def wake(corner, vc, suffix, stop=STOP):
     """Ready time, settle error and settled gain of one wake at vc, run to stop; suffix
     names the case in the figures and the run folders."""
-    # final value: the enabled core with hold released
-    control = f"op\nlet vout = v(voutp) - v(voutn)\nprint vout > final{suffix}.txt"
-    bench.run(corner, f"final{suffix}", bench.deck(corner, "* final value",
-                                                  bench.testbench(corner, vc, vid=VID), control))
-    final = read_print(corner.dir / f"final{suffix}.txt", "vout")
+    final = final_output(corner, vc, VID, f"final{suffix}")
 
     control = f"""
 save v(voutp) v(voutn) v(ready) v(en)
@@ -93,6 +89,15 @@ wrdata wake{suffix}.txt v(voutp)-v(voutn) v(ready) v(en)
         f"settle_err{suffix}_pct": measure.settle_error_pct(time, vout, t_ready, final),
         f"final_gain{suffix}_db": 20 * np.log10(abs(final) / VID),
     }
+
+
+def final_output(corner, vc, vid, name):
+    """The differential output of the enabled core at vc with hold released, from an
+    operating point run under name."""
+    control = f"op\nlet vout = v(voutp) - v(voutn)\nprint vout > {name}.txt"
+    bench.run(corner, name, bench.deck(corner, "* final value", bench.testbench(corner, vc, vid=vid),
+                                       control))
+    return read_print(corner.dir / f"{name}.txt", "vout")
 
 
 def read_print(path, name):

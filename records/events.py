@@ -68,15 +68,8 @@ def cases(vdd):
     }
 
 
-def final_output(corner, vc, vid, name):
-    control = "op\nlet vout = v(voutp) - v(voutn)\nprint vout > " + f"{name}_final.txt"
-    bench.run(corner, f"{name}_final",
-              bench.deck(corner, f"* {name} final", bench.testbench(corner, vc, vid=vid), control))
-    return wake.read_print(corner.dir / f"{name}_final.txt", "vout")
-
-
 def run_case(corner, name, vc, vid, keywords):
-    final = final_output(corner, vc, vid, name)
+    final = wake.final_output(corner, vc, vid, f"{name}_final")
     control = f"""
 save v(voutp) v(voutn) v(ready) v(en) i(vdd)
 tran {wake.STEP:g} {STOP:g}
